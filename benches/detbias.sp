@@ -1,0 +1,42 @@
+* detbias: detector bias, mirror gain and mirror V_DS of gusmir_cmi from 2 nA to 200 nA
+* The photodiode is the bench model: a current source with 5 pF and 1 GOhm in parallel, between
+* its own DETCOM source at {vdd} and IN. IOUT is held at 0.4 V (the middle of VINT's ramp).
+* Prints, over 2, 5, 10, 20, 50, 100 and 200 nA (DC operating points):
+*   det_bias_mv   the largest |V(DETCOM) - V(IN)|, mV (the det_bias row)
+*   gain_dev_pct  the largest deviation of I_OUT / I_IN from its value at 50 nA, % (design review R1);
+*                 I_IN is the current that enters IN (photocurrent plus the shunt's V_det / 1 GOhm)
+*   vds_min_mv    the smallest V_DS of the mirror units N1, N2 and N3, mV (design review R4)
+.options num_threads=1
+.param vdd=1.8
+Vdd VDDA 0 {vdd}
+Vdet DETCOM 0 {vdd}
+Iref VDDA IREF 200n
+xbias VDDA 0 IREF VPED VBN gusmir_bias
+Iph DETCOM D 10n
+Rsh DETCOM D 1G
+Cdet DETCOM D 5p
+Vin D IN 0
+Vout IOUT 0 0.4
+xdut VDDA 0 IN IOUT VPED gusmir_cmi
+.control
+let vdet = vector(7)
+let gain = vector(7)
+let vds = vector(7)
+let k = 0
+foreach i 2n 5n 10n 20n 50n 100n 200n
+  alter Iph dc=$i
+  op
+  let vdet[k] = abs(v(detcom) - v(in)) * 1000
+  let gain[k] = i(Vout) / i(Vin)
+  let vds[k] = min(min(v(xdut.y1), v(xdut.y2)), v(xdut.y3)) * 1000
+  let k = k + 1
+end
+print vdet gain vds
+let det_bias_mv = maximum(vdet)
+let gain_dev_pct = 100 * maximum(abs(gain / gain[4] - 1))
+let vds_min_mv = minimum(vds)
+echo "det_bias_mv = $&det_bias_mv"
+echo "gain_dev_pct = $&gain_dev_pct"
+echo "vds_min_mv = $&vds_min_mv"
+.endc
+.end
