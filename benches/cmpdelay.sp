@@ -15,14 +15,14 @@ Vcmp VDDA 0 {vdd}
 Vbias VDDB 0 {vdd}
 Vss VSSA 0 0
 Iref VDDB IREF 200n
-xbias VDDB VSSA IREF VCN VBN gusmir_bias
+xbias VDDB VSSA IREF VPED VBN gusmir_bias
 Vinm INM 0 {vth}
 Vinp INP 0 PWL(0 0 {0.9/slope} 0.9)
 xdut VDDA VSSA INP INM OUT VBN gusmir_cmp
 * the controller's synchroniser input, about one standard-cell gate
 Cload OUT 0 2f
 
-.tran 5n {0.9/slope}
+.tran 5n {0.9/slope} 0 2n
 .meas tran t_vth when v(inp)='vth' rise=1
 .meas tran t_out when v(out)='vdd/2' rise=1
 .meas tran cmp_delay_ns param='(t_out-t_vth)*1e9'

@@ -1,7 +1,8 @@
 GUSMIR comparator gusmir_cmp: DC offset against VTH
 * Prints offset_mv: the magnitude, in mV, of the DC trip point of INP (where OUT crosses vdd/2)
 * minus VTH = 0.8 V, the cmp_offset row. The comparator's delay and current are in cmpdelay.sp
-* (ngspice measures only the last analysis of a batch run, so DC and transient are kept apart).
+* (ngspice-45 in batch mode lost the .meas results of a deck holding both .dc and .tran,
+* so DC and transient are kept apart).
 * Models, temperature, seed and vdd come from the corner.
 .options num_threads=1
 .param vth=0.8
@@ -9,7 +10,7 @@ GUSMIR comparator gusmir_cmp: DC offset against VTH
 Vdd VDDA 0 {vdd}
 Vss VSSA 0 0
 Iref VDDA IREF 200n
-xbias VDDA VSSA IREF VCN VBN gusmir_bias
+xbias VDDA VSSA IREF VPED VBN gusmir_bias
 Vinm INM 0 {vth}
 Vinp INP 0 {vth}
 xdut VDDA VSSA INP INM OUT VBN gusmir_cmp
