@@ -32,7 +32,14 @@ build/rtl/gusmir_ctrl_cosim.vvp: rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv
 
 channel: netlists rtl
 	scripts/run_deck.sh benches/run_channel.sp $(CORNER) $(VDD) $(TEMP) -- ".param iin=$(IIN)" \
-	  | grep -E '^(code|valid_at_us) *='
+	  | grep -E '^(code|ovf|valid_at_us|i_analog_ua) *='
+
+# CI's command: every check of the sign-off configuration, after the pending list it is judged
+# against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
+test: netlists rtl
+	@echo "== signoff/pending: rows not met yet and parts not built yet"
+	@cat signoff/pending
+	signoff run signoff/gusmir.toml
 
 clean:
 	rm -rf build

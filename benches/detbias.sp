@@ -7,7 +7,6 @@
 *                 I_IN is the current that enters IN (photocurrent plus the shunt's V_det / 1 GOhm)
 *   vds_min_mv    the smallest V_DS of the mirror units N1, N2 and N3, mV (design review R4)
 .options num_threads=1
-.param vdd=1.8
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n

@@ -7,7 +7,6 @@
 * sparse: KLU does not run .noise; itl1, itl6: the operating point of .noise needs more iterations
 * than ngspice gives by default. The photodiode is the bench model (its 1 GOhm shunt's noise is counted; the current source is ideal).
 .options num_threads=1 sparse itl1=2000 itl6=200
-.param vdd=1.8
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n

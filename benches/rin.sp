@@ -5,7 +5,6 @@
 * Prints r_in_mohm and gamma at 10 nA (the r_in and gamma rows), gamma_2n and gamma_200n.
 * The photodiode is the bench model: a current source with 5 pF and 1 GOhm in parallel.
 .options num_threads=1
-.param vdd=1.8
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n

@@ -14,15 +14,30 @@ if [ $# -gt 0 ] && [ "$1" != "--" ]; then seed=$1; shift; fi
 name=$(basename "$deck" .sp)_${corner}${seed:+_$seed}
 dir=$root/build/run/$name
 mkdir -p "$dir"
+# The deck with the project's own .include $ROOT/... files read in (as signoff reads them), $ROOT
+# set, and the compiled controller named by its link in the run folder.
+expand() {
+  local line
+  while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ ^\.include[[:space:]]+\$ROOT/([^[:space:]]+) ]]; then
+      expand "$root/${BASH_REMATCH[1]}"
+    else
+      line=${line//\$ROOT\/build\/rtl\/gusmir_ctrl_cosim.vvp/.\/ctrl.vvp}
+      printf '%s\n' "${line//\$ROOT/$root}"
+    fi
+  done < "$1"
+}
 printf '%s\n' "set ngbehavior=hsa" "set num_threads=1" "set ng_nomodcheck" "set numdgt=10" > "$dir/.spiceinit"
 {
   echo "* $deck at $corner, $vdd V, $temp C (scripts/run_deck.sh)"
   "$root/scripts/kit_header.sh" "$corner" "$vdd" "$temp" $seed
   for leaf in "$root"/build/xschem/*.spice; do echo ".include $leaf"; done
-  sed -e "1d" -e '/^\.end[[:space:]]*$/d' \
-      -e 's#\$ROOT/build/rtl/gusmir_ctrl_cosim.vvp#./ctrl.vvp#g' \
-      -e "s#\\\$ROOT#$root#g; s#\\\${ROOT}#$root#g" "$root/$deck"
+  expand "$root/$deck" | sed -e "1d" -e '/^\.end[[:space:]]*$/d'
   for line in "$@"; do echo "$line"; done
+  # the corner's temperature and supply once more, after the deck: the last .param wins, so a
+  # deck's own value can never override the corner asked for (design review R17)
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
   echo ".end"
 } > "$dir/top.sp"
 # d_cosim's sim_args are lower-cased by ngspice: link the compiled controller into the folder.

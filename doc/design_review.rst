@@ -1,0 +1,118 @@
+GUSMIR design review table
+==========================
+
+Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17)
+and of the second review of the plan (case P1), with its severity, the fix, and the test or run that
+covers it now. "Not covered" is said plainly where nothing does yet. Figures name their run: all are
+``signoff sim signoff/gusmir.toml BENCH --corner C`` on the schematics, 2026-12-22, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - Output gain tied to gamma
+     - high
+     - The pedestal that sets gamma flows in P2 only; the output path N3, P3D, P3 is unit copies.
+     - detbias ``gain_dev_pct``, project row gain_dev (at most 0.5%): 0.10, 0.09, 0.12% at tt, ss, ff,
+       nominal devices. Over mismatch see R13.
+   * - R2
+     - No named mechanism sets gamma below 0.97
+     - high
+     - Pedestal I_x of about 0.4 nA through P2 alone: gamma = I / (I + I_x); named in the CMI schematic.
+     - rin ``gamma`` (row gamma, 50 samples): 0.952 to 0.962 (tt), 0.954 to 0.964 (ss), 0.949 to
+       0.959 (ff); ``gamma_2n`` and ``gamma_200n`` printed.
+   * - R3
+     - A fixed cascode gate cannot match P3 to P2 over 100:1
+     - medium
+     - P3D/P3DC and P3/P3C self-cascoded from the output diode's own gate line GO, so
+       V_SD(P3) = V_SD(P3D) at every current.
+     - detbias ``gain_dev_pct`` (as R1).
+   * - R4
+     - A fixed VCN leaves N1 without V_DS at one end
+     - medium
+     - N1 to N3 self-cascoded from their own gate X1; VCN is not used.
+     - detbias ``vds_min_mv``, project row vds_min (at least 100 mV): 127, 116, 145 mV.
+   * - R5
+     - Latency uses the whole code-ratio tolerance
+     - medium
+     - The controller loads code = count - 2.
+     - ctrl bench, case (a) checks code = count - 2 on every conversion (0 failures); channel
+       ``code_ratio`` 3.988, 3.978, 3.973.
+   * - R6
+     - The detector-bias stack did not add up
+     - medium
+     - Mirror devices W x L >= 40 um2; gamma 0.95 to 0.96.
+     - detbias ``det_bias_mv`` (row det_bias, 50 samples a corner): 11.97, 11.12, 12.87 mV.
+   * - R7
+     - DC error currents used up the model-error row
+     - medium
+     - M_RST 0.84/1 (R_on about 5 kOhm at ss) with an 8-cycle reset; junction areas written.
+     - leak ``i_leak_pa`` at 70 C: 0.72, 0.54, 1.02 pA. The model-error share is not covered until
+       the model is built.
+   * - R8
+     - Reset too short for the comparator to recover
+     - high
+     - RESET lasts 8 cycles and until the synchronised comparator reads low; the stop is armed only
+       after a low; rst_int high while rst_n is low.
+     - ctrl bench cases (c) slow recovery and (d) stuck high (0 failures).
+   * - R9
+     - The rin bench could not resolve gamma, and measured another gamma
+     - medium
+     - rin takes R_in and gamma by .tf; P1's well is on IN.
+     - rin bench (.tf at 10 nA); schematic of gusmir_cmi (P1 body on IN).
+   * - R10
+     - The model's shunt term had the wrong sign
+     - medium
+     - I_eff = G (I + V_det / R_sh) - I_leak in the model.
+     - Not covered: the model is not built yet (signoff/pending, model).
+   * - R11
+     - The first conversion after power-up or darkness is wrong and flagged valid
+     - medium
+     - valid stays low for the first two conversions after rst_n and after an overflow.
+     - ctrl bench cases (a), (b), (e). The step bench is not built yet (signoff/pending, step_bench).
+   * - R12
+     - The CMI loop is underdamped
+     - high
+     - None yet.
+     - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 58.7, 58.2, 58.3%, unmet and pending.
+   * - R13
+     - Mismatch makes the mirror gain follow the current
+     - high
+     - None yet.
+     - detbias ``gain_dev_pct`` over 50 samples, printed as a figure only: worst 3.18, 3.57, 2.69%.
+       Open on signoff/pending (review_R13).
+   * - R14
+     - The detector-bias shape eats the mismatch margin
+     - medium
+     - None yet; det_bias is met.
+     - detbias: 8.2 mV at 2 nA and 6.2 mV of the other sign at 200 nA (tt, nominal); worst 12.87 mV
+       (ff, sample 44). Open on signoff/pending (review_R14).
+   * - R15
+     - Light steps disturb the detector and the next codes
+     - medium
+     - None yet.
+     - channel ``code_200n_first``: 181 after a 50 to 200 nA step against a settled 165 (tt). The step
+       bench is not built yet (signoff/pending, review_R15).
+   * - R16
+     - Overload at low supply
+     - low
+     - None yet.
+     - Not covered (signoff/pending, review_R16).
+   * - R17
+     - The plain-ngspice runner ignores VDD
+     - low
+     - The decks set no supply; scripts/run_deck.sh repeats the corner after the deck.
+     - ``make channel CORNER=ss VDD=1.62 TEMP=0 IIN=50n``: the deck ends with ``.temp 0`` and
+       ``.param vdd=1.62``; code 740 (2026-12-22).
+   * - P1
+     - Gamma set by P1's DIBL makes detector bias follow the supply
+     - medium
+     - The built cell does not use DIBL: gamma comes from the pedestal, and P1 is long (L = 10 um).
+     - detbias through scripts/run_deck.sh at tt, 27 C, 1.62, 1.8 and 1.98 V: V_det 8.07, 8.23, 8.39 mV
+       at 2 nA and 6.32, 6.23, 6.15 mV at 200 nA, so the supply moves it 0.3 mV (2026-12-22).
