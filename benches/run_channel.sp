@@ -4,15 +4,25 @@
 * conversions after rst_n, so the third conversion gives the first valid code.
 .options num_threads=1
 .param iin=50n tconv={1.6e-12 / iin}
+.csparam tstop={0.7u + 3.6 * (1.15 * tconv + 0.5u)}
 .include $ROOT/benches/channel_fixture.inc
 Iph DETCOM IN {iin}
 * PROBE
-.tran 5n {0.7u + 3.6 * (1.15 * tconv + 0.5u)}
-.save v(VALID) v(OVF) v(CODEV) i(Vdd)
-.meas tran code FIND v(CODEV) WHEN v(VALID)={vdd/2} FALL=1
-.meas tran ovf FIND v(OVF) WHEN v(VALID)={vdd/2} FALL=1
-.meas tran valid_at_s WHEN v(VALID)={vdd/2} FALL=1
-.meas tran valid_at_us PARAM='valid_at_s * 1e6'
-.meas tran i_vdd AVG i(Vdd) FROM=0.7u TO={0.7u + 2 * tconv}
-.meas tran i_analog_ua PARAM='-i_vdd * 1e6'
+* the first valid code; i_analog_ua as the supply bench defines it: the current of Vdd (VDDA and
+* IREF) averaged over whole conversion cycles, here from the first release to the third
+.save v(VALID) v(OVF) v(CODEV) v(RST) v(VDDA) i(Vdd)
+.control
+tran 5n $&tstop
+let half = v(vdda)[0] / 2
+meas tran code find v(codev) when v(valid)=$&half fall=1
+meas tran ovf find v(ovf) when v(valid)=$&half fall=1
+meas tran valid_at_s when v(valid)=$&half fall=1
+meas tran t_a when v(rst)=$&half fall=1
+meas tran t_b when v(rst)=$&half fall=3
+meas tran i_vdd avg i(Vdd) from=$&t_a to=$&t_b
+let valid_at_us = valid_at_s * 1e6
+let i_analog_ua = -i_vdd * 1e6
+echo "valid_at_us = $&valid_at_us"
+echo "i_analog_ua = $&i_analog_ua"
+.endc
 .end

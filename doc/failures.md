@@ -11,12 +11,15 @@ its first 3 us integrate about 130 nA. Started at 200 nA from the operating poin
 reads 165 in every conversion. Fix: the bench reads the fourth code after the step (181, 161, 166,
 165, 165 at tt) and prints the first as code_200n_first, so the step's error stays visible. Ratio now
 3.988 at tt (signoff sim channel, 2026-12-22). The step error itself belongs to the step bench.
+The slope, the codes from the operating point and the codes after the step come from trial decks,
+the channel fixture printing every valid code, run once each through scripts/run_deck.sh at tt on
+2026-12-22 and not kept.
 
 ## Two controllers cannot share one ngspice run
 
 A channel bench with two channels and two d_cosim controllers (50 nA and 200 nA side by side) stops
-with "This VVP simulation has already run and can not be reused": Icarus's libvvp runs one simulation
-a process. Fix: one controller a run; the channel bench steps its light instead.
+with "This VVP simulation has already run and can not be reused" (a trial deck through
+scripts/run_deck.sh at tt, 2026-12-22, not kept): Icarus's libvvp runs one simulation a process. Fix: one controller a run; the channel bench steps its light instead.
 
 ## `make channel VDD=1.62` ran at 1.8 V (design review R17)
 
@@ -32,7 +35,7 @@ where `$&t_a` passes the value.
 
 ## cmi_stability is missed: the CMI loop rings (design review R12)
 
-cmistep at tt: I_OUT overshoots 32.1% at 2 nA, 58.7% at 20 nA and 51.1% at 200 nA after a +10% or
+cmistep at tt (signoff sim cmistep, 2026-12-22): I_OUT overshoots 32.1% at 2 nA, 58.7% at 20 nA and 51.1% at 200 nA after a +10% or
 -10% light step, against 25% (ss 58.2%, ff 58.3% worst). Cause: the 5 pF detector and the cell's inner
 nodes give complex closed-loop poles, and 1 - gamma near 0.04 adds little damping. No attempt at a fix
 has been made yet; the row stays on signoff/pending.
