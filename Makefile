@@ -1,6 +1,8 @@
 # GUSMIR: received-power monitor channel on SKY130.
 #   make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n   the whole channel on transistors; prints the code
-#   make test                                        CI's command: signoff, the controller bench, pending
+#   make mismatch                                    offset and detector bias over 50 samples, worst printed
+#   make core drc lvs pex                            draws the core, checks it and extracts it
+#   make test                                        CI's command: signoff of the drawn leaves and the channel
 SHELL := /bin/bash
 CORNER ?= tt
 VDD    ?= 1.8
@@ -11,7 +13,7 @@ LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rtl channel ctrl test clean
+.PHONY: all netlists rtl channel mismatch core drc lvs pex test clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -34,11 +36,59 @@ channel: netlists rtl
 	scripts/run_deck.sh benches/run_channel.sp $(CORNER) $(VDD) $(TEMP) -- ".param iin=$(IIN)" \
 	  | grep -E '^(code|ovf|valid_at_us|i_analog_ua) *='
 
-# CI's command: every check of the sign-off configuration, after the pending list it is judged
-# against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
-test: netlists rtl
+# The fixed-seed mismatch runs (50 samples a corner, seeds from signoff) of the comparator offset
+# and the detector-bias bench at tt, ss and ff, on the netlists signoff/gusmir.toml names (extracted
+# for drawn leaves). Prints the worst sample of each row with its corner and sample; a row that
+# misses its limit is printed, not fatal here (signoff run judges it), but a run with no value fails.
+MISMATCH_ROWS := cmp_offset det_bias gain_dev
+
+mismatch: netlists core
+	@mkdir -p build/mismatch
+	@for c in tt ss ff; do \
+	  signoff sim signoff/gusmir.toml cmpoffset detbias --corner $$c --out build/mismatch/$$c \
+	    > build/mismatch/$$c.log 2>&1; \
+	  if grep -Eq 'not measured|runs? failed|ERROR' build/mismatch/$$c.log; then cat build/mismatch/$$c.log; exit 1; fi; \
+	  grep -E '^(cmpoffset|detbias) [a-z]+ mismatch' build/mismatch/$$c.log; \
+	done
+	@awk -F, -v rows="$(MISMATCH_ROWS)" ' \
+	  BEGIN { n = split(rows, r, " "); for (i = 1; i <= n; i++) want[r[i]] = 1 } \
+	  FNR > 1 && ($$1 in want) { seen[$$1]++; if (!($$1 in worst) || $$3 + 0 > worst[$$1]) { worst[$$1] = $$3 + 0; at[$$1] = $$2; unit[$$1] = $$4 } } \
+	  END { bad = 0; for (i = 1; i <= n; i++) { k = r[i]; \
+	          if (seen[k] != 150) { print k ": " seen[k] + 0 " values, not 150"; bad = 1; continue } \
+	          printf "%s worst = %g %s (%s)\n", k, worst[k], unit[k], at[k] } exit bad }' \
+	  build/mismatch/tt/spec/values.csv build/mismatch/ss/spec/values.csv build/mismatch/ff/spec/values.csv
+
+# The drawn core: one Magic Tcl script a leaf, run in batch with the kit's magicrc. Each writes
+# build/layout/CELL.gds. drc and lvs are signoff's checks on each leaf's own configuration;
+# pex writes the extracted netlists (build/extracted/CELL.spice) that the benches simulate.
+DRAWN   := gusmir_cmi gusmir_bias gusmir_cmp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; cat build/layout/$*.log; exit 1; }
+
+drc lvs: core netlists
+	@for c in $(DRAWN:gusmir_%=%); do \
+	  signoff run signoff/$$c.toml --only $@ --out build/signoff/$$c-$@ | tail -n 4 || exit 1; \
+	  grep -q '"verdict": *"FAIL' build/signoff/$$c-$@/report.json && exit 1; true; \
+	done
+
+pex: core netlists
+	signoff extract signoff/gusmir.toml $(DRAWN)
+
+# CI's command: every check of the drawn leaves' configurations and of the channel's, after the
+# pending list it is judged against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
+test: netlists rtl core
 	@echo "== signoff/pending: rows not met yet and parts not built yet"
 	@cat signoff/pending
+	signoff run signoff/cmi.toml
+	signoff run signoff/bias.toml
+	signoff run signoff/cmp.toml
 	signoff run signoff/gusmir.toml
 
 clean:

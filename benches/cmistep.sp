@@ -1,23 +1,24 @@
 * cmistep: overshoot of gusmir_cmi's output current after +10% and -10% light steps
-* FORCE
-* The photodiode bench model (current source, 5 pF, 1 GOhm) between DETCOM and IN; the current
-* steps from I to 1.1 I at W and back to I at 2 W, with 10 ns edges, for I = 2, 20 and 200 nA.
-* W = 4.8 pC / I (2.4 ms at 2 nA, 24 us at 200 nA) holds several periods of the loop's ringing.
+* Prints overshoot_pct_2n, _20n, _200n and their worst, overshoot_pct, in % of the step (I to 1.1 I
+* at W = 4.8 pC / I, back at 2 W); vin_step_mv, the largest |V(DETCOM) - V(IN)| on a 2 to 200 nA step.
 .options num_threads=1 method=gear
-.param iph=20n w={4.8e-12 / iph} tr=10n
+.param iph=20n w={4.8e-12 / iph} tr=10n big=0
+* SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n
 xbias VDDA 0 IREF VPED VBN gusmir_bias
+* PHOTODIODE AND LIGHT STEPS
 Iph DETCOM IN PWL(0 {iph} {w} {iph} {w + tr} {1.1 * iph} {2 * w} {1.1 * iph} {2 * w + tr} {iph})
+Istep DETCOM IN PWL(0 0 50u 0 {50u + tr} {big * 198n} 300u {big * 198n} {300u + tr} 0)
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
-* DUT, IOUT held at 0.4 V (the middle of VINT's ramp)
+* DUT, IOUT AT 0.4 V
 Vout IOUT 0 0.4
 xdut VDDA 0 IN IOUT VPED gusmir_cmi
-* PROBE
-* overshoot past the value at the end of each step's window, in % of the step
+* MEASURE
 .control
+* OVERSHOOT ON +-10% STEPS
 let worst = 0
 foreach i 2n 20n 200n
   alterparam iph = $i
@@ -47,5 +48,12 @@ foreach i 2n 20n 200n
   end
 end
 echo "overshoot_pct = $&const.worst"
+* DETECTOR EXCURSION ON THE LIGHT STEP (R15)
+alterparam iph = 2n
+alterparam big = 1
+reset
+tran 0.25u 1.5m
+let vx = abs(v(detcom) - v(in)) * 1000
+meas tran vin_step_mv max vx from=40u to=1.5m
 .endc
 .end

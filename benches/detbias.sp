@@ -1,22 +1,21 @@
 * detbias: detector bias, mirror gain and mirror V_DS of gusmir_cmi from 2 nA to 200 nA
-* The photodiode is the bench model: a current source with 5 pF and 1 GOhm in parallel, between
-* its own DETCOM source at {vdd} and IN. IOUT is held at 0.4 V (the middle of VINT's ramp).
-* Prints, over 2, 5, 10, 20, 50, 100 and 200 nA (DC operating points):
-*   det_bias_mv   the largest |V(DETCOM) - V(IN)|, mV (the det_bias row)
-*   gain_dev_pct  the largest deviation of I_OUT / I_IN from its value at 50 nA, % (design review R1);
-*                 I_IN is the current that enters IN (photocurrent plus the shunt's V_det / 1 GOhm)
-*   vds_min_mv    the smallest V_DS of the mirror units N1, N2 and N3, mV (design review R4)
+* Prints det_bias_mv (largest |V(DETCOM) - V(IN)|), gain_dev_pct (largest deviation of I_OUT / I_IN
+* from its 50 nA value, R1) and vds_min_mv (smallest V_DS of N1 to N3, R4), at 2 to 200 nA, DC.
 .options num_threads=1
+* SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n
 xbias VDDA 0 IREF VPED VBN gusmir_bias
+* PHOTODIODE
 Iph DETCOM D 10n
 Rsh DETCOM D 1G
 Cdet DETCOM D 5p
 Vin D IN 0
+* DUT, IOUT AT 0.4 V
 Vout IOUT 0 0.4
 xdut VDDA 0 IN IOUT VPED gusmir_cmi
+* MEASURE
 .control
 let vdet = vector(7)
 let gain = vector(7)

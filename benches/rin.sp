@@ -1,19 +1,20 @@
 * rin: input resistance and loop gain of gusmir_cmi by .tf (design review R9)
-* At the operating point of 10 nA (and, as figures for R2, of 2 nA and 200 nA), .tf gives
-* R_in = dV(IN)/dI and dV(GP)/dI for the photocurrent I; P1's well is on IN, so
-* gamma = dV_GP / (dV_GP - dV_IN) is the CMI paper's Eq. 2 gamma (Eq. 3 holds as written).
-* Prints r_in_mohm and gamma at 10 nA (the r_in and gamma rows), gamma_2n and gamma_200n.
-* The photodiode is the bench model: a current source with 5 pF and 1 GOhm in parallel.
+* Prints r_in_mohm and gamma = dV_GP / (dV_GP - dV_IN) at 10 nA (the r_in and gamma rows), and
+* gamma_2n and gamma_200n (R2).
 .options num_threads=1
+* SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n
 xbias VDDA 0 IREF VPED VBN gusmir_bias
+* PHOTODIODE
 Iph DETCOM IN 10n
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
+* DUT, IOUT AT 0.4 V
 Vout IOUT 0 0.4
 xdut VDDA 0 IN IOUT VPED gusmir_cmi
+* MEASURE
 .control
 foreach i 2n 200n 10n
   alter Iph dc=$i

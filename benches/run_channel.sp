@@ -1,15 +1,14 @@
 * run_channel: one code of the whole channel on transistors at the photocurrent iin (make channel)
-* FORCE
-* iin from the command line (make channel IIN=...); the controller flags no code for two
-* conversions after rst_n, so the third conversion gives the first valid code.
+* Prints code, ovf and valid_at_us of the first valid code (the third conversion), and i_analog_ua,
+* the current of Vdd averaged from the first reset release to the third.
 .options num_threads=1
 .param iin=50n tconv={1.6e-12 / iin}
 .csparam tstop={0.7u + 3.6 * (1.15 * tconv + 0.5u)}
+* SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
+* FORCE
 Iph DETCOM IN {iin}
-* PROBE
-* the first valid code; i_analog_ua as the supply bench defines it: the current of Vdd (VDDA and
-* IREF) averaged over whole conversion cycles, here from the first release to the third
+* MEASURE
 .save v(VALID) v(OVF) v(CODEV) v(RST) v(VDDA) i(Vdd)
 .control
 tran 5n $&tstop

@@ -1,12 +1,12 @@
 * supply: analog supply current of the channel at 200 nA, averaged over whole conversions
-* FORCE
-* One source, Vdd, feeds gusmir_channel's VDDA and the bench reference IREF; the photodiode
-* (DETCOM) and the controller (VDIG) have their own and are not counted.
+* Prints i_analog_ua, the current of Vdd (VDDA and IREF) averaged from the first valid pulse to the
+* third, reset included; DETCOM and VDIG are not counted.
 .options num_threads=1
+* SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
+* FORCE
 Iph DETCOM IN 200n
-* PROBE
-* from the first valid pulse to the third: two whole conversion cycles, reset included
+* MEASURE
 .save v(VALID) v(VDDA) i(Vdd)
 .control
 tran 5n 50u

@@ -5,17 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {gusmir_bias: bias bank of the GUSMIR channel.
-The bench current IREF = 200 nA enters at IREF and returns to VSSA through the stacked
-diodes MB0C over MB0; VBN is MB0's gate: an nfet_01v8 W = 2, L = 4 (the unit) on VBN sinks
-200 nA, so comparator sinks are counted in units. MS1..MS10 (ten units in series on VBN)
-make IREF/10 = 20 nA; MPA/MPB copy it 1:1 into six parallel unit diodes MD1..MD6, whose gate
-VPED sets the CMI's pedestal stack (ten units in series): I_x = 20 nA / (6 x 10), about
-0.33 nA, 0.4 nA as simulated (drain-voltage effect of the stack). Counts of equal units, not
-widths, set every ratio: the kit's narrow-width effect makes width ratios unreliable in weak
-inversion. The pedestal sets the CMI's loop gain (see gusmir_cmi).
-Current: 200 nA (IREF) + 20 nA + 20 nA = 0.24 uA at every input (budget 0.60 uA).
-Ports, in order: VDDA VSSA IREF VPED VBN.} -40 -1000 0 0 0.3 0.3 {}
+T {gusmir_bias: bias bank} -40 -1000 0 0 0.4 0.4 {}
+T {reference diode} 140 -600 0 0 0.3 0.3 {}
+T {20 nA copy} 420 -640 0 0 0.3 0.3 {}
+T {IREF / 10 sink} 700 -280 0 0 0.3 0.3 {}
+T {pedestal diodes} 700 -10 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -700 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 -670 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} 0 -640 0 0 {name=p3 lab=IREF}
@@ -26,30 +20,29 @@ C {devices/lab_pin.sym} 220 -530 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l3 lab=VBN}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l4 lab=VSSA}
-T {MB0C 8/1: diode stacked on MB0 so that IREF and VBN are separate
-nets; wide and short for a low V_GS (IREF about 0.4 V above VBN).} 260 -540 0 0 0.2 0.2 {}
+T {MB0C 8/1: wide and short for a low V_GS,
+IREF about 0.4 V above VBN.} 260 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -350 0 0 {name=MB0 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -380 0 1 {name=l5 lab=VBN}
 C {devices/lab_pin.sym} 180 -350 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 220 -320 0 1 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l8 lab=VSSA}
-T {MB0 2/4: the unit. Reference diode at 200 nA, V_GS about 0.58 V at tt.
-Long enough to match the comparator's unit sinks (L = 4).} 260 -390 0 0 0.2 0.2 {}
+T {MB0 2/4: the unit; L = 4 to match
+the comparator's unit sinks.} 260 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 1 {name=MPA L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -530 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l10 lab=PD}
 C {devices/lab_pin.sym} 580 -470 0 0 {name=l11 lab=PD}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l12 lab=VDDA}
-T {MPA 4/4: diode taking the stack's 20 nA; regular V_T keeps
-V_SG near 0.8 V, far from the off state at ff, 70 C.} 420 -580 0 0 0.2 0.2 {}
+T {MPA 4/4: regular V_T, V_SG near 0.8 V,
+clear of the off state at ff, 70 C.} 420 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l14 lab=PD}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l15 lab=VPED}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l16 lab=VDDA}
-T {MPB 4/4: 1:1 copy of MPA (separate instance) into MD1..MD6.} 860 -540 0 0 0.2 0.2 {}
-T {MS1..MS10 2/4: ten units in series on VBN act as one device of L = 40,
-sinking IREF / 10 = 20 nA into MPA (simulated 20.2 to 20.9 nA over corners).} 200 -270 0 0 0.2 0.2 {}
+T {MPB 4/4: 1:1 copy of MPA.} 860 -540 0 0 0.2 0.2 {}
+T {MS1..MS10 2/4: ten units in series for IREF / 10 = 20 nA.} 200 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MS1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=ls1d lab=s1}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=ls1g lab=VBN}
@@ -100,8 +93,8 @@ C {devices/lab_pin.sym} 2020 -180 0 1 {name=ls10d lab=PD}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=ls10g lab=VBN}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=ls10s lab=s9}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=ls10b lab=VSSA}
-T {MD1..MD6 2/4: six unit diodes in parallel (separate instances) take MPB's 20 nA;
-their gate VPED drives the CMI's ten-unit pedestal stack: 20 nA / 60 per unit of stack.} 200 0 0 0 0.2 0.2 {}
+T {MD1..MD6 2/4: six units in parallel for I_x = 20 nA / 60
+in the CMI's ten-unit stack, about 0.4 nA.} 200 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MD1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=ld1d lab=VPED}
 C {devices/lab_pin.sym} 180 100 0 0 {name=ld1g lab=VPED}

@@ -85,3 +85,5 @@ list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the sp
 
 - doc/design_review.rst: each design-review finding, its severity, and the test or run that covers it.
 - doc/failures.md: design failures met on the way, with cause and fix.
+- doc/cells.md: how each xschem leaf works, its ports and the reasons behind its sizes.
+- doc/benches.md: how each bench deck works and what it prints.

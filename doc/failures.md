@@ -33,9 +33,44 @@ temperature and supply after the deck, where the last value wins.
 cannot take another measure's result as a bound. Fix: the measures run in the deck's .control block,
 where `$&t_a` passes the value.
 
-## cmi_stability is missed: the CMI loop rings (design review R12)
+## cmi_stability was missed: the CMI loop rang (design review R12)
 
-cmistep at tt (signoff sim cmistep, 2026-12-22): I_OUT overshoots 32.1% at 2 nA, 58.7% at 20 nA and 51.1% at 200 nA after a +10% or
--10% light step, against 25% (ss 58.2%, ff 58.3% worst). Cause: the 5 pF detector and the cell's inner
-nodes give complex closed-loop poles, and 1 - gamma near 0.04 adds little damping. No attempt at a fix
-has been made yet; the row stays on signoff/pending.
+cmistep at tt (signoff sim cmistep, 2026-12-22, on the landed cell): I_OUT overshot 32.1% at 2 nA,
+58.7% at 20 nA and 51.1% at 200 nA after a +10% or -10% light step, against 25% (ss 58.2%, ff 58.3%).
+Cause: the 5 pF detector and the cell's inner nodes give complex closed-loop poles, and 1 - gamma near
+0.04 adds little damping. The damping term of the loop's characteristic polynomial is
+tau_d (1 - gamma) + tau_X1 + tau_GP against tau_d (tau_X1 + tau_GP) for its square (tau = C / gm at
+each node, all proportional to 1 / I in weak inversion), so capacitance at X1 damps at every current.
+Fix: a 6 x 28 x 28 um MIM capacitor (9.5 pF) from X1 to VSSA, drawn over the devices, with the larger
+mirror gates of R13 (another 7 pF on X1). Trial capacitor sizes, on trial netlists through signoff sim
+cmistep at tt and ff (build/try, not kept): 2 units 25.5 / 27.0%, 3 units 20.4 / 21.6%, 4 units
+16.0 / 17.3%, 6 units 10.0 / 11.5%. Now 10.0, 8.4 and 11.5% at tt, ss and ff (signoff sim cmistep,
+schematic, 2026-12-22).
+
+## The detector swings further on a 2 to 200 nA step since the damping (design review R15)
+
+cmistep's vin_step_mv, the largest |V(DETCOM) - V(IN)| over a 2 to 200 nA step and back: 274 mV on
+the landed cell, 392 to 418 mV with the damping capacitor of 2 to 4 units and 401 mV with 6 (tt, trial
+netlists, signoff sim cmistep, 2026-12-22). Cause: after the step P1 carries the whole step until X1,
+now about 16 pF, has charged and N2 pulls GP down; IN rises until P1 alone conducts 200 nA from a GP
+still at the 2 nA level. The capacitor's size moves it little; the gate area on X1 sets it. Not fixed:
+a clamp or a faster path to GP is open work, and the first valid code after a step is the next issue's
+step bench. The figure is recorded in doc/corners.md and the review table.
+
+## gain_dev over mismatch: three attempts, still at 0.5% (design review R13)
+
+gain_dev, the largest deviation of I_OUT / I_IN from 2 to 200 nA from its 50 nA value, over 50
+mismatch samples, against 0.5%. Cause: the mirror units leave weak inversion towards 200 nA, so gm / I
+falls with current and each unit's threshold mismatch turns into a current-dependent gain. The pMOS
+output pair dominates: pfet_01v8 loses a third of its gm / I from 2 to 200 nA at W / L = 25 (gm / I
+27.4 against 18.0 per volt at tt, from a trial deck of diode-connected devices).
+Every attempt ran detbias over 50 samples through signoff sim on trial netlists (2026-12-22):
+1. N1 to N3 16/2.5 with lvt self-cascodes 60/0.5, P3D/P3 32/1.25 with lvt cascodes: worst 2.41% (ss),
+   from 3.56% on the landed cell; P3 100/1: 1.17%; P3 200/1: 0.86%.
+2. P3D/P3 400/1 (400 um2, gm / I 29.3 to 24.0), lvt cascodes 40/2, N1 to N3 20/7 with lvt
+   self-cascodes 150/1: 0.43, 0.50 and 0.41% at tt, ss and ff on the schematics. Short lvt cascodes
+   (L = 0.15, 0.5) or large cascode junctions added a systematic 0.3 to 1% at ff, 70 C.
+3. P1 and P2 doubled (7/10 and 8/10, two fingers) for R14, then N1 to N3 28/10: 0.46 to 0.54% (tt to
+   ss); the sample-to-sample spread (sigma 0.11%) now decides.
+With the bias bank extracted, `make mismatch` reads 0.60% (ss, sample 39) on the design of attempt 2
+with P1 and P2 doubled. The row stays on signoff/pending with these attempts.

@@ -1,0 +1,147 @@
+# Benches
+
+How each bench deck in benches/ works. The decks carry only a title line, the figures they print
+and group labels; the method is here.
+
+## Common to all decks
+
+The first line is the title; ngspice ignores it. The runner, `signoff sim` or scripts/run_deck.sh,
+supplies the models, temperature, seed and vdd of the corner. The decks set no supply of their own,
+and scripts/run_deck.sh repeats the corner's temperature and vdd after the deck (design review R17).
+
+The photodiode is a bench model: a current source with 5 pF and 1 GOhm in parallel, between DETCOM
+and IN. DETCOM is its own source at the VDDA level. The 1 GOhm shunt adds its noise; the current
+source is ideal. In the CMI benches IOUT is held at 0.4 V, the middle of VINT's ramp.
+
+## channel_fixture.inc
+
+What the channel benches share around gusmir_channel and the controller. Vdd feeds VDDA and the bench
+reference IREF = 200 nA. DETCOM (the photodiode's cathode) and VDIG (the controller's digital supply)
+have their own sources. VTH = 0.8 V comes from the bench. CLK is 20 MHz; rst_n is low for the first
+200 ns. The deck that includes the fixture defines the photocurrent Iph, from DETCOM into IN.
+
+## ctrl_cosim.inc
+
+The controller (rtl/gusmir_ctrl.sv) in a channel bench, through d_cosim. The deck needs `.param vdd`;
+`make rtl` compiles the controller (iverilog -g2012 -o build/rtl/gusmir_ctrl_cosim.vvp
+rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv).
+
+Ports: VDD is the supply level, for the port list only; the bridges use the parameter vdd. CLK, RSTN
+and CMP are analog inputs with their threshold at vdd/2 and no hysteresis band (in_low = in_high).
+RST, RSTB, VALID and OVF are analog outputs at 0 or vdd. CODEV is the code as a voltage,
+CODEV = sum code[i] * 2^i volts (0 to 32767 V).
+
+Bit order of d_cosim's bracket lists, measured with a probe module (ngspice-45, Icarus 13): the first
+element of a list is the most significant bit of the Verilog vector and the last is bit 0, as in a
+Verilog concatenation. So [dcmp drstn dclk] is in_v = {cmp, rst_n, clk}, and the output list runs
+from out_v[18] = rst_int down to out_v[0] = code[0]:
+out_v = {rst_int, rst_int_b, valid, ovf, code[14:0]}.
+
+rst_int = rst_q | ~rst_n is repeated outside the co-simulator. d_cosim outputs 0 at the operating
+point, since it starts with the transient; without these gates RST would be low and the integrator
+would float in the operating point while RSTN is low. In the transient they change nothing.
+
+Delays: the XSPICE bridges and d_cosim default to 1 ns each. All are set to 10 ps, so RST and RSTB
+follow CLK by about 40 ps (adc_bridge, d_cosim, gate, dac_bridge), and VALID, OVF and CODEV by about
+30 ps.
+
+## channel
+
+The whole channel on transistors with its controller. The photocurrent is 50 nA from the operating
+point. A latch on VALID (SEL) steps it to 200 nA at the first valid code. The controller flags no code
+for two conversions after rst_n. code_50n is the first valid code. code_200n is the fourth code after
+the step, once the CMI loop has settled from it. code_200n_first, the first code after the step, is
+the light-step case of design review R15 (see doc/failures.md, "The channel's code ratio read 3.64").
+
+## run_channel
+
+One code of the whole channel at the photocurrent iin, given on the command line
+(`make channel IIN=...`). The controller flags no code for two conversions after rst_n, so the third
+conversion gives the first valid code. i_analog_ua is measured as in the supply bench: the current of
+Vdd (VDDA and IREF) averaged over whole conversion cycles, here from the first release of the reset
+to the third.
+
+## supply
+
+One source, Vdd, feeds gusmir_channel's VDDA and the bench reference IREF. The photodiode (DETCOM)
+and the controller (VDIG) have their own and are not counted. The average runs from the first valid
+pulse to the third: two whole conversion cycles, reset included. The measures run in the .control
+block, since a .meas line cannot take another measure's result as a bound (doc/failures.md).
+
+## detbias
+
+DC operating points at 2, 5, 10, 20, 50, 100 and 200 nA. det_bias_mv is the largest
+|V(DETCOM) - V(IN)| (the det_bias row). gain_dev_pct is the largest deviation of I_OUT / I_IN from its
+value at 50 nA (design review R1); I_IN is the current that enters IN, the photocurrent plus the
+shunt's V_det / 1 GOhm. vds_min_mv is the smallest V_DS of the mirror units N1, N2 and N3 (design
+review R4).
+
+## rin
+
+At the operating point of 10 nA, and for R2 at 2 nA and 200 nA, .tf gives R_in = dV(IN)/dI and
+dV(GP)/dI for the photocurrent I. P1's well is on IN, so gamma = dV_GP / (dV_GP - dV_IN) is the CMI
+paper's Eq. 2 gamma, and Eq. 3 holds as written.
+
+## noise
+
+.noise gives the spectral density S(f) of the output current, 1 Hz to 10 MHz, read through a 1-Ohm
+transresistance (Hout). A conversion at 2 nA integrates for T = 800 us, which weights the spectrum by
+sinc^2(pi f T). The input-referred rms current over T is
+sigma_I = sqrt( integral S(f) sinc^2(pi f T) df ) / G, with G = I_OUT / I_IN at 2 nA. The deck
+prints noise_pct = 100 sigma_I / 2 nA (the noise row), with the spectrum integrated by trapezoids.
+Options: sparse, because KLU does not run .noise; itl1 and itl6, because the operating point of
+.noise needs more iterations than ngspice gives by default.
+
+## cmistep
+
+The photocurrent steps from I to 1.1 I at W and back to I at 2 W, with 10 ns edges, for I = 2, 20 and
+200 nA. W = 4.8 pC / I (2.4 ms at 2 nA, 24 us at 200 nA) holds several periods of the loop's ringing.
+The overshoot is taken past the value at the end of each step's window, in % of the step.
+Istep is the light step of design review R15: off (big = 0) during the +-10% steps; in the last run
+(big = 1, I = 2 nA) it steps the light from 2 to 200 nA at 50 us and back to 2 nA at 300 us, and
+vin_step_mv is the largest |V(DETCOM) - V(IN)| from 40 us to 1.5 ms.
+
+## cmpoffset
+
+The DC trip point of INP, where OUT crosses vdd/2, minus VTH = 0.8 V. A trip outside the sweep
+(VTH +-40 mV) fails the measure. The comparator's delay and current are in cmpdelay: ngspice-45 in
+batch mode lost the .meas results of a deck holding both .dc and .tran, so DC and transient are kept
+apart.
+
+## cmpdelay
+
+INP is VINT at 200 nA into 2 pF: a ramp of 0.1 V/us from 0 V. cmp_delay_ns runs from INP crossing
+VTH = 0.8 V to OUT crossing vdd/2, offset included. i_cmp_ua is the comparator's own supply current,
+inverter included, averaged over the ramp from 0 V to VTH + 20 mV (the whole integration and the
+decision); Vcmp feeds the comparator alone, and the bias bank and IREF sit on VDDB at the same
+voltage. cin_ff is the charge that INP draws from 0 V to VTH, over VTH: the comparator's share of the
+load on VINT (budget 30 fF for all of VINT). Cload, 2 fF, is the controller's synchroniser input,
+about one standard-cell gate.
+
+## leak
+
+The reset is released (RST low, RSTB at vdd) and vhold holds VINT at VTH = 0.8 V. The current that
+vhold supplies is what the integrator takes from I_OUT during a conversion: M_RST's off-state
+subthreshold current and junctions, M_DUM's junctions and channel. ngspice puts gmin (default
+1e-12 S) across every junction, 0.8 pA a junction at 0.8 V, which silicon does not have. i_leak_pa is
+taken with gmin = 1e-15 S; i_leak_gmin_pa repeats it with the default gmin, as the channel benches
+see it.
+
+## integ_inject
+
+Three copies of the integrator share one reset: RST is high from 0 to trel, then falls to 0 in tedge
+while RSTB rises to vdd (RSTB's edge late by tskew).
+
+- xa, 50 nA into VINT (a mid-range conversion). inj_mv is the step of VINT at release: VINT just
+  before release (the I R_on of M_RST in reset) subtracted from the ramp 100 to 300 ns after release,
+  extrapolated back to the middle of the edge. It is negative when M_RST's channel electrons
+  outweigh what M_DUM takes back. Budget +-2 mV. c_vint_pf = 50 nA / ramp slope: C_INT plus every
+  parasitic on VINT (wire load, M_DUM's channel, junctions and overlaps). c_int_pf is C_INT alone, as
+  the kit's model sets it at this corner; ngspice reports it with the instance's m=4 applied.
+- xb, no current. inj_dark_mv is the same step with nothing else moving VINT.
+- xc, 250 nA into VINT (200 nA plus margin; the CMI output keeps sourcing in reset), from
+  VINT = vdd, the worst case after an overflow. vint_reset_mv is VINT at the end of the 400 ns reset;
+  it must have settled to a few mV above VSSA.
+
+The deck is not in a signoff configuration; run it with
+`scripts/run_deck.sh benches/integ_inject.sp CORNER VDD TEMP`.
