@@ -13,7 +13,7 @@ LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rtl channel mismatch core drc lvs pex test clean
+.PHONY: all netlists rtl channel mismatch core drc lvs pex pngs test clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -80,6 +80,13 @@ drc lvs: core netlists
 
 pex: core netlists
 	signoff extract signoff/gusmir.toml $(DRAWN)
+
+# Small PNGs of the drawn leaves for the documents (doc/img, committed): KLayout in batch with
+# the kit's layer colours.
+pngs: core
+	@mkdir -p doc/img
+	for c in $(DRAWN); do QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r scripts/layout_png.py \
+	  -rd gds=build/layout/$$c.gds -rd png=doc/img/$${c}_layout.png || exit 1; done
 
 # CI's command: every check of the drawn leaves' configurations and of the channel's, after the
 # pending list it is judged against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
