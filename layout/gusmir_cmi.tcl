@@ -1,16 +1,19 @@
 # gusmir_cmi: CMI input cell, drawn in Magic on sky130A. Units are um.
 # Ports, in order: VDDA VSSA IN IOUT VPED. GP and X1 are labelled too, for the benches.
-# Matching, common centroid in each group:
-#   P1/P2: A | D B B D | A. A = one P1 finger in its own n-well on IN; B = P2 in a VDDA well.
-#   N1/N2/N3: D A | B C C B | A D (A = N1, B = N2, C = N3). The lvt cascodes in the same
-#   order, three fingers a group: D A B C C B A D.
-#   P3D/P3: 20 finger pairs, (A B B A) x 5 between two dummies (A = P3D, B = P3).
+# Matching, common centroid in each group; two rows of a group are mirror images or copies:
+#   P1/P2: A | D B B D | A in two rows. A = one P1 finger in an n-well on IN, the left and
+#   right wells span both rows; B = P2 in a VDDA well. P1 4 corners, P2 4 middle fingers.
+#   N1/N2/N3: D A | B C C B | A D over D C | B A A B | C D (A = N1, B = N2, C = N3).
+#   The lvt cascodes: D A B C C B A D, three fingers a group.
+#   P3D/P3: D (A B B A) x 5 D over D (B A A B) x 5 D, finger pairs share a drain
+#   (A = P3D, B = P3): 20 fingers of each a row.
 #   P3DC/P3C: D A B B A D (A = P3DC, B = P3C).
 # Dummies have every terminal on the rail (nfet VSSA, pfet VDDA); LVS drops them.
 # CD: six 28 x 28 MIM units on one met3 plate (VSSA), top plates on met4 (X1), over the devices.
-# Rows, bottom up: ptap; N1-N3; ptap; N1C-N3C; ptap; MX1-MX10; P1/P2; n-well: ntap,
-# P3DC/P3C, ntap, P3D/P3, ntap. Wiring: li strips, met1 tracks, met2 risers.
-# gamma at 10 nA, extracted, 50 samples: 0.953 to 0.960 at tt; 0.950 to 0.962 over tt, ss, ff.
+# Rows, bottom up: ptap; N1-N3 a, X1 bar, N1-N3 b; ptap; N1C-N3C; ptap; MX1-MX10;
+# P1/P2 a, ntaps, P1/P2 b; n-well: ntap, P3DC/P3C, ntap, P3D/P3 a, ntap, P3D/P3 b, ntap.
+# Wiring: li strips, met1 tracks, met2 risers.
+# gamma at 10 nA, extracted, 50 samples: 0.951 to 0.958 at tt; 0.948 to 0.960 over tt, ss, ff.
 
 drc off
 proc f {v} {format %.3f $v}
@@ -105,39 +108,52 @@ load gusmir_cmi
 set xc 34.7            ;# centre line of the matched groups
 set XR 68.2            ;# right edge
 set yr1 0.3            ;# ptap, VSSA
-set yN 1.6             ;# N1-N3, W 10
-set yX 12.2            ;# X1 bar of N1-N3
-set yr2 13.1           ;# ptap, VSSA
-set yL 14.4            ;# N1C-N3C, W 25
-set yXL 40.0           ;# X1 bar of N1C-N3C
-set yr3 40.9           ;# ptap, VSSA
-set yM 41.6            ;# MX stack, W 2
-set yV 44.2            ;# VPED bar
-set yG 45.7            ;# GP bar
-set yP 46.3            ;# P1 W 3.5, P2 W 4
-set yt1 51.6           ;# ntaps: IN wells, VDDA well
-set yt2 54.1           ;# ntap, VDDA
-set yO1 54.95          ;# GO bar of P3DC/P3C
-set yC 55.55           ;# P3DC/P3C, W 20
-set yt3 76.85          ;# ntap, VDDA
-set yQ 78.15           ;# P3D/P3, W 20
-set yO2 98.75          ;# GO bar of P3D/P3
-set yt4 99.6           ;# ntap, VDDA
+set yNa 1.6            ;# N1-N3 row a, W 10
+set yX 12.2            ;# X1 bar of N1-N3, both rows
+set yNb 12.8           ;# N1-N3 row b
+set yr2 24.1           ;# ptap, VSSA
+set yL 25.4            ;# N1C-N3C, W 25
+set yXL 51.0           ;# X1 bar of N1C-N3C
+set yr3 51.9           ;# ptap, VSSA
+set yM 52.6            ;# MX stack, W 2
+set yV 55.2            ;# VPED bar
+set yGa 56.7           ;# GP bar of P row a
+set yPa 57.3           ;# P1 W 3.5, P2 W 4, row a
+set ytm 62.6           ;# ntaps: IN wells, VDDA well
+set yPb 63.9           ;# P row b, tops aligned
+set yGb 68.5           ;# GP bar of P row b
+set yt2 70.9           ;# ntap, VDDA
+set yO1 71.75          ;# GO bar of P3DC/P3C
+set yC 72.35           ;# P3DC/P3C, W 20
+set yt3 93.65          ;# ntap, VDDA
+set yQa 94.95          ;# P3D/P3 row a, W 20
+set yO2 115.55         ;# GO bar of row a
+set yt4 116.4          ;# ntap, VDDA
+set yQb 117.7          ;# P3D/P3 row b
+set yO3 138.3          ;# GO bar of row b
+set yt5 139.15         ;# ntap, VDDA
 # Every diffusion lies within 15 um of a tap of its own kind (LU.2, LU.3).
 
 # --- substrate taps, VSSA; joined on the left
 foreach y [list $yr1 $yr2 $yr3] {tap psd psc 0.2 [expr {$XR-0.2}] $y}
 m1v 0.6 [expr {$yr1-0.15}] [expr {$yr3+0.15}]
 
-# --- N1/N2/N3, 10/7 a finger, 140 um2 a device for matching: D A | B C C B | A D
-set N1 {VSSA VSSA Y1}
-set N2 {Y2 VSSA Y3 VSSA Y2}
-set N3 {Y1 VSSA VSSA}
-row N ndiff ndc "" [expr {$xc - [width 7 $N1 $N2 $N3]/2}] $yN 10 7 VSSA $N1 $N2 $N3
-rail N VSSA $yN $yr1
-dums N 7 $yN [expr {$yN-0.5}]
-gates N 7 [expr {$yN+10}] $yX
-trk N Y1 9.5; trk N Y2 10.3; trk N Y3 11.1
+# --- N1/N2/N3, 10/7 a finger, 280 um2 a device for matching: two rows, cross-coupled
+set xN [expr {$xc - [width 7 {VSSA VSSA Y1} {Y2 VSSA Y3 VSSA Y2} {Y1 VSSA VSSA}]/2}]
+# row a: gates up to the X1 bar, dummies below; row b: gates down, dummies above
+foreach {r y yg yd yc a c} [list Na $yNa [expr {$yNa+10}] $yNa [expr {$yNa-0.5}] Y1 Y3 \
+                                 Nb $yNb $yNb [expr {$yNb+10}] [expr {$yNb+10.5}] Y3 Y1] {
+  row $r ndiff ndc "" $xN $y 10 7 VSSA [list VSSA VSSA $a] [list Y2 VSSA $c VSSA Y2] [list $a VSSA VSSA]
+  dums $r 7 $yd $yc
+  gates $r 7 $yg $yX
+}
+rail Na VSSA $yNa $yr1
+rail Nb VSSA [expr {$yNb+10}] $yr2
+set xY1 [lindex $T(Na,Y1) 0]; set xY2 [lindex $T(Na,Y2) 0]; set xY3 [lindex $T(Na,Y3) 0]
+foreach r {Na Nb} {
+  set y [set y$r]
+  trk $r Y1 [expr {$y+7.9}] $xY1; trk $r Y2 [expr {$y+8.7}] $xY2; trk $r Y3 [expr {$y+9.5}] $xY3
+}
 
 # --- N1C/N2C/N3C lvt, 25/1 a finger, S 150 with the lower V_T: D A B C C B A D, 3 fingers a group
 set L [list {VSSA VSSA} {Y1 X1 Y1 X1} {Y2 GP Y2 GP} {Y3 GO Y3 GO Y3 GO Y3} \
@@ -150,15 +166,16 @@ gates L 1 [expr {$yL+25}] $yXL
 set xX1 66.0
 R poly [lindex $G(L) end] [expr {$yXL-0.25}] 57.3 [expr {$yXL+0.25}]
 foreach y [list $yX $yXL] {pcon 57.0 $y; m1h $y 56.84 [expr {$xX1+0.16}]; v1 $xX1 $y}
-# Y1..Y3 risers, bottom drains to cascode sources
-set xY1 [lindex $T(N,Y1) 0]; set xY2 [lindex $T(N,Y2) 0]; set xY3 [lindex $T(N,Y3) 0]
-trk L Y1 15.1 $xY1; trk L Y2 15.9 $xY2; trk L Y3 16.7 $xY3
-foreach {x y1 y2} [list $xY1 9.5 15.1 $xY2 10.3 15.9 $xY3 11.1 16.7] {
-  v1 $x $y1; v1 $x $y2; m2v $x $y1 $y2
+# Y1..Y3 risers, drains of both rows to the cascode sources
+foreach {n x d} [list Y1 $xY1 7.9 Y2 $xY2 8.7 Y3 $xY3 9.5] {
+  set y2 [expr {$yL+$d-7.2}]
+  trk L $n $y2 $x
+  v1 $x [expr {$yNa+$d}]; v1 $x [expr {$yNb+$d}]; v1 $x $y2; m2v $x [expr {$yNa+$d}] $y2
 }
 set xGO [lindex $T(L,GO) 0]
-trk L X1 37.1 $xX1; trk L GP 37.9 $xc; trk L GO 38.7
-v1 $xX1 37.1; v1 $xc 37.9; v1 $xGO 38.7
+set yLX [expr {$yL+22.7}]; set yLP [expr {$yL+23.5}]; set yLO [expr {$yL+24.3}]
+trk L X1 $yLX $xX1; trk L GP $yLP $xc; trk L GO $yLO
+v1 $xX1 $yLX; v1 $xc $yLP; v1 $xGO $yLO
 
 # --- MX1..MX10, bias-bank units 2/4, ten in series from VSSA to GP: I_x about 0.4 nA
 isl M ndiff ndc "" 2.2 $yM 2 4 VSSA {VSSA px1 px2 px3 px4 px5 px6 px7 px8 px9 GP}
@@ -169,34 +186,42 @@ pcon 1.3 $yV; m1h $yV 0 1.46
 set xGPm [lindex $T(M,GP) 0]; set yGPm [expr {$yM+1}]
 mc $xGPm $yGPm; m1h $yGPm [expr {$xc-0.16}] [expr {$xGPm+0.16}]; v1 $xc $yGPm
 
-# --- P1 3.5/10, P2 4/10 a finger, L 10 for little DIBL: A | D B B D | A
+# --- P1 3.5/10 x 4, P2 4/10 x 4: 140 and 160 um2 for matching, L 10 for little DIBL.
+# A | D B B D | A in two rows, one ntap row between them; GP bars outside, joined on met2
 set xB [expr {$xc - 20.85}]
 set xA1 [expr {$xB - 12.34}]; set xA2 [expr {$xB + 41.7 + 1.66}]
-isl P pdiff pdc "" $xA1 $yP 3.5 10 VDDA {IN X1}
-isl P pdiff pdc "" $xB $yP 4 10 VDDA {VDDA VDDA GP VDDA VDDA}
-isl P pdiff pdc "" $xA2 $yP 3.5 10 VDDA {X1 IN}
-foreach {x1 x2} [list $xA1 [expr {$xA1+10.68}] $xB [expr {$xB+41.7}] $xA2 [expr {$xA2+10.68}]] {
-  R nwell [expr {$x1-0.18}] [expr {$yG-0.5}] [expr {$x2+0.18}] [expr {$yt1+0.6}]
+foreach {r y1 y2} [list Pa $yPa $yPa Pb [expr {$yPb+0.5}] $yPb] {
+  isl $r pdiff pdc "" $xA1 $y1 3.5 10 VDDA {IN X1}
+  isl $r pdiff pdc "" $xB $y2 4 10 VDDA {VDDA VDDA GP VDDA VDDA}
+  isl $r pdiff pdc "" $xA2 $y1 3.5 10 VDDA {X1 IN}
+  rail $r IN [expr {$r eq "Pa" ? $y1+3.5 : $y1}] $ytm
+  rail $r VDDA [expr {$r eq "Pa" ? $y2+4 : $y2}] $ytm
 }
-tap nsd nsc $xA1 [expr {$xA1+10.68}] $yt1 0
-tap nsd nsc $xA2 [expr {$xA2+10.68}] $yt1 0
-tap nsd nsc $xB [expr {$xB+41.7}] $yt1; m1h $yt1 0.45 $xB
-rail P IN [expr {$yP+3.5}] $yt1
-rail P VDDA [expr {$yP+4}] $yt1
-dums P 10 [expr {$yP+4}] [expr {$yP+4.5}]
-gates P 10 $yP $yG
-liv $xc [expr {$yG-0.165}] $yP; pcon $xc $yG; v1 $xc $yG; m2v $xc 37.9 $yG  ;# GP
-set yIN [expr {$yP+0.7}]; set yX1P [expr {$yP+2.1}]
-trk P IN $yIN 0.16; trk P X1 $yX1P $xX1; v1 $xX1 $yX1P
-m2v $xX1 $yX $yX1P     ;# X1 riser
+foreach {x1 x2} [list $xA1 [expr {$xA1+10.68}] $xB [expr {$xB+41.7}] $xA2 [expr {$xA2+10.68}]] {
+  R nwell [expr {$x1-0.18}] [expr {$yGa-0.5}] [expr {$x2+0.18}] [expr {$yGb+0.5}]
+}
+tap nsd nsc $xA1 [expr {$xA1+10.68}] $ytm 0
+tap nsd nsc $xA2 [expr {$xA2+10.68}] $ytm 0
+tap nsd nsc $xB [expr {$xB+41.7}] $ytm; m1h $ytm 0.45 $xB
+dums Pa 10 [expr {$yPa+4}] [expr {$yPa+4.5}]
+dums Pb 10 $yPb [expr {$yPb-0.5}]
+gates Pa 10 $yPa $yGa
+gates Pb 10 [expr {$yPb+4}] $yGb
+liv $xc [expr {$yGa-0.165}] $yPa; liv $xc [expr {$yPb+4}] [expr {$yGb+0.165}]
+foreach y [list $yGa $yGb] {pcon $xc $y; v1 $xc $y}
+m2v $xc $yLP $yGb      ;# GP riser
+set yIN [expr {$yPa+0.7}]; set yX1a [expr {$yPa+2.1}]; set yX1b [expr {$yPb+2.6}]
+trk Pa IN $yIN 0.16
+trk Pa X1 $yX1a $xX1; trk Pb X1 $yX1b $xX1; v1 $xX1 $yX1a; v1 $xX1 $yX1b
+m2v $xX1 $yX $yX1b     ;# X1 riser
 
 # --- n-well of the output mirror, VDDA; taps below, between and above the rows
 set xQ [expr {$xc - 28.31}]
-R nwell [expr {$xQ-0.5}] [expr {$yt2-0.6}] [expr {$xQ+57.12}] [expr {$yt4+0.6}]
-foreach y [list $yt2 $yt3 $yt4] {
+R nwell [expr {$xQ-0.5}] [expr {$yt2-0.6}] [expr {$xQ+57.12}] [expr {$yt5+0.6}]
+foreach y [list $yt2 $yt3 $yt4 $yt5] {
   tap nsd nsc [expr {$xQ-0.2}] [expr {$xQ+56.82}] $y; m1h $y 0.45 $xQ
 }
-m1v 0.6 [expr {$yt1-0.15}] [expr {$yt4+0.15}]  ;# VDDA joined on the left
+m1v 0.6 [expr {$ytm-0.15}] [expr {$yt5+0.15}]  ;# VDDA joined on the left
 
 # --- P3DC/P3C lvt 20/2, self-cascodes, long for low DIBL: D A B B A D; gates down to a GO bar
 set C [list {VDDA VDDA} {M3D GO} {M3 IOUT M3} {GO M3D} {VDDA VDDA}]
@@ -205,23 +230,30 @@ rail C VDDA [expr {$yC+20}] $yt3
 dums C 2 [expr {$yC+20}] [expr {$yC+20.5}]
 gates C 2 $yC $yO1
 
-# --- P3D/P3, 20/1 a finger, 400 um2 a device: D (A B B A) x 5 D, pairs share a drain; gates up
-set Q {VDDA VDDA}
-foreach u {A B B A A B B A A B B A A B B A A B B A} {
-  lappend Q [expr {$u eq "A" ? "M3D" : "M3"}] VDDA
+# --- P3D/P3, 20/1 a finger, 800 um2 a device: 40 finger pairs in two rows; gates up
+foreach {r y yt yo pat} [list Qa $yQa $yt3 $yO2 {A B B A} Qb $yQb $yt4 $yO3 {B A A B}] {
+  set Q {VDDA VDDA}
+  for {set k 0} {$k < 5} {incr k} {
+    foreach u $pat {lappend Q [expr {$u eq "A" ? "M3D" : "M3"}] VDDA}
+  }
+  lappend Q VDDA
+  isl $r pdiff pdc "" $xQ $y 20 1 VDDA $Q
+  rail $r VDDA $y $yt
+  dums $r 1 $y [expr {$y-0.5}]
+  gates $r 1 [expr {$y+20}] $yo
 }
-lappend Q VDDA
-isl Q pdiff pdc "" $xQ $yQ 20 1 VDDA $Q
-rail Q VDDA $yQ $yt3
-dums Q 1 $yQ [expr {$yQ-0.5}]
-gates Q 1 [expr {$yQ+20}] $yO2
-foreach y [list $yO1 $yO2] {pcon $xGO $y; v1 $xGO $y}
-m2v $xGO 38.7 $yO2     ;# GO riser
+foreach y [list $yO1 $yO2 $yO3] {pcon $xGO $y; v1 $xGO $y}
+m2v $xGO $yLO $yO3     ;# GO riser
 set xM3D [lindex $T(C,M3D) 0]; set xM3 [lindex $T(C,M3) end]
-trk C M3D 56.4; trk C M3 57.2; trk C GO 73.6 $xGO; trk C IOUT 74.4 [expr {$XR-0.16}]
-trk Q M3D 79.0; trk Q M3 79.8
-v1 $xGO 73.6
-foreach {x y1 y2} [list $xM3D 56.4 79.0 $xM3 57.2 79.8] {v1 $x $y1; v1 $x $y2; m2v $x $y1 $y2}
+set yCO [expr {$yC+18.05}]; set yCI [expr {$yC+18.85}]
+trk C M3D [expr {$yC+0.85}]; trk C M3 [expr {$yC+1.65}]
+trk C GO $yCO $xGO; trk C IOUT $yCI [expr {$XR-0.16}]
+v1 $xGO $yCO
+foreach {n x d} [list M3D $xM3D 0.85 M3 $xM3 1.65] {
+  trk Qa $n [expr {$yQa+$d}]; trk Qb $n [expr {$yQb+$d}]
+  foreach y [list $yC $yQa $yQb] {v1 $x [expr {$y+$d}]}
+  m2v $x [expr {$yC+$d}] [expr {$yQb+$d}]
+}
 
 # --- CD, 6 x 28 x 28 MIM, 9.5 pF damps the loop: one met3 plate on VSSA, met4 top plates on X1
 set cx 1.2; set cy 7.0
@@ -242,10 +274,10 @@ v1 0.6 20.0; v2 0.6 20.0  ;# VSSA to the plate
 # --- ports, in the subcircuit's order; GP and X1 labelled for probes
 set i 0
 foreach {name x1 y1 x2 y2} [list \
-    VDDA 0.45 [expr {$yt4-0.15}] 1.5 [expr {$yt4+0.15}] \
+    VDDA 0.45 [expr {$yt5-0.15}] 1.5 [expr {$yt5+0.15}] \
     VSSA 0.45 [expr {$yr1-0.15}] 1.5 [expr {$yr1+0.15}] \
     IN 0 [expr {$yIN-0.15}] 0.5 [expr {$yIN+0.15}] \
-    IOUT [expr {$XR-0.5}] 74.25 $XR 74.55 \
+    IOUT [expr {$XR-0.5}] [expr {$yCI-0.15}] $XR [expr {$yCI+0.15}] \
     VPED 0 [expr {$yV-0.15}] 0.5 [expr {$yV+0.15}]] {
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   label $name c metal1

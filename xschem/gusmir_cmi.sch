@@ -16,19 +16,19 @@ C {devices/iopin.sym} 0 -870 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} 0 -840 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} 0 -810 0 0 {name=p4 lab=IOUT}
 C {devices/ipin.sym} 0 -780 0 0 {name=p5 lab=VPED}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=P1 L=10 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=P1 L=10 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=l_P1_t lab=IN}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l_P1_g lab=GP}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=l_P1_b lab=X1}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l_P1_w lab=IN}
-T {P1 3.5/10: L = 10 for little DIBL; 12% narrower than P2 to centre V_det
-and hold gamma_200n under 0.97. Own n-well on IN (R9).} 260 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=P2 L=10 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P1 14/10, 4 fingers: 140 um2, sigma(V_det) under 1 mV; L = 10 for little DIBL;
+12% narrower than P2 to centre V_det. Own n-wells on IN (R9).} 260 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=P2 L=10 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -630 0 1 {name=l_P2_t lab=VDDA}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l_P2_g lab=GP}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l_P2_b lab=GP}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l_P2_w lab=VDDA}
-T {P2 4/10: 40 um2 for sigma(V_det) near 1 mV; carries I + I_x.} 660 -680 0 0 0.2 0.2 {}
+T {P2 16/10, 4 fingers: 160 um2 for matching; carries I + I_x.} 660 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -400 0 0 {name=N1C L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l_N1C_t lab=X1}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l_N1C_g lab=X1}
@@ -36,19 +36,19 @@ C {devices/lab_pin.sym} 220 -370 0 1 {name=l_N1C_b lab=Y1}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l_N1C_w lab=VSSA}
 T {N1C 150/1 lvt, 6 fingers: S 150 with the lower V_T,
 V_DS(N1) >= 137 mV at ss 0 C (R4).} 260 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=N1 L=7 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=N1 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l_N1_t lab=Y1}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l_N1_g lab=X1}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l_N1_b lab=VSSA}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l_N1_w lab=VSSA}
-T {N1 20/7, 2 fingers: 140 um2 for matching;
-S = 2.9 keeps gm/I flat to 200 nA (R13).} 260 -290 0 0 0.2 0.2 {}
+T {N1 40/7, 4 fingers: 280 um2 for matching;
+S = 5.7 keeps gm/I flat to 200 nA (R13).} 260 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=N2C L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l_N2C_t lab=GP}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l_N2C_g lab=X1}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l_N2C_b lab=Y2}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l_N2C_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=N2 L=7 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=N2 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l_N2_t lab=Y2}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l_N2_g lab=X1}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l_N2_b lab=VSSA}
@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l_N3C_t lab=GO}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l_N3C_g lab=X1}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l_N3C_b lab=Y3}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l_N3C_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=N3 L=7 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=N3 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=l_N3_t lab=Y3}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l_N3_g lab=X1}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l_N3_b lab=VSSA}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l_N3_w lab=VSSA}
 T {N3C/N3: copy into the output diode.} 1060 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -750 0 0 {name=P3D L=1 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -750 0 0 {name=P3D L=1 W=800 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -780 0 1 {name=l_P3D_t lab=VDDA}
 C {devices/lab_pin.sym} 980 -750 0 0 {name=l_P3D_g lab=GO}
 C {devices/lab_pin.sym} 1020 -720 0 1 {name=l_P3D_b lab=M3D}
@@ -75,10 +75,10 @@ C {devices/lab_pin.sym} 1020 -630 0 1 {name=l_P3DC_t lab=M3D}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l_P3DC_g lab=GO}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l_P3DC_b lab=GO}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l_P3DC_w lab=VDDA}
-T {P3D 400/1, 20 fingers: S = 400 and 400 um2,
+T {P3D 800/1, 40 fingers: S = 800 and 800 um2,
 so gm/I stays flat and matched to 200 nA (R13).
 P3DC 40/2 lvt: self-cascode, long for low DIBL.} 1060 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -750 0 0 {name=P3 L=1 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -750 0 0 {name=P3 L=1 W=800 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -780 0 1 {name=l_P3_t lab=VDDA}
 C {devices/lab_pin.sym} 1380 -750 0 0 {name=l_P3_g lab=GO}
 C {devices/lab_pin.sym} 1420 -720 0 1 {name=l_P3_b lab=M3}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1420 -630 0 1 {name=l_P3C_t lab=M3}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l_P3C_g lab=GO}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l_P3C_b lab=IOUT}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l_P3C_w lab=VDDA}
-T {P3 400/1, P3C 40/2 lvt: copy of P3D/P3DC into IOUT;
+T {P3 800/1, P3C 40/2 lvt: copy of P3D/P3DC into IOUT;
 P3C saturated up to IOUT = VDDA - 0.3 V.} 1460 -700 0 0 0.2 0.2 {}
 T {MX1..MX10 2/4: ten bias-bank units in series on VPED,
 I_x = 20 nA / 60, about 0.4 nA: gamma = I / (I + I_x).} 200 -140 0 0 0.2 0.2 {}
@@ -146,4 +146,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -600 0 0 {name=CD model=cap_mim_m3_1 W=28
 C {devices/lab_pin.sym} 1800 -630 0 0 {name=l_CD_t sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 1800 -570 0 0 {name=l_CD_b sig_type=std_logic lab=VSSA}
 T {CD 6 x 28 x 28 MIM, 9.5 pF, top plate on X1: damps the loop,
-cmistep 14.5% worst against 25% (R12). Drawn over the devices.} 1860 -700 0 0 0.2 0.2 {}
+cmistep 8.7% worst on the schematic against 25% (R12). Drawn over the devices.} 1860 -700 0 0 0.2 0.2 {}

@@ -44,33 +44,46 @@ each node, all proportional to 1 / I in weak inversion), so capacitance at X1 da
 Fix: a 6 x 28 x 28 um MIM capacitor (9.5 pF) from X1 to VSSA, drawn over the devices, with the larger
 mirror gates of R13 (another 7 pF on X1). Trial capacitor sizes, on trial netlists through signoff sim
 cmistep at tt and ff (build/try, not kept): 2 units 25.5 / 27.0%, 3 units 20.4 / 21.6%, 4 units
-16.0 / 17.3%, 6 units 10.0 / 11.5%. Now 10.0, 8.4 and 11.5% at tt, ss and ff (signoff sim cmistep,
-schematic, 2026-12-22).
+16.0 / 17.3%, 6 units 10.0 / 11.5%. Now 7.1, 6.1 and 8.2% at tt, ss and ff on the extracted cell (signoff sim cmistep,
+2026-12-22).
 
 ## The detector swings further on a 2 to 200 nA step since the damping (design review R15)
 
 cmistep's vin_step_mv, the largest |V(DETCOM) - V(IN)| over a 2 to 200 nA step and back: 274 mV on
 the landed cell, 392 to 418 mV with the damping capacitor of 2 to 4 units and 401 mV with 6 (tt, trial
-netlists, signoff sim cmistep, 2026-12-22). Cause: after the step P1 carries the whole step until X1,
+netlists, signoff sim cmistep, 2026-12-22); 413, 431 and 450 mV at ss, tt and ff on the extracted cell
+once P1/P2 and the mirrors were doubled for R13 and R14 (more gate on GP and X1). Cause: after the step P1 carries the whole step until X1,
 now about 16 pF, has charged and N2 pulls GP down; IN rises until P1 alone conducts 200 nA from a GP
 still at the 2 nA level. The capacitor's size moves it little; the gate area on X1 sets it. Not fixed:
 a clamp or a faster path to GP is open work, and the first valid code after a step is the next issue's
 step bench. The figure is recorded in doc/corners.md and the review table.
 
-## gain_dev over mismatch: three attempts, still at 0.5% (design review R13)
+## gain_dev over mismatch: four attempts, still missed on the extracted cell (design review R13)
 
 gain_dev, the largest deviation of I_OUT / I_IN from 2 to 200 nA from its 50 nA value, over 50
-mismatch samples, against 0.5%. Cause: the mirror units leave weak inversion towards 200 nA, so gm / I
-falls with current and each unit's threshold mismatch turns into a current-dependent gain. The pMOS
-output pair dominates: pfet_01v8 loses a third of its gm / I from 2 to 200 nA at W / L = 25 (gm / I
-27.4 against 18.0 per volt at tt, from a trial deck of diode-connected devices).
-Every attempt ran detbias over 50 samples through signoff sim on trial netlists (2026-12-22):
-1. N1 to N3 16/2.5 with lvt self-cascodes 60/0.5, P3D/P3 32/1.25 with lvt cascodes: worst 2.41% (ss),
-   from 3.56% on the landed cell; P3 100/1: 1.17%; P3 200/1: 0.86%.
-2. P3D/P3 400/1 (400 um2, gm / I 29.3 to 24.0), lvt cascodes 40/2, N1 to N3 20/7 with lvt
-   self-cascodes 150/1: 0.43, 0.50 and 0.41% at tt, ss and ff on the schematics. Short lvt cascodes
-   (L = 0.15, 0.5) or large cascode junctions added a systematic 0.3 to 1% at ff, 70 C.
-3. P1 and P2 doubled (7/10 and 8/10, two fingers) for R14, then N1 to N3 28/10: 0.46 to 0.54% (tt to
-   ss); the sample-to-sample spread (sigma 0.11%) now decides.
-With the bias bank extracted, `make mismatch` reads 0.60% (ss, sample 39) on the design of attempt 2
-with P1 and P2 doubled. The row stays on signoff/pending with these attempts.
+mismatch samples, against 0.5%. On the landed cell it reached 3.56% (ss). Cause: the mirror units leave
+weak inversion towards 200 nA, so gm / I falls with current and each unit's threshold mismatch turns
+into a current-dependent gain. The pMOS output pair is the worst: pfet_01v8 at W / L = 25 loses a third
+of its gm / I from 2 to 200 nA (27.4 against 18.0 per volt at tt, from a trial deck of diode-connected
+devices). Every attempt ran detbias over 50 samples through signoff sim on trial netlists
+(build/try, not kept), 2026-12-22:
+1. N1 to N3 16/2.5 with lvt self-cascodes 60/0.5, P3D/P3 32/1.25 with lvt cascodes: 2.41% (ss);
+   P3 100/1: 1.17%; P3 200/1: 0.86%.
+2. P3D/P3 400/1, lvt cascodes 40/2, N1 to N3 20/7 with lvt self-cascodes 150/1: 0.43, 0.50 and
+   0.41% at tt, ss and ff on the schematics, but 0.66% (tt, sample 35) on the extracted cell in the
+   .ci/run of commit ed7bdb1. Short lvt cascodes (L = 0.15, 0.5) or wide cascode junctions added a
+   systematic 0.3 to 1% at ff, 70 C.
+3. N1 to N3 28/10: 0.46 to 0.54%; the sample-to-sample spread (sigma 0.11%) decided.
+4. Both pairs doubled in area at the same inversion level: P3D/P3 800/1 (40 fingers), N1 to N3 40/7
+   (4 fingers), with P1/P2 doubled for R14: 0.34, 0.36 and 0.43% at tt, ss and ff (sigma 0.066,
+   0.074, 0.046%; schematics), but 0.68, 0.62 and 0.66% on the extracted cell (signoff sim detbias,
+   2026-12-22), with a floor of 0.35 to 0.47% that no sample avoids.
+Cause of that floor, found by swapping device groups between the extracted and the schematic netlist
+(build/try, nominal devices, tt, 2 nA): the lvt self-cascode tops as drawn, six fingers of 25/1 each,
+give N1's leg 0.3% less current at 2 nA than at 50 nA relative to the copies. In the diode leg the top's
+own V_DS is V(X1) - V(Y1), only about 147 mV (5.7 U_T) at 2 nA, because the weakly inverted bottom
+holds X1 at 0.27 V and the self-cascode ratio that keeps vds_min above 100 mV takes 0.13 V of it. Longer
+tops make it worse (0.46% at L = 2, 1.0% at L = 4, tt). The schematic's single nf = 6 instance does not
+show it. Open: the tops need their own gate bias above X1 (a level shift from the signal branch), or
+the bottoms a higher V_GS, which costs the flatness that R13 asks for. The row stays on
+signoff/pending with these attempts.
