@@ -73,9 +73,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@"; cat build/layout/$*.log; exit 1; }
 
 drc lvs: core netlists
+	@mkdir -p build/signoff
 	@for c in $(DRAWN:gusmir_%=%); do \
-	  signoff run signoff/$$c.toml --only $@ --out build/signoff/$$c-$@ | tail -n 4 || exit 1; \
-	  grep -q '"verdict": *"FAIL' build/signoff/$$c-$@/report.json && exit 1; true; \
+	  signoff run signoff/$$c.toml --only $@ --out build/signoff/$$c-$@ > build/signoff/$$c-$@.log 2>&1; \
+	  tail -n 3 build/signoff/$$c-$@.log; \
+	  python3 -c 'import json, sys; r = json.load(open(sys.argv[1])); \
+	    sys.exit(0 if r["checks"][sys.argv[2]]["status"] == "pass" else "$@ of " + sys.argv[1] + ": not passed")' \
+	    build/signoff/$$c-$@/report.json $@ || exit 1; \
 	done
 
 pex: core netlists

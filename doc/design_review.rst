@@ -3,8 +3,10 @@ GUSMIR design review table
 
 Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17)
 and of the second review of the plan (case P1), with its severity, the fix, and the test or run that
-covers it now. "Not covered" is said plainly where nothing does yet. Figures name their run: all are
-``signoff sim signoff/gusmir.toml BENCH --corner C`` on the schematics, 2026-12-22, unless stated.
+covers it now. "Not covered" is said plainly where nothing does yet. Figures name their run: unless
+stated, they come from the ``.ci/run`` of commit 6ecc3bc on a clean clone (2026-12-22), where the CMI
+cell, the bias bank and the comparator are extracted from their layouts and the integrator is a
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -19,14 +21,14 @@ covers it now. "Not covered" is said plainly where nothing does yet. Figures nam
      - Output gain tied to gamma
      - high
      - The pedestal that sets gamma flows in P2 only; the output path N3, P3D, P3 is unit copies.
-     - detbias ``gain_dev_pct``, project row gain_dev (at most 0.5%): 0.10, 0.09, 0.12% at tt, ss, ff,
-       nominal devices. Over mismatch see R13.
+     - detbias ``gain_dev_pct``, project row gain_dev (at most 0.5%, 50 samples): 0.68% (tt), unmet and
+       pending; see R13.
    * - R2
      - No named mechanism sets gamma below 0.97
      - high
      - Pedestal I_x of about 0.4 nA through P2 alone: gamma = I / (I + I_x); named in the CMI schematic.
-     - rin ``gamma`` (row gamma, 50 samples): 0.952 to 0.962 (tt), 0.954 to 0.964 (ss), 0.949 to
-       0.959 (ff); ``gamma_2n`` and ``gamma_200n`` printed.
+     - rin ``gamma`` (row gamma, 50 samples): 0.949 to 0.959 (tt), 0.952 to 0.962 (ss), 0.945 to 0.954
+       (ff); ``gamma_2n`` and ``gamma_200n`` printed. cmi.toml row gamma_alone on the cell alone.
    * - R3
      - A fixed cascode gate cannot match P3 to P2 over 100:1
      - medium
@@ -36,19 +38,19 @@ covers it now. "Not covered" is said plainly where nothing does yet. Figures nam
    * - R4
      - A fixed VCN leaves N1 without V_DS at one end
      - medium
-     - N1 to N3 self-cascoded from their own gate X1; VCN is not used.
-     - detbias ``vds_min_mv``, project row vds_min (at least 100 mV): 127, 116, 145 mV.
+     - N1 to N3 self-cascoded from their own gate X1, with lvt tops 150/1; VCN is not used.
+     - detbias ``vds_min_mv``, project row vds_min (at least 100 mV): 126, 119, 132 mV.
    * - R5
      - Latency uses the whole code-ratio tolerance
      - medium
      - The controller loads code = count - 2.
      - ctrl bench, case (a) checks code = count - 2 on every conversion (0 failures); channel
-       ``code_ratio`` 3.988, 3.978, 3.973.
+       ``code_ratio`` 3.988, 3.978, 3.979.
    * - R6
      - The detector-bias stack did not add up
      - medium
-     - Mirror devices W x L >= 40 um2; gamma 0.95 to 0.96.
-     - detbias ``det_bias_mv`` (row det_bias, 50 samples a corner): 11.97, 11.12, 12.87 mV.
+     - Mirror devices W x L >= 140 um2; gamma 0.95 to 0.96.
+     - detbias ``det_bias_mv`` (row det_bias, 50 samples a corner): 10.14, 9.55, 11.01 mV.
    * - R7
      - DC error currents used up the model-error row
      - medium
@@ -79,26 +81,31 @@ covers it now. "Not covered" is said plainly where nothing does yet. Figures nam
    * - R12
      - The CMI loop is underdamped
      - high
-     - None yet.
-     - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 58.7, 58.2, 58.3%, unmet and pending.
+     - A 9.5 pF MIM capacitor (6 x 28 x 28 um) from X1 to VSSA, drawn over the devices; the larger
+       mirror gates of R13 add about 10 pF.
+     - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 7.08, 6.11, 8.23%. Planted fault
+       tests/faults/cmi_no_damping_cap.patch (CD left out): 28 to 29%, caught.
    * - R13
      - Mismatch makes the mirror gain follow the current
      - high
-     - None yet.
-     - detbias ``gain_dev_pct`` over 50 samples, printed as a figure only: worst 3.18, 3.57, 2.69%.
-       Open on signoff/pending (review_R13).
+     - N1 to N3 40/7 and P3D/P3 800/1, weakly inverted further towards 200 nA at four to twenty times
+       the old area; gain_dev runs over 50 samples at every corner.
+     - detbias ``gain_dev_pct``, project row gain_dev with samples = 50: 0.68% (tt; 0.62% ss, 0.66% ff by
+       signoff sim), 0.34 to 0.43% on the schematic. Unmet: four attempts and the cause (the drawn lvt
+       tops leave N1's top 5.7 U_T of V_DS at 2 nA) in doc/failures.md; pending (gusmir:spec:gain_dev).
    * - R14
      - The detector-bias shape eats the mismatch margin
      - medium
-     - None yet; det_bias is met.
-     - detbias: 8.2 mV at 2 nA and 6.2 mV of the other sign at 200 nA (tt, nominal); worst 12.87 mV
-       (ff, sample 44). Open on signoff/pending (review_R14).
+     - P1 14/10 and P2 16/10, four fingers each, common-centroid: the pair stays nearer weak inversion
+       and its mismatch halves.
+     - detbias worst 10.14, 9.55, 11.01 mV (was 12.87 mV, ff) against the aim of 10 mV; rin ``gamma_200n`` up
+       to 0.976 (schematic, 50 samples) against the aim of 0.97. Open on signoff/pending (review_R14).
    * - R15
      - Light steps disturb the detector and the next codes
      - medium
-     - None yet.
-     - channel ``code_200n_first``: 181 after a 50 to 200 nA step against a settled 165 (tt). The step
-       bench is not built yet (signoff/pending, review_R15).
+     - None yet; cmistep prints the excursion.
+     - cmistep ``vin_step_mv`` (2 to 200 nA and back): 431, 413, 450 mV (274 mV on the landed cell; the
+       larger gates on X1 and GP slow the loop's answer). The step bench is not built (review_R15).
    * - R16
      - Overload at low supply
      - low
@@ -108,8 +115,8 @@ covers it now. "Not covered" is said plainly where nothing does yet. Figures nam
      - The plain-ngspice runner ignores VDD
      - low
      - The decks set no supply; scripts/run_deck.sh repeats the corner after the deck.
-     - ``make channel CORNER=ss VDD=1.62 TEMP=0 IIN=50n``: the deck ends with ``.temp 0`` and
-       ``.param vdd=1.62``; code 740 (2026-12-22).
+     - ``make channel CORNER=ss VDD=1.62 TEMP=0 IIN=50n`` (schematic netlists, plain ngspice, 2026-12-22):
+       the deck ends with ``.temp 0`` and ``.param vdd=1.62``; code 736, i_analog_ua 1.71 at 1.62 V.
    * - P1
      - Gamma set by P1's DIBL makes detector bias follow the supply
      - medium

@@ -22,45 +22,59 @@ a continuous-time comparator trips at VTH = 0.8 V, and a SystemVerilog controlle
 
 | Cell | Kind | Ports (order) |
 |---|---|---|
-| gusmir_cmi | xschem | VDDA VSSA IN IOUT VPED |
-| gusmir_bias | xschem | VDDA VSSA IREF VPED VBN |
+| gusmir_cmi | xschem, Magic Tcl (layout/) | VDDA VSSA IN IOUT VPED |
+| gusmir_bias | xschem, Magic Tcl (layout/) | VDDA VSSA IREF VPED VBN |
 | gusmir_integ | xschem | VSSA VINT RST RSTB |
-| gusmir_cmp | xschem | VDDA VSSA INP INM OUT VBN |
+| gusmir_cmp | xschem, Magic Tcl (layout/) | VDDA VSSA INP INM OUT VBN |
 | gusmir_channel | SPICE (spice/) | VDDA VSSA IN IREF VTH RST RSTB CMP |
 | gusmir_ctrl | SystemVerilog (rtl/) | clk rst_n cmp rst_int rst_int_b code[14:0] valid ovf |
 
 The CMI cell sets its loop gain with a pedestal: about 0.4 nA from the bias bank flows through the
 feedback diode P2 but not through the input device P1, so gamma = I / (I + I_x), 0.95 to 0.96 at
 10 nA. The output path (N3 into P3D, copied by P3) carries no pedestal, so the gain I_OUT/I_IN does
-not follow gamma. Every cascode gate comes from the signal branch (self-cascodes).
+not follow gamma. Every cascode gate comes from the signal branch (self-cascodes). A 9.5 pF MIM capacitor
+on X1, drawn over the devices, damps the loop against the 5 pF detector.
 
 ## Results
 
-First cut, schematics with estimated wire loads; nothing is drawn yet. Each figure comes from
-`signoff sim signoff/gusmir.toml BENCH --corner C` run on 2026-12-22 (mismatch rows: 50 fixed-seed
-samples, worst sample). A full `signoff run signoff/gusmir.toml` leaves the same table in
-build/signoff/gusmir/spec/table.md.
+Each figure comes from the `.ci/run` of commit 6ecc3bc on a clean clone, 2026-12-22
+(`signoff run signoff/gusmir.toml`; it leaves the table in build/signoff/gusmir/spec/table.md).
+Mismatch rows: 50 fixed-seed samples a corner, worst sample. Source: the netlists simulated.
+gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from their Magic layouts; gusmir_integ stays a
+schematic, so a bench holding it (channel, supply, leak) is marked "extracted core, schematic integrator".
 
 | Row | Bench | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| code_50n | channel | 608 to 672 counts, tt | 658 | (740) | (580) | schematic |
-| code_ratio | channel | 3.84 to 4.16 | 3.988 | 3.978 | 3.973 | schematic (extracted once drawn) |
-| det_bias | detbias | at most 15 mV, worst of 50 | 11.97 | 11.12 | 12.87 | schematic |
-| r_in | rin | at most 1.0 MOhm, worst of 50 | 0.281 | 0.251 | 0.325 | schematic |
-| gamma | rin | 0.72 to 0.97, all 50 | 0.952 to 0.962 | 0.954 to 0.964 | 0.949 to 0.959 | schematic |
-| cmp_offset | cmpoffset | at most 15 mV, worst of 50 | 5.75 | 5.95 | 5.85 | schematic (extracted once drawn) |
-| i_analog | supply | at most 4 uA, tt | 2.22 | (2.17) | (2.29) | schematic |
-| reset_leak (stretch) | leak | at most 20 pA at 70 C | 0.72 | 0.54 | 1.02 | schematic |
-| noise (stretch) | noise | at most 1% of 2 nA | 0.086 | 0.085 | 0.087 | schematic |
-| cmi_stability | cmistep | at most 25% | **58.7** | **58.2** | **58.3** | schematic, unmet |
+| code_50n | channel | 608 to 672 counts, tt | 658 | | | extracted core, schematic integrator |
+| code_ratio | channel | 3.84 to 4.16 | 3.988 | 3.978 | 3.979 | extracted core, schematic integrator |
+| det_bias | detbias | at most 15 mV, worst of 50 | 10.14 | 9.55 | 11.01 | extracted |
+| r_in | rin | at most 1.0 MOhm, worst of 50 | 0.295 | 0.264 | 0.330 | extracted |
+| gamma | rin | 0.72 to 0.97, all 50 | 0.949 to 0.959 | 0.952 to 0.962 | 0.945 to 0.954 | extracted |
+| cmp_offset | cmpoffset | at most 15 mV, worst of 50 | 9.15 | 9.55 | 9.15 | extracted |
+| i_analog | supply | at most 4 uA, tt | 2.22 | | | extracted core, schematic integrator |
+| cmi_stability | cmistep | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
+| reset_leak (stretch) | leak | at most 20 pA at 70 C | 0.72 | 0.54 | 1.02 | schematic integrator |
+| noise (stretch) | noise | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
 | ctrl_bench | ctrl | 0 failures | 0 | | | RTL in Icarus |
+| gain_dev (project) | detbias | at most 0.5%, worst of 50 | **0.68** | | | extracted, unmet (pending) |
+| vds_min (project) | detbias | at least 100 mV | 126 | 119 | 132 | extracted |
 | model_error, model_agree | model | 1.5%, 2% | not built | | | |
 | ctrl_setup, ctrl_hold, ctrl_route | flow | slack >= 0, 0 DRC | not built | | | |
 
-Figures in brackets are at corners where the row does not apply. Project rows on the budgets:
-gain_dev (at most 0.5%) 0.10 / 0.09 / 0.12% and vds_min (at least 100 mV) 127 / 116 / 145 mV at
-tt / ss / ff, nominal devices (detbias). What is not met or not built yet is listed, with its
-reason, in signoff/pending, which CI prints.
+gain_dev stops at the first corner that misses it; on the extracted cell `signoff sim` reads 0.62% at ss
+and 0.66% at ff (doc/failures.md has the four attempts and the cause). cmistep also prints vin_step_mv,
+the detector's largest excursion over a 2 to 200 nA step: 431, 413 and 450 mV at tt, ss and ff (same run;
+design review R15, open). The drawn leaves, each signed off alone (SIGNOFF PASS in the same run):
+
+| Leaf | Configuration | Row on the block alone | Area | Layout |
+|---|---|---|---|---|
+| gusmir_cmi | signoff/cmi.toml | gamma at 10 nA, 0.72 to 0.97, 50 samples (cmi_alone) | 9540 um2 | doc/img/gusmir_cmi_layout.png |
+| gusmir_bias | signoff/bias.toml | pedestal current 0.31 to 0.75 nA (bias_alone) | 581 um2 | doc/img/gusmir_bias_layout.png |
+| gusmir_cmp | signoff/cmp.toml | offset at most 15 mV, 50 samples (cmp_alone) | 619 um2 | doc/img/gusmir_cmp_layout.png |
+
+The layout PNGs are made by `make pngs`. The crossings of supply and temperature, and the passives
+corners, are in doc/corners.md. What is not met or not built yet is listed, with its reason, in
+signoff/pending, which CI prints.
 
 ## Use
 
@@ -68,16 +82,20 @@ Two commands do all set-up on a fresh machine with the chip tools and the sky130
 PDK_ROOT:
 
     make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n   # the whole channel on transistors; prints the code
-    make test                                        # the tests: the controller bench and every row
+    make test                                        # the tests: the drawn leaves and every row
 
 `make channel` builds the leaf netlists from the xschem schematics and the controller for ngspice's
 d_cosim, runs the channel with its controller on transistors at the corner given (those are the
-defaults), and prints the first valid code, ovf, when it came, and the analog supply current.
+defaults), and prints the first valid code, ovf, when it came, and the analog supply current. Further
+targets: `make mismatch` (comparator offset, detector bias and mirror gain over 50 fixed-seed samples at
+tt, ss and ff, the worst of each with its corner and sample), `make core drc lvs pex` (draws the three
+core leaves in Magic, checks them through signoff and extracts them) and `make pngs`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace; `make test` runs
-`signoff run signoff/gusmir.toml` after printing signoff/pending. Its last line is the verdict, and
+`signoff run` on signoff/cmi.toml, bias.toml and cmp.toml (the drawn leaves) and on
+signoff/gusmir.toml (the channel) after printing signoff/pending. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the specification's lock.
 
@@ -87,3 +105,4 @@ list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the sp
 - doc/failures.md: design failures met on the way, with cause and fix.
 - doc/cells.md: how each xschem leaf works, its ports and the reasons behind its sizes.
 - doc/benches.md: how each bench deck works and what it prints.
+- doc/corners.md: the crossings, each block's shortest bench at the corners that sign-off does not run.

@@ -87,3 +87,12 @@ tops make it worse (0.46% at L = 2, 1.0% at L = 4, tt). The schematic's single n
 show it. Open: the tops need their own gate bias above X1 (a level shift from the signal branch), or
 the bottoms a higher V_GS, which costs the flatness that R13 asks for. The row stays on
 signoff/pending with these attempts.
+
+## The planted circuit fault stopped failing cmistep
+
+The first planted circuit fault drew the damping capacitor as one MIM unit instead of six. Once the
+mirrors were doubled for R13, their gates put about 10 pF on X1 by themselves, and one unit left
+cmistep at 22.9 to 23.5% (under 25%), so signoff's faults check failed in the .ci/run of commit
+57058b2. Fix: the fault now leaves CD out altogether (schematic and layout alike): cmistep reads 28.1
+to 29.1% on the extracted cell (signoff run --only faults, 2026-12-22). The fault aims at a slip a
+designer could make, not at a weaker design.
