@@ -6,16 +6,16 @@ low. Run on 2026-12-22 with
 
     signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0
 
-on the netlists that signoff/gusmir.toml names at that date: gusmir_bias and gusmir_cmp extracted from
-their Magic layouts, gusmir_cmi and gusmir_integ from their schematics (the CMI layout was being drawn).
-Nominal devices, no mismatch sample.
+on the netlists that signoff/gusmir.toml names at commit 27e7af4: gusmir_cmi, gusmir_bias and
+gusmir_cmp extracted from their Magic layouts, gusmir_integ from its schematic. Nominal devices, no
+mismatch sample.
 
 | Block | Figure | ss 1.98 V 0 C | ff 1.62 V 70 C | tt, passives high | tt, passives low |
 |---|---|---|---|---|---|
-| gusmir_cmi (cmi_alone) | gamma at 10 nA | 0.959 | 0.954 | 0.957 | 0.957 |
-| gusmir_cmi (cmi_alone) | r_in, MOhm | 0.227 | 0.285 | 0.251 | 0.251 |
-| gusmir_cmi (cmistep) | overshoot, % | 8.4 | 11.5 | not run | 11.7 |
-| gusmir_cmi (cmistep) | vin_step, mV | 382 | 423 | not run | 400 |
+| gusmir_cmi (cmi_alone) | gamma at 10 nA | 0.957 | 0.952 | 0.955 | 0.955 |
+| gusmir_cmi (cmi_alone) | r_in, MOhm | 0.237 | 0.286 | 0.259 | 0.259 |
+| gusmir_cmi (cmistep) | overshoot, % | 6.1 | 8.2 | 5.8 | 8.5 |
+| gusmir_cmi (cmistep) | vin_step, mV | 414 | 449 | 432 | 430 |
 | gusmir_bias (bias_alone) | i_ped, nA | 0.391 | 0.421 | 0.402 | 0.402 |
 | gusmir_bias (bias_alone) | i_unit, nA | 204.8 | 205.4 | 205.1 | 205.1 |
 | gusmir_cmp (cmp_alone) | offset, mV | 0.55 | 0.85 | 0.65 | 0.65 |
@@ -26,6 +26,6 @@ Nominal devices, no mismatch sample.
 Every block works at every crossing and meets its rows there (gamma 0.72 to 0.97, r_in at most
 1 MOhm, cmistep at most 25%, offset at most 15 mV, leakage at most 20 pA). No block needed mending, so
 no crossing was added as a row. The passives corner moves only the MIM capacitors here: the DC benches
-do not see them, and cmistep with the damping capacitor low (passives low) stays at 11.7%. The
+do not see them, and cmistep with the damping capacitor low (passives low) stays at 8.5%. The
 integrator's capacitor value at each passives corner is in its schematic (1.758 to 2.256 pF); the
 channel's code_ratio is signed off at ss and ff, which carry the passives high and low.
