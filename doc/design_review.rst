@@ -49,12 +49,13 @@ schematic.
    * - R6
      - The detector-bias stack did not add up
      - medium
-     - Mirror devices W x L >= 140 um2; gamma 0.95 to 0.96.
+     - Mirror devices W x L >= 140 um2; gamma 0.945 to 0.962.
      - detbias ``det_bias_mv`` (row det_bias, 50 samples a corner): 10.14, 9.55, 11.01 mV.
    * - R7
      - DC error currents used up the model-error row
      - medium
-     - M_RST 0.84/1 (R_on about 5 kOhm at ss) with an 8-cycle reset; junction areas written.
+     - M_RST 0.84/1 (R_on near 5.7 kOhm at ss, integ_inject through scripts/run_deck.sh) with an
+       8-cycle reset; junction areas written.
      - leak ``i_leak_pa`` at 70 C: 0.72, 0.54, 1.02 pA. The model-error share is not covered until
        the model is built.
    * - R8
@@ -67,7 +68,8 @@ schematic.
      - The rin bench could not resolve gamma, and measured another gamma
      - medium
      - rin takes R_in and gamma by .tf; P1's well is on IN.
-     - rin bench (.tf at 10 nA); schematic of gusmir_cmi (P1 body on IN).
+     - rin bench (.tf at 10 nA); schematic of gusmir_cmi (P1 body on IN) and LVS of its layout, where
+       P1's n-wells are on IN (signoff/cmi.toml, SIGNOFF PASS).
    * - R10
      - The model's shunt term had the wrong sign
      - medium
@@ -121,5 +123,6 @@ schematic.
      - Gamma set by P1's DIBL makes detector bias follow the supply
      - medium
      - The built cell does not use DIBL: gamma comes from the pedestal, and P1 is long (L = 10 um).
-     - detbias through scripts/run_deck.sh at tt, 27 C, 1.62, 1.8 and 1.98 V: V_det 8.07, 8.23, 8.39 mV
+     - detbias through scripts/run_deck.sh on the landed cell (commit a162cd8) at tt, 27 C, 1.62, 1.8 and
+       1.98 V: V_det 8.07, 8.23, 8.39 mV
        at 2 nA and 6.32, 6.23, 6.15 mV at 200 nA, so the supply moves it 0.3 mV (2026-12-22).

@@ -37,6 +37,15 @@ proc mc {x y} {pad mcon $x $y 0.085; pad m1 $x $y 0.16}
 proc v1 {x y} {pad via $x $y 0.13; pad m1 $x $y 0.16; pad m2 $x $y 0.16}
 proc pcon {x y} {pad pc $x $y 0.085; pad li $x $y 0.165; mc $x $y}
 # a tap strip with its li and m1 rail
+# a one-finger dummy at x: gate stub from py1 to py2 with its contact at pcy, strapped on li to
+# both diffusion terminals, which run on li from ya to yb (the rail's tap row)
+proc dummy {diff cont x y w l py1 py2 pcy ya yb} {
+  mos $diff $cont $x $y $w $l 1
+  R poly [gx $x $l 0] $py1 [expr {[gx $x $l 0] + $l}] $py2
+  pad pc [expr {$x + $l / 2.0 + 0.34}] $pcy 0.085
+  R li [expr {$x + 0.085}] [expr {$pcy - 0.165}] [expr {$x + $l + 0.595}] [expr {$pcy + 0.165}]
+  foreach k {0 1} {liv [tx $x $l $k] $ya $yb}
+}
 proc tap {tp tc x1 x2 y} {
   R $tp $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
   R $tc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
@@ -103,11 +112,7 @@ foreach k {0 4} {mc [tx $xp 1 $k] 11.75}
 mc $xc 10.4; v1 $xc 10.4
 # dummies W=4 L=1: gate, drain and source on the middle ptap (VSSA)
 foreach xd [list [expr {$xp - 1.95}] [expr {$xp + 5.97}]] {
-  mos ndiff ndc $xd $yp 4 1 1
-  R poly [gx $xd 1 0] 7.55 [expr {[gx $xd 1 0] + 1}] 8.4
-  pad pc [expr {$xd + 0.84}] 7.8 0.085
-  R li [expr {$xd + 0.085}] 7.635 [expr {$xd + 1.595}] 7.965
-  foreach k {0 1} {liv [tx $xd 1 $k] $yt2 $yp}
+  dummy ndiff ndc $xd $yp 4 1 7.55 8.4 7.8 $yt2 $yp
 }
 
 # --- load, D | A B B A | D: W=1 L=4 a finger, 2 a side (W=2 L=4); A = M3 (diode), B = M4
@@ -123,11 +128,7 @@ v1 $xn1 15.3; v1 $xn1 11.75; m2v $xn1 11.75 15.3
 liv $xc 14.08 $yl; mc $xc 14.25; v1 $xc 14.25; m2v $xc 10.4 14.25   ;# OUT1, pair to load
 # dummies W=1 L=4: gate, drain and source on the ntap (VDDA)
 foreach xd [list $xb [expr {$xb + 22.92}]] {
-  mos pdiff pdc $xd $yl 1 4 1
-  R poly [gx $xd 4 0] 15.8 [expr {[gx $xd 4 0] + 4}] 16.6
-  pad pc [expr {$xd + 2.34}] 16.35 0.085
-  R li [expr {$xd + 0.085}] 16.185 [expr {$xd + 4.595}] 16.515
-  foreach k {0 1} {liv [tx $xd 4 $k] $yl $yt3}
+  dummy pdiff pdc $xd $yl 1 4 15.8 16.6 16.35 $yl $yt3
 }
 
 # --- second stage M6, pfet W=0.42 L=2: gate OUT1, drain OUT2

@@ -29,10 +29,11 @@ Ports, in order: VDDA VSSA IREF VPED VBN.
 The bench current IREF = 200 nA enters at IREF and returns to VSSA through the stacked diodes MB0C
 over MB0. MB0C keeps IREF and VBN apart, IREF about 0.4 V above VBN. VBN is MB0's gate, so each unit
 on VBN sinks 200 nA and the comparator's sinks are counted in units. MS1..MS10, ten units in series
-on VBN, act as one device of L = 40 and make IREF / 10 = 20 nA (20.2 to 20.9 nA over the corners, on
-the schematic). MPA and MPB copy it 1:1 into six parallel unit diodes, MD1..MD6. Their gate VPED sets
-the CMI's pedestal stack of ten units in series: I_x = 20 nA / (6 x 10), about 0.33 nA, and 0.4 nA as
-simulated (the drain-voltage effect of the stack).
+on VBN, act as one device of L = 40 and make IREF / 10 = 20 nA by design. MPA and MPB copy it 1:1
+into six parallel unit diodes, MD1..MD6. Their gate VPED sets the CMI's pedestal stack of ten units in
+series: I_x = 20 nA / (6 x 10), about 0.33 nA by the count; bias_alone reads 0.39 to 0.42 nA on the
+extracted bank (the drain-voltage effect of the stack; signoff sim at the corners and crossings of
+doc/corners.md, 2026-12-22).
 
 Counts of equal units, not widths, set every ratio: the kit's narrow-width effect makes width ratios
 unreliable in weak inversion. Copies are separate instances, not m= multiples, so that each has its
@@ -52,15 +53,16 @@ C_INT is four square MIM units in a 2x2 array, top plate (c0) on VINT. The kit's
 C = 2.0 fF/um2 * (W + 0.15)(L + 0.15) a unit, with no perimeter term (the 0.15 um edge growth acts as
 one): 4 * 2.0 fF * 15.81^2 = 2.000 pF at tt, 2.256 pF at ss (cap high), 1.758 pF at ff (cap low).
 
-M_RST: R_on about 5 kOhm at ss, 1.62 V, 0 C (budget 40 kOhm), so VINT in reset is about 1.4 mV at
-250 nA and settles from VDDA well inside 400 ns. Its off leakage at ff, 70 C is about 0.9 pA, nearly
-all subthreshold. The kit's binned model gives about the same at L = 2 to 4 um (it does not fall as
-W/L), while the dummy's channel capacitance on VINT and the charge to cancel grow with L; so L = 1.
+M_RST: VINT at the end of a 400 ns reset that starts from VDDA with 250 nA flowing in is 1.30, 1.42
+and 1.29 mV at tt, ss and ff (integ_inject through scripts/run_deck.sh, 2026-12-22), an R_on near
+5.7 kOhm at ss against the 40 kOhm budget. Its off leakage at ff, 70 C is 1.02 pA (leak, .ci/run of
+6ecc3bc). A longer M_RST would add channel capacitance on VINT and charge to cancel; so L = 1.
 W = 0.84 so that the half-size dummy is 0.42, the minimum.
 
 M_DUM has the same L and half the W of M_RST, so the same total overlap width. Turning on as M_RST
-turns off, it brings the step at release from -2.2 mV (tt) to -2.9 mV (ff) without it to about
-+0.1 mV with it. Its channel adds about 5 fF to VINT while RSTB is high.
+turns off, it takes back the charge that M_RST leaves on VINT: the step at release is +0.084, +0.068
+and +0.104 mV at tt, ss and ff with 50 nA flowing (integ_inject, same runs; budget +-2 mV). The
+capacitance on VINT, C_INT with M_RST, M_DUM and C_WIRE, reads 2.010, 2.267 and 1.769 pF there.
 
 C_WIRE, 5 fF, is the estimated wire load of VINT to the comparator and P3C, until the cell is drawn.
 
@@ -74,17 +76,18 @@ with sink M7. The output inverter M8/M9 sits on VDDA, its pull-down starved by M
 mirror VBN: each finger of the unit sinks 200 nA.
 
 Headroom of the input pair (nfet_01v8, standard V_T) at ss, 1.62 V, 0 C, common mode 0.8 V at the
-decision: TAIL = 0.18 V and N1 = 0.36 V, so the pair has V_DS = 0.19 V (4 U_T = 94 mV at 0 C). At ff
-(1.98 V) the pair has V_DS = 0.60 V. A pMOS pair would keep about 0.1 V for its tail at ss.
+decision: TAIL = 0.18 V and N1 = 0.41 V, so the pair has V_DS = 0.23 V (4 U_T = 94 mV at 0 C). At ff
+(1.98 V, 70 C) the pair has V_DS = 0.63 V. (Operating point of the extracted comparator with VBN from
+one unit diode, both inputs at 0.8 V, signoff sim on a probe deck, 2026-12-22.)
 
 While INP is far below INM, M1 is off, the mirror carries nothing and TAIL collapses to VSSA; the cell
 then draws only the second-stage sink (M6 on, OUT2 high, OUT low). M7 draws nothing once M6 is off.
 
-Mismatch: the pair's sigma(dV_T) is about 2.2 mV (8 um2, kit A_VT 3.4 mV um). The load M3/M4 runs at
-V_SG about 1.2 V, moderate to strong inversion, with gm_p / gm_n about 0.4, so its dV_T adds about
-1.2 mV at the input. M6 switches at VDDA - V_SG6(0.8 uA), about 30 mV below OUT1's balance level
-VDDA - V_SG3: OUT1 swings less and the cell trips under 1 mV early. M6's V_T spread reaches the input
-divided by the first stage's gain. M2 and M4 are separate instances of M1's and M3's size, since m=
+Mismatch, as estimated for the sizes: the pair's sigma(dV_T) is about 2.2 mV (8 um2, kit A_VT
+3.4 mV um); the load M3/M4 runs in moderate to strong inversion with gm_p / gm_n about 0.4, so its
+dV_T adds about 1.2 mV at the input. M6 switches a little below OUT1's balance level VDDA - V_SG3, so
+OUT1 swings less; M6's V_T spread reaches the input divided by the first stage's gain. Measured:
+cmp_alone sigma 1.8 mV, worst 6.35 mV of 50 at ss on the extracted cell (signoff sim, 2026-12-22). M2 and M4 are separate instances of M1's and M3's size, since m=
 copies would share one mismatch draw.
 
 M5's tail current, 8 x IREF = 1.6 uA (0.8 uA a side), sets the delay through the pair's gm over the

@@ -96,3 +96,26 @@ cmistep at 22.9 to 23.5% (under 25%), so signoff's faults check failed in the .c
 57058b2. Fix: the fault now leaves CD out altogether (schematic and layout alike): cmistep reads 28.1
 to 29.1% on the extracted cell (signoff run --only faults, 2026-12-22). The fault aims at a slip a
 designer could make, not at a weaker design.
+
+## P1 and P2 split into two narrow fingers moved the detector bias (design review R14)
+
+Drawing P1 3.5/10 and P2 4/10 as two fingers each, for a common centroid, raised det_bias to 14.3 mV
+(ff, worst of 50) and its sigma from 1.16 to 1.49 mV (signoff sim detbias on the schematic,
+2026-12-22). Cause, not isolated by a run: fingers of 1.75 and 2 um sit in another model bin,
+with more of the narrow-width effect on V_T. Fix: both devices doubled, P1 7/10 and then 14/10 in fingers of 3.5 um, P2 in fingers of
+4 um, so each finger keeps the width that was centred.
+
+## First layouts broke the latch-up rules
+
+The first bias-bank layout had a p-diffusion more than 15 um from an n-tap (Magic LU.3), and the
+first CMI layout shared one gate bar between two 20 to 25 um tall device rows, which left diffusion
+too far from any tap (LU.2, LU.3). Found by signoff's DRC on each leaf. Fix: a second n-tap at the
+far end of the bias bank's well, and a tap row between every pair of device rows in the CMI cell.
+
+## make drc and make lvs could not fail
+
+The first recipes piped signoff into tail, which hid its exit status, and looked for a FAIL verdict
+that an --only run reports as PARTIAL; on a fresh clone they also wrote into a build/signoff folder
+that did not exist. Found by planting the bias-bank layout fault in a scratch clone. Fix: each run's
+log goes to build/signoff (made first), and the recipe reads the check's own status from signoff's
+report.json; with the fault planted, make lvs now stops with "lvs ... not passed" (exit 2).
