@@ -13,7 +13,7 @@ LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rtl channel mismatch core drc lvs pex pngs test clean
+.PHONY: all netlists rtl channel mismatch core drc lvs pex pngs curves test clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -26,11 +26,18 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; cat $@.log; exit 1; }
 
-rtl: build/rtl/gusmir_ctrl_cosim.vvp
+rtl: build/rtl/gusmir_ctrl_cosim.so
 
-build/rtl/gusmir_ctrl_cosim.vvp: rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# The controller for the channel benches: Verilator through ngspice's vlnggen, which names the
+# library after the first *.v source, hence the links. Icarus runs the RTL bench (tb/ctrl.sh).
+build/rtl/gusmir_ctrl_cosim.so: rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv
+	@rm -rf $(@D)/vl && mkdir -p $(@D)/vl
+	ln -s $(CURDIR)/rtl/gusmir_ctrl_cosim.sv $(@D)/vl/gusmir_ctrl_cosim.v
+	ln -s $(CURDIR)/rtl/gusmir_ctrl.sv $(@D)/vl/gusmir_ctrl.v
+	cd $(@D)/vl && ngspice vlnggen gusmir_ctrl_cosim.v gusmir_ctrl.v > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -s $(@D)/vl/gusmir_ctrl_cosim.so || { cat $(@D)/vl/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	cp $(@D)/vl/gusmir_ctrl_cosim.so $@
 
 channel: netlists rtl
 	scripts/run_deck.sh benches/run_channel.sp $(CORNER) $(VDD) $(TEMP) -- ".param iin=$(IIN)" \
@@ -92,15 +99,56 @@ pngs: core
 	for c in $(DRAWN); do QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r scripts/layout_png.py \
 	  -rd gds=build/layout/$$c.gds -rd png=doc/img/$${c}_layout.png || exit 1; done
 
+# The datasheet's curves (doc/img/detbias.png, cmistep.png, code.png), outside CI: detector bias and
+# mirror gain against current, the CMI step response, and channel codes from 50 nA to 2 uA (overload,
+# design review R16) at tt, ss and ff on gusmir.toml's netlists, then the model's code and error.
+CURVE_IIN := 50n,200n,1u,2u
+
+curves: netlists rtl core
+	@mkdir -p build/curves
+	for c in tt ss ff; do \
+	  signoff sim signoff/curves.toml curves_dc curves_step curves_dark --corner $$c --out build/curves/$$c-blocks \
+	    > build/curves/$$c-blocks.log 2>&1 || { cat build/curves/$$c-blocks.log; exit 1; }; \
+	  signoff sim signoff/curves.toml run_channel --corner $$c --at iin=$(CURVE_IIN) \
+	    --out build/curves/$$c-channel > build/curves/$$c-channel.log 2>&1 || { cat build/curves/$$c-channel.log; exit 1; }; \
+	  grep '^run_channel' build/curves/$$c-channel.log; \
+	done
+	PYTHONPATH=$(CURDIR) python3 scripts/datasheet_plots.py build/curves
+
 # CI's command: every check of the drawn leaves' configurations and of the channel's, after the
 # pending list it is judged against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
 test: netlists rtl core
 	@echo "== signoff/pending: rows not met yet and parts not built yet"
 	@cat signoff/pending
+	python3 -m pytest -q tests
 	signoff run signoff/cmi.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/cmp.toml
 	signoff run signoff/gusmir.toml
+
+# The model's parameters (gusmir/params/CORNER.json, committed): the command bench model at each
+# corner through signoff sim, its params.json copied with the command that made it.
+.PHONY: model-params linearity pytest
+model-params: netlists rtl core
+	@mkdir -p build gusmir/params
+	@for c in tt ss ff; do \
+	  cmd="signoff sim signoff/gusmir.toml model --corner $$c --out build/model-params-$$c"; \
+	  echo "$$cmd"; $$cmd > build/model-params-$$c.log 2>&1; rc=$$?; \
+	  grep -E '^(model |row )' build/model-params-$$c.log; \
+	  if [ $$rc -ne 0 ] || grep -Eq 'not measured|runs? failed|ERROR' build/model-params-$$c.log; then \
+	    cat build/model-params-$$c.log; exit 1; fi; \
+	  python3 -m gusmir.fit stamp build/model-params-$$c/spec/model/$$c/params.json gusmir/params/$$c.json \
+	    --by "make model-params: $$cmd" || exit 1; \
+	done
+
+# The long recorded sweep of the model: 201 log-spaced currents, 2 to 200 nA, at every corner.
+linearity:
+	@mkdir -p doc/img
+	python3 -m gusmir.model linearity --points 201 --csv doc/linearity.csv --png doc/img/linearity.png
+
+# The model's own tests: measurement code and equations, no simulator.
+pytest:
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -8,12 +8,11 @@ Vdet DETCOM 0 {vdd}
 Vdig VDIG 0 {vdd}
 Iref VDDA IREF 200n
 Vth VTH 0 0.8
-* CLOCK AND RESET
-Vclk CLK 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
+* RESET (THE CLOCK IS INSIDE ctrl_cosim)
 Vrstn RSTN 0 PWL(0 0 200n 0 201n {vdd})
 * PHOTODIODE
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
 xch VDDA 0 IN IREF VTH RST RSTB CMP gusmir_channel
-xctrl VDIG CLK RSTN CMP RST RSTB VALID OVF CODEV ctrl_cosim
+xctrl VDIG RSTN CMP RST RSTB VALID OVF CODEV ctrl_cosim

@@ -1,17 +1,22 @@
 * ctrl_cosim: the GUSMIR controller (rtl/gusmir_ctrl.sv) in a channel bench, through d_cosim
-* Inputs CLK RSTN CMP at vdd/2; outputs RST RSTB VALID OVF at 0 / vdd, CODEV = sum code[i] * 2^i V.
-* Needs .param vdd and build/rtl/gusmir_ctrl_cosim.vvp (make rtl). Every delay 10 ps.
+* Inputs RSTN CMP at vdd/2; outputs RST RSTB VALID OVF at 0 / vdd, CODEV = sum code[i] * 2^i V.
+* Needs .param vdd and build/rtl/gusmir_ctrl_cosim.so (make rtl: the RTL through Verilator).
+* Every delay 10 ps. The 20 MHz clock is digital only: an analog clock set 4 breakpoints a cycle.
 
-.subckt ctrl_cosim VDD CLK RSTN CMP RST RSTB VALID OVF CODEV
+.subckt ctrl_cosim VDD RSTN CMP RST RSTB VALID OVF CODEV
+* CLOCK, 20 MHZ, FIRST RISING EDGE AT 25 NS
+aclk VDD dclk ctrl_clk
+.model ctrl_clk d_osc cntl_array=[-10 10] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p
+
 * ANALOG TO DIGITAL
-aadc [CMP RSTN CLK] [dcmp drstn dclk] ctrl_adc
+aadc [CMP RSTN] [dcmp drstn] ctrl_adc
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * CONTROLLER, MOST SIGNIFICANT BIT FIRST IN EACH LIST
 actrl [dcmp drstn dclk] [drst drstb dvalid dovf dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5
 + dc4 dc3 dc2 dc1 dc0] ctrl_vlog
-.model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gusmir_ctrl_cosim.vvp"]
-+ delay=10p
+.model ctrl_vlog d_cosim simulation="$ROOT/build/rtl/gusmir_ctrl_cosim.so" delay=10p
 
 * RESET AT THE OPERATING POINT
 ainv drstn drstn_b ctrl_inv

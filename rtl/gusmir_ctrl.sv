@@ -1,42 +1,36 @@
 // gusmir_ctrl: conversion controller of the GUSMIR received-power monitor channel.
 //
-// Single-slope, time-to-threshold conversion at 20 MHz: the controller resets the 2 pF
-// integrator (rst_int, rst_int_b), releases it, and counts clocks until the comparator
-// reports VINT >= VTH. Ideal code = C_INT * V_TH * f_CLK / I = 3.2e-5 A / I.
-// Design-review findings cited below (R5, R8, R11) are those of "GUSMIR design review of the plan".
+// Single-slope conversion at 20 MHz. The controller resets the 2 pF integrator (rst_int,
+// rst_int_b), releases it and counts clocks until the comparator reports VINT >= VTH.
+// Ideal code = C_INT * V_TH * f_CLK / I = 3.2e-5 A / I.
+// Findings R5, R8 and R11 are from "GUSMIR design review of the plan"; R15 is from its
+// section "Second round: the CMI cell as built".
 //
 // States:
-//   RESET     rst_int high. Lasts at least N_RST = 8 cycles AND until the synchronised
-//             comparator reads low (R8), so a comparator still recovering from its last
-//             decision never ends the next conversion at code 0. A comparator that never
-//             reads low (stuck high) is released after N_RST_MAX cycles, so that it ends in
-//             ovf (R8: "a stuck comparator gives ovf") instead of holding RESET forever.
-//   INTEGRATE rst_int low. count = 0 at the edge that releases reset, +1 per clock after it.
-//             The stop condition is armed only after the synchronised comparator has been
-//             seen low after release (R8): a comparator stuck high ends in ovf, never code 0.
-//             Stops when the armed synchronised comparator reads high, or when count = 32767.
-//   DONE      one cycle, rst_int high again (the comparator starts recovering at once).
-//             valid is high in this cycle only; code and ovf were loaded on entry and are
-//             held until the next DONE. Then RESET again (free-running).
+//   RESET     rst_int high. Lasts at least N_RST cycles and until the synchronised comparator
+//             reads low (R8). A comparator stuck high is released after N_RST_MAX cycles.
+//   INTEGRATE rst_int low. count = 0 at the release edge, +1 per clock after it. The stop is
+//             armed once the synchronised comparator reads low (R8), so a stuck comparator
+//             ends in ovf, never at code 0. Stops on an armed high or at count = 32767.
+//   DONE      One cycle, rst_int high again. code and ovf are loaded on entry and held until
+//             the next DONE; valid is high in this cycle if the conversion is flagged.
 //
-// Timing of a normal conversion: the comparator rises between the n-th and (n+1)-th edge
-// after release; the two synchroniser flops take it to the FSM at edge n+2, where the FSM
-// sees count = n + 2 and loads code = count - 2 = n (R5: the synchroniser's own fixed delay
-// is removed; the comparator delay and up to 1 cycle of sampling remain in the code).
-// The largest code of a non-overflow conversion is therefore 32765.
+// Code: the trip reaches the FSM through two synchroniser flops, so code = count - 2 (R5),
+// clamped at 0. The comparator delay and up to 1 cycle of sampling remain. The largest
+// normal code is 32765. Overflow gives ovf = 1 and code = 32767 (full scale).
 //
-// Overflow: the count reached 32767 before an armed trip. ovf = 1 and code = 32767 (saturated
-// full scale, not 32767 - 2, so a reader that ignores ovf still sees "below range").
+// valid: a conversion is flagged only if both rules allow it. code and ovf update at every
+// DONE, flagged or not.
+//   R11: the first two conversions after rst_n and after an overflow are not flagged.
+//   R15: its code agrees with the previous conversion's code within TOL = (code >> 7) + 1.
+//        An overflow agrees only with an overflow before it; a normal code only with a
+//        normal one. So a conversion cut by a light step, or disturbed by the detector's
+//        stored charge, is not flagged.
+//   With both rules an overflow is never flagged: the overflow before it opens R11's window.
 //
-// valid (R11): the first two conversions after rst_n, and the two conversions after any
-// overflow conversion, are not flagged valid (the detector's stored charge corrupts the first
-// conversion after power-up or darkness). An overflow conversion outside such a window is
-// flagged valid with ovf = 1 (a valid "below range" reading); it starts a new window.
-// code and ovf are updated at every DONE, flagged or not.
-//
-// rst_n: asynchronous, active low. While it is low, rst_int is forced high combinationally
-// and all state is reset asynchronously; its release is synchronised to clk (two flops) so
-// that the state flops leave reset on a clean edge.
+// rst_n: asynchronous, active low. While it is low, rst_int is high and code, valid and ovf
+// are 0, combinationally, before any clock edge. Its release reaches the state flops through
+// two synchroniser flops.
 `timescale 1ns/1ps
 
 module gusmir_ctrl (
@@ -46,19 +40,20 @@ module gusmir_ctrl (
     output logic        rst_int,    // integrator reset, high = VINT held at VSSA
     output logic        rst_int_b,  // its complement (gate of the half-size dummy switch)
     output logic [14:0] code,       // last conversion result, held until the next DONE
-    output logic        valid,      // one-cycle pulse: code/ovf of a flagged conversion
+    output logic        valid,      // one-cycle pulse: code and ovf of a flagged conversion
     output logic        ovf         // last conversion saturated, held with code
 );
 
-  localparam int          N_RST     = 8;       // minimum RESET length, 400 ns (R7, R8)
-  localparam int          N_RST_MAX = 64;      // RESET release for a comparator stuck high (R8)
-  localparam int          N_SYNC    = 2;       // synchroniser flops, subtracted from the code (R5)
-  localparam logic [14:0] CNT_MAX   = 15'h7FFF; // 32767: full scale, 2 nA with 2 pF up to +100%
-  localparam logic [1:0]  N_SUPP    = 2'd2;    // conversions not flagged valid (R11)
+  localparam int          N_RST     = 8;        // minimum RESET length, 400 ns (R7, R8)
+  localparam int          N_RST_MAX = 64;       // RESET release for a comparator stuck high (R8)
+  localparam int          N_SYNC    = 2;        // synchroniser flops, subtracted from the code (R5)
+  localparam logic [14:0] CNT_MAX   = 15'h7FFF; // 32767: 2 nA with 2 pF up to +100%
+  localparam logic [1:0]  N_SUPP    = 2'd2;     // conversions not flagged after rst_n or ovf (R11)
+  localparam int          TOL_SHIFT = 7;        // TOL = code / 128 + 1: 0.8% plus 1 count of quantisation (R15)
 
   typedef enum logic [1:0] {S_RESET = 2'd0, S_INTEG = 2'd1, S_DONE = 2'd2} state_t;
 
-  // Reset synchroniser: asserts with rst_n asynchronously, releases two edges after rst_n rises.
+  // Reset synchroniser: asserts with rst_n, releases two edges after rst_n rises.
   logic [1:0] rsync;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rsync <= 2'b00;
@@ -66,70 +61,80 @@ module gusmir_ctrl (
   logic arst_n;
   assign arst_n = rsync[1];
 
-  // Comparator synchroniser, two flops (cmp is asynchronous). Reset to "high" so that RESET
-  // waits for two real low samples before it can end (R8).
+  // Comparator synchroniser, two flops. Reset to high: RESET waits for two low samples (R8).
   logic cmp_m, cmp_s;
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) {cmp_s, cmp_m} <= 2'b11;
     else         {cmp_s, cmp_m} <= {cmp_m, cmp};
 
   state_t      state;
-  logic        rst_q;   // registered integrator reset (high in RESET and DONE)
-  logic [14:0] count;   // clocks since the release edge
+  logic        rst_q;    // registered integrator reset (high in RESET and DONE)
+  logic [14:0] count;    // clocks since the release edge
   logic [$clog2(N_RST_MAX)-1:0] rcnt;  // cycles spent in RESET
-  logic        armed;   // synchronised comparator seen low since release (R8)
-  logic [1:0]  supp;    // conversions still to be left unflagged (R11)
+  logic        armed;    // synchronised comparator seen low since release (R8)
+  logic [1:0]  supp;     // conversions still to be left unflagged (R11)
+  logic [14:0] code_q;   // code of the last conversion
+  logic        ovf_q;    // ovf of the last conversion
+  logic        valid_q;  // valid pulse
+
+  // Code of a stop at this count (R5), clamped so that it never wraps.
+  logic [14:0] code_n;
+  assign code_n = (count >= 15'(N_SYNC)) ? count - 15'(N_SYNC) : '0;
+
+  // R15: a normal code agrees with a normal code before it within TOL.
+  logic [14:0] diff;
+  logic        agree;
+  assign diff  = (code_n >= code_q) ? code_n - code_q : code_q - code_n;
+  assign agree = !ovf_q && (diff <= (code_n >> TOL_SHIFT) + 15'd1);
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      state <= S_RESET;
-      rst_q <= 1'b1;
-      count <= '0;
-      rcnt  <= '0;
-      armed <= 1'b0;
-      supp  <= N_SUPP;     // R11: the first two conversions after rst_n are not valid
-      code  <= '0;
-      ovf   <= 1'b0;
-      valid <= 1'b0;
+      state   <= S_RESET;
+      rst_q   <= 1'b1;
+      count   <= '0;
+      rcnt    <= '0;
+      armed   <= 1'b0;
+      supp    <= N_SUPP;  // R11 after rst_n
+      code_q  <= '0;
+      ovf_q   <= 1'b0;
+      valid_q <= 1'b0;
     end else begin
-      valid <= 1'b0;       // a one-cycle pulse, set only on entry to DONE
+      valid_q <= 1'b0;    // one-cycle pulse, set only on entry to DONE
       case (state)
-        // RESET: at least N_RST cycles and until the synchronised comparator reads low (R8);
-        // after N_RST_MAX cycles release anyway, the unarmed stop then ends in ovf (R8).
+        // RESET: at least N_RST cycles and until the comparator reads low (R8).
         S_RESET: begin
-          if ((rcnt >= N_RST - 1 && !cmp_s) || rcnt == N_RST_MAX - 1) begin
+          if ((int'(rcnt) >= N_RST - 1 && !cmp_s) || int'(rcnt) == N_RST_MAX - 1) begin
             state <= S_INTEG;
-            rst_q <= 1'b0;   // this edge releases the integrator: count = 0 here
+            rst_q <= 1'b0;  // this edge releases the integrator: count = 0 here
             count <= '0;
             armed <= 1'b0;
           end else begin
             rcnt <= rcnt + 1'b1;
           end
         end
-        // INTEGRATE: count one per clock; stop only once armed (R8) or at full scale.
+        // INTEGRATE: count one per clock; stop once armed (R8) or at full scale.
         S_INTEG: begin
           if (!cmp_s) armed <= 1'b1;
           if (armed && cmp_s) begin
-            // R5: subtract the synchroniser's fixed delay; clamp so the code never underflows.
-            code  <= (count >= 15'(N_SYNC)) ? count - 15'(N_SYNC) : '0;
-            ovf   <= 1'b0;
-            valid <= (supp == 2'd0);
-            supp  <= (supp == 2'd0) ? 2'd0 : supp - 2'd1;
-            state <= S_DONE;
-            rst_q <= 1'b1;
+            code_q  <= code_n;
+            ovf_q   <= 1'b0;
+            valid_q <= (supp == 2'd0) && agree;
+            supp    <= (supp == 2'd0) ? 2'd0 : supp - 2'd1;
+            state   <= S_DONE;
+            rst_q   <= 1'b1;
           end else if (count == CNT_MAX) begin
-            // Saturated: ovf with the full-scale code; R11: the next two are not valid.
-            code  <= CNT_MAX;
-            ovf   <= 1'b1;
-            valid <= (supp == 2'd0);
-            supp  <= N_SUPP;
-            state <= S_DONE;
-            rst_q <= 1'b1;
+            // Overflow: full-scale code; agrees only with an overflow before it (R15).
+            code_q  <= CNT_MAX;
+            ovf_q   <= 1'b1;
+            valid_q <= (supp == 2'd0) && ovf_q;
+            supp    <= N_SUPP;  // R11 after an overflow
+            state   <= S_DONE;
+            rst_q   <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
         end
-        // DONE: valid is high for this one cycle; the integrator is already in reset.
+        // DONE: one cycle; the integrator is already in reset.
         S_DONE: begin
           state <= S_RESET;
           rcnt  <= '0;
@@ -142,8 +147,11 @@ module gusmir_ctrl (
       endcase
     end
 
-  // rst_n low forces the integrator reset combinationally, before any clock edge.
+  // rst_n low sets every output combinationally, before any clock edge.
   assign rst_int   = rst_q | ~rst_n;
   assign rst_int_b = ~rst_int;
+  assign code      = code_q & {15{rst_n}};
+  assign valid     = valid_q & rst_n;
+  assign ovf       = ovf_q & rst_n;
 
 endmodule

@@ -22,7 +22,7 @@ expand() {
     if [[ $line =~ ^\.include[[:space:]]+\$ROOT/([^[:space:]]+) ]]; then
       expand "$root/${BASH_REMATCH[1]}"
     else
-      line=${line//\$ROOT\/build\/rtl\/gusmir_ctrl_cosim.vvp/.\/ctrl.vvp}
+      line=${line//\$ROOT\/build\/rtl\/gusmir_ctrl_cosim.so/.\/ctrl.so}
       printf '%s\n' "${line//\$ROOT/$root}"
     fi
   done < "$1"
@@ -40,8 +40,8 @@ printf '%s\n' "set ngbehavior=hsa" "set num_threads=1" "set ng_nomodcheck" "set 
   echo ".param vdd=$vdd"
   echo ".end"
 } > "$dir/top.sp"
-# d_cosim's sim_args are lower-cased by ngspice: link the compiled controller into the folder.
-[ -f "$root/build/rtl/gusmir_ctrl_cosim.vvp" ] && ln -sf "$root/build/rtl/gusmir_ctrl_cosim.vvp" "$dir/ctrl.vvp"
+# d_cosim's paths are lower-cased by ngspice: link the compiled controller into the folder.
+[ -f "$root/build/rtl/gusmir_ctrl_cosim.so" ] && ln -sf "$root/build/rtl/gusmir_ctrl_cosim.so" "$dir/ctrl.so"
 cd "$dir"
 set +e
 SPICE_USERINIT_DIR=$dir stdbuf -oL ngspice -b top.sp > run.log 2>&1

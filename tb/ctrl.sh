@@ -1,10 +1,20 @@
 #!/usr/bin/env bash
 # Command bench `ctrl`: the controller's RTL bench (tb/gusmir_ctrl_tb.sv) in Icarus Verilog.
-# Runs from the repository root; compiles into build/ctrl/, runs vvp and prints its output.
+# Usage, from the repository root: bash tb/ctrl.sh [--out DIR]   (DIR defaults to build/ctrl)
+# Compiles into DIR, runs vvp and prints its output.
 # Exits 0 when the bench printed its "failures = N" line (the gate on N is elsewhere);
-# non-zero when compilation or simulation fails or that line is missing.
+# non-zero when a tool is missing, compilation or simulation fails, or that line is missing.
 set -uo pipefail
 out=build/ctrl
+if [ "${1:-}" = "--out" ] && [ -n "${2:-}" ]; then
+  out=$2
+elif [ $# -gt 0 ]; then
+  echo "usage: bash tb/ctrl.sh [--out DIR]" >&2
+  exit 2
+fi
+for tool in iverilog vvp; do
+  command -v "$tool" > /dev/null || { echo "ctrl: $tool not found" >&2; exit 1; }
+done
 mkdir -p "$out"
 if ! iverilog -g2012 -Wall -o "$out/gusmir_ctrl_tb.vvp" -s gusmir_ctrl_tb \
       rtl/gusmir_ctrl.sv tb/gusmir_ctrl_tb.sv > "$out/compile.log" 2>&1; then

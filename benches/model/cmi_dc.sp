@@ -1,0 +1,36 @@
+* model cmi_dc: mirror gain G(I) and detector bias V_det(I) of gusmir_cmi with gusmir_bias, DC
+* Prints a cmi_dc row per photocurrent (15 log points, 2 nA to 200 nA): i_in (into IN, shunt
+* included), i_out (into IOUT held at 0.4 V, the middle of VINT's ramp), v_det = V(DETCOM) - V(IN);
+* then c_out_ff, the capacitance of IOUT at 50 nA (.ac at 100 kHz).
+* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+.options num_threads=1 gmin=1e-15
+* SUPPLY AND BIAS
+Vdd VDDA 0 {vdd}
+Vdet DETCOM 0 {vdd}
+Iref VDDA IREF 200n
+xbias VDDA 0 IREF VPED VBN gusmir_bias
+* PHOTODIODE
+Iph DETCOM D 10n
+Rsh DETCOM D 1G
+Cdet DETCOM D 5p
+Vin D IN 0
+* DUT, IOUT AT 0.4 V
+Vout IOUT 0 DC 0.4 AC 1
+xdut VDDA 0 IN IOUT VPED gusmir_cmi
+* MEASURE
+.control
+foreach i 2n 2.779n 3.861n 5.365n 7.455n 10.36n 14.39n 20n 27.79n 38.61n 53.65n 74.55n 103.6n 143.9n 200n
+  alter Iph dc=$i
+  op
+  let i_in = i(Vin)
+  let i_out = i(Vout)
+  let v_det = v(detcom) - v(in)
+  echo "cmi_dc i_ph = $i i_in = $&i_in i_out = $&i_out v_det = $&v_det"
+end
+alter Iph dc=50n
+op
+ac lin 1 100k 100k
+let c_out_ff = abs(imag(i(Vout))) / (2 * pi * 100e3) * 1e15
+echo "cmi_cout c_out_ff = $&c_out_ff"
+.endc
+.end

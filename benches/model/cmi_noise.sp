@@ -1,0 +1,34 @@
+* model cmi_noise: output noise spectrum of gusmir_cmi with gusmir_bias at the photocurrent iph
+* Prints a cmi_noise row (i_in, i_out at the operating point) and writes noise.txt: the spectral
+* density of I(IOUT), A/rtHz, 1 Hz to 10 MHz, read through a 1-Ohm transresistance.
+* sparse: KLU runs no .noise; itl1, itl6: the operating point needs more iterations
+* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+.options num_threads=1 gmin=1e-15 sparse itl1=2000 itl6=200
+.param iph=2n
+* SUPPLY AND BIAS
+Vdd VDDA 0 {vdd}
+Vdet DETCOM 0 {vdd}
+Iref VDDA IREF 200n
+xbias VDDA 0 IREF VPED VBN gusmir_bias
+* PHOTODIODE
+Iph DETCOM D DC {iph} AC 1
+Rsh DETCOM D 1G
+Cdet DETCOM D 5p
+Vin D IN 0
+* DUT, IOUT AT 0.4 V, READ THROUGH 1 OHM
+Vout IOUT 0 0.4
+Hout NOUT 0 Vout 1
+xdut VDDA 0 IN IOUT VPED gusmir_cmi
+* MEASURE
+.control
+op
+let i_in = i(Vin)
+let i_out = i(Vout)
+echo "cmi_noise i_in = $&i_in i_out = $&i_out"
+noise v(nout) Iph dec 20 1 10e6
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+wrdata noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,313 @@
+"""GUSMIR command bench `model`: block runs at one corner, the fit, and the model against the channel.
+
+signoff runs it once a corner (python3 -m gusmir.fit) with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set. Each run gets a deck from benches/model/,
+written into its own folder under $SIGNOFF_DIR with the header and the netlist included, and runs
+in ngspice -b, one thread; GUSMIR_JOBS runs that many at once (default 1). The parameters come
+from these runs only. Prints err_pct, agree_pct and the fitted parameters as figures; writes
+$SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log holds an error.
+
+Also: python3 -m gusmir.fit channel ...   one transistor-channel run, outside signoff
+      python3 -m gusmir.fit stamp ...     copies a params.json, naming the command that made it
+"""
+import argparse
+import datetime
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from gusmir import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+
+# Block-run conditions
+I_RAMP = (200e-9, 20e-9)            # integ_ramp currents, ihi and ilo
+T_REL = 400e-9 + 5e-12              # integ_ramp release: trel plus half the 10 ps edge
+RAMP_LOW, RAMP_HIGH = 0.2, 0.8      # VINT levels between which C_INT is read, V
+SLOPE_I = np.geomspace(1.5e-9, 250e-9, 6)   # cmp_ramp slopes as I / 2 pF: 2 nA to 200 nA, wide
+NOISE_I = (2e-9, 20e-9, 200e-9)     # cmi_noise currents
+SWEEP = np.geomspace(2e-9, 200e-9, 101)     # err_pct points, log-spaced
+
+
+# ---------------------------------------------------------------- decks and runs
+
+def expand(path, root):
+    """Template lines with .include $ROOT/... read in and $ROOT set (as signoff reads decks)."""
+    out = []
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"^\.include\s+\$ROOT/(\S+)", line, re.I)
+        if m:
+            out += expand(Path(root) / m.group(1), root)
+        else:
+            out.append(line.replace("$ROOT/build/rtl/gusmir_ctrl_cosim.vvp", "./ctrl.vvp")
+                       .replace("$ROOT", str(root)))
+    return out
+
+
+def write_deck(template, folder, header, netlist, params=None, clear=False, root=ROOT):
+    """A deck in folder/deck.sp: the template's title, the corner's header and cells, the body.
+    The folder must be new or empty; clear=True empties it first."""
+    lines = expand(DECKS / template, root)
+    body = [ln for ln in lines[1:] if not re.match(r"^\.end\s*$", ln, re.I)]
+    if clear and folder.exists():
+        shutil.rmtree(folder)           # nothing left from an earlier run can be read
+    if folder.exists() and any(folder.iterdir()):
+        raise RuntimeError(f"{folder} is not empty")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = [lines[0], f".include {header}", f".include {netlist}", *body]
+    deck += [f".param {k}={v}" for k, v in (params or {}).items()]
+    (folder / "deck.sp").write_text("\n".join(deck + [".end", ""]))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    vvp = Path(root) / "build/rtl/gusmir_ctrl_cosim.vvp"
+    if "./ctrl.vvp" in "\n".join(deck):      # d_cosim lower-cases its path: a link in the folder
+        if not vvp.is_file():
+            raise RuntimeError(f"no {vvp}: run make rtl")
+        (folder / "ctrl.vvp").symlink_to(vvp)
+    return folder
+
+
+def run(folder):
+    """ngspice -b on folder/deck.sp; returns the log text. A failure raises RuntimeError."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / "run.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text()
+    if rc != 0:
+        raise RuntimeError(f"{folder.name}: ngspice exited with {rc} (see {folder}/run.log)")
+    measure.check_log(text, folder.name)
+    return text
+
+
+# ---------------------------------------------------------------- block runs and their fits
+
+def cmi_dc(folder):
+    """G(I) = I_OUT / I_IN and V_det(I), 15 points; C of IOUT at 50 nA."""
+    text = run(folder)
+    rows = measure.read_rows(text, "cmi_dc")
+    if len(rows) != 15:
+        raise ValueError(f"cmi_dc: {len(rows)} rows, not 15")
+    i = np.array([r["i_ph"] for r in rows])
+    g = np.array([r["i_out"] / r["i_in"] for r in rows])
+    vdet = np.array([r["v_det"] for r in rows])
+    if not (np.all(np.diff(i) > 0) and np.all(g > 0.5) and np.all(g < 2)):
+        raise ValueError(f"cmi_dc: mirror gain out of range: {g}")
+    c_out = measure.read_rows(text, "cmi_cout")[0]["c_out_ff"] * 1e-15
+    return {"i": i.tolist(), "g": g.tolist(), "v_det": vdet.tolist(), "c_cmi": c_out}
+
+
+def integ_ramp(folder):
+    """C_INT from the ramp between 0.2 and 0.8 V; Q_inj = I t(0.8 V) - C_INT 0.8 V, at two currents."""
+    run(folder)
+    w = measure.read_wrdata(folder / "ramp.txt")
+    c, q = [], []
+    for cur, col in zip(I_RAMP, ("v(va)", "v(vb)")):
+        t_lo = measure.crossing(w["time"], w[col], RAMP_LOW, "rise", after=T_REL)
+        t_hi = measure.crossing(w["time"], w[col], RAMP_HIGH, "rise", after=T_REL)
+        c.append(cur * (t_hi - t_lo) / (RAMP_HIGH - RAMP_LOW))
+        q.append(cur * (t_hi - T_REL) - c[-1] * RAMP_HIGH)
+    # Q_inj(I) = q0 + tau I: the release step, and VINT's start at I R_on of M_RST in reset
+    tau = (q[0] - q[1]) / (I_RAMP[0] - I_RAMP[1])
+    return {"c_integ": c[0], "c_integ_lo": c[1], "q_inj0": q[1] - tau * I_RAMP[1], "q_inj_tau": tau}
+
+
+def integ_leak(folder):
+    """I_leak of VINT at 0.8 V, reset off, at the corner's temperature, gmin 1e-15 S."""
+    row = measure.read_rows(run(folder), "integ_leak")[0]
+    return {"i_leak": row["i_leak"], "i_leak_gmin": row["i_leak_gmin"]}
+
+
+def cmp_dc(folder, vdd):
+    """V_os: DC trip point of INP, OUT at vdd/2, less VTH."""
+    run(folder)
+    w = measure.read_wrdata(folder / "trip.txt")
+    return {"v_os": measure.crossing(w["v-sweep"], w["v(out)"], vdd / 2, "rise") - model.V_TH}
+
+
+def cmp_ramp(folder, vdd, slope):
+    """OUT's rise on a ramp of INP = slope t, and the charge INP drew up to VTH."""
+    run(folder)
+    w = measure.read_wrdata(folder / "ramp.txt")
+    if w["v(out)"][0] >= vdd / 2:
+        raise ValueError(f"{folder.name}: OUT starts high")
+    t_vth = measure.crossing(w["time"], w["v(inp)"], model.V_TH, "rise")
+    return {"slope": slope, "t_out": measure.crossing(w["time"], w["v(out)"], vdd / 2, "rise"),
+            "q_cmp": measure.value_at(w["time"], w["q_inp"], t_vth)}
+
+
+def cmi_noise(folder, iph):
+    """Output current noise spectrum at iph, and the gain there."""
+    row = measure.read_rows(run(folder), "cmi_noise")[0]
+    w = measure.read_wrdata(folder / "noise.txt")
+    return {"i": iph, "g": row["i_out"] / row["i_in"], "f": w["frequency"].tolist(),
+            "s_out": w["onoise_spectrum"].tolist()}
+
+
+def channel_codes(folder, vdd, nconv):
+    """Codes of the first nconv conversions: CODEV half a clock after each DONE (RST rising)."""
+    run(folder)
+    w = measure.read_wrdata(folder / "channel.txt")
+    t, rst = w["time"], w["v(rst)"]
+    t0 = measure.crossing(t, rst, vdd / 2, "fall")          # first release of the integrator
+    codes = []
+    for k in range(1, nconv + 1):
+        t_done = measure.crossing(t, rst, vdd / 2, "rise", after=t0, n=k)
+        t_s = t_done + 0.5 / model.F_CLK
+        if measure.value_at(t, w["v(ovf)"], t_s) > vdd / 2:
+            raise ValueError(f"{folder.name}: conversion {k} overflowed")
+        codes.append(round(measure.value_at(t, w["v(codev)"], t_s)))
+    return codes
+
+
+# ---------------------------------------------------------------- the bench
+
+def run_all(tasks, jobs):
+    """Runs the tasks, jobs at a time; the first failure cancels those not started and raises."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        try:
+            return {name: f.result() for name, f in futures.items()}
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set: the model bench runs under signoff")
+    return value
+
+
+def bench():
+    d = Path(env("SIGNOFF_DIR")).resolve()
+    hdr, net = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner, vdd, temp = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
+    jobs = int(os.environ.get("GUSMIR_JOBS", "1"))
+
+    def deck(name, template, **params):
+        return write_deck(template, d / name, hdr, net, params, clear=True)
+
+    slopes = SLOPE_I / 2e-12
+    tasks = {"cmi_dc": lambda: cmi_dc(deck("cmi_dc", "cmi_dc.sp")),
+             "integ_ramp": lambda: integ_ramp(deck("integ_ramp", "integ_ramp.sp")),
+             "integ_leak": lambda: integ_leak(deck("integ_leak", "integ_leak.sp")),
+             "cmp_dc": lambda: cmp_dc(deck("cmp_dc", "cmp_dc.sp"), vdd)}
+    for k, s in enumerate(slopes):
+        tasks[f"cmp_ramp{k}"] = lambda s=s, k=k: cmp_ramp(deck(f"cmp_ramp{k}", "cmp_ramp.sp", slope=f"{s:.6g}"), vdd, s)
+    for k, cur in enumerate(NOISE_I):
+        tasks[f"cmi_noise{k}"] = lambda cur=cur, k=k: cmi_noise(deck(f"cmi_noise{k}", "cmi_noise.sp", iph=cur), cur)
+    tasks["channel"] = lambda: channel_codes(deck("channel", "channel_code.sp", iin="50n", nconv=2), vdd, 2)
+    res = run_all(tasks, jobs)
+    v_os = res["cmp_dc"]["v_os"]
+    ramps = [res[f"cmp_ramp{k}"] for k in range(len(slopes))]
+    # t_d from INP crossing VTH + V_os (INP = slope t, an ideal source) to OUT crossing vdd/2
+    t_d = [r["t_out"] - (model.V_TH + v_os) / r["slope"] for r in ramps]
+
+    c_cmp = float(np.median([r["q_cmp"] for r in ramps])) / model.V_TH
+    p = {"corner": corner, "vdd": vdd, "temp": temp,
+         "cmi": {k: res["cmi_dc"][k] for k in ("i", "g", "v_det")},
+         "c_integ": res["integ_ramp"]["c_integ"], "c_cmp": c_cmp, "c_cmi": res["cmi_dc"]["c_cmi"],
+         "q_inj0": res["integ_ramp"]["q_inj0"], "q_inj_tau": res["integ_ramp"]["q_inj_tau"],
+         "i_leak": res["integ_leak"]["i_leak"], "v_os": v_os,
+         "t_d": {"slope": slopes.tolist(), "t": t_d},
+         "noise": [res[f"cmi_noise{k}"] for k in range(len(NOISE_I))],
+         "n_s": model.N_S}
+    p["c_int"] = p["c_integ"] + p["c_cmp"] + p["c_cmi"]
+
+    code_t = res["channel"][1]          # second conversion from the operating point
+    code_m = int(model.code(p, 50e-9))
+    codes = model.code(p, SWEEP)
+    err, g_fit, b_fit = model.fit_error(SWEEP, codes)
+    err_pct = measure.worst(err)[0]
+    fig = {"err_pct": abs(err_pct),
+           "agree_pct": abs(code_m - code_t) / code_t * 100,
+           "code_50n_model": code_m, "code_50n_channel": code_t,
+           "fit_gain": g_fit, "fit_latency_counts": b_fit,
+           "g_2n": model.gain(p, 2e-9), "g_50n": model.gain(p, 50e-9), "g_200n": model.gain(p, 200e-9),
+           "v_det_2n_mv": model.v_det(p, 2e-9) * 1e3, "v_det_200n_mv": model.v_det(p, 200e-9) * 1e3,
+           "c_int_pf": p["c_integ"] * 1e12, "c_cmp_ff": p["c_cmp"] * 1e15, "c_cmi_ff": p["c_cmi"] * 1e15,
+           "c_vint_pf": p["c_int"] * 1e12, "q_inj_fc": model.q_inj(p, 50e-9) * 1e15,
+           "i_leak_pa": p["i_leak"] * 1e12, "v_os_mv": v_os * 1e3,
+           "td_2n_ns": model.t_d(p, 2e-9 / p["c_int"]) * 1e9,
+           "td_200n_ns": model.t_d(p, 200e-9 / p["c_int"]) * 1e9,
+           "noise_2n_est_pct": model.noise_pct(p, 2e-9)}
+    missing = [k for k, v in fig.items() if not np.isfinite(v)]
+    if missing:
+        raise ValueError(f"no value for {', '.join(missing)}")
+    p.update(generated_by=f"python3 -m gusmir.fit (command bench model, corner {corner})",
+             date=datetime.datetime.now().isoformat(timespec="seconds"), run=str(d),
+             figures=fig, channel_codes_50n=res["channel"])
+    (d / "params.json").write_text(dump(p))
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+
+
+def dump(p):
+    """JSON with one top-level key a line."""
+    return "{\n" + ",\n".join(f" {json.dumps(k)}: {json.dumps(v)}" for k, v in p.items()) + "\n}\n"
+
+
+# ---------------------------------------------------------------- outside signoff
+
+def stamp(src, dst, by):
+    """Copies a params.json, with generated_by set to the command that made it and the commit."""
+    p = json.loads(Path(src).read_text())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    run_dir = Path(p["run"])
+    if run_dir.is_relative_to(ROOT):
+        run_dir = run_dir.relative_to(ROOT)
+    p["generated_by"] = by
+    p["run"] = f"{run_dir} (commit {commit}{', worktree modified' if dirty else ''})"
+    Path(dst).write_text(dump(p))
+
+
+def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if not argv:
+        bench()
+        return 0
+    ap = argparse.ArgumentParser(prog="python3 -m gusmir.fit")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    ch = sub.add_parser("channel", help="one transistor-channel run at one current")
+    ch.add_argument("--header", required=True, help="a model bench run's header.spice")
+    ch.add_argument("--netlist", required=True, help="a model bench run's cells.spice")
+    ch.add_argument("--vdd", type=float, required=True)
+    ch.add_argument("--iin", required=True)
+    ch.add_argument("--conversions", type=int, default=1)
+    ch.add_argument("--out", required=True)
+    st = sub.add_parser("stamp", help="copy a params.json and name its command")
+    st.add_argument("src")
+    st.add_argument("dst")
+    st.add_argument("--by", required=True)
+    a = ap.parse_args(argv)
+    if a.cmd == "stamp":
+        stamp(a.src, a.dst, a.by)
+        return 0
+    measure.parse_number(a.iin)
+    folder = write_deck("channel_code.sp", Path(a.out).resolve(), Path(a.header).resolve(),
+                        Path(a.netlist).resolve(), {"iin": a.iin, "nconv": a.conversions})
+    for k, c in enumerate(channel_codes(folder, a.vdd, a.conversions), 1):
+        print(f"code_conversion{k} = {c}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError, KeyError) as e:
+        print(f"gusmir.fit: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -17,21 +17,28 @@ source is ideal. In the CMI benches IOUT is held at 0.4 V, the middle of VINT's 
 
 What the channel benches share around gusmir_channel and the controller. Vdd feeds VDDA and the bench
 reference IREF = 200 nA. DETCOM (the photodiode's cathode) and VDIG (the controller's digital supply)
-have their own sources. VTH = 0.8 V comes from the bench. CLK is 20 MHz; rst_n is low for the first
-200 ns. The deck that includes the fixture defines the photocurrent Iph, from DETCOM into IN.
+have their own sources. VTH = 0.8 V comes from the bench. The 20 MHz clock is inside ctrl_cosim;
+rst_n is low for the first 200 ns. The deck that includes the fixture defines the photocurrent Iph, from DETCOM into IN.
 
 ## ctrl_cosim.inc
 
 The controller (rtl/gusmir_ctrl.sv) in a channel bench, through d_cosim. The deck needs `.param vdd`;
-`make rtl` compiles the controller (iverilog -g2012 -o build/rtl/gusmir_ctrl_cosim.vvp
-rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv).
+`make rtl` compiles the controller with Verilator through ngspice's vlnggen script into
+build/rtl/gusmir_ctrl_cosim.so. The RTL bench (tb/ctrl.sh) runs the same RTL in Icarus, which keeps
+unknown values.
 
-Ports: VDD is the supply level, for the port list only; the bridges use the parameter vdd. CLK, RSTN
-and CMP are analog inputs with their threshold at vdd/2 and no hysteresis band (in_low = in_high).
+Clock: a digital d_osc, 20 MHz, first rising edge at 25 ns. The analog PULSE clock that it replaced set
+four breakpoints a cycle, 28 time points a cycle in all; the channel bench took 192 s at tt, now 70 s
+(`signoff sim signoff/gusmir.toml channel --corner tt`, 2026-12-22). Why Verilator and not Icarus with
+this clock: see doc/failures.md, "Icarus reported time reversal with the digital clock".
+
+Ports: VDD is the supply level, and the clock's control input (its frequency does not depend on it);
+the bridges use the parameter vdd. RSTN and CMP are analog inputs with their threshold at vdd/2 and no
+hysteresis band (in_low = in_high).
 RST, RSTB, VALID and OVF are analog outputs at 0 or vdd. CODEV is the code as a voltage,
 CODEV = sum code[i] * 2^i volts (0 to 32767 V).
 
-Bit order of d_cosim's bracket lists, measured with a probe module (ngspice-45, Icarus 13): the first
+Bit order of d_cosim's bracket lists, measured with a probe module (ngspice-45, Icarus 13; Verilator's shim takes the same order): the first
 element of a list is the most significant bit of the Verilog vector and the last is bit 0, as in a
 Verilog concatenation. So [dcmp drstn dclk] is in_v = {cmp, rst_n, clk}, and the output list runs
 from out_v[18] = rst_int down to out_v[0] = code[0]:
@@ -42,15 +49,16 @@ point, since it starts with the transient; without these gates RST would be low 
 would float in the operating point while RSTN is low. In the transient they change nothing.
 
 Delays: the XSPICE bridges and d_cosim default to 1 ns each. All are set to 10 ps, so RST and RSTB
-follow CLK by about 40 ps (adc_bridge, d_cosim, gate, dac_bridge), and VALID, OVF and CODEV by about
+follow the clock edge by about 30 ps (d_cosim, gate, dac_bridge), and VALID, OVF and CODEV by about
 30 ps.
 
 ## channel
 
 The whole channel on transistors with its controller. The photocurrent is 50 nA from the operating
 point. A latch on VALID (SEL) steps it to 200 nA at the first valid code. The controller flags no code
-for two conversions after rst_n. code_50n is the first valid code. code_200n is the fourth code after
-the step, once the CMI loop has settled from it. code_200n_first, the first code after the step, is
+for two conversions after rst_n, nor one that differs from the code before it by more than
+(code >> 7) + 1 counts. code_50n is the first valid code. code_200n is the fourth valid code after
+the step, once the CMI loop has settled from it. code_200n_first, the first valid code after the step, is
 the light-step case of design review R15 (see doc/failures.md, "The channel's code ratio read 3.64").
 
 ## run_channel

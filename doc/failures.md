@@ -58,7 +58,7 @@ still at the 2 nA level. The capacitor's size moves it little; the gate area on 
 a clamp or a faster path to GP is open work, and the first valid code after a step is the next issue's
 step bench. The figure is recorded in doc/corners.md and the review table.
 
-## gain_dev over mismatch: four attempts, still missed on the extracted cell (design review R13)
+## gain_dev over mismatch: missed after four attempts, then met once the bench's gmin was fixed (design review R13)
 
 gain_dev, the largest deviation of I_OUT / I_IN from 2 to 200 nA from its 50 nA value, over 50
 mismatch samples, against 0.5%. On the landed cell it reached 3.56% (ss). Cause: the mirror units leave
@@ -85,8 +85,13 @@ own V_DS is V(X1) - V(Y1), only about 147 mV (5.7 U_T) at 2 nA, because the weak
 holds X1 at 0.27 V and the self-cascode ratio that keeps vds_min above 100 mV takes 0.13 V of it. Longer
 tops make it worse (0.46% at L = 2, 1.0% at L = 4, tt). The schematic's single nf = 6 instance does not
 show it. Open: the tops need their own gate bias above X1 (a level shift from the signal branch), or
-the bottoms a higher V_GS, which costs the flatness that R13 asks for. The row stays on
-signoff/pending with these attempts.
+the bottoms a higher V_GS, which costs the flatness that R13 asks for.
+5. The bench, not the cell: ngspice's default gmin of 1e-12 S across each junction leaks about 11 pA at
+   2 nA, 0.55% of the current, which no real device draws (the model's block runs found it: the gain at
+   2 nA, ff, is 1.0083 at the default gmin and 1.0027 at 1e-15 S). The leak bench already ran at 1e-15 S
+   for the same reason. With `.options gmin=1e-15` in detbias, gain_dev reads 0.31, 0.37 and 0.15% (tt,
+   ss, ff, worst of 50, sample 47 each; det_bias 9.93, 9.42, 10.72 mV; signoff sim detbias --samples 50 on
+   the extracted cell, 2026-12-22). The row is met; the 0.3% from the drawn lvt tops (above) remains in it.
 
 ## The planted circuit fault stopped failing cmistep
 
@@ -119,3 +124,20 @@ that an --only run reports as PARTIAL; on a fresh clone they also wrote into a b
 that did not exist. Found by planting the bias-bank layout fault in a scratch clone. Fix: each run's
 log goes to build/signoff (made first), and the recipe reads the check's own status from signoff's
 report.json; with the fault planted, make lvs now stops with "lvs ... not passed" (exit 2).
+
+## Icarus reported time reversal with the digital clock
+
+The channel benches took 28 time points a clock cycle: the analog PULSE clock set four breakpoints a
+cycle. A step bench of 200 nA to 2 nA needs about 4 ms of channel, 46 min at that rate. With the clock
+made digital (d_osc) the channel bench took 59 s instead of 192 s, but Icarus's shim printed
+"Error: time reversal (0.0001152->0.000115198704)" 17 times, each at a clock edge at the end of a
+200 nA conversion, and signoff voids a run on an error line (signoff sim channel at tt, 2026-12-22).
+Cause: ngspice rejected a time step after the co-simulator had run to its end, and stepped back about
+1 ns; the shim reports a step back longer than one tick of Verilog time (1 ns with `timescale 1ns).
+Neither method=gear nor a larger d_cosim delay removed it (scratch runs of the same deck, not kept).
+Fix: the channel benches run the RTL through Verilator (make rtl), whose shim evaluates the
+synchronous RTL on its inputs with no time of its own. Check: every code of the channel bench at tt,
+read at each fall of VALID, with the analog clock and Icarus against the digital clock and Verilator:
+658, 273, 162, 166, 165, 165, 165, 165 against 658, 274, 163, 166, 165, 165, 165, 165 (two transient codes
+after the light step differ by one count, the clock phase differs by 75 ns); no error line. The RTL
+bench, with its test of unknown values, stays in Icarus.
