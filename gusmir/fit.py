@@ -264,8 +264,10 @@ def stamp(src, dst, by):
     p = json.loads(Path(src).read_text())
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
+    # the generated files themselves (parameters, linearity record) do not count as modified
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!gusmir/params",
+                            ":!doc/linearity.csv", ":!doc/img/linearity.png"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
     run_dir = Path(p["run"])
     if run_dir.is_relative_to(ROOT):
         run_dir = run_dir.relative_to(ROOT)
