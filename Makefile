@@ -2,7 +2,11 @@
 #   make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n   the whole channel on transistors; prints the code
 #   make mismatch                                    offset and detector bias over 50 samples, worst printed
 #   make core drc lvs pex                            draws the core, checks it and extracts it
-#   make test                                        CI's command: signoff of the drawn leaves and the channel
+#   make test                                        CI's command: the model's tests, then signoff of the
+#                                                    drawn leaves and of the channel
+#   python3 -m gusmir.model sweep --from 2n --to 200n --corner ff   the model's code, error and noise
+#   make model-params linearity curves               the model's parameters, its recorded sweep, the
+#                                                    datasheet's curves (outside CI)
 SHELL := /bin/bash
 CORNER ?= tt
 VDD    ?= 1.8
@@ -107,7 +111,9 @@ CURVE_IIN := 50n,200n,1u,2u
 curves: netlists rtl core
 	@mkdir -p build/curves
 	for c in tt ss ff; do \
-	  signoff sim signoff/curves.toml curves_dc curves_step curves_dark --corner $$c --out build/curves/$$c-blocks \
+	  signoff sim signoff/curves.toml curves_dc --corner $$c --out build/curves/$$c-dc \
+	    > build/curves/$$c-dc.log 2>&1 || { cat build/curves/$$c-dc.log; exit 1; }; \
+	  signoff sim signoff/curves.toml curves_step curves_dark --corner $$c --out build/curves/$$c-blocks \
 	    > build/curves/$$c-blocks.log 2>&1 || { cat build/curves/$$c-blocks.log; exit 1; }; \
 	  signoff sim signoff/curves.toml run_channel --corner $$c --at iin=$(CURVE_IIN) \
 	    --out build/curves/$$c-channel > build/curves/$$c-channel.log 2>&1 || { cat build/curves/$$c-channel.log; exit 1; }; \
@@ -120,6 +126,7 @@ curves: netlists rtl core
 test: netlists rtl core
 	@echo "== signoff/pending: rows not met yet and parts not built yet"
 	@cat signoff/pending
+	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
 	python3 -m pytest -q tests
 	signoff run signoff/cmi.toml
 	signoff run signoff/bias.toml

@@ -73,13 +73,15 @@ schematic.
    * - R10
      - The model's shunt term had the wrong sign
      - medium
-     - I_eff = G (I + V_det / R_sh) - I_leak in the model.
-     - Not covered: the model is not built yet (signoff/pending, model).
+     - I_eff = G (I + V_det / R_sh) - I_leak in the model (gusmir/model.py).
+     - pytest test_shunt_adds_when_v_det_positive; doc/model_2n_ff.md: model 14417 against the transistor
+       channel's 14437 at 2 nA, ff (-0.14%); with the sign reversed, +0.76%.
    * - R11
      - The first conversion after power-up or darkness is wrong and flagged valid
      - medium
      - valid stays low for the first two conversions after rst_n and after an overflow.
-     - ctrl bench cases (a), (b), (e). The step bench is not built yet (signoff/pending, step_bench).
+     - ctrl bench cases (a), (b), (e), (r) reset test with unknown outputs; step bench (row
+       first_valid_err), cases 1 and 2 start dark.
    * - R12
      - The CMI loop is underdamped
      - high
@@ -92,27 +94,32 @@ schematic.
      - high
      - N1 to N3 40/7 and P3D/P3 800/1, weakly inverted further towards 200 nA at four to twenty times
        the old area; gain_dev runs over 50 samples at every corner.
-     - detbias ``gain_dev_pct``, project row gain_dev with samples = 50: 0.68% (tt; 0.62% ss, 0.66% ff by
-       signoff sim), 0.34 to 0.43% on the schematic. Unmet: four attempts and the cause (the drawn lvt
-       tops leave N1's top 5.7 U_T of V_DS at 2 nA) in doc/failures.md; pending (gusmir:spec:gain_dev).
+     - detbias ``gain_dev_pct``, project row gain_dev with samples = 50: 0.31, 0.37, 0.15% at tt, ss, ff
+       (extracted; signoff sim, 2026-12-22), once the bench ran at gmin = 1e-15 S: the default gmin had
+       added 0.55% at 2 nA (doc/failures.md, fifth attempt).
    * - R14
      - The detector-bias shape eats the mismatch margin
      - medium
      - P1 14/10 and P2 16/10, four fingers each, common-centroid: the pair stays nearer weak inversion
        and its mismatch halves.
-     - detbias worst 10.14, 9.55, 11.01 mV (was 12.87 mV, ff) against the aim of 10 mV; rin ``gamma_200n`` up
-       to 0.976 (schematic, 50 samples) against the aim of 0.97. Open on signoff/pending (review_R14).
+     - detbias worst 9.93, 9.42, 10.72 mV at tt, ss, ff (gmin 1e-15; was 12.87 mV, ff) against the aim
+       of 10 mV; rin ``gamma_200n`` up to 0.976 (schematic, 50 samples) against the aim of 0.97. Open on
+       signoff/pending (review_R14).
    * - R15
      - Light steps disturb the detector and the next codes
      - medium
-     - None yet; cmistep prints the excursion.
-     - cmistep ``vin_step_mv`` (2 to 200 nA and back): 431, 413, 450 mV (274 mV on the landed cell; the
-       larger gates on X1 and GP slow the loop's answer). The step bench is not built (review_R15).
+     - The controller flags a code valid only if it agrees with the code before it within
+       (code >> 7) + 1 counts; cmistep and the step bench print the excursion.
+     - step bench, project row first_valid_err (at most 1.5%, every corner, three steps): dark to 50 nA
+       0, 0, 0%; dark to 200 nA 0.61, 0, 0%; 200 to 2 nA 0.012, 0.13% (tt, ss; signoff sim, 2026-12-22).
+       ctrl bench cases (g), (h). The detector still swings: V(IN) - V(DETCOM) up to 444 mV (dark to
+       50 nA) and 687 mV (dark to 200 nA) at tt (step ``vin_max_mv``); stated in the datasheet.
    * - R16
      - Overload at low supply
      - low
-     - None yet.
-     - Not covered (signoff/pending, review_R16).
+     - Stated in the datasheet. The resized CMI (P2 16/10, output pair 800/1) no longer fails: at ss,
+       2 uA, V_det is -10.5 mV and the gain is within 0.07% of its 200 nA value (curves_dc).
+     - make curves (signoff/curves.toml): channel codes at 1 and 2 uA at tt, ss, ff; curves_dc to 2 uA.
    * - R17
      - The plain-ngspice runner ignores VDD
      - low

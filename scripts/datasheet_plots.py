@@ -25,7 +25,7 @@ def figures(log):
     """name = number lines of one run log."""
     out = {}
     for line in Path(log).read_text().splitlines():
-        m = re.match(r"^([a-z_0-9.]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", line)
+        m = re.match(r"^([a-z_0-9.]+)\s+=\s+(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", line)
         if m:
             out[m.group(1)] = float(m.group(2))
     return out

@@ -85,11 +85,22 @@ PDK_ROOT:
     make test                                        # the tests: the drawn leaves and every row
 
 `make channel` builds the leaf netlists from the xschem schematics and the controller for ngspice's
-d_cosim, runs the channel with its controller on transistors at the corner given (those are the
-defaults), and prints the first valid code, ovf, when it came, and the analog supply current. Further
+d_cosim (Verilator through ngspice's vlnggen), runs the channel with its controller on transistors at
+the corner given (those are the defaults), and prints the first valid code, ovf, when it came, and the
+analog supply current. `make test` installs numpy and pytest with pip where they are missing, runs the
+model's tests, then signoff. After it, the model answers at once:
+
+    python3 -m gusmir.model sweep --from 2n --to 200n --corner ff
+
+prints, for each current, the model's code, its error in % of reading after the gain and latency fit,
+and the estimated noise (from .noise), from the committed parameters gusmir/params/CORNER.json. Further
 targets: `make mismatch` (comparator offset, detector bias and mirror gain over 50 fixed-seed samples at
 tt, ss and ff, the worst of each with its corner and sample), `make core drc lvs pex` (draws the three
-core leaves in Magic, checks them through signoff and extracts them) and `make pngs`.
+core leaves in Magic, checks them through signoff and extracts them), `make pngs`, and, outside CI,
+`make model-params` (the model bench at each corner, copied to gusmir/params), `make linearity` (the
+model at 201 currents a corner, doc/linearity.csv and doc/img/linearity.png) and `make curves` (the
+datasheet's curves). The controller's flow runs as `bash flow/flow.sh` (OpenROAD-flow-scripts under
+FLOW_HOME).
 
 ## Sign-off
 
@@ -101,6 +112,9 @@ list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the sp
 
 ## Documents
 
+- doc/datasheet.md: what GUSMIR is, its ports, operating conditions, results with their sources, curves,
+  and its behaviour in the dark, in overload and after light steps.
+- doc/model_2n_ff.md: the model against the transistor channel at 2 nA, ff (design review R10).
 - doc/design_review.rst: each design-review finding, its severity, and the test or run that covers it.
 - doc/failures.md: design failures met on the way, with cause and fix.
 - doc/cells.md: how each xschem leaf works, its ports and the reasons behind its sizes.

@@ -83,6 +83,8 @@ DC operating points at 2, 5, 10, 20, 50, 100 and 200 nA. det_bias_mv is the larg
 value at 50 nA (design review R1); I_IN is the current that enters IN, the photocurrent plus the
 shunt's V_det / 1 GOhm. vds_min_mv is the smallest V_DS of the mirror units N1, N2 and N3 (design
 review R4).
+The deck sets gmin = 1e-15 S: the default 1e-12 S across each junction adds about 11 pA at
+2 nA, 0.55% of the current (doc/failures.md, gain_dev, fifth attempt).
 
 ## rin
 
@@ -153,3 +155,44 @@ while RSTB rises to vdd (RSTB's edge late by tskew).
 
 The deck is not in a signoff configuration; run it with
 `scripts/run_deck.sh benches/integ_inject.sp CORNER VDD TEMP`.
+
+## step
+
+The whole channel with its controller after a light step (design review R11, R15), one case a run
+(`at = {case = [1, 2, 3]}` in signoff/gusmir.toml). Case 1: dark, then 50 nA at 5 us. Case 2: dark,
+then 200 nA at 5 us. Case 3: 200 nA, then 2 nA at 20 us. Dark is the operating point with no light;
+light edges are 10 ns. first_valid_err_pct compares the first code flagged valid after the step with
+the last valid code of the run, which must come at least two conversions later (else no figure is
+printed and the row fails). Also printed: t_first_us, the time from the step to that first valid
+code, and vin_max_mv, the largest V(IN) - V(DETCOM) after the step (the detector's forward bias).
+Time steps are at most 20 ns: the steady codes of the channel deck at tt were the same as at 5 ns.
+Case 3 simulates 6 ms of channel, about 10 min.
+
+## model (command)
+
+`python3 -m gusmir.fit`, once a corner (gusmir/fit.py). It writes its own decks from
+benches/model/*.sp into its run folder, each including $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+cmi_dc (G and V_det, 2 to 200 nA, IOUT at 0.4 V), integ_ramp and integ_leak (C_INT, Q_inj, I_leak),
+cmp_dc and cmp_ramp (V_os, the delay at the slopes of 2 to 200 nA), cmi_noise (.noise at a few
+currents) and channel_code (the channel with its controller at 50 nA, second conversion). Every deck
+sets gmin = 1e-15 S. It fits the parameters from these runs alone and prints err_pct (worst
+input-referred residual over 41 log-spaced currents, 2 to 200 nA, after a least-squares fit of gain and
+fixed latency), agree_pct (model against channel at 50 nA) and the parameters. It writes params.json,
+which `make model-params` copies to gusmir/params.
+
+## flow (command)
+
+`bash flow/flow.sh`: gusmir_ctrl through OpenROAD-flow-scripts on sky130hd (flow/config.mk,
+CORNERS = slow fast, HOLD_SLACK_MARGIN 0.2 ns), then OpenSTA on the routed netlist with the flow's
+SPEF at ss_100C_1v60 and ff_n40C_1v95, each with a 5% derate (flow/sta.tcl). Prints the worse corner's
+setup_slack_ns and hold_slack_ns, and drc_violations from the detailed router's final report.
+flow/constraint.sdc: clk 50 ns; cmp and rst_n asynchronous (false paths into the synchroniser and to
+the reset pins); outputs 10 ns.
+
+## curves (outside CI)
+
+signoff/curves.toml, run by `make curves` at tt, ss and ff: curves/dc.sp (signed detector bias and
+gain, 1 nA to 2 uA), curves/step.sp (I_OUT after +10% and -10% steps at 20 nA, written to a file),
+curves/dark.sp (the channel in the dark for two conversions) and run_channel at 50 nA, 200 nA, 1 uA
+and 2 uA (overload, design review R16). scripts/datasheet_plots.py draws doc/img/code.png,
+detbias.png and cmistep.png from them and from the model.
