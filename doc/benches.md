@@ -64,8 +64,9 @@ the light-step case of design review R15 (see doc/failures.md, "The channel's co
 ## run_channel
 
 One code of the whole channel at the photocurrent iin, given on the command line
-(`make channel IIN=...`). The controller flags no code for two conversions after rst_n, so the third
-conversion gives the first valid code. i_analog_ua is measured as in the supply bench: the current of
+(`make channel IIN=...`). The controller flags no code for two conversions after rst_n; from the
+operating point the third conversion agrees with the second and gives the first valid code (the deck
+runs 3.6 conversions; a later one would leave no value, and the run fails). i_analog_ua is measured as in the supply bench: the current of
 Vdd (VDDA and IREF) averaged over whole conversion cycles, here from the first release of the reset
 to the third.
 

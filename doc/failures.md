@@ -141,3 +141,10 @@ read at each fall of VALID, with the analog clock and Icarus against the digital
 658, 273, 162, 166, 165, 165, 165, 165 against 658, 274, 163, 166, 165, 165, 165, 165 (two transient codes
 after the light step differ by one count, the clock phase differs by 75 ns); no error line. The RTL
 bench, with its test of unknown values, stays in Icarus.
+
+## The channel bench ran out of time at ss once the valid rule changed
+
+In the .ci/run of commit 65d5400, code_ratio gave no value at ss: the fifth fall of VALID, code_200n,
+never came in the 170 us the deck simulated. Cause: the R15 rule leaves the codes after the light step
+unflagged until two agree, so the valid codes at 200 nA start later, and at ss a conversion is 15%
+longer than at tt. Fix: the deck runs 210 us; a missing code still leaves no value and fails the row.
