@@ -37,34 +37,45 @@ on X1, drawn over the devices, damps the loop against the 5 pF detector.
 
 ## Results
 
-Each figure comes from the `.ci/run` of commit 6ecc3bc on a clean clone, 2026-12-22
-(`signoff run signoff/gusmir.toml`; it leaves the table in build/signoff/gusmir/spec/table.md).
-Mismatch rows: 50 fixed-seed samples a corner, worst sample. Source: the netlists simulated.
-gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from their Magic layouts; gusmir_integ stays a
-schematic, so a bench holding it (channel, supply, leak) is marked "extracted core, schematic integrator".
+The same table as the datasheet (doc/datasheet.md, Results).
 
-| Row | Bench | Limit | tt | ss | ff | Source |
+Each figure comes from the `.ci/run` of commit 18c3232 on a clean clone with an empty HOME,
+2026-12-22 (`signoff run signoff/gusmir.toml`, SIGNOFF PASS; it leaves the table in
+build/signoff/gusmir/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
+samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from
+their Magic layouts; gusmir_integ is a schematic, so a bench that holds it is marked "extracted core,
+schematic integrator"; the model's rows come from the model fitted, in the same bench, from block runs
+of those netlists.
+
+| Row | Conditions | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| code_50n | channel | 608 to 672 counts, tt | 658 | | | extracted core, schematic integrator |
-| code_ratio | channel | 3.84 to 4.16 | 3.988 | 3.978 | 3.979 | extracted core, schematic integrator |
-| det_bias | detbias | at most 15 mV, worst of 50 | 10.14 | 9.55 | 11.01 | extracted |
-| r_in | rin | at most 1.0 MOhm, worst of 50 | 0.295 | 0.264 | 0.330 | extracted |
-| gamma | rin | 0.72 to 0.97, all 50 | 0.949 to 0.959 | 0.952 to 0.962 | 0.945 to 0.954 | extracted |
-| cmp_offset | cmpoffset | at most 15 mV, worst of 50 | 9.15 | 9.55 | 9.15 | extracted |
-| i_analog | supply | at most 4 uA, tt | 2.22 | | | extracted core, schematic integrator |
-| cmi_stability | cmistep | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
-| reset_leak (stretch) | leak | at most 20 pA at 70 C | 0.72 | 0.54 | 1.02 | schematic integrator |
-| noise (stretch) | noise | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
-| ctrl_bench | ctrl | 0 failures | 0 | | | RTL in Icarus |
-| gain_dev (project) | detbias | at most 0.5%, worst of 50 | **0.68** | | | extracted, unmet (pending) |
-| vds_min (project) | detbias | at least 100 mV | 126 | 119 | 132 | extracted |
-| model_error, model_agree | model | 1.5%, 2% | not built | | | |
-| ctrl_setup, ctrl_hold, ctrl_route | flow | slack >= 0, 0 DRC | not built | | | |
+| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 658 | | | extracted core, schematic integrator |
+| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.988 | 3.978 | 3.979 | extracted core, schematic integrator |
+| det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.93 | 9.42 | 10.72 | extracted |
+| r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.295 | 0.264 | 0.330 | extracted |
+| gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.959 | 0.952 to 0.962 | 0.945 to 0.954 | extracted |
+| cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 9.15 | 9.55 | 9.15 | extracted |
+| i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted core, schematic integrator |
+| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.43 | 0.39 | 0.43 | model |
+| model_agree | model against channel, 50 nA | at most 2% | 0.15 | 0.14 | 0 | model; channel: extracted core, schematic integrator |
+| reset_leak (stretch) | RST low, VINT 0.8 V, 70 C | at most 20 pA | 0.72 | 0.54 | 1.02 | schematic integrator |
+| noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
+| cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
+| ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
+| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.41 | | | routed controller, OpenSTA |
+| ctrl_hold | as ctrl_setup | at least 0 ns | 0.208 | | | routed controller, OpenSTA |
+| ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
+| gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.31 | 0.37 * | 0.15 * | extracted |
+| vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
+| first_valid_err (project) | dark to 50 nA and to 200 nA, 200 nA to 2 nA, worst of three | at most 1.5% | 0.61 | 0.13 | 0 | extracted core, schematic integrator |
 
-gain_dev stops at the first corner that misses it; on the extracted cell `signoff sim` reads 0.62% at ss
-and 0.66% at ff (doc/failures.md has the four attempts and the cause). cmistep also prints vin_step_mv,
-the detector's largest excursion over a 2 to 200 nA step: 431, 413 and 450 mV at tt, ss and ff (same run;
-design review R15, open). The drawn leaves, each signed off alone (SIGNOFF PASS in the same run):
+\* gain_dev runs over 50 samples at tt in sign-off; ss and ff are from `signoff sim signoff/gusmir.toml
+detbias --samples 50` on the same netlists (2026-12-22, doc/failures.md).
+Figures of the model bench in the same run: the model's code at 50 nA 659, 741, 581 against the channel's
+658, 740, 581; C on VINT 2.06, 2.32, 1.81 pF; comparator delay at 200 nA 102, 86, 112 ns. cmistep's
+vin_step_mv, the detector's largest excursion on a 2 to 200 nA step: 431, 413, 450 mV.
+
+The drawn leaves, each signed off alone (SIGNOFF PASS in the same run):
 
 | Leaf | Configuration | Row on the block alone | Area | Layout |
 |---|---|---|---|---|

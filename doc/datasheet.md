@@ -1,0 +1,189 @@
+# GUSMIR datasheet
+
+GUSMIR is the received-power monitor channel of an optical transceiver, analog IP on SKY130 (sky130A,
+1.8 V devices). It turns a monitor photodiode's current, 2 nA to 200 nA, into a 15-bit count. A
+current-mirroring-integration (CMI) input copies the photocurrent onto a 2 pF MIM integrator; a
+two-stage continuous-time comparator trips at VTH = 0.8 V; a SystemVerilog controller counts the
+20 MHz clocks from the integrator's release to the trip. The code is inversely proportional to the
+current:
+
+    ideal code = 2 pF x 0.8 V x 20 MHz / I = 3.2e-5 A / I     640 at 50 nA, 160 at 200 nA, 16,000 at 2 nA
+
+    DETCOM (VDDA level, own source)
+       |
+     [photodiode: Iph || 5 pF || 1 GOhm]             bench model
+       |
+       IN --> gusmir_cmi --IOUT/VINT--> gusmir_integ --VINT--> gusmir_cmp --CMP--> gusmir_ctrl (SV)
+                 ^                       2 pF MIM,      ^ RST,       ^ VTH 0.8 V      |  code[14:0]
+                VPED                     nfet reset,    | RSTB       |  (bench)       |  valid, ovf
+                 |                       1/2 dummy      +------------|----------------+
+              gusmir_bias <--- IREF 200 nA (bench)        VBN ------+
+
+## Ports
+
+| Port | Cell | Direction | Function |
+|---|---|---|---|
+| VDDA, VSSA | gusmir_channel | supply | analog supply, 1.62 to 1.98 V; VSSA is the substrate |
+| IN | gusmir_channel | input | photodiode anode; the cathode goes to DETCOM at the VDDA level |
+| IREF | gusmir_channel | input | bias reference, 200 nA into the cell |
+| VTH | gusmir_channel | input | comparator threshold, 0.8 V |
+| RST, RSTB | gusmir_channel | input | integrator reset and its complement, from the controller |
+| CMP | gusmir_channel | output | comparator output, a full-swing level on VDDA |
+| clk | gusmir_ctrl | input | 20 MHz conversion clock |
+| rst_n | gusmir_ctrl | input | digital reset, active low, asynchronous |
+| cmp | gusmir_ctrl | input | from CMP, asynchronous (two-flop synchroniser inside) |
+| rst_int, rst_int_b | gusmir_ctrl | output | to RST and RSTB |
+| code[14:0] | gusmir_ctrl | output | last conversion's code, held until the next conversion ends |
+| valid | gusmir_ctrl | output | one-cycle pulse: the code is flagged valid |
+| ovf | gusmir_ctrl | output | last conversion overflowed (code 32767), held with code |
+
+The leaf cells' own ports are in the README and doc/cells.md.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Analog supply VDDA | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Photocurrent, specified range | 2 nA to 200 nA |
+| Detector | 5 pF, 1 GOhm shunt (bench model), cathode at the VDDA level |
+| IREF | 200 nA |
+| VTH | 0.8 V |
+| Clock | 20 MHz |
+
+Corners of sign-off: tt 1.8 V 27 C; ss 1.62 V 0 C with resistors and capacitors high; ff 1.98 V 70 C
+with resistors and capacitors low. Mismatch rows run 50 fixed-seed samples at each corner.
+
+## Results
+
+Each figure comes from the `.ci/run` of commit 18c3232 on a clean clone with an empty HOME,
+2026-12-22 (`signoff run signoff/gusmir.toml`, SIGNOFF PASS; it leaves the table in
+build/signoff/gusmir/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
+samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from
+their Magic layouts; gusmir_integ is a schematic, so a bench that holds it is marked "extracted core,
+schematic integrator"; the model's rows come from the model fitted, in the same bench, from block runs
+of those netlists.
+
+| Row | Conditions | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 658 | | | extracted core, schematic integrator |
+| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.988 | 3.978 | 3.979 | extracted core, schematic integrator |
+| det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.93 | 9.42 | 10.72 | extracted |
+| r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.295 | 0.264 | 0.330 | extracted |
+| gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.959 | 0.952 to 0.962 | 0.945 to 0.954 | extracted |
+| cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 9.15 | 9.55 | 9.15 | extracted |
+| i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted core, schematic integrator |
+| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.43 | 0.39 | 0.43 | model |
+| model_agree | model against channel, 50 nA | at most 2% | 0.15 | 0.14 | 0 | model; channel: extracted core, schematic integrator |
+| reset_leak (stretch) | RST low, VINT 0.8 V, 70 C | at most 20 pA | 0.72 | 0.54 | 1.02 | schematic integrator |
+| noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
+| cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
+| ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
+| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.41 | | | routed controller, OpenSTA |
+| ctrl_hold | as ctrl_setup | at least 0 ns | 0.208 | | | routed controller, OpenSTA |
+| ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
+| gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.31 | 0.37 * | 0.15 * | extracted |
+| vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
+| first_valid_err (project) | dark to 50 nA and to 200 nA, 200 nA to 2 nA, worst of three | at most 1.5% | 0.61 | 0.13 | 0 | extracted core, schematic integrator |
+
+\* gain_dev runs over 50 samples at tt in sign-off; ss and ff are from `signoff sim signoff/gusmir.toml
+detbias --samples 50` on the same netlists (2026-12-22, doc/failures.md).
+Figures of the model bench in the same run: the model's code at 50 nA 659, 741, 581 against the channel's
+658, 740, 581; C on VINT 2.06, 2.32, 1.81 pF; comparator delay at 200 nA 102, 86, 112 ns. cmistep's
+vin_step_mv, the detector's largest excursion on a 2 to 200 nA step: 431, 413, 450 mV.
+
+## Curves
+
+![Code and error against current](img/code.png)
+
+Lines: the model at each corner (gusmir/params, `make model-params` on commit fab74e2). Points: the
+channel on transistors with its controller at 50 nA, 200 nA, 1 uA and 2 uA (`make curves`,
+2026-12-22; extracted core, schematic integrator). The corners differ mainly by the MIM capacitance on
+VINT, 2.06, 2.32 and 1.81 pF at tt, ss and ff (model bench c_vint_pf): a gain that the specification's
+error row fits, with a fixed latency of 1.4 to 1.9 counts. After that fit the model's error stays
+within -0.2% and +0.44% of reading from 2 to 200 nA; the rise at 2 nA is the shunt current
+V_det / 1 GOhm (design review R10), the scatter at 200 nA the one-count quantisation.
+
+![Detector bias and mirror gain](img/detbias.png)
+
+gusmir_cmi with its bias bank, extracted, nominal devices, DC with IOUT at 0.4 V and gmin = 1e-15 S
+(`make curves`, curves_dc, 2026-12-22). The detector bias runs from +8.0 mV at 2 nA to -3.4 mV at
+200 nA (tt): it falls as the pedestal's share of P2's current falls (gamma = I / (I + I_x)).
+I_OUT / I_IN stays within +0.14% and -0.05% of its 50 nA value from 2 to 200 nA at every corner, and
+within 0.2% up to 2 uA. The mismatch rows (det_bias, gain_dev) are in the results table.
+
+![CMI step response](img/cmistep.png)
+
+gusmir_cmi with its bias bank, extracted: I_OUT into 0.4 V after the light steps of the cmistep row,
++10% at 240 us and back at 480 us, at 20 nA (`make curves`, curves_step, 2026-12-22). The 9.5 pF MIM
+damping capacitor on X1 keeps the overshoot near 7% of the step (row cmi_stability); the output
+settles in about 150 us at 20 nA, and the time scales as 1/I.
+
+![Model error against current](img/linearity.png)
+
+The model at 201 log-spaced currents a corner (`make linearity`, doc/linearity.csv, whose header
+names the command, the date and the parameters' run): worst error 0.43, 0.39 and 0.44% of reading at
+tt, ss and ff, after the gain and latency fit at that corner. Model, not transistors.
+
+Layout of the drawn core (gusmir_integ is not drawn yet):
+
+| gusmir_cmi, 9540 um2 | gusmir_bias, 581 um2 | gusmir_cmp, 619 um2 |
+|---|---|---|
+| ![](img/gusmir_cmi_layout.png) | ![](img/gusmir_bias_layout.png) | ![](img/gusmir_cmp_layout.png) |
+
+## Behaviour outside the range
+
+**Dark (below about 1 nA).** A conversion with no light overflows: the counter saturates at 32767 counts,
+1.639 ms after the integrator's release, and the controller loads code = 32767 with ovf = 1. valid
+stays low: every overflow restarts the two conversions that design review R11 leaves unflagged, so a
+reader sees darkness as ovf = 1 and no valid pulse. In the dark the integrator reaches only 69, 58 and
+98 mV of its 0.8 V threshold in one conversion at tt, ss and ff (`make curves`, curves_dark: the
+channel on transistors in the dark for 3.4 ms, 2026-12-22). At 2 nA, 15 bits leave room for a
+capacitor 100% high (code 16,000 at 2 pF; 18,300 at ss).
+
+**Overload (design review R16).** Above 200 nA the code keeps following 1/I. Channel on transistors with
+its controller (`make curves`, run_channel, 2026-12-22), against the line code = g 32000 / I[nA] + b
+through the same corner's codes at 50 and 200 nA:
+
+| Corner | 50 nA | 200 nA | 1 uA, code (line) | 2 uA, code (line) | I_OUT/I_IN at 2 uA against 200 nA | V_det at 2 uA |
+|---|---|---|---|---|---|---|
+| tt | 658 | 165 | 33 (33.5) | 17 (17.1) | -0.06% | -10.5 mV |
+| ss | 740 | 186 | 37 (38.3) | 19 (19.8) | -0.06% | -10.5 mV |
+| ff | 581 | 146 | 30 (30.0) | 15 (15.5) | -0.06% | -10.8 mV |
+
+Every overload code lies within 1.3 counts of the line; one count is 3% of reading at 1 uA and 6% at
+2 uA, so the resolution, not the CMI, limits the reading there. The CMI cell stays in its loop at 2 uA at
+every corner (curves_dc); the failure that R16 found on the earlier cell at ss, 2 uA (gamma 0.42,
+-61 mV, I_OUT 19% low) is gone with P2 at 16/10 and the output pair at 800/1. The analog supply
+current follows the light: 4.6 uA at 1 uA and 7.6 uA at 2 uA (tt), against the 4 uA row, which holds at
+200 nA.
+
+**After light steps (design review R11, R15).** The controller flags a code valid only if it agrees with
+the code before it within (code >> 7) + 1 counts, and never the first two conversions after rst_n or an
+overflow. The step bench (channel on transistors with its controller) gives:
+
+| Step | Corner | First valid code after the step | Settled code | Error | Time from the step | Largest V(IN) - V(DETCOM) |
+|---|---|---|---|---|---|---|
+| dark to 50 nA | tt / ss / ff | 658 / 740 / 581 | 658 / 740 / 581 | 0 / 0 / 0% | 230 / 244 / 251 us | 444 / 438 / 447 mV |
+| dark to 200 nA | tt / ss / ff | 166 / 186 / 146 | 165 / 186 / 146 | 0.61 / 0 / 0% | 75 / 79 / 72 us | 686 / 665 / 709 mV |
+| 200 nA to 2 nA | tt / ss / ff | 16257 / 18345 / 14319 | 16255 / 18322 / 14319 | 0.012 / 0.13 / 0% | 3.04 / 2.05 / 2.92 ms | 3 / 3 / 4 mV |
+
+Source: the .ci/run of commit 18c3232 (row first_valid_err, at most 1.5%), extracted core and schematic
+integrator, with the controller's RTL. After 200 nA to 2 nA the loop settles over about three 2 nA
+conversions (the mirror gates and the damping capacitor charge at the photocurrent), so the first
+valid code comes 2 to 3 ms after the step.
+
+While the loop catches up after dark, the detector is forward biased: V(IN) - V(DETCOM) reaches
+about 440 mV after dark to 50 nA and 665 to 710 mV after dark to 200 nA (step bench vin_max_mv). The
+5 pF of the detector then carries the photocurrent for tens of microseconds; the codes of those
+conversions are not flagged. A detector that conducts at those levels returns part of that charge
+through itself instead of the mirror, which the bench's photodiode model (a current source, 5 pF and
+1 GOhm) does not show.
+
+## What is not met
+
+signoff/pending, which CI prints, holds what is open: the detector-bias aim of design review R14
+(10.7 mV at ff against an aim of 10 mV; the row's 15 mV is met), the parasitic capacitance on VINT
+(47 to 49 fF against the architecture's budget of 30 fF; the model includes it and code_50n is met),
+and the switchable second integration capacitor, which the specification says would follow and which
+is not built. gusmir_integ is a schematic: it is not drawn.
