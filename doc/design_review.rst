@@ -4,7 +4,7 @@ GUSMIR design review table
 Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17)
 and of the second review of the plan (case P1), with its severity, the fix, and the test or run that
 covers it now. "Not covered" is said plainly where nothing does yet. Figures name their run: unless
-stated, they come from the ``.ci/run`` of commit 6ecc3bc on a clean clone (2026-12-22), where the CMI
+stated, they come from the ``.ci/run`` of commit 18c3232 on a clean clone (2026-12-22), where the CMI
 cell, the bias bank and the comparator are extracted from their layouts and the integrator is a
 schematic.
 
@@ -21,8 +21,7 @@ schematic.
      - Output gain tied to gamma
      - high
      - The pedestal that sets gamma flows in P2 only; the output path N3, P3D, P3 is unit copies.
-     - detbias ``gain_dev_pct``, project row gain_dev (at most 0.5%, 50 samples): 0.68% (tt), unmet and
-       pending; see R13.
+     - detbias ``gain_dev_pct``, project row gain_dev (at most 0.5%, 50 samples): 0.31% (tt); see R13.
    * - R2
      - No named mechanism sets gamma below 0.97
      - high
@@ -45,19 +44,22 @@ schematic.
      - medium
      - The controller loads code = count - 2.
      - ctrl bench, case (a) checks code = count - 2 on every conversion (0 failures); channel
-       ``code_ratio`` 3.988, 3.978, 3.979.
+       ``code_ratio`` 3.988, 3.978, 3.979. Planted logic fault tests/faults/ctrl_code_off_by_one.patch
+       (code = count - 1): 140 failures, caught (``.ci/run`` of e25a124).
    * - R6
      - The detector-bias stack did not add up
      - medium
      - Mirror devices W x L >= 140 um2; gamma 0.945 to 0.962.
-     - detbias ``det_bias_mv`` (row det_bias, 50 samples a corner): 10.14, 9.55, 11.01 mV.
+     - detbias ``det_bias_mv`` (row det_bias, 50 samples a corner): 9.93, 9.42, 10.72 mV.
    * - R7
      - DC error currents used up the model-error row
      - medium
      - M_RST 0.84/1 (R_on near 5.7 kOhm at ss, integ_inject through scripts/run_deck.sh) with an
        8-cycle reset; junction areas written.
-     - leak ``i_leak_pa`` at 70 C: 0.72, 0.54, 1.02 pA. The model-error share is not covered until
-       the model is built.
+     - leak ``i_leak_pa`` at 70 C: 0.72, 0.54, 1.02 pA. The model bench fits I_leak at each corner and
+       row model_error holds its share: 0.43, 0.39, 0.43%. Planted fault
+       tests/faults/integ_leaky_reset.patch (a short lvt reset switch): err_pct 8.38% at ff, caught
+       (``.ci/run`` of e25a124).
    * - R8
      - Reset too short for the comparator to recover
      - high
@@ -88,7 +90,7 @@ schematic.
      - A 9.5 pF MIM capacitor (6 x 28 x 28 um) from X1 to VSSA, drawn over the devices; the larger
        mirror gates of R13 add about 10 pF.
      - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 7.08, 6.11, 8.23%. Planted fault
-       tests/faults/cmi_no_damping_cap.patch (CD left out): 28 to 29%, caught.
+       tests/faults/cmi_no_damping_cap.patch (CD left out): 28.1 to 29.8%, caught (``.ci/run`` of e25a124).
    * - R13
      - Mismatch makes the mirror gain follow the current
      - high
@@ -111,9 +113,9 @@ schematic.
      - The controller flags a code valid only if it agrees with the code before it within
        (code >> 7) + 1 counts; cmistep and the step bench print the excursion.
      - step bench, project row first_valid_err (at most 1.5%, every corner, three steps): dark to 50 nA
-       0, 0, 0%; dark to 200 nA 0.61, 0, 0%; 200 to 2 nA 0.012, 0.13% (tt, ss; signoff sim, 2026-12-22).
+       0, 0, 0%; dark to 200 nA 0.61, 0, 0%; 200 to 2 nA 0.012, 0.13, 0% (tt, ss, ff).
        ctrl bench cases (g), (h). The detector still swings: V(IN) - V(DETCOM) up to 444 mV (dark to
-       50 nA) and 687 mV (dark to 200 nA) at tt (step ``vin_max_mv``); stated in the datasheet.
+       50 nA) and 686 mV (dark to 200 nA) at tt (step ``vin_max_mv``); stated in the datasheet.
    * - R16
      - Overload at low supply
      - low

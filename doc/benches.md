@@ -166,7 +166,9 @@ light edges are 10 ns. first_valid_err_pct compares the first code flagged valid
 the last valid code of the run, which must come at least two conversions later (else no figure is
 printed and the row fails). Also printed: t_first_us, the time from the step to that first valid
 code, and vin_max_mv, the largest V(IN) - V(DETCOM) after the step (the detector's forward bias).
-Time steps are at most 20 ns: the steady codes of the channel deck at tt were the same as at 5 ns.
+Time steps are at most 20 ns: in one scratch run of the channel deck at tt (2026-12-22, not kept) every code
+matched the run at 5 ns but one transient code after the light step, one count apart; at 50 ns the
+steady 200 nA code moved by one count.
 Case 3 simulates 6 ms of channel, about 10 min.
 
 ## model (command)

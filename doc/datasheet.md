@@ -109,14 +109,14 @@ V_det / 1 GOhm (design review R10), the scatter at 200 nA the one-count quantisa
 gusmir_cmi with its bias bank, extracted, nominal devices, DC with IOUT at 0.4 V and gmin = 1e-15 S
 (`make curves`, curves_dc, 2026-12-22). The detector bias runs from +8.0 mV at 2 nA to -3.4 mV at
 200 nA (tt): it falls as the pedestal's share of P2's current falls (gamma = I / (I + I_x)).
-I_OUT / I_IN stays within +0.14% and -0.05% of its 50 nA value from 2 to 200 nA at every corner, and
-within 0.2% up to 2 uA. The mismatch rows (det_bias, gain_dev) are in the results table.
+I_OUT / I_IN stays within +0.10% and -0.04% of its 50 nA value from 2 to 200 nA at every corner, and
+within 0.1% up to 2 uA. The mismatch rows (det_bias, gain_dev) are in the results table.
 
 ![CMI step response](img/cmistep.png)
 
 gusmir_cmi with its bias bank, extracted: I_OUT into 0.4 V after the light steps of the cmistep row,
 +10% at 240 us and back at 480 us, at 20 nA (`make curves`, curves_step, 2026-12-22). The 9.5 pF MIM
-damping capacitor on X1 keeps the overshoot near 7% of the step (row cmi_stability); the output
+damping capacitor on X1 keeps the overshoot at 6.1 to 8.2% of the step (row cmi_stability, Results); the output
 settles in about 150 us at 20 nA, and the time scales as 1/I.
 
 ![Model error against current](img/linearity.png)

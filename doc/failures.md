@@ -148,3 +148,20 @@ In the .ci/run of commit 65d5400, code_ratio gave no value at ss: the fifth fall
 never came in the 170 us the deck simulated. Cause: the R15 rule leaves the codes after the light step
 unflagged until two agree, so the valid codes at 200 nA start later, and at ss a conversion is 15%
 longer than at tt. Fix: the deck runs 210 us; a missing code still leaves no value and fails the row.
+
+## The controller's outputs were unknown until the first clock edge
+
+The new reset test of the ctrl bench (every output checked with $isunknown from 1 ps) failed on the
+landed RTL: code, valid and ovf were X for the first 25 ns. Cause: rst_n starts low, so the flops
+see no reset edge before the first clock edge, and their reset is the synchronised one. Fix: code,
+valid and ovf are forced to 0 while rst_n is low, as rst_int already was forced high. The bench then
+reads 0 failures (tb/ctrl.sh, 2026-12-22).
+
+## The step bench's first windows held no settled code
+
+The first step runs at tt (signoff sim, 2026-12-22) printed no first_valid_err_pct for dark to
+50 nA (300 us simulated) and for 200 nA to 2 nA (4.2 ms): the first valid code came 230 us and 2.84 ms
+after the step, and no valid code followed two conversions later. Cause: after a step the valid rule
+waits until two codes agree, and at 2 nA the loop settles over about three conversions. Fix: the
+deck runs 450 us, 140 us and 6 ms for the three cases; a missing settled code still leaves no value
+and fails the row.
