@@ -48,7 +48,7 @@ def expand(path, root):
         if m:
             out += expand(Path(root) / m.group(1), root)
         else:
-            out.append(line.replace("$ROOT/build/rtl/gusmir_ctrl_cosim.vvp", "./ctrl.vvp")
+            out.append(line.replace("$ROOT/build/rtl/gusmir_ctrl_cosim.so", "./ctrl.so")
                        .replace("$ROOT", str(root)))
     return out
 
@@ -67,11 +67,11 @@ def write_deck(template, folder, header, netlist, params=None, clear=False, root
     deck += [f".param {k}={v}" for k, v in (params or {}).items()]
     (folder / "deck.sp").write_text("\n".join(deck + [".end", ""]))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    vvp = Path(root) / "build/rtl/gusmir_ctrl_cosim.vvp"
-    if "./ctrl.vvp" in "\n".join(deck):      # d_cosim lower-cases its path: a link in the folder
-        if not vvp.is_file():
-            raise RuntimeError(f"no {vvp}: run make rtl")
-        (folder / "ctrl.vvp").symlink_to(vvp)
+    lib = Path(root) / "build/rtl/gusmir_ctrl_cosim.so"
+    if "./ctrl.so" in "\n".join(deck):       # d_cosim lower-cases its path: a link in the folder
+        if not lib.is_file():
+            raise RuntimeError(f"no {lib}: run make rtl")
+        (folder / "ctrl.so").symlink_to(lib)
     return folder
 
 

@@ -22,11 +22,11 @@
 // valid: a conversion is flagged only if both rules allow it. code and ovf update at every
 // DONE, flagged or not.
 //   R11: the first two conversions after rst_n and after an overflow are not flagged.
-//   R15: its code agrees with the previous conversion's code within TOL = (code >> 7) + 1.
-//        An overflow agrees only with an overflow before it; a normal code only with a
-//        normal one. So a conversion cut by a light step, or disturbed by the detector's
-//        stored charge, is not flagged.
-//   With both rules an overflow is never flagged: the overflow before it opens R11's window.
+//   R15: its code agrees with the previous conversion's code within TOL = (code >> 7) + 1,
+//        and the previous conversion did not overflow. So a conversion cut by a light step,
+//        or disturbed by the detector's stored charge, is not flagged.
+//   An overflow is never flagged: R15 would need an overflow before it, whose R11 window is
+//   still open.
 //
 // rst_n: asynchronous, active low. While it is low, rst_int is high and code, valid and ovf
 // are 0, combinationally, before any clock edge. Its release reaches the state flops through
@@ -123,10 +123,11 @@ module gusmir_ctrl (
             state   <= S_DONE;
             rst_q   <= 1'b1;
           end else if (count == CNT_MAX) begin
-            // Overflow: full-scale code; agrees only with an overflow before it (R15).
+            // Overflow: full-scale code, never flagged. R15 would need an overflow before it,
+            // and that overflow opened R11's window (supp = N_SUPP).
             code_q  <= CNT_MAX;
             ovf_q   <= 1'b1;
-            valid_q <= (supp == 2'd0) && ovf_q;
+            valid_q <= 1'b0;
             supp    <= N_SUPP;  // R11 after an overflow
             state   <= S_DONE;
             rst_q   <= 1'b1;

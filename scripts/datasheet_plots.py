@@ -15,9 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from gusmir import model  # noqa: E402
+from gusmir.measure import parse_number as current  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-SI = {"n": 1e-9, "u": 1e-6}
 FIG = dict(figsize=(7, 4.5), dpi=100)
 
 
@@ -39,8 +39,6 @@ def one(out, tail):
     return found[0]
 
 
-def current(tag):
-    return float(tag[:-1]) * SI[tag[-1]]
 
 
 def dc_curve(out, corner):
