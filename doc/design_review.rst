@@ -4,7 +4,7 @@ GUSMIR design review table
 Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17)
 and of the second review of the plan (case P1), with its severity, the fix, and the test or run that
 covers it now. "Not covered" is said plainly where nothing does yet. Figures name their run: unless
-stated, they come from the ``.ci/run`` of commit 18c3232 on a clean clone (2026-12-22), where the CMI
+stated, they come from the ``.ci/run`` of commit 08df2b2 on a clean clone (2026-12-22), where the CMI
 cell, the bias bank and the comparator are extracted from their layouts and the integrator is a
 schematic.
 
@@ -45,7 +45,7 @@ schematic.
      - The controller loads code = count - 2.
      - ctrl bench, case (a) checks code = count - 2 on every conversion (0 failures); channel
        ``code_ratio`` 3.988, 3.978, 3.979. Planted logic fault tests/faults/ctrl_code_off_by_one.patch
-       (code = count - 1): 140 failures, caught (``.ci/run`` of e25a124).
+       (code = count - 1): 140 failures, caught (``.ci/run`` of 08df2b2).
    * - R6
      - The detector-bias stack did not add up
      - medium
@@ -59,7 +59,7 @@ schematic.
      - leak ``i_leak_pa`` at 70 C: 0.72, 0.54, 1.02 pA. The model bench fits I_leak at each corner and
        row model_error holds its share: 0.43, 0.39, 0.43%. Planted fault
        tests/faults/integ_leaky_reset.patch (a short lvt reset switch): err_pct 8.38% at ff, caught
-       (``.ci/run`` of e25a124).
+       (``.ci/run`` of 08df2b2).
    * - R8
      - Reset too short for the comparator to recover
      - high
@@ -90,7 +90,7 @@ schematic.
      - A 9.5 pF MIM capacitor (6 x 28 x 28 um) from X1 to VSSA, drawn over the devices; the larger
        mirror gates of R13 add about 10 pF.
      - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 7.08, 6.11, 8.23%. Planted fault
-       tests/faults/cmi_no_damping_cap.patch (CD left out): 28.1 to 29.8%, caught (``.ci/run`` of e25a124).
+       tests/faults/cmi_no_damping_cap.patch (CD left out): 28.1 to 29.8%, caught (``.ci/run`` of 08df2b2).
    * - R13
      - Mismatch makes the mirror gain follow the current
      - high

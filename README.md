@@ -39,7 +39,7 @@ on X1, drawn over the devices, damps the loop against the 5 pF detector.
 
 The same table as the datasheet (doc/datasheet.md, Results).
 
-Each figure comes from the `.ci/run` of commit 18c3232 on a clean clone with an empty HOME,
+Each figure comes from the `.ci/run` of commit 08df2b2 on a clean clone with an empty HOME,
 2026-12-22 (`signoff run signoff/gusmir.toml`, SIGNOFF PASS; it leaves the table in
 build/signoff/gusmir/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
 samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from
@@ -62,8 +62,8 @@ of those netlists.
 | noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
 | cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
 | ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
-| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.41 | | | routed controller, OpenSTA |
-| ctrl_hold | as ctrl_setup | at least 0 ns | 0.208 | | | routed controller, OpenSTA |
+| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.47 | | | routed controller, OpenSTA |
+| ctrl_hold | as ctrl_setup | at least 0 ns | 0.210 | | | routed controller, OpenSTA |
 | ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
 | gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.31 | 0.37 * | 0.15 * | extracted |
 | vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |

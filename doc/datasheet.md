@@ -56,7 +56,7 @@ with resistors and capacitors low. Mismatch rows run 50 fixed-seed samples at ea
 
 ## Results
 
-Each figure comes from the `.ci/run` of commit 18c3232 on a clean clone with an empty HOME,
+Each figure comes from the `.ci/run` of commit 08df2b2 on a clean clone with an empty HOME,
 2026-12-22 (`signoff run signoff/gusmir.toml`, SIGNOFF PASS; it leaves the table in
 build/signoff/gusmir/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
 samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from
@@ -79,8 +79,8 @@ of those netlists.
 | noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
 | cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
 | ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
-| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.41 | | | routed controller, OpenSTA |
-| ctrl_hold | as ctrl_setup | at least 0 ns | 0.208 | | | routed controller, OpenSTA |
+| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.47 | | | routed controller, OpenSTA |
+| ctrl_hold | as ctrl_setup | at least 0 ns | 0.210 | | | routed controller, OpenSTA |
 | ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
 | gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.31 | 0.37 * | 0.15 * | extracted |
 | vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
@@ -168,7 +168,7 @@ overflow. The step bench (channel on transistors with its controller) gives:
 | dark to 200 nA | tt / ss / ff | 166 / 186 / 146 | 165 / 186 / 146 | 0.61 / 0 / 0% | 75 / 79 / 72 us | 686 / 665 / 709 mV |
 | 200 nA to 2 nA | tt / ss / ff | 16257 / 18345 / 14319 | 16255 / 18322 / 14319 | 0.012 / 0.13 / 0% | 3.04 / 2.05 / 2.92 ms | 3 / 3 / 4 mV |
 
-Source: the .ci/run of commit 18c3232 (row first_valid_err, at most 1.5%), extracted core and schematic
+Source: the .ci/run of commit 08df2b2 (row first_valid_err, at most 1.5%), extracted core and schematic
 integrator, with the controller's RTL. After 200 nA to 2 nA the loop settles over about three 2 nA
 conversions (the mirror gates and the damping capacitor charge at the photocurrent), so the first
 valid code comes 2 to 3 ms after the step.
