@@ -1,7 +1,10 @@
 * channel_fixture: supplies, clock, reset and photodiode around gusmir_channel and its controller
 * The deck that includes it defines the photocurrent Iph (DETCOM into IN).
+* gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not (R23)
+.options gmin=1e-15
 .include $ROOT/spice/gusmir_channel.spice
 .include $ROOT/benches/ctrl_cosim.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * SUPPLIES AND REFERENCES
 Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
@@ -15,4 +18,7 @@ Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
 xch VDDA 0 IN IREF VTH RST RSTB CMP gusmir_channel
-xctrl VDIG RSTN CMP RST RSTB VALID OVF CODEV ctrl_cosim
+xctrl VDIG RSTN CMP RSTC RSTBC VALID OVF CODEV ctrl_cosim
+* RESET DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
+xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
+xbrstb RSTBC 0 0 VDIG VDIG RSTB sky130_fd_sc_hd__buf_2

@@ -1,6 +1,7 @@
 * cmistep: overshoot of gusmir_cmi's output current after +10% and -10% light steps
 * Prints overshoot_pct_2n, _20n, _200n and their worst, overshoot_pct, in % of the step (I to 1.1 I
-* at W = 4.8 pC / I, back at 2 W); vin_step_mv, the largest |V(DETCOM) - V(IN)| on a 2 to 200 nA step.
+* at W = 4.8 pC / I, back at 2 W); vin_step_mv, the largest |V(DETCOM) - V(IN)| on a 2 to 200 nA step;
+* p1_v_max, the largest source-to-drain or source-to-gate voltage of P1 over all the steps (R19).
 .options num_threads=1 method=gear
 .param iph=20n w={4.8e-12 / iph} tr=10n big=0
 * SUPPLY AND BIAS
@@ -20,6 +21,7 @@ xdut VDDA 0 IN IOUT VPED gusmir_cmi
 .control
 * OVERSHOOT ON +-10% STEPS
 let worst = 0
+let p1_worst = 0
 foreach i 2n 20n 200n
   alterparam iph = $i
   reset
@@ -46,6 +48,10 @@ foreach i 2n 20n 200n
   if os > const.worst
     let const.worst = os
   end
+  let p1_v = max(maximum(v(in) - v(xdut.x1)), maximum(v(in) - v(xdut.gp)))
+  if p1_v > const.p1_worst
+    let const.p1_worst = p1_v
+  end
 end
 echo "overshoot_pct = $&const.worst"
 * DETECTOR EXCURSION ON THE LIGHT STEP (R15)
@@ -55,5 +61,10 @@ reset
 tran 0.25u 1.5m
 let vx = abs(v(detcom) - v(in)) * 1000
 meas tran vin_step_mv max vx from=40u to=1.5m
+let p1_v = max(maximum(v(in) - v(xdut.x1)), maximum(v(in) - v(xdut.gp)))
+if p1_v > const.p1_worst
+  let const.p1_worst = p1_v
+end
+echo "p1_v_max = $&const.p1_worst"
 .endc
 .end

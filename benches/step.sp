@@ -1,19 +1,29 @@
-* step: first valid code of the channel and its controller after a light step (design review R11, R15)
+* step: first valid code of the channel and its controller after a light step (design review R11, R15, R19)
 * case 1: dark, then 50 nA at 5 us. case 2: dark, then 200 nA at 5 us. case 3: 200 nA, then 2 nA at 20 us.
+* cases 4 and 5: as 1 and 2 with the detector's own junction and the pad's ESD diodes (R19).
 * Dark is the operating point with no light. Edges 10 ns. The settled code is the last valid code of
 * the run, at least two conversions after the first. Prints first_valid_err_pct = 100 |first - settled|
-* / settled, code_first, code_settled, t_first_us (after the step) and vin_max_mv (largest V(IN) - V(DETCOM)).
+* / settled, code_first, code_settled, t_first_us (step to the first valid code), vin_max_mv (largest
+* V(IN) - V(DETCOM)) and p1_v_max (largest source-to-drain or source-to-gate voltage of P1, R19).
 .options num_threads=1
-.param i0={case == 3 ? 200n : 0} i1={case == 1 ? 50n : (case == 2 ? 200n : 2n)}
-.param tstep={case == 3 ? 20u : 5u}
+.param i0={case == 3 ? 200n : 0} i1={(case == 1 || case == 4) ? 50n : (case == 3 ? 2n : 200n)}
+.param tstep={case == 3 ? 20u : 5u} pd={case >= 4 ? 1 : 0}
 .csparam tstep={tstep} tconv={1.6e-12 / i1}
-.csparam tstop={case == 1 ? 450u : (case == 2 ? 140u : 6m)}
+.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 6m : 140u)}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
+* DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)
+* The detector's junction (anode IN, cathode DETCOM): saturation current 1 nA, ideality 1.5, the
+* order of an InGaAs PIN monitor detector's dark current (doc/benches.md, step); held at 1 nA at every
+* corner (EG = XTI = 0). The pad's ESD diodes: the kit's pad diode, 90 um2 and 132 um of perimeter.
+Ddet IN DETCOM ddet
+.model ddet D(IS={pd ? 1n : 1e-30} N=1.5 EG=0 XTI=0)
+Xesdp IN VDDA sky130_fd_pr__diode_pd2nw_05v5 area={pd ? 90e-12 : 1e-24} perim={pd ? 132e-6 : 1e-12}
+Xesdn 0 IN sky130_fd_pr__diode_pw2nd_05v5 area={pd ? 90e-12 : 1e-24} perim={pd ? 132e-6 : 1e-12}
 * FORCE
 Iph DETCOM IN PWL(0 {i0} {tstep} {i0} {tstep + 10n} {i1})
 * MEASURE
-.save v(VALID) v(CODEV) v(IN) v(DETCOM) v(VDDA)
+.save v(VALID) v(CODEV) v(IN) v(DETCOM) v(VDDA) v(xch.xcmi.x1) v(xch.xcmi.gp)
 .control
 * steps of 20 ns at most: the steady codes equal those of 5 ns steps (channel deck at tt)
 tran 5n $&tstop 0 20n
@@ -23,12 +33,18 @@ meas tran t_first when v(valid)=$&half td=$&tstep fall=1
 meas tran code_settled find v(codev) when v(valid)=$&half fall=last
 meas tran t_settled when v(valid)=$&half fall=last
 meas tran vin_max max v(in) from=$&tstep
+let p1_sd = v(in) - v(xch.xcmi.x1)
+let p1_sg = v(in) - v(xch.xcmi.gp)
+meas tran p1_sd_max max p1_sd
+meas tran p1_sg_max max p1_sg
+let p1_v_max = max(p1_sd_max, p1_sg_max)
 let vin_max_mv = (vin_max - v(detcom)[0]) * 1e3
 let t_first_us = (t_first - tstep) * 1e6
 echo "code_first = $&code_first"
 echo "code_settled = $&code_settled"
 echo "t_first_us = $&t_first_us"
 echo "vin_max_mv = $&vin_max_mv"
+echo "p1_v_max = $&p1_v_max"
 * the settled code must come two conversions or more after the first valid one
 if t_settled - t_first > 1.9 * tconv
   let first_valid_err_pct = abs(code_first - code_settled) / code_settled * 100

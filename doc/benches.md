@@ -19,6 +19,9 @@ What the channel benches share around gusmir_channel and the controller. Vdd fee
 reference IREF = 200 nA. DETCOM (the photodiode's cathode) and VDIG (the controller's digital supply)
 have their own sources. VTH = 0.8 V comes from the bench. The 20 MHz clock is inside ctrl_cosim;
 rst_n is low for the first 200 ns. The deck that includes the fixture defines the photocurrent Iph, from DETCOM into IN.
+The controller's RST and RSTB reach the integrator's switches through the kit's sky130_fd_sc_hd__buf_2
+cells on VDIG (design review R24), from the kit's SPICE netlist of the library. gmin is 1e-15 S, as in
+detbias (R23): the default 1e-12 S passes 1 pA a junction at 1 V, 0.05% of 2 nA.
 
 ## ctrl_cosim.inc
 
@@ -140,6 +143,10 @@ see it.
 
 ## integ_inject
 
+RST and RSTB reach the switches through the kit's sky130_fd_sc_hd__buf_2 cells on the digital supply, as
+in the channel fixture (design review R24); the buffers' inputs are skewed from -200 to +200 ps and
+inj_worst_mv is the largest step of VINT at release over that sweep.
+
 Three copies of the integrator share one reset: RST is high from 0 to trel, then falls to 0 in tedge
 while RSTB rises to vdd (RSTB's edge late by tskew).
 
@@ -159,17 +166,43 @@ The deck is not in a signoff configuration; run it with
 
 ## step
 
-The whole channel with its controller after a light step (design review R11, R15), one case a run
-(`at = {case = [1, 2, 3]}` in signoff/gusmir.toml). Case 1: dark, then 50 nA at 5 us. Case 2: dark,
-then 200 nA at 5 us. Case 3: 200 nA, then 2 nA at 20 us. Dark is the operating point with no light;
-light edges are 10 ns. first_valid_err_pct compares the first code flagged valid after the step with
-the last valid code of the run, which must come at least two conversions later (else no figure is
-printed and the row fails). Also printed: t_first_us, the time from the step to that first valid
-code, and vin_max_mv, the largest V(IN) - V(DETCOM) after the step (the detector's forward bias).
+The whole channel with its controller after a light step (design review R11, R15, R19), one case a
+run (`at = {case = [1, 2, 3, 4, 5]}` in signoff/gusmir.toml). Case 1: dark, then 50 nA at 5 us. Case
+2: dark, then 200 nA at 5 us. Case 3: 200 nA, then 2 nA at 20 us. Cases 4 and 5: as 1 and 2 with the
+detector's own junction and the pad's ESD diodes beside the 5 pF and 1 GOhm. Dark is the operating
+point with no light; light edges are 10 ns. first_valid_err_pct compares the first code flagged valid
+after the step with the last valid code of the run, which must come at least two conversions later
+(else no figure is printed and the row fails). Also printed: t_first_us, the time from the step to
+that first valid code (aim: four conversions), vin_max_mv, the largest V(IN) - V(DETCOM) after the
+step (the detector's forward bias; aim 150 mV), and p1_v_max, the largest source-to-drain or
+source-to-gate voltage of P1 over the run (rows p1_v_step and, on cmistep's steps, p1_v_cmistep: at
+most 1.98 V, the top of the supply range).
+
+The detector's junction is a diode from IN (anode) to DETCOM with a saturation current of 1 nA and an
+ideality of 1.5, held at 1 nA at every corner (EG = XTI = 0). 1 nA is the order of an InGaAs PIN
+monitor detector's dark current: "InGaAs PIN photodiode fabricated on semi-insulating InP substrate for
+monolithic integration" (Electronics Letters 20, 1984, p. 196) reports 2.5e-6 A/cm2 at -10 V, 1.8 nA
+for a 0.3 mm detector, and "High-speed, self-passivated InGaAs PIN photodiode for microwave fibre
+links" about 5 nA at -10 V. A real detector's dark current grows with temperature, which the bench
+does not follow. The pad's ESD diodes are the kit's sky130_fd_pr__diode_pd2nw_05v5 from IN to VDDA and
+sky130_fd_pr__diode_pw2nd_05v5 from VSSA to IN, each 90 um2 with 132 um of perimeter, the size of the
+kit's pad diode (sky130_fd_io__condiode). In cases 1 to 3 all three are scaled to nothing.
+Such a junction has a zero-bias resistance of n U_T / I_s, 39 MOhm at 27 C, far below the bench's
+1 GOhm: it adds V_det / 39 MOhm to the photocurrent (0.2 nA at 8 mV), which the datasheet states.
+
 Time steps are at most 20 ns: in one scratch run of the channel deck at tt (2026-12-22, not kept) every code
 matched the run at 5 ns but one transient code after the light step, one count apart; at 50 ns the
 steady 200 nA code moved by one count.
 Case 3 simulates 6 ms of channel, about 10 min.
+
+## supplystep
+
+The whole channel at 50 nA with a 10 mV step of its supply halfway through the third conversion
+(design review R25): first VDDA (and IREF's source) alone, DETCOM held, then VDDA and DETCOM together.
+The charge that the step moves through the detector's capacitance lands in the third or the fourth
+conversion, so the bench prints code3 + code4 - 2 code2 as dcode_vdda and dcode_detcom. The project
+row supply_step_detcom bounds the second at 4 counts, quantisation of three codes included. The 2 nA
+run is outside CI: `signoff sim signoff/gusmir.toml supplystep --corner tt --at iin=2n`.
 
 ## model (command)
 

@@ -165,3 +165,29 @@ after the step, and no valid code followed two conversions later. Cause: after a
 waits until two codes agree, and at 2 nA the loop settles over about three conversions. Fix: the
 deck runs 450 us, 140 us and 6 ms for the three cases; a missing settled code still leaves no value
 and fails the row.
+
+## Light returning after dark held the CMI loop asleep (design review R19)
+
+With the damping capacitor CD (9.5 pF) from X1 to VSSA, a step from dark to 200 nA left P1 nearly off
+for 35 us: in the dark X1 rests at 0.15 V (tt) or 0.05 V (ff), and GP, coupled to IN through P1's gate
+capacitance to its own well, rose with IN, so P1's gate-source voltage grew by only half of IN's rise.
+The photocurrent charged the detector's 5 pF instead, IN rose 729 mV above DETCOM at tt and 750 mV at
+ff, and P1 saw 2.26 V (tt) and 2.55 V (ff) from source to drain, above the 1.98 V top of the supply.
+Attempts, each a trial netlist of the schematic CMI (build/try, not kept) with a deck of the CMI and
+bias bank alone, dark then 200 nA at 5 us, and cmistep, through signoff sim on 2026-12-23:
+
+| Attempt | IN above DETCOM, tt / ff | P1 source to drain, ff | cmistep overshoot, tt | Result |
+|---|---|---|---|---|
+| CD on X1 to VSSA (as built) | 729 / 750 mV | 2.55 V | 7.6% | fails the 1.98 V row |
+| CD on GP to VDDA | 344 / 360 mV | 2.17 V | 19.3% | fails the 1.98 V row |
+| CD across P1 (X1 to IN), 6 units | 291 / 339 mV | 1.97 V | 13.7% (ss 12.7, ff 15.0) | no margin |
+| as above, and 1.5 pF from GP to VDDA | - / 336 mV | 1.96 V | 14.1% | no gain |
+| CD across P1, 8 units (12.7 pF) | - / 314 mV | 1.94 V | 11.8% (ss 10.9, ff 13.0) | chosen |
+
+Fix: CD across P1, 8 units. Then the rise of IN carries X1 with it through CD, the loop wakes in 24 us
+(tt, to 98% of 200 nA; 44 us before), and P1 stays under 1.98 V at every corner. DC figures
+(det_bias, gamma, r_in, gain_dev) do not change: CD carries no current in the steady state. With the
+detector's own junction (1 nA, ideality 1.5) the same step lifts IN 187 mV at tt and the output reaches
+98% in 24 us (105 us with CD to VSSA). IN still rises 0.3 V above DETCOM with an ideal current source,
+against the aim of 150 mV; a real detector's junction takes the excess (vin_max_mv in cases 4 and 5 of
+the step bench).
