@@ -43,9 +43,19 @@ build/rtl/gusmir_ctrl_cosim.so: rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv
 	@test -s $(@D)/vl/gusmir_ctrl_cosim.so || { cat $(@D)/vl/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	cp $(@D)/vl/gusmir_ctrl_cosim.so $@
 
-channel: netlists rtl
-	scripts/run_deck.sh benches/run_channel.sp $(CORNER) $(VDD) $(TEMP) -- ".param iin=$(IIN)" \
-	  | grep -E '^(code|ovf|valid_at_us|i_analog_ua) *='
+# The whole channel on transistors at one operating point (gusmir/channel.py). The inputs are
+# checked before anything is built: bad ones are refused, those outside the specification's ranges
+# get a warning. NETLIST=signoff simulates what sign-off signs off (the core extracted by make pex,
+# the schematic integrator); NETLIST=schematic every leaf's xschem netlist. Each set of inputs keeps
+# its own run folder under build/run/channel. A failed run exits non-zero with its cause on one line.
+NETLIST ?= signoff
+CHANNEL_ARGS := --corner='$(CORNER)' --vdd='$(VDD)' --temp='$(TEMP)' --iin='$(IIN)' --netlist='$(NETLIST)'
+
+channel:
+	@python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
+	@python3 -m gusmir.channel check $(CHANNEL_ARGS)
+	@$(MAKE) --no-print-directory netlists rtl $(if $(filter signoff,$(NETLIST)),pex)
+	@python3 -m gusmir.channel run $(CHANNEL_ARGS)
 
 # The fixed-seed mismatch runs (50 samples a corner, seeds from signoff) of the comparator offset
 # and the detector-bias bench at tt, ss and ff, on the netlists signoff/gusmir.toml names (extracted

@@ -1,27 +1,56 @@
 * run_channel: one code of the whole channel on transistors at the photocurrent iin (make channel)
-* Prints code, ovf and valid_at_us of the first valid code (the third conversion), and i_analog_ua,
-* the current of Vdd averaged from the first reset release to the third.
+* Prints code, ovf, valid_at_us (first valid code, the third conversion) and i_analog_ua (Vdd's
+* current from the first reset release to the third); after an overflow, ovf_at_us and i_analog_ua
+* over the conversion that overflowed. The run ends 40 ns after the first valid code or overflow.
 .options num_threads=1
-.param iin=50n tconv={1.6e-12 / iin}
-.csparam tstop={0.7u + 3.6 * (1.15 * tconv + 0.5u)}
+.param iin=50n
+* tstop: 3.6 conversions of up to 1.15 times the ideal time, and never past three overflows
+.param tconv={1.6e-12 / max(iin, 1e-12)}
+.csparam tstop={min(0.7u + 3.6 * (1.15 * tconv + 0.5u), 0.7u + 3 * (32768 * 50n + 0.5u))}
+.csparam half={vdd / 2}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
 Iph DETCOM IN {iin}
+* END OF RUN: HALT rises 40 ns after VALID or OVF, once CODEV has settled
+ahaltin [VALID OVF] [dh_valid dh_ovf] halt_adc
+.model halt_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+ahalt [dh_valid dh_ovf] dh_end halt_or
+.model halt_or d_or rise_delay=40n fall_delay=10p
+ahaltout [dh_end] [HALT] halt_dac
+.model halt_dac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 * MEASURE
-.save v(VALID) v(OVF) v(CODEV) v(RST) v(VDDA) i(Vdd)
+.save v(VALID) v(OVF) v(CODEV) v(RST) v(HALT) i(Vdd)
 .control
-tran 5n $&tstop
-let half = v(vdda)[0] / 2
-meas tran code find v(codev) when v(valid)=$&half fall=1
-meas tran ovf find v(ovf) when v(valid)=$&half fall=1
-meas tran valid_at_s when v(valid)=$&half fall=1
-meas tran t_a when v(rst)=$&half fall=1
-meas tran t_b when v(rst)=$&half fall=3
-meas tran i_vdd avg i(Vdd) from=$&t_a to=$&t_b
-let valid_at_us = valid_at_s * 1e6
-let i_analog_ua = -i_vdd * 1e6
-echo "valid_at_us = $&valid_at_us"
-echo "i_analog_ua = $&i_analog_ua"
+stop when v(halt) gt 0.5
+* steps of 20 ns at most, as the step bench: the codes at 2, 50 and 200 nA equal those of 5 ns steps
+tran 5n $&tstop 0 20n
+let n = length(time) - 1
+let code_n = v(codev)[n]
+let ovf_n = v(ovf)[n] / (2 * $&half)
+if v(halt)[n] gt 0.5
+  meas tran t_a when v(rst)=$&half fall=1
+  if ovf_n gt 0.5
+    meas tran t_ovf when v(ovf)=$&half rise=1
+    meas tran i_vdd avg i(Vdd) from=$&t_a to=$&t_ovf
+    let ovf_at_us = t_ovf * 1e6
+  else
+    meas tran t_valid when v(valid)=$&half rise=1
+    meas tran t_b when v(rst)=$&half fall=3
+    meas tran i_vdd avg i(Vdd) from=$&t_a to=$&t_b
+    let valid_at_us = t_valid * 1e6
+  end
+  let i_analog_ua = -i_vdd * 1e6
+  echo "code = $&code_n"
+  echo "ovf = $&ovf_n"
+  if ovf_n gt 0.5
+    echo "ovf_at_us = $&ovf_at_us"
+  else
+    echo "valid_at_us = $&valid_at_us"
+  end
+  echo "i_analog_ua = $&i_analog_ua"
+else
+  echo "run_channel: no valid code and no overflow by the stop time"
+end
 .endc
 .end
