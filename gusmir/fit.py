@@ -4,7 +4,9 @@ signoff runs it once a corner (python3 -m gusmir.fit) with SIGNOFF_DIR, SIGNOFF_
 SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set. Each run gets a deck from benches/model/,
 written into its own folder under $SIGNOFF_DIR with the header and the netlist included, and runs
 in ngspice -b, one thread; GUSMIR_JOBS runs that many at once (default 1). The parameters come
-from these runs only. Prints err_pct, agree_pct and the fitted parameters as figures; writes
+from these runs only. Prints err_pct (against the corner's own fit over 2 to 200 nA), agree_pct and
+agree_200n_pct (the model against the transistor channel at 50 nA and 200 nA, in % of the
+channel's code) and the fitted parameters as figures; writes
 $SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log holds an error.
 
 Also: python3 -m gusmir.fit channel ...   one transistor-channel run, outside signoff
@@ -35,7 +37,7 @@ T_REL = 400e-9 + 5e-12              # integ_ramp release: trel plus half the 10 
 RAMP_LOW, RAMP_HIGH = 0.2, 0.8      # VINT levels between which C_INT is read, V
 SLOPE_I = np.geomspace(1.5e-9, 250e-9, 6)   # cmp_ramp slopes as I / 2 pF: 2 nA to 200 nA, wide
 NOISE_I = (2e-9, 20e-9, 200e-9)     # cmi_noise currents
-SWEEP = np.geomspace(2e-9, 200e-9, 101)     # err_pct points, log-spaced
+CHANNEL_I = ("50n", "200n")         # channel_code currents: the model against the channel
 
 
 # ---------------------------------------------------------------- decks and runs
@@ -144,6 +146,14 @@ def cmp_ramp(folder, vdd, slope):
             "q_cmp": measure.value_at(w["time"], w["q_inp"], t_vth)}
 
 
+def comparator(ramps, v_os):
+    """t_d at each ramp's slope, from INP crossing VTH + V_os (INP = slope t, an ideal source) to OUT
+    crossing vdd/2, and C_cmp, the median charge INP drew up to VTH, over VTH."""
+    return {"slope": [r["slope"] for r in ramps],
+            "t_d": [r["t_out"] - (model.V_TH + v_os) / r["slope"] for r in ramps],
+            "c_cmp": float(np.median([r["q_cmp"] for r in ramps])) / model.V_TH}
+
+
 def cmi_noise(folder, iph):
     """Output current noise spectrum at iph, and the gain there."""
     row = measure.read_rows(run(folder), "cmi_noise")[0]
@@ -206,32 +216,32 @@ def bench():
         tasks[f"cmp_ramp{k}"] = lambda s=s, k=k: cmp_ramp(deck(f"cmp_ramp{k}", "cmp_ramp.sp", slope=f"{s:.6g}"), vdd, s)
     for k, cur in enumerate(NOISE_I):
         tasks[f"cmi_noise{k}"] = lambda cur=cur, k=k: cmi_noise(deck(f"cmi_noise{k}", "cmi_noise.sp", iph=cur), cur)
-    tasks["channel"] = lambda: channel_codes(deck("channel", "channel_code.sp", iin="50n", nconv=2), vdd, 2)
+    for iin in CHANNEL_I:
+        tasks[f"channel_{iin}"] = lambda iin=iin: channel_codes(
+            deck(f"channel_{iin}", "channel_code.sp", iin=iin, nconv=2), vdd, 2)
     res = run_all(tasks, jobs)
     v_os = res["cmp_dc"]["v_os"]
-    ramps = [res[f"cmp_ramp{k}"] for k in range(len(slopes))]
-    # t_d from INP crossing VTH + V_os (INP = slope t, an ideal source) to OUT crossing vdd/2
-    t_d = [r["t_out"] - (model.V_TH + v_os) / r["slope"] for r in ramps]
-
-    c_cmp = float(np.median([r["q_cmp"] for r in ramps])) / model.V_TH
+    cmp = comparator([res[f"cmp_ramp{k}"] for k in range(len(slopes))], v_os)
     p = {"corner": corner, "vdd": vdd, "temp": temp,
          "cmi": {k: res["cmi_dc"][k] for k in ("i", "g", "v_det")},
-         "c_integ": res["integ_ramp"]["c_integ"], "c_cmp": c_cmp, "c_cmi": res["cmi_dc"]["c_cmi"],
+         "c_integ": res["integ_ramp"]["c_integ"], "c_cmp": cmp["c_cmp"], "c_cmi": res["cmi_dc"]["c_cmi"],
          "q_inj0": res["integ_ramp"]["q_inj0"], "q_inj_tau": res["integ_ramp"]["q_inj_tau"],
          "i_leak": res["integ_leak"]["i_leak"], "v_os": v_os,
-         "t_d": {"slope": slopes.tolist(), "t": t_d},
+         "t_d": {"slope": cmp["slope"], "t": cmp["t_d"]},
          "noise": [res[f"cmi_noise{k}"] for k in range(len(NOISE_I))],
          "n_s": model.N_S}
     p["c_int"] = p["c_integ"] + p["c_cmp"] + p["c_cmi"]
 
-    code_t = res["channel"][1]          # second conversion from the operating point
-    code_m = int(model.code(p, 50e-9))
-    codes = model.code(p, SWEEP)
-    err, g_fit, b_fit = model.fit_error(SWEEP, codes)
+    # the model against the channel's second conversion from the operating point
+    code_t = {iin: res[f"channel_{iin}"][1] for iin in CHANNEL_I}
+    code_m = {iin: int(model.code(p, measure.parse_number(iin))) for iin in CHANNEL_I}
+    err, g_fit, b_fit = model.corner_fit(p)
     err_pct = measure.worst(err)[0]
     fig = {"err_pct": abs(err_pct),
-           "agree_pct": abs(code_m - code_t) / code_t * 100,
-           "code_50n_model": code_m, "code_50n_channel": code_t,
+           "agree_pct": agree(code_m["50n"], code_t["50n"]),
+           "agree_200n_pct": agree(code_m["200n"], code_t["200n"]),
+           "code_50n_model": code_m["50n"], "code_50n_channel": code_t["50n"],
+           "code_200n_model": code_m["200n"], "code_200n_channel": code_t["200n"],
            "fit_gain": g_fit, "fit_latency_counts": b_fit,
            "g_2n": model.gain(p, 2e-9), "g_50n": model.gain(p, 50e-9), "g_200n": model.gain(p, 200e-9),
            "v_det_2n_mv": model.v_det(p, 2e-9) * 1e3, "v_det_200n_mv": model.v_det(p, 200e-9) * 1e3,
@@ -246,10 +256,15 @@ def bench():
         raise ValueError(f"no value for {', '.join(missing)}")
     p.update(generated_by=f"python3 -m gusmir.fit (command bench model, corner {corner})",
              date=datetime.datetime.now().isoformat(timespec="seconds"), run=str(d),
-             figures=fig, channel_codes_50n=res["channel"])
+             figures=fig, channel_codes_50n=res["channel_50n"], channel_codes_200n=res["channel_200n"])
     (d / "params.json").write_text(dump(p))
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
+
+
+def agree(code_model, code_channel):
+    """The model's code against the channel's, in % of the channel's code."""
+    return abs(code_model - code_channel) / code_channel * 100
 
 
 def dump(p):
