@@ -30,6 +30,7 @@ F_CLK = 20e6        # conversion clock, Hz
 K_IDEAL = 3.2e-5    # 2 pF x 0.8 V x 20 MHz, A: ideal code = K_IDEAL / I
 CODE_MAX = 32767    # 15 bits; the controller saturates here (ovf)
 I_MIN, I_MAX = 2e-9, 200e-9
+FIT_I = np.geomspace(I_MIN, I_MAX, 101)     # the corner's own fit of gain and latency (model_error)
 CORNERS = ("tt", "ss", "ff")
 PARAMS = Path(__file__).resolve().parent / "params"
 
@@ -80,14 +81,26 @@ def code(p, i):
     return np.minimum(np.floor(t_cross(p, i) * F_CLK + 1e-9) + p["n_s"], CODE_MAX).astype(int)
 
 
+def error(i, codes, g, b):
+    """Input-referred error, 100 (I_read - I) / I, with I_read = g K / (code - b)."""
+    i = np.asarray(i, float)
+    return 100 * (g * K_IDEAL / (np.asarray(codes, float) - b) - i) / i
+
+
 def fit_error(i, codes):
     """Fits code = g K/I + b by least squares weighted by 1/(K/I); returns the input-referred
-    error, 100 (I_read - I) / I with I_read = g K / (code - b), and g, b."""
+    error at those currents, and g, b."""
     i = np.asarray(i, float)
     n = K_IDEAL / i
     a = np.column_stack([np.ones_like(n), 1 / n])
     (g, b), *_ = np.linalg.lstsq(a, np.asarray(codes, float) / n, rcond=None)
-    return 100 * (g * K_IDEAL / (codes - b) - i) / i, float(g), float(b)
+    return error(i, codes, g, b), float(g), float(b)
+
+
+def corner_fit(p):
+    """The corner's own fit over 2 to 200 nA (FIT_I), as the model_error row defines it: the
+    errors there, and g, b."""
+    return fit_error(FIT_I, code(p, FIT_I))
 
 
 def noise_pct(p, i):
@@ -140,10 +153,10 @@ def current(argument, text):
     return v
 
 
-def sweep_table(p, i):
+def sweep_table(p, i, g, b):
+    """Codes, errors against the fit g, b, and the noise estimate at the currents i."""
     codes = code(p, i)
-    err, g, b = fit_error(i, codes)
-    return codes, err, g, b, noise_pct(p, i)
+    return codes, error(i, codes, g, b), noise_pct(p, i)
 
 
 def cmd_sweep(a):
@@ -156,10 +169,11 @@ def cmd_sweep(a):
         bad("--points", f"{a.points}: at least 2")
     p = load(a.corner)
     i = np.geomspace(lo, hi, a.points)
-    codes, err, g, b, noise = sweep_table(p, i)
+    _, g, b = corner_fit(p)
+    codes, err, noise = sweep_table(p, i, g, b)
     print(f"# GUSMIR model at {a.corner}: parameters of {p['run']}, {p['date']}")
-    print(f"# error: input-referred, % of reading, after code = g 3.2e-5 A / I + b fitted here: "
-          f"g = {g:.5f}, b = {b:.3f} counts")
+    print(f"# error: input-referred, % of reading, against the corner's own fit of code = g 3.2e-5 A / I + b "
+          f"over 2 to 200 nA (as model_error), not over the currents printed: g = {g:.5f}, b = {b:.3f} counts")
     print("# noise_est_pct: an estimate from .noise (CMI and bias), rms over T = code / 20 MHz")
     print(f"{'current_a':>11} {'code':>6} {'err_pct':>8} {'noise_est_pct':>13}")
     for row in zip(i, codes, err, noise):
@@ -179,7 +193,8 @@ def cmd_linearity(a):
     rows, fig = [], plt.figure(figsize=(7, 4.5), dpi=100)
     for c in CORNERS:
         p = load(c)
-        codes, err, g, b, noise = sweep_table(p, i)
+        _, g, b = fit_error(i, code(p, i))
+        codes, err, noise = sweep_table(p, i, g, b)
         lines.append(f"# {c}: parameters of {p['run']}, {p['date']}; fit g = {g:.5f}, b = {b:.3f}")
         rows += [f"{c},{x:.5e},{n},{e:.4f},{s:.4f}" for x, n, e, s in zip(i, codes, err, noise)]
         plt.semilogx(i * 1e9, err, label=f"{c}: worst {np.max(np.abs(err)):.2f}%")

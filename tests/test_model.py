@@ -113,3 +113,42 @@ def test_cli_bad_input(args, argument, tmp_path):
     assert r.stdout == ""
     assert len(r.stderr.splitlines()) == 1 and argument in r.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def sweep_rows(capsys, tmp_path, monkeypatch, p, lo, hi, points):
+    (tmp_path / "tt.json").write_text(json.dumps(p))
+    monkeypatch.setattr(model, "PARAMS", tmp_path)
+    assert model.main(["sweep", "--from", lo, "--to", hi, "--corner", "tt", "--points", str(points)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    head = [ln for ln in out if ln.startswith("#")]
+    rows = [ln.split() for ln in out if not ln.lstrip().startswith(("#", "current"))]
+    return head, [(float(r[0]), int(r[1]), float(r[2])) for r in rows]
+
+
+def test_sweep_errors_against_the_corners_own_fit(tmp_path, monkeypatch, capsys):
+    # design review R27: a narrow range prints the errors of the corner's fit over 2 to 200 nA,
+    # not of a fit on its own few points (which would read 0.00%)
+    p = ideal(cmi={"i": [2e-9, 200e-9], "g": [1.0, 1.03], "v_det": [0.0, 0.0]},
+              t_d={"slope": [1e2, 1e6], "t": [300e-9, 100e-9]})
+    head_full, full = sweep_rows(capsys, tmp_path, monkeypatch, p, "2n", "200n", 101)
+    head, narrow = sweep_rows(capsys, tmp_path, monkeypatch, p, "3.6n", "3.8n", 3)
+    assert any("fit of code = g 3.2e-5 A / I + b over 2 to 200 nA" in ln for ln in head)
+    assert [ln for ln in head if "g = " in ln] == [ln for ln in head_full if "g = " in ln]
+    _, g, b = model.corner_fit(p)
+    for cur, (shown, code, err) in zip(np.geomspace(3.6e-9, 3.8e-9, 3), narrow):
+        assert shown == pytest.approx(cur, rel=1e-4) and code == int(model.code(p, cur))
+        expected = float(model.error(cur, code, g, b))
+        assert err == pytest.approx(expected, abs=0.0006)       # printed to 3 decimals
+        assert abs(err) > 0.1                                    # what a refit would hide
+    # the same currents, refitted on themselves, would have read about zero
+    i = np.geomspace(3.6e-9, 3.8e-9, 3)
+    local, _, _ = model.fit_error(i, model.code(p, i))
+    assert np.max(np.abs(local)) < 0.05
+
+
+def test_corner_fit_is_the_model_error_rows():
+    # the fit over 2 to 200 nA, 101 log-spaced currents, as the model bench's err_pct
+    p = ideal(cmi={"i": [2e-9, 200e-9], "g": [1.0, 1.03], "v_det": [0.0, 0.0]})
+    err, g, b = model.corner_fit(p)
+    err2, g2, b2 = model.fit_error(np.geomspace(2e-9, 200e-9, 101), model.code(p, np.geomspace(2e-9, 200e-9, 101)))
+    assert (g, b) == (g2, b2) and np.array_equal(err, err2)
