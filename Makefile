@@ -121,11 +121,11 @@ CURVE_IIN := 50n,200n,1u,2u
 curves: netlists rtl core
 	@mkdir -p build/curves
 	for c in tt ss ff; do \
-	  signoff sim signoff/curves.toml curves_dc --corner $$c --out build/curves/$$c-dc \
+	  signoff sim runs/curves.toml curves_dc --corner $$c --out build/curves/$$c-dc \
 	    > build/curves/$$c-dc.log 2>&1 || { cat build/curves/$$c-dc.log; exit 1; }; \
-	  signoff sim signoff/curves.toml curves_step curves_dark --corner $$c --out build/curves/$$c-blocks \
+	  signoff sim runs/curves.toml curves_step curves_dark --corner $$c --out build/curves/$$c-blocks \
 	    > build/curves/$$c-blocks.log 2>&1 || { cat build/curves/$$c-blocks.log; exit 1; }; \
-	  signoff sim signoff/curves.toml run_channel --corner $$c --at iin=$(CURVE_IIN) \
+	  signoff sim runs/curves.toml run_channel --corner $$c --at iin=$(CURVE_IIN) \
 	    --out build/curves/$$c-channel > build/curves/$$c-channel.log 2>&1 || { cat build/curves/$$c-channel.log; exit 1; }; \
 	  grep '^run_channel' build/curves/$$c-channel.log; \
 	done

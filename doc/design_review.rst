@@ -121,7 +121,7 @@ schematic.
      - low
      - Stated in the datasheet. The resized CMI (P2 16/10, output pair 800/1) no longer fails: at ss,
        2 uA, V_det is -10.5 mV and the gain is within 0.07% of its 200 nA value (curves_dc).
-     - make curves (signoff/curves.toml): channel codes at 1 and 2 uA at tt, ss, ff; curves_dc to 2 uA.
+     - make curves (runs/curves.toml): channel codes at 1 and 2 uA at tt, ss, ff; curves_dc to 2 uA.
    * - R17
      - The plain-ngspice runner ignores VDD
      - low

@@ -1,4 +1,4 @@
-"""Datasheet curves of GUSMIR from the runs of `make curves` (signoff sim signoff/curves.toml).
+"""Datasheet curves of GUSMIR from the runs of `make curves` (signoff sim runs/curves.toml).
 
 Usage: python3 scripts/datasheet_plots.py OUT   (OUT: the folder make curves ran into)
 Writes doc/img/detbias.png, doc/img/cmistep.png and doc/img/code.png. Every figure named here must

@@ -4,8 +4,9 @@ Each block's shortest bench, run once outside CI at the crossings of process, su
 that the three signed-off corners do not cover, and at typical transistors with the passives high and
 low. Run on 2026-12-22 with
 
-    signoff sim signoff/crossings.toml BENCH --corner CORNER --samples 0
+    signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0
 
+(the configuration stood in signoff/ then; it moved to runs/ with design review R26, unchanged)
 on the netlists that signoff/gusmir.toml names at commit 27e7af4: gusmir_cmi, gusmir_bias and
 gusmir_cmp extracted from their Magic layouts, gusmir_integ from its schematic. Nominal devices, no
 mismatch sample.
