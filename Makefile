@@ -54,8 +54,15 @@ CHANNEL_ARGS := --corner='$(CORNER)' --vdd='$(VDD)' --temp='$(TEMP)' --iin='$(II
 channel:
 	@python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
 	@python3 -m gusmir.channel check $(CHANNEL_ARGS)
-	@$(MAKE) --no-print-directory netlists rtl $(if $(filter signoff,$(NETLIST)),pex)
+	@$(MAKE) -s --no-print-directory netlists rtl $(if $(filter signoff,$(NETLIST)),$(EXTRACTED))
 	@python3 -m gusmir.channel run $(CHANNEL_ARGS)
+
+# The extracted core that make channel simulates, made again from a newer layout (make pex makes
+# all three every time).
+EXTRACTED = $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds
+	signoff extract signoff/gusmir.toml $*
 
 # The fixed-seed mismatch runs (50 samples a corner, seeds from signoff) of the comparator offset
 # and the detector-bias bench at tt, ss and ff, on the netlists signoff/gusmir.toml names (extracted

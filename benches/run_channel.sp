@@ -8,6 +8,8 @@
 .param tconv={1.6e-12 / max(iin, 1e-12)}
 .csparam tstop={min(0.7u + 3.6 * (1.15 * tconv + 0.5u), 0.7u + 3 * (32768 * 50n + 0.5u))}
 .csparam half={vdd / 2}
+* time steps of 5 ns at most in the range, as the channel bench; 20 ns below it, as the step bench
+.csparam tmax={iin < 2n ? 20n : 5n}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
@@ -23,8 +25,7 @@ ahaltout [dh_end] [HALT] halt_dac
 .save v(VALID) v(OVF) v(CODEV) v(RST) v(HALT) i(Vdd)
 .control
 stop when v(halt) gt 0.5
-* steps of 20 ns at most, as the step bench: the codes at 2, 50 and 200 nA equal those of 5 ns steps
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 $&tmax
 let n = length(time) - 1
 let code_n = v(codev)[n]
 let ovf_n = v(ovf)[n] / (2 * $&half)

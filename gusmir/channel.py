@@ -130,7 +130,7 @@ def run(a, v):
         fig = figures(text)
     except (RuntimeError, Failed) as e:
         raise Failed(f"{e} (log: {log.relative_to(ROOT)})") from None
-    print(f"channel at {a.corner}, {v['vdd']:g} V, {v['temp']:g} C, {v['iin']:g} A; "
+    print(f"channel at {a.corner}, {v['vdd']:g} V, {v['temp']:g} C, {v['iin'] * 1e9:g} nA; "
           f"run folder {out.relative_to(ROOT)}")
     for ln in lines:
         if ln.startswith("leaf "):

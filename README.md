@@ -95,16 +95,25 @@ PDK_ROOT:
     make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n   # the whole channel on transistors; prints the code
     make test                                        # the tests: the drawn leaves and every row
 
-`make channel` builds the leaf netlists from the xschem schematics and the controller for ngspice's
-d_cosim (Verilator through ngspice's vlnggen), runs the channel with its controller on transistors at
-the corner given (those are the defaults), and prints the first valid code, ovf, when it came, and the
-analog supply current. `make test` installs numpy and pytest with pip where they are missing, runs the
-model's tests, then signoff. After it, the model answers at once:
+`make channel` checks its inputs first: a bad one (IIN=abc, IIN=-5n, CORNER=xx, VDD=5) is refused
+with one line before anything is built, and a supply above 2 V (the top of the supply range plus
+20 mV) is refused as beyond the 1.8 V devices; a supply, temperature or current outside the
+specification's ranges gets a warning. It then builds the leaf netlists from the xschem schematics,
+the controller for ngspice's d_cosim (Verilator through ngspice's vlnggen) and the core extracted
+from its Magic layouts, and runs the channel with its controller on the netlists that sign-off
+signs off (extracted core, schematic integrator; NETLIST=schematic takes every leaf's schematic) at
+the corner given (those are the defaults). It prints each leaf's netlist, the first valid code, ovf,
+when it came, and the analog supply current. In the dark (IIN=0) or below about 1 nA it prints
+code 32767 and ovf 1 at the first overflow, after about 1 min. Each set of inputs keeps its run
+folder under build/run/channel; a failed run exits non-zero with its cause on one line.
+`make test` installs numpy and pytest with pip where they are missing, runs the model's tests, then
+signoff. After it, the model answers at once:
 
     python3 -m gusmir.model sweep --from 2n --to 200n --corner ff
 
-prints, for each current, the model's code, its error in % of reading after the gain and latency fit,
-and the estimated noise (from .noise), from the committed parameters gusmir/params/CORNER.json. Further
+prints, for each current, the model's code, its error in % of reading against the corner's own gain
+and latency fit over 2 to 200 nA (the model_error row's, whatever range is asked for), and the
+estimated noise (from .noise), from the committed parameters gusmir/params/CORNER.json. Further
 targets: `make mismatch` (comparator offset, detector bias and mirror gain over 50 fixed-seed samples at
 tt, ss and ff, the worst of each with its corner and sample), `make core drc lvs pex` (draws the three
 core leaves in Magic, checks them through signoff and extracts them), `make pngs`, and, outside CI,

@@ -8,6 +8,9 @@ and group labels; the method is here.
 The first line is the title; ngspice ignores it. The runner, `signoff sim` or scripts/run_deck.sh,
 supplies the models, temperature, seed and vdd of the corner. The decks set no supply of their own,
 and scripts/run_deck.sh repeats the corner's temperature and vdd after the deck (design review R17).
+scripts/run_deck.sh takes every leaf from its schematic, or with `--netlists signoff` the netlists
+that sign-off simulates: build/extracted/CELL.spice where it exists (it refuses one older than its
+layout) and the schematic elsewhere. It names each leaf's netlist on standard error and in top.sp.
 
 The photodiode is a bench model: a current source with 5 pF and 1 GOhm in parallel, between DETCOM
 and IN. DETCOM is its own source at the VDDA level. The 1 GOhm shunt adds its noise; the current
@@ -65,10 +68,33 @@ the light-step case of design review R15 (see doc/failures.md, "The channel's co
 
 One code of the whole channel at the photocurrent iin, given on the command line
 (`make channel IIN=...`). The controller flags no code for two conversions after rst_n; from the
-operating point the third conversion agrees with the second and gives the first valid code (the deck
-runs 3.6 conversions; a later one would leave no value, and the run fails). i_analog_ua is measured as in the supply bench: the current of
-Vdd (VDDA and IREF) averaged over whole conversion cycles, here from the first release of the reset
-to the third.
+operating point the third conversion agrees with the second and gives the first valid code. A
+conversion that reaches count 32767 ends in an overflow (code 32767, ovf 1, never flagged): in the
+dark, or below about 1 nA, the first conversion overflows 32768 clocks after the first release of
+the reset, at 1639 us. HALT, the OR of VALID and OVF delayed by 40 ns (XSPICE gates), ends the
+transient (`stop when`) once CODEV has settled, so a run lasts until the first valid code or the
+first overflow; the stop time, 3.6 conversions of 1.15 times the ideal time and never more than three
+overflowing conversions, only bounds a run that gives neither, which then prints no figure and fails.
+Time steps are at most 5 ns in the range, as in the channel bench, and 20 ns below 2 nA, as in the
+step bench: in scratch runs at tt (2026-12-23, not kept) 20 ns steps gave the same codes at 50 and
+200 nA and 16255 against 16256 at 2 nA, and the dark run took 60 s against 237 s.
+Figures: code and ovf (read 40 ns after the valid pulse or the overflow), valid_at_us (the valid
+pulse's rise) or ovf_at_us (the overflow's), and i_analog_ua, measured as in the supply bench: the
+current of Vdd (VDDA and IREF) averaged from the first release of the reset to the third (whole
+conversion cycles), or to the overflow.
+
+`make channel` (gusmir/channel.py) checks its inputs before it builds anything. It refuses, with one
+line and exit 2: a corner other than tt, ss and ff, a supply, temperature or current that is not a
+number, a negative current, a temperature below absolute zero, and a supply above 2 V. That is the
+rating taken here for the 1.8 V devices: the top of the supply range, 1.98 V, plus 20 mV. The kit
+under /opt/pdk gives no absolute maximum for them; its standard cells are characterised up to
+1.95 V, below the specification's own 1.98 V corner. It warns of a supply outside 1.62 to 1.98 V, a
+temperature outside 0 to 70 C and a current outside 2 to 200 nA (dark included). It builds the
+netlists, the controller and, with NETLIST=signoff (the default), the extracted core; runs the deck
+through `scripts/run_deck.sh --netlists signoff` (or schematic) in
+build/run/channel/CORNER_VDDV_TEMPC_IIN_NETLIST, a folder for each set of inputs; prints each leaf's
+netlist and the figures, the code and ovf as integers. A failed run, or a figure missing from its
+log, exits 1 with the cause on one line.
 
 ## supply
 
@@ -177,11 +203,19 @@ Case 3 simulates 6 ms of channel, about 10 min.
 benches/model/*.sp into its run folder, each including $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 cmi_dc (G and V_det, 2 to 200 nA, IOUT at 0.4 V), integ_ramp and integ_leak (C_INT, Q_inj, I_leak),
 cmp_dc and cmp_ramp (V_os, the delay at the slopes of 2 to 200 nA), cmi_noise (.noise at a few
-currents) and channel_code (the channel with its controller at 50 nA, second conversion). Every deck
-sets gmin = 1e-15 S. It fits the parameters from these runs alone and prints err_pct (worst
-input-referred residual over 41 log-spaced currents, 2 to 200 nA, after a least-squares fit of gain and
-fixed latency), agree_pct (model against channel at 50 nA) and the parameters. It writes params.json,
-which `make model-params` copies to gusmir/params.
+currents) and channel_code (the channel with its controller at 50 nA and at 200 nA, second conversion
+of each). Every deck sets gmin = 1e-15 S. It fits the parameters from these runs alone and prints
+err_pct (worst input-referred residual over 101 log-spaced currents, 2 to 200 nA, after a
+least-squares fit of gain and fixed latency: the corner's own fit), agree_pct and agree_200n_pct
+(model against channel at 50 nA and at 200 nA, in % of the channel's code; at 200 nA, 165 counts at
+tt, the comparator delay and the injected charge weigh four times as much as at 50 nA) and the
+parameters. It writes params.json, which `make model-params` copies to gusmir/params.
+
+tests/test_fit.py runs each block deck in ngspice on synthetic cells with a known answer (an ideal
+capacitor and switch with a known injected charge and leak, a tanh comparator with a known offset,
+input capacitance and delay line, a current-controlled mirror with a known gain and detector bias,
+a noise resistor) in both signs, and reads a synthetic channel waveform; every answer is checked
+within a tolerance that a doubled or sign-swapped answer fails (design review R21).
 
 ## flow (command)
 
@@ -194,7 +228,7 @@ the reset pins); outputs 10 ns.
 
 ## curves (outside CI)
 
-signoff/curves.toml, run by `make curves` at tt, ss and ff: curves/dc.sp (signed detector bias and
+runs/curves.toml, run by `make curves` at tt, ss and ff: curves/dc.sp (signed detector bias and
 gain, 1 nA to 2 uA), curves/step.sp (I_OUT after +10% and -10% steps at 20 nA, written to a file),
 curves/dark.sp (the channel in the dark for two conversions) and run_channel at 50 nA, 200 nA, 1 uA
 and 2 uA (overload, design review R16). scripts/datasheet_plots.py draws doc/img/code.png,
