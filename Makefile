@@ -3,7 +3,8 @@
 #   make mismatch                                    offset and detector bias over 50 samples, worst printed
 #   make core drc lvs pex                            draws the core, checks it and extracts it
 #   make test                                        CI's command: the model's tests, then signoff of the
-#                                                    drawn leaves and of the channel
+#                                                    drawn leaves, of the channel, and of the leaves with
+#                                                    their drawn stress (signoff/lde.toml)
 #   python3 -m gusmir.model sweep --from 2n --to 200n --corner ff   the model's code, error and noise
 #   make model-params linearity curves               the model's parameters, its recorded sweep, the
 #                                                    datasheet's curves (outside CI)
@@ -138,8 +139,9 @@ curves: netlists rtl core
 	done
 	PYTHONPATH=$(CURDIR) python3 scripts/datasheet_plots.py build/curves
 
-# CI's command: every check of the drawn leaves' configurations and of the channel's, after the
-# pending list it is judged against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
+# CI's command: every check of the drawn leaves' configurations, of the channel's and of lde.toml
+# (the mismatch rows on the schematics with their drawn stress), after the pending list it is judged
+# against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
 test: netlists rtl core
 	@echo "== signoff/pending: rows not met yet and parts not built yet"
 	@cat signoff/pending
@@ -149,6 +151,7 @@ test: netlists rtl core
 	signoff run signoff/bias.toml
 	signoff run signoff/cmp.toml
 	signoff run signoff/gusmir.toml
+	signoff run signoff/lde.toml
 
 # The model's parameters (gusmir/params/CORNER.json, committed): the command bench model at each
 # corner through signoff sim, its params.json copied with the command that made it.
