@@ -9,7 +9,8 @@
 #   (A = P3D, B = P3): 20 fingers of each a row.
 #   P3DC/P3C: D A B B A D (A = P3DC, B = P3C).
 # Dummies have every terminal on the rail (nfet VSSA, pfet VDDA); LVS drops them.
-# CD: six 28 x 28 MIM units on one met3 plate (VSSA), top plates on met4 (X1), over the devices.
+# CD: eight 28 x 28 MIM units across P1: one met3 plate on X1 over the devices, top plates on
+# met4 (IN).
 # Rows, bottom up: ptap; N1-N3 a, X1 bar, N1-N3 b; ptap; N1C-N3C; ptap; MX1-MX10;
 # P1/P2 a, ntaps, P1/P2 b; n-well: ntap, P3DC/P3C, ntap, P3D/P3 a, ntap, P3D/P3 b, ntap.
 # Wiring: li strips, met1 tracks, met2 risers.
@@ -255,21 +256,24 @@ foreach {n x d} [list M3D $xM3D 0.85 M3 $xM3 1.65] {
   m2v $x [expr {$yC+$d}] [expr {$yQb+$d}]
 }
 
-# --- CD, 6 x 28 x 28 MIM, 9.5 pF damps the loop: one met3 plate on VSSA, met4 top plates on X1
+# --- CD, 8 x 28 x 28 MIM, 12.7 pF across P1: one met3 plate on X1 over the devices, met4 top
+# plates on IN; the plate to the X1 riser on met3, the top plates to an IN via stack on met4
 set cx 1.2; set cy 7.0
-R m3 0.3 [expr {$cy-0.14}] [expr {$cx+56.98}] [expr {$cy+85.82}]
+R m3 0.3 [expr {$cy-0.14}] [expr {$cx+56.98}] [expr {$cy+114.66}]
 foreach i {0 1} {
-  foreach j {0 1 2} {
+  foreach j {0 1 2 3} {
     set x [expr {$cx + $i*28.84}]; set y [expr {$cy + $j*28.84}]
     R mimcap $x $y [expr {$x+28}] [expr {$y+28}]
     R mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+27.8}] [expr {$y+27.8}]
   }
 }
-R m4 $cx $cy [expr {$cx+56.84}] [expr {$cy+85.68}]
-set yX1c 30.0          ;# top plate down to the X1 riser
-R m4 [expr {$cx+56.84}] [expr {$yX1c-0.5}] [expr {$xX1+0.25}] [expr {$yX1c+0.5}]
-pad via3 $xX1 $yX1c 0.16; pad m3 $xX1 $yX1c 0.26; v2 $xX1 $yX1c
-v1 0.6 20.0; v2 0.6 20.0  ;# VSSA to the plate
+R m4 $cx $cy [expr {$cx+56.84}] [expr {$cy+114.52}]
+set yX1c 30.0          ;# bottom plate to the X1 riser
+R m3 [expr {$cx+56.9}] [expr {$yX1c-0.5}] [expr {$xX1+0.26}] [expr {$yX1c+0.5}]
+v2 $xX1 $yX1c
+set xINc 62.0          ;# top plates to IN, on the IN track
+R m4 [expr {$cx+56.84}] [expr {$yIN-0.5}] [expr {$xINc+0.25}] [expr {$yIN+0.5}]
+pad via3 $xINc $yIN 0.16; pad m3 $xINc $yIN 0.26; v2 $xINc $yIN; v1 $xINc $yIN
 
 # --- ports, in the subcircuit's order; GP and X1 labelled for probes
 set i 0

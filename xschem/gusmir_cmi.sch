@@ -142,8 +142,9 @@ C {devices/lab_pin.sym} 2020 -70 0 1 {name=l_MX10_t lab=GP}
 C {devices/lab_pin.sym} 1980 -40 0 0 {name=l_MX10_g lab=VPED}
 C {devices/lab_pin.sym} 2020 -10 0 1 {name=l_MX10_b lab=px9}
 C {devices/lab_pin.sym} 2020 -40 0 1 {name=l_MX10_w lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -600 0 0 {name=CD model=cap_mim_m3_1 W=28 L=28 MF=6 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -630 0 0 {name=l_CD_t sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1800 -570 0 0 {name=l_CD_b sig_type=std_logic lab=VSSA}
-T {CD 6 x 28 x 28 MIM, 9.5 pF, top plate on X1: damps the loop,
-cmistep 8.7% worst on the schematic against 25% (R12). Drawn over the devices.} 1860 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -600 0 0 {name=CD model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -630 0 0 {name=l_CD_t sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1800 -570 0 0 {name=l_CD_b sig_type=std_logic lab=X1}
+T {CD 8 x 28 x 28 MIM, 12.7 pF, across P1 (X1 to IN): damps the loop (R12),
+and a rise of IN after dark carries X1 with it, so P1 turns on sooner (R19).
+Bottom plate on X1, the plate over the devices.} 1860 -700 0 0 0.2 0.2 {}
