@@ -1,20 +1,26 @@
 # gusmir_cmi: CMI input cell, drawn in Magic on sky130A. Units are um.
 # Ports, in order: VDDA VSSA IN IOUT VPED. GP and X1 are labelled too, for the benches.
-# Matching, common centroid in each group; two rows of a group are mirror images or copies:
-#   P1/P2: A | D B B D | A in two rows. A = one P1 finger in an n-well on IN, the left and
-#   right wells span both rows; B = P2 in a VDDA well. P1 4 corners, P2 4 middle fingers.
-#   N1/N2/N3: D A | B C C B | A D over D C | B A A B | C D (A = N1, B = N2, C = N3).
-#   The lvt cascodes: D A B C C B A D, three fingers a group.
-#   P3D/P3: D (A B B A) x 5 D over D (B A A B) x 5 D, finger pairs share a drain
-#   (A = P3D, B = P3): 20 fingers of each a row.
-#   P3DC/P3C: D A B B A D (A = P3DC, B = P3C).
-# Dummies have every terminal on the rail (nfet VSSA, pfet VDDA); LVS drops them.
+# Stress: every island of a matched set has a dummy gate at each end, on its diffusion, so every
+# finger has a gate on both sides, and the islands of a set are alike: sa = sb from the outer
+# fingers through the dummies to the island's ends, sd = 0.34 between fingers (the values that the
+# schematic carries). A dummy joins one net to itself: an island ends on the net beside its dummy.
+# Dummy gates are 1 um long (2 um beside P3DC/P3C): sa = sb = 1.68 um (2.68 um for P3DC/P3C).
+# Matching, common centroid in each group; letters are islands unless said, lower row first:
+#   P1/P2: P1 | P2, then P2 | P1, the upper row the lower turned by 180 degrees; two fingers an
+#   island, sharing the drain; each island in its own n-well (P1 on IN, P2 on VDDA), 3.0 um from
+#   every channel to the well's edge.
+#   N1/N2/N3: A B C, then C B A, two fingers an island (A = N1, B = N2, C = N3).
+#   N1C/N2C/N3C lvt: A B C C B A, three fingers an island.
+#   P3DC/P3C lvt: A B B A, two fingers an island (A = P3DC, B = P3C).
+#   P3D/P3: one island a row, D (A B B A) x 5 D, then D (B A A B) x 5 D; the letters are finger
+#   pairs that share a drain (A = P3D, B = P3), 20 fingers of each a row.
+# Each dummy has gate, source and drain on one net, so it is off and LVS drops it: the rail,
+# IN for P1's, the cascodes' own source or drain.
 # CD: eight 28 x 28 MIM units across P1: one met3 plate on X1 over the devices, top plates on
 # met4 (IN).
 # Rows, bottom up: ptap; N1-N3 a, X1 bar, N1-N3 b; ptap; N1C-N3C; ptap; MX1-MX10;
 # P1/P2 a, ntaps, P1/P2 b; n-well: ntap, P3DC/P3C, ntap, P3D/P3 a, ntap, P3D/P3 b, ntap.
 # Wiring: li strips, met1 tracks, met2 risers.
-# gamma at 10 nA, extracted, 50 samples: 0.951 to 0.958 at tt; 0.948 to 0.960 over tt, ss, ff.
 
 drc off
 proc f {v} {format %.3f $v}
@@ -32,7 +38,8 @@ proc m2v {x y1 y2} {R m2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2}
 proc mc {x y} {pad mcon $x $y 0.085; pad m1 $x $y 0.16}
 proc v1 {x y} {pad via $x $y 0.13; pad m1 $x $y 0.16; pad m2 $x $y 0.16}
 proc v2 {x y} {pad via2 $x $y 0.14; pad m2 $x $y 0.19; pad m3 $x $y 0.17}
-proc pcon {x y} {pad pc $x $y 0.085; pad li $x $y 0.165; mc $x $y}
+proc pcl {x y} {pad pc $x $y 0.085; pad li $x $y 0.165}
+proc pcon {x y} {pcl $x $y; mc $x $y}
 # tap strip: implant diffusion, contacts, li; and a met1 rail if m1 is set
 proc tap {tp tc x1 x2 y {m1 1}} {
   R $tp $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}]
@@ -44,70 +51,100 @@ proc tap {tp tc x1 x2 y {m1 1}} {
   }
 }
 
-# An island: fingers of length l sharing diffusion from x, terminals named by nets.
-# Strips are 0.34: a 0.17 contact 0.085 from each gate. Gate gt is painted over the channel
-# (lvt). Terminal x go to T(row,net); gates go to G(row), or D(row) when both sides are rail.
-proc tx {x l k} {expr {$x + 0.17 + $k*($l + 0.34)}}
-proc gx {x l k} {expr {$x + 0.34 + $k*($l + 0.34)}}
-proc isl {row dt ct gt x y w l rail nets} {
+# An island from x, W w: contacted strips 0.34 wide (a 0.17 contact 0.085 from each gate), nets
+# naming them left to right. A gate between two strips of one net is a dummy of length ld, the
+# others are fingers of length l. Gate type gt is painted over every channel (lvt). Strips go to
+# T(row,net), fingers to G(row), dummies to D(row) as {x length}.
+proc islw {l ld nets} {
+  set s 0.34
+  foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
+    set s [expr {$s + ($a eq $b ? $ld : $l) + 0.34}]
+  }
+  return $s
+}
+proc isl {row dt ct gt x y w l ld nets} {
+  set xe [expr {$x + [islw $l $ld $nets]}]
+  R $dt $x $y $xe [expr {$y + $w}]
+  set c [expr {$x + 0.17}]
   set n [expr {[llength $nets] - 1}]
-  R $dt $x $y [expr {$x + $n*($l + 0.34) + 0.34}] [expr {$y + $w}]
   for {set k 0} {$k <= $n} {incr k} {
-    set c [tx $x $l $k]
     R $ct [expr {$c-0.085}] [expr {$y+0.06}] [expr {$c+0.085}] [expr {$y+$w-0.06}]
     R li [expr {$c-0.085}] [expr {$y-0.03}] [expr {$c+0.085}] [expr {$y+$w+0.03}]
     lappend ::T($row,[lindex $nets $k]) $c
+    if {$k == $n} break
+    set g [expr {$c + 0.17}]
+    if {[lindex $nets $k] eq [lindex $nets $k+1]} {
+      set len $ld; lappend ::D($row) [list $g $ld]
+    } else {
+      set len $l; lappend ::G($row) $g
+    }
+    R poly $g [expr {$y-0.13}] [expr {$g+$len}] [expr {$y+$w+0.13}]
+    if {$gt ne ""} {R $gt $g $y [expr {$g+$len}] [expr {$y+$w}]}
+    set c [expr {$g + $len + 0.17}]
   }
-  for {set k 0} {$k < $n} {incr k} {
-    set g [gx $x $l $k]
-    R poly $g [expr {$y-0.13}] [expr {$g+$l}] [expr {$y+$w+0.13}]
-    if {$gt ne ""} {R $gt $g $y [expr {$g+$l}] [expr {$y+$w}]}
-    if {[lindex $nets $k] eq $rail && [lindex $nets $k+1] eq $rail} {
-      lappend ::D($row) $g
-    } else {lappend ::G($row) $g}
-  }
-  return [expr {$x + $n*($l + 0.34) + 0.34}]
+  return $xe
 }
 # islands left to right with a gap of 0.5
-proc row {row dt ct gt x y w l rail args} {
-  foreach nets $args {set x [expr {[isl $row $dt $ct $gt $x $y $w $l $rail $nets] + 0.5}]}
+proc row {row dt ct gt x y w l ld args} {
+  foreach nets $args {set x [expr {[isl $row $dt $ct $gt $x $y $w $l $ld $nets] + 0.5}]}
 }
-proc width {l args} {
+proc width {l ld args} {
   set s -0.5
-  foreach nets $args {set s [expr {$s + ([llength $nets]-1)*($l+0.34) + 0.84}]}
+  foreach nets $args {set s [expr {$s + [islw $l $ld $nets] + 0.5}]}
   return $s
 }
-# active gates to a bar centred at yb, from the diffusion edge yd
-proc gates {row l yd yb} {
+# fingers of the rows given to a bar centred at yb, from the diffusion edge yd
+proc gates {rows l yd yb} {
   set e [expr {$yb > $yd ? $yb - 0.25 : $yb + 0.25}]
   set x1 1e9; set x2 -1e9
-  foreach g $::G($row) {
-    R poly $g $yd [expr {$g+$l}] $e
-    set x1 [expr {min($x1,$g)}]; set x2 [expr {max($x2,$g+$l)}]
+  foreach row $rows {
+    foreach g $::G($row) {
+      R poly $g $yd [expr {$g+$l}] $e
+      set x1 [expr {min($x1,$g)}]; set x2 [expr {max($x2,$g+$l)}]
+    }
   }
   R poly $x1 [expr {$yb-0.25}] $x2 [expr {$yb+0.25}]
+  return [list $x1 $x2]
 }
-# dummy gates to a poly contact at yc, li across to both strips
-proc dums {row l yd yc} {
+# dummy gates of an island that ends on a rail: a poly contact at yc, li across to both strips
+# (whose li runs to the rail through yc)
+proc dums {row yd yc} {
   set e [expr {$yc > $yd ? $yc + 0.165 : $yc - 0.165}]
-  foreach g $::D($row) {
+  foreach d $::D($row) {
+    lassign $d g l
     R poly $g $yd [expr {$g+$l}] $e
     pad pc [expr {$g + $l/2.0}] $yc 0.085
     R li [expr {$g-0.255}] [expr {$yc-0.165}] [expr {$g+$l+0.255}] [expr {$yc+0.165}]
   }
 }
+# dummy gates of an island that ends on a signal net: a poly contact at yc, li across to both
+# strips, each strip's li stretched to yc; gate, source and drain on one net
+proc dumt {row yd yc} {
+  set e [expr {$yc > $yd ? $yc + 0.165 : $yc - 0.165}]
+  foreach d $::D($row) {
+    lassign $d g l
+    R poly $g $yd [expr {$g+$l}] $e
+    pad pc [expr {$g + $l/2.0}] $yc 0.085
+    R li [expr {$g-0.255}] [expr {$yc-0.165}] [expr {$g+$l+0.255}] [expr {$yc+0.165}]
+    liv [expr {$g-0.17}] $yd $yc; liv [expr {$g+$l+0.17}] $yd $yc
+  }
+}
 # rail terminals: li from the diffusion edge yd to the rail at yr
 proc rail {row net yd yr} {foreach x $::T($row,$net) {liv $x $yd $yr}}
-# met1 track of one net at y over its terminals, stretched to the x given
+# met1 track of one net at y over its terminals, stretched to the x given; as tall as a pad
 proc trk {row net y args} {
   foreach x $::T($row,$net) {mc $x $y}
   set xs [concat $::T($row,$net) $args]
-  m1h $y [expr {[tcl::mathfunc::min {*}$xs]-0.16}] [expr {[tcl::mathfunc::max {*}$xs]+0.16}]
+  R m1 [expr {[tcl::mathfunc::min {*}$xs]-0.16}] [expr {$y-0.16}] \
+       [expr {[tcl::mathfunc::max {*}$xs]+0.16}] [expr {$y+0.16}]
 }
 
 load gusmir_cmi
-set xc 34.7            ;# centre line of the matched groups
-set XR 68.2            ;# right edge
+set xc 31.0            ;# centre line of the matched groups
+set XR 65.0            ;# right edge
+set xXp 59.0           ;# poly contacts of the X1 gate bars
+set xIN 61.5           ;# IN riser
+set xX1 63.7           ;# X1 riser
 set yr1 0.3            ;# ptap, VSSA
 set yNa 1.6            ;# N1-N3 row a, W 10
 set yX 12.2            ;# X1 bar of N1-N3, both rows
@@ -118,21 +155,22 @@ set yXL 51.0           ;# X1 bar of N1C-N3C
 set yr3 51.9           ;# ptap, VSSA
 set yM 52.6            ;# MX stack, W 2
 set yV 55.2            ;# VPED bar
-set yGa 56.7           ;# GP bar of P row a
-set yPa 57.3           ;# P1 W 3.5, P2 W 4, row a
-set ytm 62.6           ;# ntaps: IN wells, VDDA well
-set yPb 63.9           ;# P row b, tops aligned
-set yGb 68.5           ;# GP bar of P row b
-set yt2 70.9           ;# ntap, VDDA
-set yO1 71.75          ;# GO bar of P3DC/P3C
-set yC 72.35           ;# P3DC/P3C, W 20
-set yt3 93.65          ;# ntap, VDDA
-set yQa 94.95          ;# P3D/P3 row a, W 20
-set yO2 115.55         ;# GO bar of row a
-set yt4 116.4          ;# ntap, VDDA
-set yQb 117.7          ;# P3D/P3 row b
-set yO3 138.3          ;# GO bar of row b
-set yt5 139.15         ;# ntap, VDDA
+set yPa 58.0           ;# P1 W 3.5, P2 W 4, row a, bottoms aligned; wells from 55.0
+set yGa 57.4           ;# GP bar of row a
+set ytA 63.3           ;# ntaps of row a
+set ym 65.4            ;# centre of the P1/P2 group; row b is row a turned about (xc, ym)
+set yGb [expr {2*$ym - $yGa}]
+set ytB [expr {2*$ym - $ytA}]
+set yt2 77.7           ;# ntap, VDDA
+set yO1 78.55          ;# GO bar of P3DC/P3C
+set yC 79.15           ;# P3DC/P3C, W 10
+set yt3 90.45          ;# ntap, VDDA
+set yQa 91.75          ;# P3D/P3 row a, W 20
+set yO2 112.35         ;# GO bar of row a
+set yt4 113.2          ;# ntap, VDDA
+set yQb 114.5          ;# P3D/P3 row b
+set yO3 135.1          ;# GO bar of row b
+set yt5 135.95         ;# ntap, VDDA
 # Every diffusion lies within 15 um of a tap of its own kind (LU.2, LU.3).
 
 # --- substrate taps, VSSA; joined on the left
@@ -140,14 +178,15 @@ foreach y [list $yr1 $yr2 $yr3] {tap psd psc 0.2 [expr {$XR-0.2}] $y}
 m1v 0.6 [expr {$yr1-0.15}] [expr {$yr3+0.15}]
 
 # --- N1/N2/N3, 10/7 a finger, 280 um2 a device for matching: two rows, cross-coupled
-set xN [expr {$xc - [width 7 {VSSA VSSA Y1} {Y2 VSSA Y3 VSSA Y2} {Y1 VSSA VSSA}]/2}]
-# row a: gates up to the X1 bar, dummies below; row b: gates down, dummies above
-foreach {r y yg yd yc a c} [list Na $yNa [expr {$yNa+10}] $yNa [expr {$yNa-0.5}] Y1 Y3 \
-                                 Nb $yNb $yNb [expr {$yNb+10}] [expr {$yNb+10.5}] Y3 Y1] {
-  row $r ndiff ndc "" $xN $y 10 7 VSSA [list VSSA VSSA $a] [list Y2 VSSA $c VSSA Y2] [list $a VSSA VSSA]
-  dums $r 7 $yd $yc
-  gates $r 7 $yg $yX
-}
+foreach n {1 2 3} {set I$n [list VSSA VSSA Y$n VSSA VSSA]}
+set xN [expr {$xc - [width 7 1 $I1 $I2 $I3]/2}]
+# row a: fingers up to the X1 bar, dummies below; row b: fingers down, dummies above
+row Na ndiff ndc "" $xN $yNa 10 7 1 $I1 $I2 $I3
+row Nb ndiff ndc "" $xN $yNb 10 7 1 $I3 $I2 $I1
+dums Na $yNa [expr {$yNa-0.5}]
+dums Nb [expr {$yNb+10}] [expr {$yNb+10.5}]
+gates Na 7 [expr {$yNa+10}] $yX
+lassign [gates Nb 7 $yNb $yX] - xNe
 rail Na VSSA $yNa $yr1
 rail Nb VSSA [expr {$yNb+10}] $yr2
 set xY1 [lindex $T(Na,Y1) 0]; set xY2 [lindex $T(Na,Y2) 0]; set xY3 [lindex $T(Na,Y3) 0]
@@ -156,17 +195,17 @@ foreach r {Na Nb} {
   trk $r Y1 [expr {$y+7.9}] $xY1; trk $r Y2 [expr {$y+8.7}] $xY2; trk $r Y3 [expr {$y+9.5}] $xY3
 }
 
-# --- N1C/N2C/N3C lvt, 25/1 a finger, S 150 with the lower V_T: D A B C C B A D, 3 fingers a group
-set L [list {VSSA VSSA} {Y1 X1 Y1 X1} {Y2 GP Y2 GP} {Y3 GO Y3 GO Y3 GO Y3} \
-            {GP Y2 GP Y2} {X1 Y1 X1 Y1} {VSSA VSSA}]
-row L ndiff ndc nfetlvt [expr {$xc - [width 1 {*}$L]/2}] $yL 25 1 VSSA {*}$L
-rail L VSSA $yL $yr2
-dums L 1 $yL [expr {$yL-0.5}]
-gates L 1 [expr {$yL+25}] $yXL
+# --- N1C/N2C/N3C lvt, 25/1 a finger, S 150 with the lower V_T: A B C C B A, 3 fingers an island,
+# each ending on its source and its drain
+set LA {Y1 Y1 X1 Y1 X1 X1}; set LB {Y2 Y2 GP Y2 GP GP}; set LC {Y3 Y3 GO Y3 GO GO}
+set L [list $LA $LB $LC [lreverse $LC] [lreverse $LB] [lreverse $LA]]
+row L ndiff ndc nfetlvt [expr {$xc - [width 1 1 {*}$L]/2}] $yL 25 1 1 {*}$L
+dumt L $yL [expr {$yL-0.5}]
+lassign [gates L 1 [expr {$yL+25}] $yXL] - xLe
 # X1: both gate bars to a riser right of the MIM plate
-set xX1 66.0
-R poly [lindex $G(L) end] [expr {$yXL-0.25}] 57.3 [expr {$yXL+0.25}]
-foreach y [list $yX $yXL] {pcon 57.0 $y; m1h $y 56.84 [expr {$xX1+0.16}]; v1 $xX1 $y}
+R poly $xNe [expr {$yX-0.25}] [expr {$xXp+0.3}] [expr {$yX+0.25}]
+R poly $xLe [expr {$yXL-0.25}] [expr {$xXp+0.3}] [expr {$yXL+0.25}]
+foreach y [list $yX $yXL] {pcon $xXp $y; m1h $y [expr {$xXp-0.16}] [expr {$xX1+0.16}]; v1 $xX1 $y}
 # Y1..Y3 risers, drains of both rows to the cascode sources
 foreach {n x d} [list Y1 $xY1 7.9 Y2 $xY2 8.7 Y3 $xY3 9.5] {
   set y2 [expr {$yL+$d-7.2}]
@@ -179,7 +218,7 @@ trk L X1 $yLX $xX1; trk L GP $yLP $xc; trk L GO $yLO
 v1 $xX1 $yLX; v1 $xc $yLP; v1 $xGO $yLO
 
 # --- MX1..MX10, bias-bank units 2/4, ten in series from VSSA to GP: I_x about 0.4 nA
-isl M ndiff ndc "" 2.2 $yM 2 4 VSSA {VSSA px1 px2 px3 px4 px5 px6 px7 px8 px9 GP}
+isl M ndiff ndc "" 2.2 $yM 2 4 4 {VSSA px1 px2 px3 px4 px5 px6 px7 px8 px9 GP}
 rail M VSSA $yM $yr3
 gates M 4 [expr {$yM+2}] $yV
 R poly 1.0 [expr {$yV-0.25}] 2.6 [expr {$yV+0.25}]
@@ -188,32 +227,41 @@ set xGPm [lindex $T(M,GP) 0]; set yGPm [expr {$yM+1}]
 mc $xGPm $yGPm; m1h $yGPm [expr {$xc-0.16}] [expr {$xGPm+0.16}]; v1 $xc $yGPm
 
 # --- P1 3.5/10 x 4, P2 4/10 x 4: 140 and 160 um2 for matching, L 10 for little DIBL.
-# A | D B B D | A in two rows, one ntap row between them; GP bars outside, joined on met2
-set xB [expr {$xc - 20.85}]
-set xA1 [expr {$xB - 12.34}]; set xA2 [expr {$xB + 41.7 + 1.66}]
-foreach {r y1 y2} [list Pa $yPa $yPa Pb [expr {$yPb+0.5}] $yPb] {
-  isl $r pdiff pdc "" $xA1 $y1 3.5 10 VDDA {IN X1}
-  isl $r pdiff pdc "" $xB $y2 4 10 VDDA {VDDA VDDA GP VDDA VDDA}
-  isl $r pdiff pdc "" $xA2 $y1 3.5 10 VDDA {X1 IN}
-  rail $r IN [expr {$r eq "Pa" ? $y1+3.5 : $y1}] $ytm
-  rail $r VDDA [expr {$r eq "Pa" ? $y2+4 : $y2}] $ytm
+# Four islands of two fingers, each in its own n-well 3.0 um from its channels on every side
+# (1.32 past the diffusion's ends, 3.0 past its sides); taps inside, towards the other row.
+set wP [islw 10 1 {IN IN X1 IN IN}]
+set xPl [expr {$xc - 0.635 - 1.32 - $wP}]; set xPr [expr {$xc + 0.635 + 1.32}]
+set yPb [expr {2*$ym - $yPa}]          ;# top of row b
+# {row, net of the well, drain, x, W, diffusion edge towards the GP bar, its far edge}
+foreach {r wn dn x w} [list Pa1 IN X1 $xPl 3.5 Pa2 VDDA GP $xPr 4 Pb2 VDDA GP $xPl 4 Pb1 IN X1 $xPr 3.5] {
+  set a [expr {[string index $r 1] eq "a"}]
+  set yb [expr {$a ? $yPa : $yPb - $w}]
+  isl $r pdiff pdc "" $x $yb $w 10 1 [list $wn $wn $dn $wn $wn]
+  set yf [expr {$a ? $yb + $w : $yb}]  ;# edge towards the taps
+  set s [expr {$a ? 1 : -1}]
+  set yt [expr {$a ? $ytA : $ytB}]
+  R nwell [expr {$x-1.32}] [expr {$yb-3.0}] [expr {$x+$wP+1.32}] [expr {$yb+$w+3.0}]
+  tap nsd nsc $x [expr {$x+$wP}] $yt [expr {$wn eq "VDDA"}]
+  rail $r $wn $yf $yt
+  dums $r $yf [expr {$yf + $s*0.5}]
 }
-foreach {x1 x2} [list $xA1 [expr {$xA1+10.68}] $xB [expr {$xB+41.7}] $xA2 [expr {$xA2+10.68}]] {
-  R nwell [expr {$x1-0.18}] [expr {$yGa-0.5}] [expr {$x2+0.18}] [expr {$yGb+0.5}]
-}
-tap nsd nsc $xA1 [expr {$xA1+10.68}] $ytm 0
-tap nsd nsc $xA2 [expr {$xA2+10.68}] $ytm 0
-tap nsd nsc $xB [expr {$xB+41.7}] $ytm; m1h $ytm 0.45 $xB
-dums Pa 10 [expr {$yPa+4}] [expr {$yPa+4.5}]
-dums Pb 10 $yPb [expr {$yPb-0.5}]
-gates Pa 10 $yPa $yGa
-gates Pb 10 [expr {$yPb+4}] $yGb
-liv $xc [expr {$yGa-0.165}] $yPa; liv $xc [expr {$yPb+4}] [expr {$yGb+0.165}]
+gates {Pa1 Pa2} 10 $yPa $yGa
+gates {Pb2 Pb1} 10 $yPb $yGb
+# P2's drains to the GP bars; GP riser from the cascodes' GP track
+liv [lindex $T(Pa2,GP) 0] $yGa $yPa; pcl [lindex $T(Pa2,GP) 0] $yGa
+liv [lindex $T(Pb2,GP) 0] $yPb $yGb; pcl [lindex $T(Pb2,GP) 0] $yGb
 foreach y [list $yGa $yGb] {pcon $xc $y; v1 $xc $y}
-m2v $xc $yLP $yGb      ;# GP riser
-set yIN [expr {$yPa+0.7}]; set yX1a [expr {$yPa+2.1}]; set yX1b [expr {$yPb+2.6}]
-trk Pa IN $yIN 0.16
-trk Pa X1 $yX1a $xX1; trk Pb X1 $yX1b $xX1; v1 $xX1 $yX1a; v1 $xX1 $yX1b
+m2v $xc $yLP $yGb
+# VDDA taps to the left; IN and X1 tracks right to their risers
+m1h $ytA 0.45 $xPr
+m1h $ytB 0.45 $xPl
+set yINa [expr {$yPa+0.7}]; set yX1a [expr {$yPa+2.1}]
+set yINb [expr {2*$ym - $yINa}]; set yX1b [expr {2*$ym - $yX1a}]
+trk Pa1 IN $yINa 0.16 $xIN; trk Pb1 IN $yINb $xIN
+trk Pa1 X1 $yX1a $xX1; trk Pb1 X1 $yX1b $xX1
+foreach y [list $yINa $yINb] {v1 $xIN $y}
+foreach y [list $yX1a $yX1b] {v1 $xX1 $y}
+m2v $xIN $yINa $yINb   ;# IN riser
 m2v $xX1 $yX $yX1b     ;# X1 riser
 
 # --- n-well of the output mirror, VDDA; taps below, between and above the rows
@@ -222,13 +270,14 @@ R nwell [expr {$xQ-0.5}] [expr {$yt2-0.6}] [expr {$xQ+57.12}] [expr {$yt5+0.6}]
 foreach y [list $yt2 $yt3 $yt4 $yt5] {
   tap nsd nsc [expr {$xQ-0.2}] [expr {$xQ+56.82}] $y; m1h $y 0.45 $xQ
 }
-m1v 0.6 [expr {$ytm-0.15}] [expr {$yt5+0.15}]  ;# VDDA joined on the left
+m1v 0.6 [expr {$ytA-0.15}] [expr {$yt5+0.15}]  ;# VDDA joined on the left
 
-# --- P3DC/P3C lvt 20/2, self-cascodes, long for low DIBL: D A B B A D; gates down to a GO bar
-set C [list {VDDA VDDA} {M3D GO} {M3 IOUT M3} {GO M3D} {VDDA VDDA}]
-row C pdiff pdc pfetlvt [expr {$xc - [width 2 {*}$C]/2}] $yC 20 2 VDDA {*}$C
-rail C VDDA [expr {$yC+20}] $yt3
-dums C 2 [expr {$yC+20}] [expr {$yC+20.5}]
+# --- P3DC/P3C lvt 10/2, self-cascodes, long for low DIBL: A B B A, two fingers an island;
+# fingers down to a GO bar
+set CA {M3D M3D GO M3D M3D}; set CB {M3 M3 IOUT M3 M3}
+set C [list $CA $CB $CB $CA]
+row C pdiff pdc pfetlvt [expr {$xc - [width 2 2 {*}$C]/2}] $yC 10 2 2 {*}$C
+dumt C [expr {$yC+10}] [expr {$yC+10.5}]
 gates C 2 $yC $yO1
 
 # --- P3D/P3, 20/1 a finger, 800 um2 a device: 40 finger pairs in two rows; gates up
@@ -238,15 +287,15 @@ foreach {r y yt yo pat} [list Qa $yQa $yt3 $yO2 {A B B A} Qb $yQb $yt4 $yO3 {B A
     foreach u $pat {lappend Q [expr {$u eq "A" ? "M3D" : "M3"}] VDDA}
   }
   lappend Q VDDA
-  isl $r pdiff pdc "" $xQ $y 20 1 VDDA $Q
+  isl $r pdiff pdc "" $xQ $y 20 1 1 $Q
   rail $r VDDA $y $yt
-  dums $r 1 $y [expr {$y-0.5}]
+  dums $r $y [expr {$y-0.5}]
   gates $r 1 [expr {$y+20}] $yo
 }
 foreach y [list $yO1 $yO2 $yO3] {pcon $xGO $y; v1 $xGO $y}
 m2v $xGO $yLO $yO3     ;# GO riser
 set xM3D [lindex $T(C,M3D) 0]; set xM3 [lindex $T(C,M3) end]
-set yCO [expr {$yC+18.05}]; set yCI [expr {$yC+18.85}]
+set yCO [expr {$yC+8.05}]; set yCI [expr {$yC+8.85}]
 trk C M3D [expr {$yC+0.85}]; trk C M3 [expr {$yC+1.65}]
 trk C GO $yCO $xGO; trk C IOUT $yCI [expr {$XR-0.16}]
 v1 $xGO $yCO
@@ -257,8 +306,8 @@ foreach {n x d} [list M3D $xM3D 0.85 M3 $xM3 1.65] {
 }
 
 # --- CD, 8 x 28 x 28 MIM, 12.7 pF across P1: one met3 plate on X1 over the devices, met4 top
-# plates on IN; the plate to the X1 riser on met3, the top plates to an IN via stack on met4
-set cx 1.2; set cy 7.0
+# plates on IN; the plate to the X1 riser on met3, the top plates to the IN riser on met4
+set cx 1.2; set cy 3.0
 R m3 0.3 [expr {$cy-0.14}] [expr {$cx+56.98}] [expr {$cy+114.66}]
 foreach i {0 1} {
   foreach j {0 1 2 3} {
@@ -268,26 +317,25 @@ foreach i {0 1} {
   }
 }
 R m4 $cx $cy [expr {$cx+56.84}] [expr {$cy+114.52}]
-set yX1c 30.0          ;# bottom plate to the X1 riser
+set yX1c 30.0
 R m3 [expr {$cx+56.9}] [expr {$yX1c-0.5}] [expr {$xX1+0.26}] [expr {$yX1c+0.5}]
 v2 $xX1 $yX1c
-set xINc 62.0          ;# top plates to IN, on the IN track
-R m4 [expr {$cx+56.84}] [expr {$yIN-0.5}] [expr {$xINc+0.25}] [expr {$yIN+0.5}]
-pad via3 $xINc $yIN 0.16; pad m3 $xINc $yIN 0.26; v2 $xINc $yIN; v1 $xINc $yIN
+R m4 [expr {$cx+56.84}] [expr {$ym-0.5}] [expr {$xIN+0.25}] [expr {$ym+0.5}]
+pad via3 $xIN $ym 0.16; pad m3 $xIN $ym 0.26; v2 $xIN $ym
 
 # --- ports, in the subcircuit's order; GP and X1 labelled for probes
 set i 0
 foreach {name x1 y1 x2 y2} [list \
     VDDA 0.45 [expr {$yt5-0.15}] 1.5 [expr {$yt5+0.15}] \
     VSSA 0.45 [expr {$yr1-0.15}] 1.5 [expr {$yr1+0.15}] \
-    IN 0 [expr {$yIN-0.15}] 0.5 [expr {$yIN+0.15}] \
+    IN 0 [expr {$yINa-0.15}] 0.5 [expr {$yINa+0.15}] \
     IOUT [expr {$XR-0.5}] [expr {$yCI-0.15}] $XR [expr {$yCI+0.15}] \
     VPED 0 [expr {$yV-0.15}] 0.5 [expr {$yV+0.15}]] {
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   label $name c metal1
   port make [incr i]
 }
-foreach {name x y} [list GP [expr {$xc+1.5}] $yGPm X1 60.5 $yX] {
+foreach {name x y} [list GP [expr {$xc+1.5}] $yGPm X1 [expr {($xXp+$xX1)/2}] $yX] {
   box values [f [expr {$x-0.5}]]um [f [expr {$y-0.15}]]um [f [expr {$x+0.5}]]um [f [expr {$y+0.15}]]um
   label $name c metal1
 }
