@@ -20,7 +20,38 @@ and the ten-unit stack MX1..MX10, flows through P2 but not through P1, so gamma 
 pedestal stays out of the output path, so I_OUT / I_IN does not follow gamma (R1). Every cascode gate
 comes from the signal branch (R3, R4): N1C, N2C and N3C share N1's gate X1, and P3DC and P3C share
 P3D's gate GO. The plan's VCN input is therefore not used; the fifth port is VPED. P1 sits in its own
-n-well tied to IN (R9). CD, a MIM capacitor on X1, damps the loop (R12).
+n-well tied to IN (R9).
+
+CD, eight 28 x 28 um MIM units (12.7 pF), sits across P1, from X1 to IN. It damps the loop (R12) as
+a capacitor from X1 to VSSA did, and it no longer holds the loop asleep after dark (R19): with CD to
+VSSA the returning light had to charge CD through P1 before N2 could pull GP down, while GP followed
+IN up; across P1, the rise of IN carries X1 with it. On the extracted cell (signoff sim, 2026-12-23):
+cmistep at tt overshoots 11.4% at most (limit 25%) and the detector swings 180 mV on the 2 to 200 nA
+step (vin_step_mv); in the step bench at ff, dark to 200 nA, IN rises at most 333 mV above DETCOM and
+the first valid code is 0.68% off.
+
+Layout (layout/gusmir_cmi.tcl, 8884 um2, doc/img/gusmir_cmi_layout.png). Every island of a matched
+set has the same gates and strips, with a dummy gate at each end on the island's diffusion, so every
+finger has a gate on both sides and the devices of a set see the same diffusion lengths: sa = sb =
+1.68 um through the 1 um dummies (2.68 um through the 2 um dummies of P3DC/P3C), sd = 0.34 um. The
+schematic carries these drawn values, so that schematic runs see the kit's stress terms; Magic's
+extraction writes none. Each dummy has gate, source and drain on one net (the rail, IN for P1's, a
+cascode's own source or drain), so it is off and joins no two nets. P1 and P2 lie in four n-wells,
+one an island, each 3.0 um from every channel to its edge: the kit has no well-proximity model, so
+the distances are equal and large. Common centroid in every group, rows from the bottom: P1 P2, then
+P2 P1; N1 N2 N3, then N3 N2 N1; N1C N2C N3C N3C N2C N1C; P3DC P3C P3C P3DC; the finger pairs of
+P3D/P3 A B B A five times, then B A A B five times. P3DC and P3C have four fingers of 10 um, so that
+each island holds two. CD's met3 plate, on X1, lies over the devices and its met4 top plates on IN
+above it, so the wiring below couples to the low-impedance X1.
+
+detbias on the schematic with the drawn stress, worst of 50 samples (signoff sim detbias
+--schematic, 2026-12-23):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| det_bias_mv | at most 15 | 10.27 | 9.77 | 11.02 |
+| gain_dev_pct | at most 0.5 | 0.253 | 0.298 | 0.310 |
+| vds_min_mv | at least 100 | 124.8 | 117.4 | 131.1 |
 
 ## gusmir_bias: bias bank
 
