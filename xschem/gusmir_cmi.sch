@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l_N1C_g lab=X1}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l_N1C_b lab=Y1}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l_N1C_w lab=VSSA}
 T {N1C 150/1 lvt, 6 fingers: S 150 with the lower V_T,
-V_DS(N1) >= 137 mV at ss 0 C (R4).} 260 -440 0 0 0.2 0.2 {}
+V_DS of N1 to N3 above 100 mV from 2 to 200 nA (R4, detbias vds_min_mv).} 260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=N1 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l_N1_t lab=Y1}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l_N1_g lab=X1}
