@@ -1,51 +1,72 @@
 # gusmir_cmp: two-stage comparator, drawn in Magic on sky130A. Units are um.
-# Matching: input pair M1/M2 in one row, D A B B A D (A = M1, B = M2), tail source shared,
-# common centroid. Load M3/M4 the same way, D A B B A D (A = M3, B = M4). Dummies have every
-# terminal on the rail (nfet on VSSA, pfet on VDDA); LVS drops them. M5, M7 and M10 are
-# 13 fingers W=2 L=4, the bias bank's unit, in two rows on one VBN gate bar.
-# Rows, bottom up: ptap VSSA; M5 x6, M10; VBN bar; M5 x2, M7 x4; ptap VSSA;
-# input pair, M9; n-well: load, M6, M8; ntap VDDA.
-# Wiring on the high-impedance nodes: OUT1 3.8 fF, OUT2 4.9 fF; extracted.
+# Stress (design review R18): every matched finger has a gate on both sides and the same
+# distances to its island's ends. Islands of four gates, D X Y D (D a dummy in the island's
+# diffusion), so that each active finger has one dummy pitch to one end and two to the other.
+#   input pair, W=2 L=1:  D A A D | D B B D | D B B D | D A A D (A = M1, B = M2): 1.68 and 3.02
+#   load, W=1 L=4:        D A B D | D B A D   (A = M3, B = M4): 4.68 and 9.02
+#   VBN units, W=2 L=4:   D U U D (M5 x4, M7 x2), D D U D (M10): 4.68 and 9.02, as in the bias bank
+# The pair's drains are its islands' middle strips, so its dummies touch only TAIL, not N1 or OUT1.
+# A dummy's gate and outer strip are on the rail (nfet VSSA, pfet VDDA); where its inner strip is
+# a signal net (TAIL, N1, OUT1, NS) it is an off device in the schematic (MDP, MDL, MDS).
+# Rows, bottom up: ptap; M5 | M5; VBN bar; M5 | M5; ptap; - | M7; VBN bar; M10, M9 | M7; ptap;
+# input pair, OUT and OUT2's wires over a B island; n-well: the load's two islands symmetric in
+# the well, M8 and M6 between them; ntap.
+# OUT is on metal2 at the top edge, INP on metal3 at the left.
+# Wiring (signoff extract): OUT1 4.1 fF, OUT2 4.8 fF, INP 5.8 fF.
 
-# Source/drain strips are 0.34 wide: a 0.17 contact, 0.085 to the gate on each side.
 proc f {v} {format %.3f $v}
 proc R {layer x1 y1 x2 y2} {
+  if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+  if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   paint $layer
 }
-# terminal k centre and gate k left edge of a row drawn from x with gate length l
-proc tx {x l k} {expr {$x + 0.17 + $k*($l + 0.34)}}
-proc gx {x l k} {expr {$x + 0.34 + $k*($l + 0.34)}}
-# a row of n fingers sharing diffusion: contacts and li on every terminal, poly 0.13 past diff
-proc mos {diff cont x y w l n} {
-  R $diff $x $y [expr {$x + $n*($l + 0.34) + 0.34}] [expr {$y + $w}]
-  for {set k 0} {$k <= $n} {incr k} {
-    set c [tx $x $l $k]
-    R $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
-    R li [expr {$c - 0.085}] [expr {$y - 0.03}] [expr {$c + 0.085}] [expr {$y + $w + 0.03}]
-  }
-  for {set k 0} {$k < $n} {incr k} {
-    set g [gx $x $l $k]
-    R poly $g [expr {$y - 0.13}] [expr {$g + $l}] [expr {$y + $w + 0.13}]
-  }
-}
-proc liv {x y1 y2} {R li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2}
-proc m1h {y x1 x2} {R m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
-proc m2v {x y1 y2} {R m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
 proc pad {layer x y h} {R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]}
 proc mc {x y} {pad mcon $x $y 0.085; pad m1 $x $y 0.16}
 proc v1 {x y} {pad via $x $y 0.13; pad m1 $x $y 0.16; pad m2 $x $y 0.16}
-proc pcon {x y} {pad pc $x $y 0.085; pad li $x $y 0.165; mc $x $y}
-# a tap strip with its li and m1 rail
-# a one-finger dummy at x: gate stub from py1 to py2 with its contact at pcy, strapped on li to
-# both diffusion terminals, which run on li from ya to yb (the rail's tap row)
-proc dummy {diff cont x y w l py1 py2 pcy ya yb} {
-  mos $diff $cont $x $y $w $l 1
-  R poly [gx $x $l 0] $py1 [expr {[gx $x $l 0] + $l}] $py2
-  pad pc [expr {$x + $l / 2.0 + 0.34}] $pcy 0.085
-  R li [expr {$x + 0.085}] [expr {$pcy - 0.165}] [expr {$x + $l + 0.595}] [expr {$pcy + 0.165}]
-  foreach k {0 1} {liv [tx $x $l $k] $ya $yb}
+proc pcon {x y} {pad pc $x $y 0.085; pad li $x $y 0.165}
+proc v2 {x y} {pad via2 $x $y 0.14; pad m2 $x $y 0.19; pad m3 $x $y 0.17}
+proc liv {x y1 y2} {R li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2}
+proc m1h {y x1 x2} {R m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
+proc m2v {x y1 y2} {R m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
+
+# An island: gates of the lengths in lens side by side from x, diffusion y to y+w, every
+# 0.34 um strip contacted and on li. Leaves strip centres in ::S, gate edges in ::GL, ::GR.
+proc isl {diff cont x y w lens} {
+  set ::S {}; set ::GL {}; set ::GR {}
+  set xx $x
+  foreach l $lens {
+    lappend ::S [expr {$xx + 0.17}]
+    lappend ::GL [expr {$xx + 0.34}]
+    lappend ::GR [expr {$xx + 0.34 + $l}]
+    set xx [expr {$xx + 0.34 + $l}]
+  }
+  lappend ::S [expr {$xx + 0.17}]
+  R $diff $x $y [expr {$xx + 0.34}] [expr {$y + $w}]
+  foreach c $::S {
+    R $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
+    liv $c [expr {$y - 0.03}] [expr {$y + $w + 0.03}]
+  }
+  foreach a $::GL b $::GR {R poly $a [expr {$y - 0.13}] $b [expr {$y + $w + 0.13}]}
 }
+# A dummy gate k of the last island tied to the rail at yr: its contact d past the diffusion
+# edge ye on side s (+1 up, -1 down; d 0.275 from ndiff, 0.32 from pdiff), li from there to the rail.
+proc dtie {k ye s yr {d 0.275}} {
+  set a [lindex $::GL $k]; set b [lindex $::GR $k]; set m [expr {($a + $b) / 2.0}]
+  R poly $a $ye $b [expr {$ye + $s * ($d + 0.165)}]
+  pcon $m [expr {$ye + $s * $d}]
+  R li [expr {$m - 0.165}] [expr {$ye + $s * $d}] [expr {$m + 0.165}] $yr
+}
+# strip k of the last island to the rail at yr on li, from the diffusion edge ye
+proc srail {k ye yr} {liv [lindex $::S $k] $ye $yr}
+# the outer strip of end dummy k (0 or the last) joined to its gate contact's li, to the rail
+proc rail_band {k ye yr} {
+  set m [expr {([lindex $::GL $k] + [lindex $::GR $k]) / 2.0}]
+  set o [lindex $::S [expr {$k == 0 ? 0 : $k + 1}]]
+  set x1 [expr {min($o - 0.085, $m - 0.165)}]; set x2 [expr {max($o + 0.085, $m + 0.165)}]
+  R li $x1 [expr {$ye + ($yr < $ye ? 0.03 : -0.03)}] $x2 $yr
+}
+# a tap strip with its li and m1 rail
 proc tap {tp tc x1 x2 y} {
   R $tp $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
   R $tc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
@@ -54,121 +75,186 @@ proc tap {tp tc x1 x2 y} {
   m1h $y $x1 $x2
 }
 
+# A VBN-unit island (W=2 L=4) at x, diffusion from y; the bar on side s (+1 above, -1 below),
+# the rail yr on the other. gates: U (to the bar) or D (dummy to the rail); nets: the five strips,
+# VSSA ones go to the rail.
+proc unit_isl {x y s yr gates nets} {
+  isl ndiff ndc $x $y 2 {4 4 4 4}
+  set ybar [expr {$s > 0 ? $y + 2 : $y}]       ;# diffusion edge towards the bar
+  set yrl  [expr {$s > 0 ? $y : $y + 2}]       ;# and towards the rail
+  set ybe  [expr {$s > 0 ? $y + 2.4 : $y - 0.4}] ;# the bar's near edge
+  foreach g $gates k {0 1 2 3} {
+    if {$g eq "U"} {
+      R poly [lindex $::GL $k] $ybar [lindex $::GR $k] $ybe
+    } else {
+      dtie $k $yrl [expr {-$s}] $yr
+    }
+  }
+  foreach n $nets k {0 1 2 3 4} {
+    if {$n eq "VSSA"} {srail $k $yrl $yr}
+  }
+}
+
 load gusmir_cmp
-set xb 1.0             ;# left edge of the rows
-set Wc [expr {$xb + 33.3}]
-set yt1 0.3            ;# bottom ptap, VSSA
-set yb1 1.1            ;# bias row 1
-set yb2 4.2            ;# bias row 2
-set yt2 6.9            ;# middle ptap, VSSA
-set yp 8.4             ;# input pair
-set yl 14.8            ;# load, M6, M8
-set yt3 17.45          ;# ntap, VDDA
+set xL 1.0                     ;# left islands
+set WI 17.7                    ;# a four-gate island of L=4
+set G  6.4                     ;# gap between the islands: M8 and M6 in the load row, M9 in B4
+set xR [expr {$xL + $WI + $G}] ;# right islands
+set xc [expr {$xL + $WI + $G / 2.0}]
+set Wc [expr {$xR + $WI + 0.8}]
+set yt0 0.3; set yB1 1.2; set yB2 4.5; set yt1 7.4
+set yB3 8.3; set yB4 11.6; set yt2 14.5
+set yp 16.25                   ;# input pair, W=2
+set yq [expr {$yp + 2}]        ;# its top
+set yl [expr {$yq + 2.2}]      ;# load, M6, M8
+set yt3 [expr {$yl + 1.95}]    ;# ntap
+set ytop [expr {$yt3 + 0.5}]
 
-# --- taps and rails; substrate on VSSA, n-well on VDDA
-tap psd psc 0.2 [expr {$Wc - 0.2}] $yt1
-tap psd psc 0.2 [expr {$Wc - 0.2}] $yt2
-R nwell [expr {$xb - 0.3}] 13.6 [expr {$xb + 33.06}] 17.93
-tap nsd nsc [expr {$xb - 0.1}] [expr {$xb + 32.76}] $yt3
-R m1 [expr {$Wc - 0.6}] [expr {$yt1 - 0.15}] [expr {$Wc - 0.2}] [expr {$yt2 + 0.15}] ;# VSSA rails joined
+# --- taps and rails: substrate on VSSA, n-well on VDDA
+foreach y [list $yt0 $yt1 $yt2] {tap psd psc 0.9 [expr {$Wc - 0.2}] $y}
+R m1 [expr {$Wc - 0.6}] [expr {$yt0 - 0.15}] [expr {$Wc - 0.2}] [expr {$yt2 + 0.15}]
+R nwell [expr {$xL - 0.3}] [expr {$yq + 1.3}] [expr {$xR + $WI + 0.3}] $ytop
+tap nsd nsc $xL [expr {$xR + $WI}] $yt3
 
-# --- tail M5 (8 fingers), sink M7 (4), M10 (1): W=2 L=4 a finger, copies of the bias unit
-mos ndiff ndc $xb $yb1 2 4 7   ;# VSSA TAIL ... VSSA NS: M5 x6, M10
-mos ndiff ndc $xb $yb2 2 4 6   ;# VSSA TAIL VSSA OUT2 ... VSSA: M5 x2, M7 x4
-R poly [expr {$xb - 0.7}] 3.4 [expr {[gx $xb 4 6] + 4}] 3.9   ;# VBN bar
-for {set k 0} {$k < 7} {incr k} {R poly [gx $xb 4 $k] 3.1 [expr {[gx $xb 4 $k] + 4}] 3.4}
-for {set k 0} {$k < 6} {incr k} {R poly [gx $xb 4 $k] 3.9 [expr {[gx $xb 4 $k] + 4}] 4.2}
-pcon [expr {$xb - 0.45}] 3.65
-m1h 3.65 0 [expr {$xb - 0.29}]                                  ;# VBN
-foreach k {0 2 4 6} {liv [tx $xb 4 $k] $yt1 $yb1; liv [tx $xb 4 $k] 6.2 $yt2}
-set xtail [tx $xb 4 3]          ;# TAIL on metal2, up to the pair
-m1h 2.15 [expr {[tx $xb 4 1] - 0.16}] [expr {[tx $xb 4 5] + 0.16}]
-foreach k {1 3 5} {mc [tx $xb 4 $k] 2.15}
-m1h 4.65 [expr {[tx $xb 4 1] - 0.16}] [expr {$xtail + 0.16}]
-mc [tx $xb 4 1] 4.65
-set xo2 [expr {$xb + 29.0}]     ;# OUT2 on metal2, up to M6 and the inverter
-m1h 5.75 [expr {[tx $xb 4 3] - 0.16}] [expr {$xo2 + 0.16}]
-foreach k {3 5} {mc [tx $xb 4 $k] 5.75}
-v1 $xtail 2.15; v1 $xtail 4.65
-set xns [tx $xb 4 7]            ;# NS on metal2, up to M9
-mc $xns 2.15; v1 $xns 2.15
+# --- VBN units: tail M5 (4 islands of 2), sink M7 (2 of 2), M10 (1); bars on VBN
+set sV {VSSA VSSA TAIL VSSA VSSA}
+unit_isl $xL $yB1 1 $yt0 {D U U D} $sV                     ;# M5
+unit_isl $xR $yB1 1 $yt0 {D U U D} $sV                     ;# M5
+unit_isl $xL $yB2 -1 $yt1 {D U U D} $sV                    ;# M5
+unit_isl $xR $yB2 -1 $yt1 {D U U D} $sV                    ;# M5
+unit_isl $xR $yB3 1 $yt1 {D U U D} {VSSA VSSA OUT2 VSSA VSSA}   ;# M7
+unit_isl $xR $yB4 -1 $yt2 {D U U D} {VSSA VSSA OUT2 VSSA VSSA}  ;# M7
+unit_isl $xL $yB4 -1 $yt2 {D D U D} {VSSA VSSA VSSA NS VSSA}    ;# M10
+set sM10 $::S
+R li [expr {[lindex $sM10 0] - 0.085}] [expr {$yB4 + 2.03}] [expr {[lindex $sM10 2] + 0.085}] $yt2
+foreach yb {3.85 10.95} {
+  R poly 0.2 [expr {$yb - 0.25}] [expr {$xR + $WI}] [expr {$yb + 0.25}]
+  pcon 0.45 $yb; mc 0.45 $yb
+}
+R m1 0.3 3.7 0.6 11.1                                       ;# VBN, both bars
+m1h 3.85 0 0.6
+# TAIL: the M5 islands' middle strips on m1, up to the pair on metal2
+set xsl [expr {$xL + 8.85}]; set xsr [expr {$xR + 8.85}]
+set xtail 11.86                ;# a TAIL strip of the pair's second island
+foreach y {2.2 5.5} {
+  m1h $y [expr {$xsl - 0.16}] [expr {$xsr + 0.16}]
+  mc $xsl $y; mc $xsr $y; v1 $xtail $y
+}
+# OUT2: M7's middle strips joined across the bar on li, to the centre on m1
+liv $xsr [expr {$yB3 + 2}] $yB4
+set xo2 [expr {$xc + 0.1}]     ;# OUT2 on metal2
+set xout [expr {$xc - 0.69}]   ;# OUT on metal2
+m1h 12.6 [expr {$xo2 - 0.16}] [expr {$xsr + 0.16}]
+mc $xsr 12.6; v1 $xo2 12.6
 
-# --- input pair, D | A B B A | D: W=4 L=1 a finger, 2 a side (W=8 nf=2); A = M1, B = M2
-set xp [expr {$xb + 10.95}]
-mos ndiff ndc $xp $yp 4 1 4    ;# N1 TAIL OUT1 TAIL N1
-R poly [gx $xp 1 0] 7.55 [expr {[gx $xp 1 3] + 1}] 8.05        ;# INP bar, A fingers
-foreach k {0 3} {R poly [gx $xp 1 $k] 8.05 [expr {[gx $xp 1 $k] + 1}] 8.4}
-R poly [gx $xp 1 1] 12.75 [expr {[gx $xp 1 2] + 1}] 13.25     ;# INM bar, B fingers
-foreach k {1 2} {R poly [gx $xp 1 $k] 12.4 [expr {[gx $xp 1 $k] + 1}] 12.75}
-set xc [tx $xp 1 2]            ;# centre line, OUT1
-pcon $xc 7.8;  m1h 7.8 0 [expr {$xc + 0.16}]
-pcon $xc 13.0; m1h 13.0 0 [expr {$xc + 0.16}]
-m1h 9.05 [expr {[tx $xp 1 1] - 0.16}] [expr {[tx $xp 1 3] + 0.16}]
-foreach k {1 3} {mc [tx $xp 1 $k] 9.05}
-v1 $xtail 9.05; m2v $xtail 2.15 9.05
-set xn1 [tx $xp 1 0]
-m1h 11.75 [expr {$xn1 - 0.16}] [expr {[tx $xp 1 4] + 0.16}]
-foreach k {0 4} {mc [tx $xp 1 $k] 11.75}
-mc $xc 10.4; v1 $xc 10.4
-# dummies W=4 L=1: gate, drain and source on the middle ptap (VSSA)
-foreach xd [list [expr {$xp - 1.95}] [expr {$xp + 5.97}]] {
-  dummy ndiff ndc $xd $yp 4 1 7.55 8.4 7.8 $yt2 $yp
+# --- M9 (W=1 L=1) between the B4 islands: NS, gate OUT2, OUT
+isl ndiff ndc [expr {$xc - 2.2}] 12.6 1 {1}
+set sM9 $::S
+set g9 [expr {([lindex $::GL 0] + [lindex $::GR 0]) / 2.0}]
+R poly [lindex $::GL 0] 13.6 [lindex $::GR 0] 14.04
+pcon $g9 13.875; mc $g9 13.875
+m1h 13.875 [expr {$g9 - 0.16}] [expr {$xo2 + 0.16}]; v1 $xo2 13.875
+mc $xout 13.1; v1 $xout 13.1                                   ;# OUT
+m1h 13.1 [expr {[lindex $sM10 3] - 0.16}] [expr {[lindex $sM9 0] + 0.16}]   ;# NS
+foreach x [list [lindex $sM10 3] [lindex $sM9 0]] {mc $x 13.1}
+
+# --- input pair: four islands of two fingers, W=2 L=1, A A | B B | B B | A A (A = M1, B = M2):
+# each island D X X D, drain in the middle, TAIL beside the dummies; OUT and OUT2's wires over a B
+set xq 4.25
+set sA {}; set sB {}; set sT {}; set gA {}; set gB {}
+foreach k {0 1 2 3} dev {A B B A} {
+  isl ndiff ndc [expr {$xq + $k * 6.1}] $yp 2 {1 1 1 1}   ;# VSSA TAIL drain TAIL VSSA
+  dtie 0 $yp -1 $yt2; dtie 3 $yp -1 $yt2
+  rail_band 0 $yp $yt2; rail_band 3 $yp $yt2
+  lappend s$dev [lindex $::S 2]
+  lappend sT [lindex $::S 1] [lindex $::S 3]
+  lappend g$dev [lindex $::GL 1] [lindex $::GR 2]
+}
+# INP: each A island's gates on a short poly bridge below it, the two joined on metal3 (a poly
+# bar under the whole row would put 3 fF more on INP); INM bar above, over the B islands
+set yi [expr {$yp - 0.65}]
+foreach {a b} $gA x $sA {
+  R poly $a [expr {$yp - 0.9}] $b [expr {$yp - 0.4}]
+  foreach {g h} [list $a [expr {$a + 1}] [expr {$b - 1}] $b] {R poly $g [expr {$yp - 0.4}] $h $yp}
+  pcon $x $yi; mc $x $yi; v1 $x $yi; v2 $x $yi
+}
+R m3 0 [expr {$yi - 0.15}] [expr {[lindex $sA 1] + 0.17}] [expr {$yi + 0.15}]   ;# INP on metal3
+set xb1 [lindex $gB 0]; set xb2 [lindex $gB 3]
+R poly $xb1 [expr {$yq + 0.55}] $xb2 [expr {$yq + 1.05}]
+foreach {a b} $gB {R poly $a [expr {$yq + 0.13}] $b [expr {$yq + 0.55}]}
+set xinm [expr {$xb1 + 0.18}]
+pcon $xinm [expr {$yq + 0.8}]; mc $xinm [expr {$yq + 0.8}]
+m1h [expr {$yq + 0.8}] 0 $xinm                                ;# INM
+# TAIL: the eight strips beside the dummies, down to M5 on metal2
+set yT [expr {$yp + 1}]
+m1h $yT [expr {[lindex $sT 0] - 0.16}] [expr {[lindex $sT end] + 0.16}]
+foreach x $sT {mc $x $yT}
+v1 $xtail $yT; m2v $xtail 2.2 $yT
+# N1 up on li to the N1 line
+foreach x $sA {liv $x $yq [expr {$yq + 0.47}]; mc $x [expr {$yq + 0.3}]}
+# OUT1 up on li and m1 to the OUT1 line
+foreach x $sB {
+  liv $x $yq [expr {$yq + 1.18}]; mc $x [expr {$yq + 1.05}]
+  R m1 [expr {$x - 0.16}] [expr {$yq + 0.89}] [expr {$x + 0.16}] [expr {$yq + 1.8}]
 }
 
-# --- load, D | A B B A | D: W=1 L=4 a finger, 2 a side (W=2 L=4); A = M3 (diode), B = M4
-set xl [expr {$xb + 4.95}]
-mos pdiff pdc $xl $yl 1 4 4    ;# N1 VDDA OUT1 VDDA N1
-R poly [gx $xl 4 0] 14.0 [expr {[gx $xl 4 3] + 4}] 14.5        ;# gate bar, N1
-for {set k 0} {$k < 4} {incr k} {R poly [gx $xl 4 $k] 14.5 [expr {[gx $xl 4 $k] + 4}] $yl}
-foreach k {1 3} {liv [tx $xl 4 $k] $yl $yt3}
-pcon $xn1 14.25; v1 $xn1 14.25
-m1h 15.3 [expr {[tx $xl 4 0] - 0.16}] [expr {[tx $xl 4 4] + 0.16}]
-foreach k {0 4} {mc [tx $xl 4 $k] 15.3}
-v1 $xn1 15.3; v1 $xn1 11.75; m2v $xn1 11.75 15.3
-liv $xc 14.08 $yl; mc $xc 14.25; v1 $xc 14.25; m2v $xc 10.4 14.25   ;# OUT1, pair to load
-# dummies W=1 L=4: gate, drain and source on the ntap (VDDA)
-foreach xd [list $xb [expr {$xb + 22.92}]] {
-  dummy pdiff pdc $xd $yl 1 4 15.8 16.6 16.35 $yl $yt3
+# --- load: D A B D | D B A D, W=1 L=4 a finger; A = M3 (diode), B = M4; gates on N1
+isl pdiff pdc $xL $yl 1 {4 4 4 4}
+set sL1 $::S; set gL1l $::GL; set gL1r $::GR
+dtie 0 [expr {$yl + 1}] 1 $yt3 0.32; dtie 3 [expr {$yl + 1}] 1 $yt3 0.32
+rail_band 0 [expr {$yl + 1}] $yt3; rail_band 3 [expr {$yl + 1}] $yt3; srail 2 [expr {$yl + 1}] $yt3
+isl pdiff pdc $xR $yl 1 {4 4 4 4}
+set sL2 $::S; set gL2l $::GL; set gL2r $::GR
+dtie 0 [expr {$yl + 1}] 1 $yt3 0.32; dtie 3 [expr {$yl + 1}] 1 $yt3 0.32
+rail_band 0 [expr {$yl + 1}] $yt3; rail_band 3 [expr {$yl + 1}] $yt3; srail 2 [expr {$yl + 1}] $yt3
+# N1 bars under A and B of each island, contacted beside the diode's drain strip
+set yn [expr {$yq + 1.65}]                                      ;# N1 bars' and OUT1 line's centre
+foreach gl [list $gL1l $gL2l] gr [list $gL1r $gL2r] {
+  R poly [lindex $gl 1] [expr {$yn - 0.25}] [lindex $gr 2] [expr {$yn + 0.25}]
+  foreach k {1 2} {R poly [lindex $gl $k] [expr {$yn + 0.25}] [lindex $gr $k] $yl}
 }
+set xn1a [lindex $sL1 1]; set xn1b [lindex $sL2 3]
+pcon [expr {$xn1a + 0.34}] $yn; pcon [expr {$xn1b - 0.34}] $yn
+R li [expr {$xn1a - 0.085}] [expr {$yn - 0.165}] [expr {$xn1a + 0.505}] [expr {$yn + 0.165}]
+R li [expr {$xn1b - 0.505}] [expr {$yn - 0.165}] [expr {$xn1b + 0.085}] [expr {$yn + 0.165}]
+# N1 line on m1: the load's diode drains down on li
+foreach x [list $xn1a $xn1b] {liv $x [expr {$yq + 0.215}] $yl; mc $x [expr {$yq + 0.3}]}
+m1h [expr {$yq + 0.3}] [expr {$xn1a - 0.16}] [expr {$xn1b + 0.16}]
+# OUT1 line on m1 under the load: load drains, pair drains, M6's gate
+set xo1a [lindex $sL1 3]; set xo1b [lindex $sL2 1]
+foreach x [list $xo1a $xo1b] {liv $x [expr {$yn - 0.085}] $yl; mc $x $yn}
+m1h $yn [expr {min([lindex $sB 0], $xo1a) - 0.16}] [expr {$xo1b + 0.16}]
 
-# --- second stage M6, pfet W=0.42 L=2: gate OUT1, drain OUT2
-set x6 [expr {$xb + 28.0}]
-mos pdiff pdc $x6 $yl 0.42 2 1
-R poly [gx $x6 2 0] 14.0 [expr {[gx $x6 2 0] + 2}] $yl
-set xg6 [expr {[gx $x6 2 0] + 1}]
-pcon $xg6 14.25
-m1h 14.25 [expr {$xc - 0.16}] [expr {$xg6 + 0.16}]              ;# OUT1
-liv [tx $x6 2 0] $yl $yt3
-liv [tx $x6 2 1] 13.35 $yl
-
-# --- output inverter: M8 (pfet W=1 L=1) over M9 (nfet W=1 L=1) on one gate; M10 starves M9
-set xi [expr {$xb + 31.08}]
-mos pdiff pdc $xi $yl 1 1 1    ;# OUT VDDA
-mos ndiff ndc $xi 11.4 1 1 1   ;# OUT NS
-R poly [gx $xi 1 0] 12.4 [expr {[gx $xi 1 0] + 1}] $yl
-set xgi [expr {[gx $xi 1 0] + 0.5}]
-liv [tx $xi 1 1] $yl $yt3
-liv [tx $xi 1 0] 12.4 $yl
-pcon $xgi 13.5
-m1h 13.5 [expr {$xo2 - 0.16}] [expr {$xgi + 0.16}]              ;# OUT2
-mc [tx $x6 2 1] 13.5
-v1 $xo2 13.5; v1 $xo2 5.75; m2v $xo2 5.75 13.5
-mc [tx $xi 1 1] 11.9; v1 $xns 11.9; m2v $xns 2.15 11.9            ;# NS
-m1h 11.9 [expr {$xns - 0.16}] [expr {[tx $xi 1 1] + 0.16}]
-mc [tx $xi 1 0] 12.9
-m1h 12.9 [expr {[tx $xi 1 0] - 0.16}] $Wc                           ;# OUT
+# --- M8 (pfet W=1 L=1): VDDA, gate OUT2, OUT; M6 (pfet W=0.42 L=2): OUT2, gate OUT1, VDDA
+set yg [expr {$yl - 0.32}]                                     ;# their gate contacts
+isl pdiff pdc [expr {$xc - 2.2}] $yl 1 {1}
+set sM8 $::S; set g8 [expr {([lindex $::GL 0] + [lindex $::GR 0]) / 2.0}]
+R poly [lindex $::GL 0] [expr {$yg - 0.165}] [lindex $::GR 0] $yl
+pcon $g8 $yg
+srail 0 [expr {$yl + 1}] $yt3
+mc $xout [expr {$yl + 0.5}]; v1 $xout [expr {$yl + 0.5}]; m2v $xout 13.1 $ytop   ;# OUT, to the top edge
+isl pdiff pdc [expr {$xo2 - 0.17}] $yl 0.42 {2}
+set sM6 $::S; set g6 [expr {([lindex $::GL 0] + [lindex $::GR 0]) / 2.0}]
+R poly [lindex $::GL 0] [expr {$yg - 0.165}] [lindex $::GR 0] $yl
+pcon $g6 $yg; mc $g6 $yg                                       ;# OUT1
+srail 1 [expr {$yl + 0.42}] $yt3
+# OUT2: M8's gate to M6's drain on li, down to M9 and M7 on metal2
+R li [expr {$g8 - 0.165}] [expr {$yl - 0.65}] [expr {$xo2 + 0.085}] [expr {$yl - 0.48}]
+R li [expr {$g8 - 0.165}] [expr {$yl - 0.65}] [expr {$g8 + 0.165}] [expr {$yg + 0.165}]
+liv $xo2 [expr {$yl - 0.65}] $yl
+mc $xo2 [expr {$yl + 0.21}]; v1 $xo2 [expr {$yl + 0.21}]; m2v $xo2 12.6 [expr {$yl + 0.21}]
 
 # --- ports, in the subcircuit's order
 set i 0
-foreach {name x1 y1 x2 y2} [list \
-    VDDA [expr {$xb - 0.1}] 17.3 [expr {$xb + 0.5}] 17.6 \
-    VSSA 0.2 0.15 0.8 0.45 \
-    INP 0 7.65 0.3 7.95 \
-    INM 0 12.85 0.3 13.15 \
-    OUT [expr {$Wc - 0.3}] 12.75 $Wc 13.05 \
-    VBN 0 3.5 0.3 3.8] {
+foreach {name layer x1 y1 x2 y2} [list \
+    VDDA metal1 $xL [expr {$yt3 - 0.15}] [expr {$xL + 0.6}] [expr {$yt3 + 0.15}] \
+    VSSA metal1 1.0 0.15 1.6 0.45 \
+    INP metal3 0 [expr {$yi - 0.15}] 0.3 [expr {$yi + 0.15}] \
+    INM metal1 0 [expr {$yq + 0.65}] 0.3 [expr {$yq + 0.95}] \
+    OUT metal2 [expr {$xout - 0.15}] [expr {$ytop - 0.3}] [expr {$xout + 0.15}] $ytop \
+    VBN metal1 0 3.7 0.3 4.0] {
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-  label $name c metal1
+  label $name c $layer
   port make [incr i]
 }
 
