@@ -1,178 +1,178 @@
 # gusmir_bias: bias bank layout, sky130A. Writes build/layout/gusmir_bias.gds.
-# Ports, in order: VDDA VSSA IREF VPED VBN.
-# Matching: 17 equal nfet units (2/4) in two rows at one pitch. MB0 and MD1..MD6 are spread
-# among MS1..MS10; each row is symmetric in unit type; a dummy unit on VSSA ends each row.
-# MPA and MPB sit side by side between two dummy pfets on VDDA.
-# Wiring: li and m1 local, m2 tracks, m3 for the stack's turn between rows.
+# Ports, in order: VDDA VSSA IREF VPED VBN. Units are um.
+# Stress (design review R18): the 17 nfet units (2/4) sit two to an island, D U U D (D a dummy
+# in the island's diffusion; MB0 in D U D D), so every unit has one dummy pitch (4.68 um) to one
+# end of its island and two (9.02 um) to the other, as the comparator's VBN units do.
+# MPA and MPB share one island, D A B D, centred in its n-well.
+# A dummy's gate and outer strip are on the rail; where its inner strip is a signal net it is
+# an off device in the schematic (MY, MYP).
+# Row A (gates up to the VBN bar): the stack MS1..MS10, two to an island, left to right.
+# Row B (VBN gates down to the bar): MD1..MD6, MB0 under the stack's middle, MB0C.
+# The MD pairs are diodes on a poly bridge of their own, on the rail side.
 
 drc off
 load gusmir_bias
 
-# ---- helpers (um) ----
-proc f {v} { format %.3f $v }
-proc rect {layer x1 y1 x2 y2} {
-  if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-  if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-  box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+proc f {v} {format %.3f $v}
+proc R {layer x1 y1 x2 y2} {
+  if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+  if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+  box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   paint $layer
 }
-proc via1 {x y} {
-  rect m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-  rect m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc via2 {x y} {
-  rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-  rect m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
-  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc track {y xs} {
-  rect m2 [expr {[tcl::mathfunc::min {*}$xs]-0.16}] [expr {$y-0.16}] \
-          [expr {[tcl::mathfunc::max {*}$xs]+0.16}] [expr {$y+0.16}]
-}
-# one device cell of each kind, then placed instances (origin at x y)
-proc devcell {kind w l} {
-  set p [sky130::sky130_fd_pr__${kind}_defaults]
-  dict set p w $w; dict set p l $l; dict set p nf 1; dict set p guard 0; dict set p botc 0
-  box 0 0 0 0
-  magic::gencell sky130::sky130_fd_pr__$kind tmp {*}$p
-  set cell [instance list celldef tmp]
-  select cell tmp; delete
-  return $cell
-}
-proc place {cell name x y {orient 0}} {
-  box 0 0 0 0
-  getcell $cell child 0 0 parent [f $x]um [f $y]um $orient
-  identify $name
-}
+proc pad {layer x y h} {R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]}
+proc mc {x y} {pad mcon $x $y 0.085; pad m1 $x $y 0.16}
+proc pcon {x y} {pad pc $x $y 0.085; pad li $x $y 0.165}
+proc liv {x y1 y2} {R li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2}
+proc m1h {y x1 x2} {R m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]}
 
-# ---- devices ----
-set UNIT [devcell nfet_01v8 2 4] ;# the unit, 2/4: counts set every ratio
-set MB0C [devcell nfet_01v8 8 1] ;# 8/1: wide and short, low V_GS over MB0
-set PFET [devcell pfet_01v8 4 4] ;# MPA/MPB 4/4: 1:1 mirror
-
-set P 4.9 ;# unit pitch: 4.58 um diffusion + 0.32 um
-set yA 0.0 ;# row A origin (gates up)
-set yB 3.735 ;# row B origin (mirrored, gates down)
-# unit-local heights: diffusion -1.155..0.845, gate pad 1.005..1.235, strips at +-2.145
-proc Y {row y} { if {$row eq "A"} { expr {$::yA + $y} } else { expr {$::yB - $y} } }
-set yCH(A) [Y A -0.155] ;# stack track over row A
-set yCH(B) [Y B -0.155] ;# stack track over row B
-set yVBN 1.66
-set yVPED 2.16
-
-# rows, left to right. MS: ten in series give IREF/10. MD: six diodes take 20 nA.
-# MB0: the 200 nA reference. The stack runs right to left in A, left to right in B.
-set rowA {DUM MS6 MD MS5 MS4 MB0 MS3 MS2 MD MS1 DUM}
-set rowB {DUM MS7 MD MS8 MD MD MS9 MD MS10 DUM}
-
-# nets of the stack nodes: s0 = VSSA, s10 = PD
-proc snode {k} { expr {$k == 0 ? "VSSA" : ($k == 10 ? "PD" : "s$k")} }
-array set pts {}
-foreach row {A B} {
-  set i 0
-  foreach u [set row$row] {
-    set c [expr {$i * $P}]
-    place $UNIT ${row}$i $c [expr {$row eq "A" ? $yA : $yB}] [expr {$row eq "A" ? 0 : "v"}]
-    set sl [expr {$c - 2.145}]; set sr [expr {$c + 2.145}]
-    switch -glob $u {
-      DUM { set nl VSSA; set nr VSSA; set g VSSA }
-      MB0 { set nl VSSA; set nr VBN;  set g VBN }
-      MD  { set nl VSSA; set nr VPED; set g VPED }
-      MS* { set k [string range $u 2 end]
-            set g VBN
-            if {$row eq "A"} { set nr [snode [expr {$k-1}]]; set nl [snode $k] } \
-            else { set nl [snode [expr {$k-1}]]; set nr [snode $k] } }
+# An island: gates of the lengths in lens side by side from x, diffusion y to y+w, every
+# 0.34 um strip contacted and on li. Leaves strip centres in ::S, gate edges in ::GL, ::GR.
+proc isl {diff cont x y w lens} {
+  set ::S {}; set ::GL {}; set ::GR {}
+  set xx $x
+  foreach l $lens {
+    lappend ::S [expr {$xx + 0.17}]
+    lappend ::GL [expr {$xx + 0.34}]
+    lappend ::GR [expr {$xx + 0.34 + $l}]
+    set xx [expr {$xx + 0.34 + $l}]
+  }
+  lappend ::S [expr {$xx + 0.17}]
+  R $diff $x $y [expr {$xx + 0.34}] [expr {$y + $w}]
+  foreach c $::S {
+    R $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
+    liv $c [expr {$y - 0.03}] [expr {$y + $w + 0.03}]
+  }
+  foreach a $::GL b $::GR {R poly $a [expr {$y - 0.13}] $b [expr {$y + $w + 0.13}]}
+}
+# Gate k of the last island tied to the rail at yr: its contact d past the diffusion edge ye on
+# side s (+1 up, -1 down; d 0.275 from ndiff, 0.32 from pdiff), li from there to the rail.
+proc dtie {k ye s yr {d 0.275}} {
+  set a [lindex $::GL $k]; set b [lindex $::GR $k]; set m [expr {($a + $b) / 2.0}]
+  R poly $a $ye $b [expr {$ye + $s * ($d + 0.165)}]
+  pcon $m [expr {$ye + $s * $d}]
+  R li [expr {$m - 0.165}] [expr {$ye + $s * $d}] [expr {$m + 0.165}] $yr
+}
+proc srail {k ye yr} {liv [lindex $::S $k] $ye $yr}
+proc tap {tp tc x1 x2 y} {
+  R $tp $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+  R $tc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+  R li $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+  R mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+  m1h $y $x1 $x2
+}
+# A unit island (W=2 L=4) at x, diffusion from y; the VBN bar on side s (+1 above, -1 below),
+# the rail yr on the other. gates: U (to the bar), D (dummy to the rail) or P (to a poly bridge
+# on the rail side, contacted over strip 2: the MD diodes); nets: the five strips, VSSA ones to
+# the rail.
+proc unit_isl {x y s yr gates nets} {
+  isl ndiff ndc $x $y 2 {4 4 4 4}
+  set ybar [expr {$s > 0 ? $y + 2 : $y}]
+  set yrl  [expr {$s > 0 ? $y : $y + 2}]
+  set ybe  [expr {$s > 0 ? $y + 2.4 : $y - 0.4}]
+  foreach g $gates k {0 1 2 3} {
+    switch $g {
+      U {R poly [lindex $::GL $k] $ybar [lindex $::GR $k] $ybe}
+      D {dtie $k $yrl [expr {-$s}] $yr}
     }
-    foreach {sx net} [list $sl $nl $sr $nr] {
-      if {$net eq "VSSA"} {
-        rect m1 [expr {$sx-0.115}] [Y $row -1.155] [expr {$sx+0.115}] [Y $row -1.5] ;# to the rail
-      } elseif {$net eq "VBN" || $net eq "VPED"} {
-        rect m1 [expr {$sx-0.245}] [Y $row 0.8] [expr {$sx+0.115}] [Y $row 1.235] ;# diode: drain to gate
-      } else {
-        via1 $sx $yCH($row); lappend pts($net,$row) $sx
-      }
-    }
-    if {$g eq "VSSA"} {
-      rect m1 [expr {$c-2.26}] [Y $row 0.8] [expr {$c+2.26}] [Y $row 1.235] ;# dummy: gate to both strips
-    } else {
-      set gx [expr {$row eq "A" ? $c - 1.0 : $c + 1.0}]
-      set ty [expr {$g eq "VBN" ? $yVBN : $yVPED}]
-      rect m1 [expr {$gx-0.15}] [Y $row 1.1] [expr {$gx+0.15}] $ty
-      via1 $gx $ty; lappend pts($g) $gx
-    }
-    incr i
+  }
+  if {[lsearch $gates P] >= 0} {
+    set t [expr {-$s}]
+    R poly [lindex $::GL 1] [expr {$yrl + $t * 0.13}] [lindex $::GR 2] [expr {$yrl + $t * 0.44}]
+    R poly [lindex $::GL 1] $yrl [lindex $::GR 1] [expr {$yrl + $t * 0.13}]
+    R poly [lindex $::GL 2] $yrl [lindex $::GR 2] [expr {$yrl + $t * 0.13}]
+    pcon [lindex $::S 2] [expr {$yrl + $t * 0.275}]
+    liv [lindex $::S 2] $yrl [expr {$yrl + $t * 0.275}]
+  }
+  foreach n $nets k {0 1 2 3 4} {
+    if {$n eq "VSSA"} {srail $k $yrl $yr}
   }
 }
 
-# ---- stack turn at the left end: s6 from row A to row B on m3 ----
-lappend pts(s6,A) 0.0; lappend pts(s6,B) 0.0
-via2 0.0 $yCH(A); via2 0.0 $yCH(B)
-rect m3 -0.17 [expr {$yCH(A)-0.17}] 0.17 [expr {$yCH(B)+0.17}]
+set WI 17.7                   ;# a four-gate island of L=4
+set P 18.2                    ;# island pitch in a row
+set x0 1.0
+set yt0 0.3; set yA 1.2; set yB 4.5; set yt1 7.4
+set ybar 3.85                 ;# VBN bar, 3.6 to 4.1
+set xend [expr {$x0 + 4 * $P + $WI}]
 
-# ---- pmos mirror: dummy, MPA, MPB, dummy in one n-well ----
-set yP 3.255
-set px {54.8 59.7 64.6 69.5}
-foreach x $px n {PD0 MPA MPB PD3} { place $PFET $n $x $yP }
-set yVDDA 4.5
-lassign $px p0 p1 p2 p3
-foreach x [list $p0 $p3] { ;# dummies: gate and strips to VDDA
-  rect m1 [expr {$x-2.26}] [expr {$yP+1.78}] [expr {$x+2.26}] [expr {$yP+2.255}]
-  via1 [expr {$x-2.145}] $yVDDA; via1 [expr {$x+2.145}] $yVDDA
+# ---- rails: ptap below row A and above row B, joined at the left end ----
+foreach y [list $yt0 $yt1] {tap psd psc 0.9 [expr {$xend + 0.4}] $y}
+R m1 0.9 [expr {$yt0 - 0.15}] 1.2 [expr {$yt1 + 0.15}]
+
+# ---- row A: the stack, VSSA MS1 s1 MS2 s2 | s2 MS3 s3 MS4 s4 | ... | s8 MS9 s9 MS10 PD ----
+set lo {VSSA s2 s4 s6 s8}
+set hi {s2 s4 s6 s8 PD}
+set stackL {}; set stackR {}
+foreach k {0 1 2 3 4} {
+  set n1 [lindex $lo $k]; set n2 [lindex $hi $k]
+  unit_isl [expr {$x0 + $k * $P}] $yA 1 $yt0 {D U U D} [list VSSA $n1 mid $n2 VSSA]
+  lappend stackL [lindex $::S 1]; lappend stackR [lindex $::S 3]
 }
-via1 [expr {$p1-2.145}] $yVDDA; via1 [expr {$p2+2.145}] $yVDDA  ;# sources
-rect m1 [expr {$p1+1.9}] [expr {$yP+1.78}] [expr {$p1+2.26}] [expr {$yP+2.255}] ;# MPA diode
-rect m1 [expr {$p1+1.9}] [expr {$yP+2.025}] [expr {$p2-1.9}] [expr {$yP+2.255}] ;# common gate PD
-via1 [expr {$p1+2.145}] $yCH(B); lappend pts(PD,B) [expr {$p1+2.145}]        ;# PD from MS10
-via1 [expr {$p2-2.145}] $yVPED; lappend pts(VPED) [expr {$p2-2.145}]          ;# MPB drain
-# n-well and its taps at both ends, to VDDA (LU.3: p-diff within 15 um of a tap)
-rect nwell [expr {$p0-3.16}] [expr {$yP-2.49}] [expr {$p3+3.16}] [expr {$yP+2.32}]
-foreach xn [list [expr {$p0-2.77}] [expr {$p3+2.77}]] {
-  rect nsd [expr {$xn-0.21}] [expr {$yP-2.18}] [expr {$xn+0.21}] [expr {$yP+1.82}]
-  rect li [expr {$xn-0.085}] [expr {$yP-2.1}] [expr {$xn+0.085}] [expr {$yP+1.74}]
-  rect nsc [expr {$xn-0.085}] [expr {$yP-2.0}] [expr {$xn+0.085}] [expr {$yP+1.64}]
-  rect mcon [expr {$xn-0.085}] [expr {$yP-2.0}] [expr {$xn+0.085}] [expr {$yP+1.64}]
-  rect m1 [expr {$xn-0.17}] [expr {$yP-2.1}] [expr {$xn+0.17}] [expr {$yP+1.74}]
-  via1 $xn $yVDDA
+# s2 .. s8 from one island's right end to the next one's left end, PD on to MPA
+foreach k {0 1 2 3} {
+  set a [lindex $stackR $k]; set b [lindex $stackL [expr {$k + 1}]]
+  m1h 2.2 [expr {$a - 0.16}] [expr {$b + 0.16}]; mc $a 2.2; mc $b 2.2
 }
-track $yVDDA [list [expr {$p0-2.77}] [expr {$p3+2.77}]]
+set xPD [lindex $stackR 4]
 
-# ---- MB0C under the mirror, rotated: source VBN on top, drain and gate IREF below ----
-set xC [expr {$p0+2.45}]; set yC -0.365
-place $MB0C MB0C $xC $yC 90
-rect m1 [expr {$xC+3.7}] [expr {$yC-0.76}] [expr {$xC+4.235}] [expr {$yC-0.3}] ;# diode
-rect m1 [expr {$p0-0.15}] [expr {$yC+0.53}] [expr {$p0+0.15}] $yVBN
-via1 $p0 $yVBN; lappend pts(VBN) $p0
-
-# ---- tracks ----
-track $yVBN $pts(VBN)
-track $yVPED $pts(VPED)
-foreach k {1 2 3 4 5 6} { track $yCH(A) $pts(s$k,A) }
-foreach n {s6 s7 s8 s9 PD} { track $yCH(B) $pts($n,B) }
-
-# ---- substrate rails: ptap under row A and over row B, joined at the left end ----
-proc rail {row x1 x2} {
-  rect psd $x1 [Y $row -1.845] $x2 [Y $row -1.425]
-  rect li [expr {$x1+0.05}] [Y $row -1.72] [expr {$x2-0.05}] [Y $row -1.55]
-  rect psc [expr {$x1+0.15}] [Y $row -1.72] [expr {$x2-0.15}] [Y $row -1.55]
-  rect mcon [expr {$x1+0.15}] [Y $row -1.72] [expr {$x2-0.15}] [Y $row -1.55]
-  rect m1 $x1 [Y $row -1.8] $x2 [Y $row -1.47]
+# ---- row B: MD1-2, MD3-4, MB0, MD5-6, MB0C ----
+set vped {}
+foreach k {0 1 3} {
+  unit_isl [expr {$x0 + $k * $P}] $yB -1 $yt1 {D P P D} {VSSA VSSA VPED VSSA VSSA}
+  lappend vped [lindex $::S 2]
 }
-rail A -2.8 [expr {$p3+3.16}]
-rail B -2.8 [expr {10*$P + 2.3}]
-rect m1 -2.75 [Y A -1.8] -2.45 [Y B -1.8]
+unit_isl [expr {$x0 + 2 * $P}] $yB -1 $yt1 {D U D D} {VSSA VSSA VBN VSSA VSSA}
+set xb0 [lindex $::S 2]
+liv $xb0 $ybar $yB; pcon $xb0 $ybar                           ;# MB0 diode: drain to the bar
+R poly 0.2 [expr {$ybar - 0.25}] $xend [expr {$ybar + 0.25}]  ;# VBN bar
+pcon 0.45 $ybar; mc 0.45 $ybar; m1h $ybar 0 0.6               ;# VBN port
+
+# MB0C, W=8 L=1 drawn across: source (VBN) below, drain (IREF) above, gate to the drain
+set xC [expr {$x0 + 4 * $P + 1.0}]; set yC $yB
+R ndiff $xC $yC [expr {$xC + 8}] [expr {$yC + 1.68}]
+foreach yy [list [expr {$yC + 0.17}] [expr {$yC + 1.51}]] {
+  R ndc [expr {$xC + 0.14}] [expr {$yy - 0.085}] [expr {$xC + 7.86}] [expr {$yy + 0.085}]
+  R li [expr {$xC + 0.03}] [expr {$yy - 0.085}] [expr {$xC + 7.97}] [expr {$yy + 0.085}]
+}
+R poly [expr {$xC - 0.13}] [expr {$yC + 0.34}] [expr {$xC + 8.465}] [expr {$yC + 1.34}]
+pcon [expr {$xC + 8.3}] [expr {$yC + 0.84}]
+R li [expr {$xC + 8.135}] [expr {$yC + 0.84}] [expr {$xC + 8.465}] [expr {$yC + 1.595}]
+R li [expr {$xC + 7.0}] [expr {$yC + 1.425}] [expr {$xC + 8.465}] [expr {$yC + 1.595}]
+liv [expr {$xC + 1.0}] $ybar [expr {$yC + 0.255}]; pcon [expr {$xC + 1.0}] $ybar   ;# source to VBN
+mc [expr {$xC + 4.0}] [expr {$yC + 1.51}]; m1h [expr {$yC + 1.51}] [expr {$xC + 3.0}] [expr {$xC + 5.0}]  ;# IREF
+
+# ---- MPA, MPB: D A B D, W=4 L=4, in an n-well of their own ----
+set xP [expr {$xend + 1.5}]; set yP 2.3
+isl pdiff pdc $xP $yP 4 {4 4 4 4}           ;# VDDA PD VDDA VPED VDDA
+set yN [expr {$yP + 4 + 0.95}]
+dtie 0 [expr {$yP + 4}] 1 $yN 0.32; dtie 3 [expr {$yP + 4}] 1 $yN 0.32
+foreach k {0 2 4} {srail $k [expr {$yP + 4}] $yN}
+R poly [lindex $::GL 1] [expr {$yP - 0.8}] [lindex $::GR 2] [expr {$yP - 0.3}]   ;# PD bar
+foreach k {1 2} {R poly [lindex $::GL $k] [expr {$yP - 0.3}] [lindex $::GR $k] $yP}
+set xpa [lindex $::S 1]; set xpb [lindex $::S 3]
+pcon [expr {$xpa + 0.34}] [expr {$yP - 0.55}]
+R li [expr {$xpa - 0.085}] [expr {$yP - 0.715}] [expr {$xpa + 0.505}] [expr {$yP - 0.385}]
+liv $xpa [expr {$yP - 0.715}] $yP                              ;# MPA diode
+R nwell [expr {$xP - 0.6}] 1.1 [expr {$xP + $WI + 0.6}] [expr {$yN + 0.6}]
+tap nsd nsc $xP [expr {$xP + $WI}] $yN
+# PD: MS10's drain to MPA's; VPED: the MD drains, MPB's drain
+m1h 2.2 [expr {$xPD - 0.16}] [expr {$xpa + 0.16}]; mc $xPD 2.2; mc $xpa 2.6
+R m1 [expr {$xpa - 0.16}] 2.2 [expr {$xpa + 0.16}] 2.76
+m1h 5.5 [expr {[lindex $vped 0] - 0.16}] [expr {$xpb + 0.16}]
+foreach x [concat $vped $xpb] {mc $x 5.5}
 
 # ---- ports ----
 proc pin {name layer x1 y1 x2 y2 idx} {
-  box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+  box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   label $name c $layer
   port make $idx
 }
-pin VDDA metal2 [expr {$p1-0.5}] [expr {$yVDDA-0.1}] [expr {$p1+0.5}] [expr {$yVDDA+0.1}] 1
-pin VSSA metal1 10 [Y A -1.7] 11 [Y A -1.57] 2
-pin IREF metal1 [expr {$xC-1}] [expr {$yC-0.7}] [expr {$xC+1}] [expr {$yC-0.59}] 3
-pin VPED metal2 30 [expr {$yVPED-0.1}] 31 [expr {$yVPED+0.1}] 4
-pin VBN metal2 30 [expr {$yVBN-0.1}] 31 [expr {$yVBN+0.1}] 5
+pin VDDA metal1 $xP [expr {$yN - 0.15}] [expr {$xP + 1}] [expr {$yN + 0.15}] 1
+pin VSSA metal1 1.0 [expr {$yt0 - 0.15}] 2.0 [expr {$yt0 + 0.15}] 2
+pin IREF metal1 [expr {$xC + 3.0}] [expr {$yC + 1.36}] [expr {$xC + 5.0}] [expr {$yC + 1.66}] 3
+pin VPED metal1 [expr {[lindex $vped 0] - 0.16}] 5.35 [expr {[lindex $vped 0] + 0.84}] 5.65 4
+pin VBN metal1 0 [expr {$ybar - 0.15}] 0.3 [expr {$ybar + 0.15}] 5
 
 select top cell
 file mkdir build/layout
