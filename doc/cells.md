@@ -31,13 +31,28 @@ over MB0. MB0C keeps IREF and VBN apart, IREF about 0.4 V above VBN. VBN is MB0'
 on VBN sinks 200 nA and the comparator's sinks are counted in units. MS1..MS10, ten units in series
 on VBN, act as one device of L = 40 and make IREF / 10 = 20 nA by design. MPA and MPB copy it 1:1
 into six parallel unit diodes, MD1..MD6. Their gate VPED sets the CMI's pedestal stack of ten units in
-series: I_x = 20 nA / (6 x 10), about 0.33 nA by the count; bias_alone reads 0.39 to 0.42 nA on the
-extracted bank (the drain-voltage effect of the stack; signoff sim at the corners and crossings of
-doc/corners.md, 2026-12-22).
+series: I_x = 20 nA / (6 x 10), about 0.33 nA by the count; bias_alone reads 0.388 to 0.424 nA on
+the extracted bank at tt, ss and ff (the drain-voltage effect of the stack; `signoff run
+signoff/bias.toml`, 2026-12-23, on the layout below; the crossings of doc/corners.md were run on the
+earlier layout, 2026-12-22, and not again).
 
 Counts of equal units, not widths, set every ratio: the kit's narrow-width effect makes width ratios
 unreliable in weak inversion. Copies are separate instances, not m= multiples, so that each has its
 own mismatch draw.
+
+Layout and stress (design review R18). The kit's length-of-diffusion terms see sa and sb, the
+distances from a gate to the ends of its diffusion island through any other gates, and sd, the
+spacing between fingers; Magic's extraction writes none. So every unit sits two to an island with a
+dummy gate of the unit's size at each end, D U U D (MB0: D U D D), and every unit has 4.68 um of
+island to one end and 9.02 um to the other, as the comparator's VBN units have. The stack runs left to
+right along row A, five islands, each joined to the next at its end; row B holds the MD pairs, each a
+diode on a poly bridge of its own, MB0 under the stack's middle, and MB0C. MPA and MPB share one
+island, D A B D, centred in their n-well: each is 5.28 um from its side of the well, 1.2 um from the
+bottom and 1.55 um from the top. MB0C is matched to nothing and is a lone island (0.34 um each side).
+A dummy's gate and outer strip are on the rail; the twelve whose inner strip is a signal net (a stack
+node, PD, VBN or VPED) are off devices in the schematic, MY1..MY10 and MYP1, MYP2. The schematic
+carries every device's drawn sa, sb and sd, so its runs see the stress as drawn. Area 888 um2 (581
+before), from the same sign-off run.
 
 Current: 200 nA (IREF) + 20 nA + 20 nA = 0.24 uA at every input (budget 0.60 uA).
 
@@ -87,10 +102,57 @@ Mismatch, as estimated for the sizes: the pair's sigma(dV_T) is about 2.2 mV (8 
 3.4 mV um); the load M3/M4 runs in moderate to strong inversion with gm_p / gm_n about 0.4, so its
 dV_T adds about 1.2 mV at the input. M6 switches a little below OUT1's balance level VDDA - V_SG3, so
 OUT1 swings less; M6's V_T spread reaches the input divided by the first stage's gain. Measured:
-cmp_alone sigma 1.8 mV, worst 6.35 mV of 50 at ss on the extracted cell (signoff sim, 2026-12-22). M2 and M4 are separate instances of M1's and M3's size, since m=
-copies would share one mismatch draw.
+cmp_alone worst 7.75 mV of 50 at tt on the extracted cell (`signoff run signoff/cmp.toml`,
+2026-12-23, on the layout below; the same run on the earlier layout read 6.05 mV). The pair's fingers
+are now W = 2, and the kit's mismatch model gives W = 2 fingers about 7% more spread than W = 4
+fingers of the same area. M2 and M4 are
+separate instances of M1's and M3's size, since m= copies would share one mismatch draw; the m= on
+M1, M2, M5 and M7 only repeats an island of the same device.
 
 M5's tail current, 8 x IREF = 1.6 uA (0.8 uA a side), sets the delay through the pair's gm over the
 load on OUT1. M8 drives OUT high, the timed edge, into the controller's synchroniser. M10 bounds the
 crowbar current while OUT2 passes mid-rail on a slow ramp (1 mV/us at 2 nA); OUT falls only at reset.
 cmpoffset and cmpdelay measure the offset, delay, supply current and load on VINT.
+
+Layout and stress (design review R18). Every matched finger has a gate on both sides and the same
+distances to the ends of its island, so that the kit's length-of-diffusion terms (sa, sb, sd) move
+matched devices alike. The pair is four islands of two W = 2 fingers, D A A D | D B B D | D B B D |
+D A A D (A = M1, B = M2), so the A B B A common centroid is kept island by island, each finger has
+1.68 um to one end of its island and 3.02 um to the other, and each island's drain is its middle
+strip: the pair's dummies touch only TAIL. The load is two islands, D A B D | D B A D (A = M3, B = M4),
+4.68 and 9.02 um, symmetric in its n-well: every load finger is 0.9 um from the well's bottom edge and
+1.45 um from its top, and each device's two fingers mirror each other (M3 4.98 um, M4 9.32 um from the
+nearer side). M5, M7 and M10 sit two to an island like the bias bank's units, D U U D (M10: D D U D),
+4.68 and 9.02 um. M6, M8 and M9 are lone islands, 0.34 um each side, M8 and M6 between the load's
+islands. A dummy's gate and outer strip are on the rail; those whose inner strip is TAIL, N1, OUT1 or
+NS are off devices in the schematic (MDP, MDL1..MDL4, MDS1). The schematic carries every device's
+drawn sa, sb and sd; that is why M1, M2 are written W = 4, nf = 2, m = 2, M3, M4 nf = 2, M5 and M7 as
+two-finger islands with m = 4 and m = 2.
+
+Offset on nominal devices (`signoff sim signoff/gusmir.toml cmpoffset --corner C --schematic
+--samples 0`, 2026-12-23; the earlier island's row is design review R18's):
+
+| Schematic | tt | ss | ff |
+|---|---|---|---|
+| as drawn, sa, sb and sd on every device | 0.45 | 0.75 | 0.35 mV |
+| the same with sa = sb = sd = 0 | 0.65 | 1.24 | 0.55 mV |
+| earlier A B B A island, drawn sa, sb on M1, M2 | 5.75 | 5.55 | 5.85 mV |
+| earlier schematic, sa = sb = sd = 0 | 0.25 | 0.55 | 0.25 mV |
+
+M1 and M2 see equal stress, and so do M3 and M4: with the drawn values on M1 to M4 alone the offset
+is 0.65 mV at tt, as with none. What moves is systematic: M6, a lone island with 0.34 um to each
+end, has its V_T moved by the stress, and with it the level OUT1 must reach to switch it (0.45 mV
+with the drawn values on M1 to M4 and M6). The second row differs from the fourth because the
+schematic now has the drawn fingers (W = 2 in the pair, W = 1 in the load). Over 50 mismatch samples
+at tt the schematic's worst is 6.35 mV (same command, --samples 50); the extracted cell's
+cmp_offset reads 6.35, 6.85 and 6.25 mV at tt, ss and ff
+(`signoff sim signoff/gusmir.toml cmpoffset --corner C`).
+
+Wiring on the extracted cell (`signoff extract`): OUT1 4.1 fF, OUT2 4.8 fF, INP 5.8 fF (3.8, 4.9 and
+4.0 before). A first redraw with the pair as D A B D | D B A D put its dummies beside OUT1 and N1:
+OUT1 then carried 19.5 fF in all against 13.5 fF, and the delay on the 0.1 V/us ramp rose 15%. With
+the drains in the islands' middles OUT1 carries 14.6 fF, and the two A islands are joined on metal3,
+since a poly bar under the whole row put 3 fF more on INP. cmpdelay on the extracted cells, against
+the earlier layout: delay 94.3, 73.4, 110.2 ns at tt, ss, ff (93.6, 72.7, 109.5), input capacitance
+28.4 fF (27.7). (Plain ngspice runs of benches/cmpdelay.sp and of a trial AC deck on the extracted
+netlists, 2026-12-23, not kept.) Area 1002 um2 (619 before, `signoff run signoff/cmp.toml`).

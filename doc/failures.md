@@ -165,3 +165,17 @@ after the step, and no valid code followed two conversions later. Cause: after a
 waits until two codes agree, and at 2 nA the loop settles over about three conversions. Fix: the
 deck runs 450 us, 140 us and 6 ms for the three cases; a missing settled code still leaves no value
 and fails the row.
+
+## The first stress-matched comparator was 15% slower (design review R18)
+
+Redrawn with the input pair as D A B D | D B A D (one W = 4 finger of each device an island), the
+comparator's delay on the 0.1 V/us ramp rose from 93.6 to 107.8 ns at tt (72.7 to 83.2 at ss, 109.5
+to 126.2 at ff), and the model bench's delay at 200 nA from 101.5 to 116.0 ns. Cause: every drain
+strip of the pair then sat beside a dummy gate, so OUT1 carried two drain strips a side and the
+overlap of two dummies, 19.5 fF in all against 13.5 fF. Fix: the pair as four islands of two W = 2
+fingers, D A A D | D B B D | D B B D | D A A D, drains in the islands' middles, the dummies beside
+TAIL: OUT1 14.6 fF, delay 94.3 ns at tt, 102.2 ns at 200 nA in the model bench. A poly bar joining
+the two A islands under the whole row then put 7.2 fF of wiring on INP (4.0 before); they are joined
+on metal3 instead (5.8 fF; the comparator's input capacitance 28.4 fF against 27.7). (Plain ngspice
+runs of benches/cmpdelay.sp and a trial AC deck on the extracted cells, not kept, and `signoff sim
+signoff/gusmir.toml model --corner tt`, 2026-12-23.)
