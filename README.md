@@ -32,8 +32,11 @@ a continuous-time comparator trips at VTH = 0.8 V, and a SystemVerilog controlle
 The CMI cell sets its loop gain with a pedestal: about 0.4 nA from the bias bank flows through the
 feedback diode P2 but not through the input device P1, so gamma = I / (I + I_x), 0.95 to 0.96 at
 10 nA. The output path (N3 into P3D, copied by P3) carries no pedestal, so the gain I_OUT/I_IN does
-not follow gamma. Every cascode gate comes from the signal branch (self-cascodes). A 9.5 pF MIM capacitor
-on X1, drawn over the devices, damps the loop against the 5 pF detector.
+not follow gamma. Every cascode gate comes from the signal branch (self-cascodes). A 12.7 pF MIM
+capacitor across P1 (X1 to IN), drawn over the devices, damps the loop against the 5 pF detector and
+carries X1 up with IN when light returns after dark (design review R19). Every matched set is drawn
+with a dummy gate at both ends of each island, and the schematics carry the drawn sa, sb and sd, so
+schematic runs see the layout's stress (R18; signoff/lde.toml).
 
 ## Results
 
@@ -125,8 +128,10 @@ FLOW_HOME).
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace; `make test` runs
-`signoff run` on signoff/cmi.toml, bias.toml and cmp.toml (the drawn leaves) and on
-signoff/gusmir.toml (the channel) after printing signoff/pending. Its last line is the verdict, and
+`signoff run` on signoff/cmi.toml, bias.toml and cmp.toml (the drawn leaves), on
+signoff/gusmir.toml (the channel) and on signoff/lde.toml (the mismatch rows on the schematics, which
+carry the layout's drawn stress: signoff's extraction writes no sa or sb, which signoff/pending
+records as a 'tool:' row) after printing signoff/pending. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the specification's lock.
 
