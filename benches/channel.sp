@@ -12,7 +12,7 @@ Rsel SEL 0 1e12
 Iph DETCOM IN 50n
 Bph DETCOM IN I = 150n * (v(SEL) > 0.5)
 * MEASURE
-.tran 5n 210u
+.tran 5n 260u
 .save v(VALID) v(OVF) v(CODEV) v(SEL) v(xch.vint) v(CMP)
 .meas tran code_50n FIND v(CODEV) WHEN v(VALID)={vdd/2} FALL=1
 .meas tran code_200n_first FIND v(CODEV) WHEN v(VALID)={vdd/2} FALL=2

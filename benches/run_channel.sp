@@ -1,12 +1,12 @@
 * run_channel: one code of the whole channel on transistors at the photocurrent iin (make channel)
-* Prints code, ovf, valid_at_us (first valid code, the third conversion) and i_analog_ua (Vdd's
+* Prints code, ovf, valid_at_us (first valid code, the fourth conversion) and i_analog_ua (Vdd's
 * current from the first reset release to the third); after an overflow, ovf_at_us and i_analog_ua
 * over the conversion that overflowed. The run ends 40 ns after the first valid code or overflow.
 .options num_threads=1
 .param iin=50n
-* tstop: 3.6 conversions of up to 1.15 times the ideal time, and never past three overflows
+* tstop: 4.6 conversions of up to 1.15 times the ideal time, and never past three overflows
 .param tconv={1.6e-12 / max(iin, 1e-12)}
-.csparam tstop={min(0.7u + 3.6 * (1.15 * tconv + 0.5u), 0.7u + 3 * (32768 * 50n + 0.5u))}
+.csparam tstop={min(0.7u + 4.6 * (1.15 * tconv + 0.5u), 0.7u + 3 * (32768 * 50n + 0.5u))}
 .csparam half={vdd / 2}
 * time steps of 5 ns at most in the range, as the channel bench; 20 ns below it, as the step bench
 .csparam tmax={iin < 2n ? 20n : 5n}

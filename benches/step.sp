@@ -9,7 +9,7 @@
 .param i0={case == 3 ? 200n : 0} i1={(case == 1 || case == 4) ? 50n : (case == 3 ? 2n : 200n)}
 .param tstep={case == 3 ? 20u : 5u} pd={case >= 4 ? 1 : 0}
 .csparam tstep={tstep} tconv={1.6e-12 / i1}
-.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 6m : 140u)}
+.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : 140u)}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)

@@ -9,7 +9,7 @@ Iph DETCOM IN 200n
 * MEASURE
 .save v(VALID) v(VDDA) i(Vdd)
 .control
-tran 5n 50u
+tran 5n 80u
 let half = v(vdda)[0] / 2
 meas tran t_a when v(valid)=$&half rise=1
 meas tran t_b when v(valid)=$&half rise=3

@@ -81,7 +81,8 @@ schematic.
    * - R11
      - The first conversion after power-up or darkness is wrong and flagged valid
      - medium
-     - valid stays low for the first two conversions after rst_n and after an overflow.
+     - valid stays low for the first three conversions after rst_n and after an overflow (two until the
+       CMI's wake-up from dark was found to take three, R19).
      - ctrl bench cases (a), (b), (e), (r) reset test with unknown outputs; step bench (row
        first_valid_err), cases 1 and 2 start dark.
    * - R12

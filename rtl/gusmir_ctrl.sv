@@ -21,7 +21,8 @@
 //
 // valid: a conversion is flagged only if both rules allow it. code and ovf update at every
 // DONE, flagged or not.
-//   R11: the first two conversions after rst_n and after an overflow are not flagged.
+//   R11: the first three conversions after rst_n and after an overflow are not flagged: the CMI
+//        loop wakes from dark in about three conversions at any current (R19).
 //   R15: its code agrees with the previous conversion's code within TOL = (code >> 7) + 1,
 //        and the previous conversion did not overflow. So a conversion cut by a light step,
 //        or disturbed by the detector's stored charge, is not flagged.
@@ -48,7 +49,7 @@ module gusmir_ctrl (
   localparam int          N_RST_MAX = 64;       // RESET release for a comparator stuck high (R8)
   localparam int          N_SYNC    = 2;        // synchroniser flops, subtracted from the code (R5)
   localparam logic [14:0] CNT_MAX   = 15'h7FFF; // 32767: 2 nA with 2 pF up to +100%
-  localparam logic [1:0]  N_SUPP    = 2'd2;     // conversions not flagged after rst_n or ovf (R11)
+  localparam logic [1:0]  N_SUPP    = 2'd3;     // conversions not flagged after rst_n or ovf: the CMI wakes from dark in three (R11, R19)
   localparam int          TOL_SHIFT = 7;        // TOL = code / 128 + 1: 0.8% plus 1 count of quantisation (R15)
 
   typedef enum logic [1:0] {S_RESET = 2'd0, S_INTEG = 2'd1, S_DONE = 2'd2} state_t;

@@ -16,11 +16,11 @@
 // Cases (findings of "GUSMIR design review of the plan", R15 from its second round):
 //   (r) reset test: from time 0, every output is checked for X or Z at every clock edge and on
 //       every change, for the whole run; until the first release all outputs hold reset values.
-//   (a) normal conversions; the first two after rst_n are not valid (R11); a code is valid only
+//   (a) normal conversions; the first three after rst_n are not valid (R11, R19); a code is valid only
 //       if it agrees with the code before it (R15); code = count - 2 (R5); valid is a one-cycle
 //       pulse; reset lasts at least 8 cycles (R8).
 //   (b) overflow: ovf = 1, code = 32767 (saturated, as the RTL documents), the count stops at
-//       32767; never valid (R15 after a normal code, R11 after an overflow); the two conversions
+//       32767; never valid (R15 after a normal code, R11 after an overflow); the three conversions
 //       after it are not valid (R11); boundary codes 32765 / overflow.
 //   (c) slow comparator recovery (high for 20 cycles after the reset starts): the reset lasts
 //       until the synchronised comparator reads low (R8), no code 0; and a recovery longer than
@@ -331,7 +331,7 @@ module gusmir_ctrl_tb;
 
     // ---- (a) normal conversions
     case_name = "(a) normal";
-    $display("case (a): normal conversions, code is count - 2 (R5), valid after two (R11) and on agreement (R15)");
+    $display("case (a): normal conversions, code is count - 2 (R5), valid after three (R11, R19) and on agreement (R15)");
     trip_n = 20;
     trip_off = 17.3;
     next_conv();   // first conversion: check the reset after rst_n too
@@ -342,7 +342,8 @@ module gusmir_ctrl_tb;
     check(c_valid === 1'b0, "conversion 1 after rst_n flagged valid (R11)");
     $display("  conversion 1: code %0d valid %b", c_code, c_valid);
     normal_conv(20, 17.3, 0, "conversion 2");
-    normal_conv(20, 17.3, 1, "conversion 3");
+    normal_conv(20, 17.3, 0, "conversion 3");
+    normal_conv(20, 17.3, 1, "conversion 4");
     // R15: a code that differs from the one before by more than TOL is not flagged
     normal_conv(160, 0.5, 0, "200 nA (trip after edge 160, trip 0.5 ns after the edge)");
     normal_conv(160, 49.5, 1, "200 nA (trip after edge 160, trip 0.5 ns before the next edge)");
@@ -353,11 +354,12 @@ module gusmir_ctrl_tb;
 
     // ---- (b) overflow
     case_name = "(b) overflow";
-    $display("case (b): overflow, ovf with code 32767, never valid, then two not valid (R11, R15)");
+    $display("case (b): overflow, ovf with code 32767, never valid, then three not valid (R11, R15)");
     pulse_rst_n(3);
     normal_conv(160, 10.0, 0, "after rst_n 1");
     normal_conv(160, 10.0, 0, "after rst_n 2");
-    normal_conv(160, 10.0, 1, "after rst_n 3");
+    normal_conv(160, 10.0, 0, "after rst_n 3");
+    normal_conv(160, 10.0, 1, "after rst_n 4");
     trip_en = 0;
     next_conv();
     check(c_ok && c_ovf === 1'b1, "ovf not set when the comparator never trips");
@@ -369,7 +371,8 @@ module gusmir_ctrl_tb;
     trip_en = 1;
     normal_conv(160, 10.0, 0, "1st after ovf");
     normal_conv(160, 10.0, 0, "2nd after ovf");
-    normal_conv(160, 10.0, 1, "3rd after ovf");
+    normal_conv(160, 10.0, 0, "3rd after ovf");
+    normal_conv(160, 10.0, 1, "4th after ovf");
     normal_conv(32765, 40.0, 0, "largest code 32765");
     normal_conv(32765, 40.0, 1, "largest code 32765 (again)");
     trip_n = 32766;
@@ -387,7 +390,7 @@ module gusmir_ctrl_tb;
     pulse_rst_n(2);
     rec_ns = 20 * T + 12.7;
     for (int i = 1; i <= 5; i++) begin
-      normal_conv(160, 10.0, i >= 3, $sformatf("conversion %0d", i));
+      normal_conv(160, 10.0, i >= 4, $sformatf("conversion %0d", i));
       if (i >= 2) begin   // the reset started at the DONE of the conversion before
         check(c_t_rel - t_cmp_fall > 2 * T && c_t_rel - t_cmp_fall <= 3 * T + 0.01,
               $sformatf("release %0.1f ns after the comparator fell, expected the 3rd edge (2 sync)",
@@ -429,7 +432,8 @@ module gusmir_ctrl_tb;
     cmp = 1'b0;
     normal_conv(160, 10.0, 0, "1st after stuck");
     normal_conv(160, 10.0, 0, "2nd after stuck");
-    normal_conv(160, 10.0, 1, "3rd after stuck");
+    normal_conv(160, 10.0, 0, "3rd after stuck");
+    normal_conv(160, 10.0, 1, "4th after stuck");
 
     case_name = "(d) stuck low";
     $display("case (d2): comparator stuck low: ovf at a full count every time, never flagged (R8, R15)");
@@ -450,7 +454,8 @@ module gusmir_ctrl_tb;
     stuck_lo = 0;
     normal_conv(160, 10.0, 0, "1st after stuck low");
     normal_conv(160, 10.0, 0, "2nd after stuck low");
-    normal_conv(160, 10.0, 1, "3rd after stuck low");
+    normal_conv(160, 10.0, 0, "3rd after stuck low");
+    normal_conv(160, 10.0, 1, "4th after stuck low");
 
     // ---- (e) rst_n in the middle of a conversion
     case_name = "(e) rst_n";
@@ -465,7 +470,8 @@ module gusmir_ctrl_tb;
     check(c_t_rel - t_rstn_rise >= N_RST * T - 0.01,
           $sformatf("released %0.1f ns after rst_n rose", c_t_rel - t_rstn_rise));
     normal_conv(640, 25.0, 0, "after rst_n 2");
-    normal_conv(640, 25.0, 1, "after rst_n 3");
+    normal_conv(640, 25.0, 0, "after rst_n 3");
+    normal_conv(640, 25.0, 1, "after rst_n 4");
 
     // ---- (f) underflow clamp
     case_name = "(f) clamp";
@@ -509,7 +515,11 @@ module gusmir_ctrl_tb;
     sq = '{DARK, DARK, 400, 604, 630, 638, 640, 640};
     step_case("dark to 50 nA, stored charge dumped, then low", 2);
     sq = '{DARK, DARK, 200, 180, 173, 165, 161, 160, 160};
-    step_case("dark to 200 nA, 173 (+8%) after the two of R11", 2);
+    step_case("dark to 200 nA, 173 (+8%) after the three of R11", 2);
+    // the channel on transistors, dark to 50 nA at tt (step bench case 1): the CMI's wake-up leaves the
+    // second and third codes 2.7% high; under two unflagged conversions 677 was flagged (R19)
+    sq = '{DARK, DARK, 1692, 679, 677, 659, 659, 659};
+    step_case("dark to 50 nA, CMI wake-up: 679, 677 (+2.7%) before 659", 2);
     sq = '{160, 160, 160, 900, 15300, 15990, 16000, 16000};
     step_case("200 nA to 2 nA, cut conversion 900", 3);
     sq = '{160, 160, 160, 11200, 15500, 15990, 16000, 16000};

@@ -62,7 +62,7 @@ follow the clock edge by about 30 ps (d_cosim, gate, dac_bridge), and VALID, OVF
 
 The whole channel on transistors with its controller. The photocurrent is 50 nA from the operating
 point. A latch on VALID (SEL) steps it to 200 nA at the first valid code. The controller flags no code
-for two conversions after rst_n, nor one that differs from the code before it by more than
+for three conversions after rst_n, nor one that differs from the code before it by more than
 (code >> 7) + 1 counts. code_50n is the first valid code. code_200n is the fourth valid code after
 the step, once the CMI loop has settled from it. code_200n_first, the first valid code after the step, is
 the light-step case of design review R15 (see doc/failures.md, "The channel's code ratio read 3.64").
@@ -70,8 +70,8 @@ the light-step case of design review R15 (see doc/failures.md, "The channel's co
 ## run_channel
 
 One code of the whole channel at the photocurrent iin, given on the command line
-(`make channel IIN=...`). The controller flags no code for two conversions after rst_n; from the
-operating point the third conversion agrees with the second and gives the first valid code. A
+(`make channel IIN=...`). The controller flags no code for three conversions after rst_n; from the
+operating point the fourth conversion agrees with the third and gives the first valid code. A
 conversion that reaches count 32767 ends in an overflow (code 32767, ovf 1, never flagged): in the
 dark, or below about 1 nA, the first conversion overflows 32768 clocks after the first release of
 the reset, at 1639 us. HALT, the OR of VALID and OVF delayed by 40 ns (XSPICE gates), ends the

@@ -96,18 +96,18 @@ vin_step_mv, the detector's largest excursion on a 2 to 200 nA step: 431, 413, 4
 
 ![Code and error against current](img/code.png)
 
-Lines: the model at each corner (gusmir/params, `make model-params` on commit fab74e2). Points: the
+Lines: the model at each corner (gusmir/params, `make model-params` on commit 9fcf5bc). Points: the
 channel on transistors with its controller at 50 nA, 200 nA, 1 uA and 2 uA (`make curves`,
-2026-12-22; extracted core, schematic integrator). The corners differ mainly by the MIM capacitance on
-VINT, 2.06, 2.32 and 1.81 pF at tt, ss and ff (model bench c_vint_pf): a gain that the specification's
-error row fits, with a fixed latency of 1.4 to 1.9 counts. After that fit the model's error stays
-within -0.2% and +0.44% of reading from 2 to 200 nA; the rise at 2 nA is the shunt current
+2026-12-23; extracted core, schematic integrator). The corners differ mainly by the MIM capacitance on
+VINT, 2.06, 2.32 and 1.82 pF at tt, ss and ff (model bench c_vint_pf): a gain that the specification's
+error row fits, with a fixed latency of 1.5 to 2.2 counts. After that fit the model's error stays
+within -0.23% and +0.54% of reading from 2 to 200 nA (doc/linearity.csv); the rise at 2 nA is the shunt current
 V_det / 1 GOhm (design review R10), the scatter at 200 nA the one-count quantisation.
 
 ![Detector bias and mirror gain](img/detbias.png)
 
 gusmir_cmi with its bias bank, extracted, nominal devices, DC with IOUT at 0.4 V and gmin = 1e-15 S
-(`make curves`, curves_dc, 2026-12-22). The detector bias runs from +8.0 mV at 2 nA to -3.4 mV at
+(`make curves`, curves_dc, 2026-12-23). The detector bias runs from +8.0 mV at 2 nA to -3.4 mV at
 200 nA (tt): it falls as the pedestal's share of P2's current falls (gamma = I / (I + I_x)).
 I_OUT / I_IN stays within +0.10% and -0.04% of its 50 nA value from 2 to 200 nA at every corner, and
 within 0.1% up to 2 uA. The mismatch rows (det_bias, gain_dev) are in the results table.
@@ -115,19 +115,19 @@ within 0.1% up to 2 uA. The mismatch rows (det_bias, gain_dev) are in the result
 ![CMI step response](img/cmistep.png)
 
 gusmir_cmi with its bias bank, extracted: I_OUT into 0.4 V after the light steps of the cmistep row,
-+10% at 240 us and back at 480 us, at 20 nA (`make curves`, curves_step, 2026-12-22). The 9.5 pF MIM
-damping capacitor on X1 keeps the overshoot at 6.1 to 8.2% of the step (row cmi_stability, Results); the output
++10% at 240 us and back at 480 us, at 20 nA (`make curves`, curves_step, 2026-12-23). The 12.7 pF MIM
+damping capacitor across P1 keeps the overshoot within the cmi_stability row (Results); the output
 settles in about 150 us at 20 nA, and the time scales as 1/I.
 
 ![Model error against current](img/linearity.png)
 
 The model at 201 log-spaced currents a corner (`make linearity`, doc/linearity.csv, whose header
-names the command, the date and the parameters' run): worst error 0.43, 0.39 and 0.44% of reading at
+names the command, the date and the parameters' run): worst error 0.43, 0.40 and 0.54% of reading at
 tt, ss and ff, after the gain and latency fit at that corner. Model, not transistors.
 
 Layout of the drawn core (gusmir_integ is not drawn yet):
 
-| gusmir_cmi, 9540 um2 | gusmir_bias, 581 um2 | gusmir_cmp, 619 um2 |
+| gusmir_cmi, 8884 um2 | gusmir_bias, 888 um2 | gusmir_cmp, 1002 um2 |
 |---|---|---|
 | ![](img/gusmir_cmi_layout.png) | ![](img/gusmir_bias_layout.png) | ![](img/gusmir_cmp_layout.png) |
 
@@ -136,22 +136,23 @@ Layout of the drawn core (gusmir_integ is not drawn yet):
 **Dark (below about 1 nA).** A conversion with no light overflows: the counter saturates at 32767 counts,
 1.639 ms after the integrator's release, and the controller loads code = 32767 with ovf = 1. valid
 stays low: every overflow restarts the two conversions that design review R11 leaves unflagged, so a
-reader sees darkness as ovf = 1 and no valid pulse. In the dark the integrator reaches only 69, 58 and
-98 mV of its 0.8 V threshold in one conversion at tt, ss and ff (`make curves`, curves_dark: the
-channel on transistors in the dark for 3.4 ms, 2026-12-22). At 2 nA, 15 bits leave room for a
+reader sees darkness as ovf = 1 and no valid pulse. In the dark the integrator reaches only 60, 51 and
+107 mV of its 0.8 V threshold in one conversion at tt, ss and ff (`make curves`, curves_dark: the
+channel on transistors in the dark for 3.4 ms, 2026-12-23). `make channel IIN=0` prints code 32767
+and ovf 1 at the first overflow. At 2 nA, 15 bits leave room for a
 capacitor 100% high (code 16,000 at 2 pF; 18,300 at ss).
 
 **Overload (design review R16).** Above 200 nA the code keeps following 1/I. Channel on transistors with
-its controller (`make curves`, run_channel, 2026-12-22), against the line code = g 32000 / I[nA] + b
+its controller (`make curves`, run_channel, 2026-12-23), against the line code = g 32000 / I[nA] + b
 through the same corner's codes at 50 and 200 nA:
 
 | Corner | 50 nA | 200 nA | 1 uA, code (line) | 2 uA, code (line) | I_OUT/I_IN at 2 uA against 200 nA | V_det at 2 uA |
 |---|---|---|---|---|---|---|
-| tt | 658 | 165 | 33 (33.5) | 17 (17.1) | -0.06% | -10.5 mV |
-| ss | 740 | 186 | 37 (38.3) | 19 (19.8) | -0.06% | -10.5 mV |
-| ff | 581 | 146 | 30 (30.0) | 15 (15.5) | -0.06% | -10.8 mV |
+| tt | 659 | 166 | 34 (34.5) | 17 (18.1) | -0.06% | -10.5 mV |
+| ss | 741 | 186 | 37 (38.0) | 19 (19.5) | -0.06% | -10.5 mV |
+| ff | 582 | 147 | 30 (31.0) | 15 (16.5) | -0.07% | -10.8 mV |
 
-Every overload code lies within 1.3 counts of the line; one count is 3% of reading at 1 uA and 6% at
+Every overload code lies within 1.5 counts of the line; one count is 3% of reading at 1 uA and 6% at
 2 uA, so the resolution, not the CMI, limits the reading there. The CMI cell stays in its loop at 2 uA at
 every corner (curves_dc); the failure that R16 found on the earlier cell at ss, 2 uA (gamma 0.42,
 -61 mV, I_OUT 19% low) is gone with P2 at 16/10 and the output pair at 800/1. The analog supply

@@ -204,3 +204,29 @@ the two A islands under the whole row then put 7.2 fF of wiring on INP (4.0 befo
 on metal3 instead (5.8 fF; the comparator's input capacitance 28.4 fF against 27.7). (Plain ngspice
 runs of benches/cmpdelay.sp and a trial AC deck on the extracted cells, not kept, and `signoff sim
 signoff/gusmir.toml model --corner tt`, 2026-12-23.)
+
+## The first valid code after dark read 2.7% high once CD sat across P1 (design review R19)
+
+The .ci/run of commit 884c1fa (clean clone, 2026-12-23) missed first_valid_err at tt, dark to 50 nA
+(2.73%: 677 flagged, 659 settled) and at ss, dark to 200 nA (2.15%: 190 against 186). Codes of every
+conversion (a trial deck of the step bench, build/try, not kept): 1692, 679, 677, 659, 659 at tt and
+553, 188, 190, 186, 186 at ss. The wake-up from dark overshoots (125 nA at 50 nA, tt) and then
+undershoots by 7% while IN recovers from 21 mV below DETCOM; with CD across P1, IN carries 12.7 pF
+more than the detector's 5 pF, so that recovery draws about 0.3 pC from the output over the second and
+third conversions, and the two agree within the valid rule's tolerance. The wake-up lasts the same
+number of conversions at every current, since both scale as 1/I. Two attempts on the extracted cell
+(trial netlists with some of CD's units moved back to VSSA, signoff sim step, 2026-12-23): two units
+to VSSA met the row (0.15% at tt, case 1) but put 2.06 V across P1 at ff; four units, 2.19 V. Fix: the
+controller leaves three conversions unflagged after rst_n or an overflow, not two (R11); the RTL bench
+gained the transistor run's sequence as a step case, which fails with two. Step bench after the fix
+(signoff sim, 2026-12-23): 0% at tt case 1 and ss case 2; the first valid code comes one conversion
+later (217 us after the step at 50 nA, tt).
+
+## The supply-step row read a disturbance as a code change
+
+The first supplystep bench summed the third and fourth codes. In the .ci/run of commit 884c1fa it gave
+8 counts at ff with DETCOM following VDDA, against the row's 4. A step of IN couples X1 through CD, and
+the loop takes about two conversions to return, so single codes move by up to 13 counts (2%) and the
+charge comes back in the fifth and sixth conversions. Fix: the bench sums the third to sixth codes
+(1 count at tt, 2 at ff; signoff sim, 2026-12-23) and prints the largest single-code change
+(dcode_detcom_peak) beside it.
