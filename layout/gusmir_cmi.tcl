@@ -120,12 +120,9 @@ proc dums {row yd yc} {
 # dummy gates of an island that ends on a signal net: a poly contact at yc, li across to both
 # strips, each strip's li stretched to yc; gate, source and drain on one net
 proc dumt {row yd yc} {
-  set e [expr {$yc > $yd ? $yc + 0.165 : $yc - 0.165}]
+  dums $row $yd $yc
   foreach d $::D($row) {
     lassign $d g l
-    R poly $g $yd [expr {$g+$l}] $e
-    pad pc [expr {$g + $l/2.0}] $yc 0.085
-    R li [expr {$g-0.255}] [expr {$yc-0.165}] [expr {$g+$l+0.255}] [expr {$yc+0.165}]
     liv [expr {$g-0.17}] $yd $yc; liv [expr {$g+$l+0.17}] $yd $yc
   }
 }
