@@ -1,12 +1,13 @@
 GUSMIR design review table
 ==========================
 
-Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17)
-and of the second review of the plan (case P1), with its severity, the fix, and the test or run that
-covers it now. "Not covered" is said plainly where nothing does yet. Figures name their run: unless
-stated, they come from the ``.ci/run`` of commit 08df2b2 on a clean clone (2026-12-22), where the CMI
-cell, the bias bank and the comparator are extracted from their layouts and the integrator is a
-schematic.
+Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17,
+third round R18 to R27, fourth round R28 to R36) and of the second review of the plan (case P1), with
+its severity, the fix, and the test or run that covers it now. "Not covered" is said plainly where
+nothing does yet. Figures name their run: rows R1 to R17 cite the ``.ci/run`` of commit 08df2b2 on a
+clean clone (2026-12-22) unless they say otherwise; rows R18 to R27 and R12 cite the ``.ci/run`` of
+commit e4ec931 (2026-12-23). In both the CMI cell, the bias bank and the comparator are extracted from
+their layouts and the integrator is a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +89,10 @@ schematic.
    * - R12
      - The CMI loop is underdamped
      - high
-     - A 9.5 pF MIM capacitor (6 x 28 x 28 um) from X1 to VSSA, drawn over the devices; the larger
-       mirror gates of R13 add about 10 pF.
-     - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 7.08, 6.11, 8.23%. Planted fault
-       tests/faults/cmi_no_damping_cap.patch (CD left out): 28.1 to 29.8%, caught (``.ci/run`` of 08df2b2).
+     - A 12.7 pF MIM capacitor (8 x 28 x 28 um) across P1, from X1 to IN, drawn over the devices (it
+       stood from X1 to VSSA, 9.5 pF, until R19); the larger mirror gates of R13 add about 10 pF.
+     - cmistep ``overshoot_pct`` (row cmi_stability, at most 25%): 11.4, 10.5, 12.3% (tt, ss, ff). Planted
+       fault tests/faults/cmi_no_damping_cap.patch (CD and its plates left out): 29.3 to 30.9%, caught.
    * - R13
      - Mismatch makes the mirror gain follow the current
      - high
@@ -99,24 +100,28 @@ schematic.
        the old area; gain_dev runs over 50 samples at every corner.
      - detbias ``gain_dev_pct``, project row gain_dev with samples = 50: 0.31, 0.37, 0.15% at tt, ss, ff
        (extracted; signoff sim, 2026-12-22), once the bench ran at gmin = 1e-15 S: the default gmin had
-       added 0.55% at 2 nA (doc/failures.md, fifth attempt).
+       added 0.55% at 2 nA (doc/failures.md, fifth attempt). On the leaves drawn for stress (R18), with
+       the row at its three corners (R22): 0.39, 0.52, 0.37% (``.ci/run`` of e4ec931): missed at ss in
+       one sample of 150, open on signoff/pending (gusmir:spec:gain_dev); 0.35, 0.43, 0.37% on the
+       schematics with their drawn stress (gain_dev_lde).
    * - R14
      - The detector-bias shape eats the mismatch margin
      - medium
      - P1 14/10 and P2 16/10, four fingers each, common-centroid: the pair stays nearer weak inversion
        and its mismatch halves.
      - detbias worst 9.93, 9.42, 10.72 mV at tt, ss, ff (gmin 1e-15; was 12.87 mV, ff) against the aim
-       of 10 mV; rin ``gamma_200n`` up to 0.976 (schematic, 50 samples) against the aim of 0.97. Open on
+       of 10 mV; 9.68, 9.12, 10.50 mV on the leaves drawn for stress (``.ci/run`` of e4ec931); rin ``gamma_200n`` up to 0.976 (schematic, 50 samples) against the aim of 0.97. Open on
        signoff/pending (review_R14).
    * - R15
      - Light steps disturb the detector and the next codes
      - medium
      - The controller flags a code valid only if it agrees with the code before it within
        (code >> 7) + 1 counts; cmistep and the step bench print the excursion.
-     - step bench, project row first_valid_err (at most 1.5%, every corner, three steps): dark to 50 nA
-       0, 0, 0%; dark to 200 nA 0.61, 0, 0%; 200 to 2 nA 0.012, 0.13, 0% (tt, ss, ff).
-       ctrl bench cases (g), (h). The detector still swings: V(IN) - V(DETCOM) up to 444 mV (dark to
-       50 nA) and 686 mV (dark to 200 nA) at tt (step ``vin_max_mv``); stated in the datasheet.
+     - step bench, project row first_valid_err (at most 1.5%, every corner, five steps since R19):
+       worst 0.006, 0.011, 0.68% (tt, ss, ff; ``.ci/run`` of e4ec931). ctrl bench cases (g), (h). The
+       detector still swings: V(IN) - V(DETCOM) up to 192 mV (dark to 50 nA) and 276 mV (dark to
+       200 nA) at tt (step ``vin_max_mv``; 444 and 686 mV before R19); cmistep ``vin_step_mv`` 180 mV at
+       tt (431 before). Stated in the datasheet. Open: pending review_R19.
    * - R16
      - Overload at low supply
      - low
@@ -136,3 +141,115 @@ schematic.
      - detbias through scripts/run_deck.sh on the landed cell (commit a162cd8) at tt, 27 C, 1.62, 1.8 and
        1.98 V: V_det 8.07, 8.23, 8.39 mV
        at 2 nA and 6.32, 6.23, 6.15 mV at 200 nA, so the supply moves it 0.3 mV (2026-12-22).
+   * - R18
+     - Layout stress unbalances the matched devices, and no signed-off run can see it
+     - high
+     - Every matched set of the three drawn leaves drawn with the same surroundings on every finger: a
+       dummy gate at both ends of every island on the island's own diffusion, P1's inside its own IN
+       well; P1 and P2 each 3.0 um from channel to well edge. Every MOS of the schematics carries its
+       drawn sa, sb and sd.
+     - signoff/lde.toml, the schematics with their drawn stress, 50 samples at tt, ss, ff: rows
+       det_bias_lde 10.06, 9.53, 10.84 mV (tt, ss, ff), gain_dev_lde 0.35, 0.43, 0.37%, cmp_offset_lde 6.35, 6.65, 6.35 mV. The extraction writes
+       no sa or sb: pending row lde_extraction ('tool:').
+   * - R19
+     - Light returning after dark holds the detector forward-biased for tens of microseconds
+     - high
+     - The damping capacitor CD moved across P1 (X1 to IN) and grew to 12.7 pF: the rise of IN carries
+       X1 with it, so the loop wakes at once (doc/failures.md gives the five attempts).
+     - Project rows p1_v_step (step bench, five cases) and p1_v_cmistep, at most 1.98 V: 1.66, 1.40, 1.97 V (step) and 1.56, 1.32, 1.83 V (cmistep) at tt, ss, ff. Step
+       cases 4 and 5 with the detector's junction (1 nA, ideality 1.5) and the pad's ESD diodes; row
+       first_valid_err over all five cases: worst 0.006, 0.011, 0.68%. ``vin_max_mv`` up to 276, 246, 338 mV with an ideal source and 189, 171, 218 mV with the junction (dark to 200 nA) against the aim of 150 mV:
+       open (pending review_R19).
+   * - R20
+     - make channel prints a failed run as a result
+     - medium
+     - ``make channel`` checks its inputs before any build (gusmir/channel.py), warns outside the
+       specification's ranges, refuses a supply above 2.0 V, simulates the extracted core and names
+       each leaf's netlist, ends at the first valid code or overflow, and exits non-zero with the cause.
+     - tests/test_channel_cmd.py (IIN=abc, IIN=-5n, CORNER=xx, VDD=5 and the warnings; pytest in CI).
+       ``make channel IIN=0``: code = 32767, ovf = 1 after 1639 us, in 62 s (2026-12-23).
+   * - R21
+     - The model's parameter extraction is untested
+     - medium
+     - Each extraction deck and function is run on small synthetic circuits with known answers.
+     - tests/test_fit.py (both signs; a doubled or sign-swapped answer fails). Project row
+       model_agree_200n (at most 2%): 0, 0, 0%.
+   * - R22
+     - The gain_dev mismatch row is judged at tt only
+     - medium
+     - gain_dev, and the rows on the CMI and the comparator alone, name their three corners.
+     - Row gain_dev: 0.39, 0.52, 0.37%: missed at ss in one sample of 150 (pending gusmir:spec:gain_dev) (50 samples a corner).
+   * - R23
+     - The channel benches run at ngspice's default gmin
+     - low
+     - The channel fixture sets gmin = 1e-15 S.
+     - Every channel bench (channel, supply, step, supplystep, model's channel runs).
+   * - R24
+     - The reset switches are driven by ideal edges
+     - low
+     - RST and RSTB reach the switches through the kit's sky130_fd_sc_hd__buf_2 cells in every channel
+       bench.
+     - integ_inject sweeps the buffers' input skew from -200 to +200 ps: worst 0.064, 0.051, 0.080 mV at tt, ss, ff (budget 2 mV); the buffers alone bring RSTB's rise 56, 90 and 37 ps ahead of RST's fall (scripts/run_deck.sh, 2026-12-23).
+   * - R25
+     - Nothing states how DETCOM must follow VDDA
+     - low
+     - The datasheet states it (Operating conditions).
+     - supplystep, 10 mV at 50 nA: VDDA alone moves the code by 19, 19, 17 counts, VDDA with DETCOM by
+       1, 1, 2 (row supply_step_detcom, at most 4 counts); at 2 nA, tt: @SS2N@.
+   * - R26
+     - Two configurations in signoff/ are not signed off
+     - low
+     - runs/crossings.toml and runs/curves.toml; signoff/ holds what CI signs off.
+     - make test runs every configuration in signoff/.
+   * - R27
+     - The model's sweep refits on whatever range it is asked for
+     - low
+     - The sweep prints errors against the corner's own fit over 2 to 200 nA and says so.
+     - tests/test_model.py (a narrow range prints the errors of the full fit: +0.117, +0.108, +0.093% at
+       3.6 to 3.8 nA, tt).
+   * - R28
+     - The eight-cycle reset cannot empty 20 pF
+     - high
+     - Not built: the bright range (second capacitor) is the next issue.
+     - Not covered yet (pending second_cap).
+   * - R29
+     - The range ratio is 9.72 to 9.77, not 10
+     - medium
+     - Not built (bright range).
+     - Not covered yet (pending second_cap).
+   * - R30
+     - No range switch of the plan meets both its load budget and the ramp
+     - medium
+     - Not built (bright range).
+     - Not covered yet (pending second_cap).
+   * - R31
+     - The switch-up threshold lay inside the specified range at ff
+     - medium
+     - Not built (bright range).
+     - Not covered yet (pending second_cap).
+   * - R32
+     - The planned column put the integrator between IOUT and INP, so VINT ran long
+     - high
+     - Not built: the hard macro is a later issue.
+     - Not covered yet (pending hard_macro).
+   * - R33
+     - A LEF from Magic leaves met5 open over VINT and X1
+     - medium
+     - Not built (hard macro). The CMI's CD now puts IN on met4 over the cell, so met5 over the CMI
+       couples to IN as well.
+     - Not covered yet (pending hard_macro).
+   * - R34
+     - The behavioural model as planned could not meet a known fault
+     - medium
+     - Not built (the model of the bright range and the macro).
+     - Not covered yet (pending second_cap).
+   * - R35
+     - A 2 nA run of the macro does not fit in CI
+     - medium
+     - Not built (hard macro).
+     - Not covered yet (pending hard_macro).
+   * - R36
+     - A one-point calibration needs a stated current
+     - low
+     - Not stated yet: the datasheet will name the calibration current with the bright range.
+     - Not covered yet (pending second_cap).

@@ -47,50 +47,77 @@ The leaf cells' own ports are in the README and doc/cells.md.
 | Temperature | 0 to 70 C |
 | Photocurrent, specified range | 2 nA to 200 nA |
 | Detector | 5 pF, 1 GOhm shunt (bench model), cathode at the VDDA level |
+| DETCOM | follows VDDA: within 0.3 mV of VDDA's changes during a conversion, within 1 mV DC |
 | IREF | 200 nA |
 | VTH | 0.8 V |
 | Clock | 20 MHz |
+
+**How DETCOM must follow VDDA (design review R25).** The CMI holds IN at the VDDA level, so the
+detector's bias is V(DETCOM) - V(VDDA) plus the cell's own few mV. A change of that difference during a
+conversion moves C_det times the change through the integrator: 5 fC per mV, 0.3% of a conversion's
+1.6 pC, at every current. A 10 mV step of VDDA with DETCOM held moves the code at 50 nA by 19, 19 and
+17 counts (3%) at tt, ss and ff; with DETCOM stepping with VDDA the net change over four conversions is
+1, 1 and 2 counts, though single codes move by up to 13 counts while the loop settles (supplystep, the
+.ci/run of commit e4ec931; row supply_step_detcom). So DETCOM should be VDDA itself, or a source that
+follows VDDA's changes within 0.3 mV (0.1% of a code). A DC difference adds its own shunt current:
+1 pA per mV through the bench's 1 GOhm, and V / R_0 through a real detector's junction, whose
+zero-bias resistance R_0 = n U_T / I_s is 39 MOhm for a dark current of 1 nA (26 pA per mV, 1.3% of
+2 nA): hold DETCOM within 1 mV of VDDA, or calibrate at the lowest current.
+The same junction conducts the cell's own V_det: a detector with R_0 of 39 MOhm adds V_det / R_0, about
+0.2 nA at 2 nA (+10%), which falls to 0 near 10 nA where V_det crosses zero (Curves, detector bias).
+The channel is characterised with the specification's 5 pF and 1 GOhm; a detector of lower R_0 needs a
+two-point calibration at the low end.
 
 Corners of sign-off: tt 1.8 V 27 C; ss 1.62 V 0 C with resistors and capacitors high; ff 1.98 V 70 C
 with resistors and capacitors low. Mismatch rows run 50 fixed-seed samples at each corner.
 
 ## Results
 
-Each figure comes from the `.ci/run` of commit 08df2b2 on a clean clone with an empty HOME,
-2026-12-22 (`signoff run signoff/gusmir.toml`, SIGNOFF PASS; it leaves the table in
-build/signoff/gusmir/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
-samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are extracted from
-their Magic layouts; gusmir_integ is a schematic, so a bench that holds it is marked "extracted core,
-schematic integrator"; the model's rows come from the model fitted, in the same bench, from block runs
-of those netlists.
+Each figure comes from the `.ci/run` of commit e4ec931 on a clean clone with an empty HOME,
+2026-12-23 (exit 0 in 21 min 35 s; `signoff run signoff/gusmir.toml`, SIGNOFF OPEN: every row met
+but gain_dev, which stands on signoff/pending; `signoff run signoff/lde.toml`, SIGNOFF PASS; each
+leaves its table in build/signoff/NAME/spec/table.md), unless the row says otherwise. Mismatch rows:
+50 fixed-seed samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are
+extracted from their Magic layouts; gusmir_integ is a schematic, so a bench that holds it is marked
+"extracted core, schematic integrator"; the model's rows come from the model fitted, in the same
+bench, from block runs of those netlists; "schematic, drawn stress" rows come from signoff/lde.toml,
+whose schematics carry each device's drawn sa, sb and sd (the extraction writes none).
 
 | Row | Conditions | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 658 | | | extracted core, schematic integrator |
-| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.988 | 3.978 | 3.979 | extracted core, schematic integrator |
-| det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.93 | 9.42 | 10.72 | extracted |
-| r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.295 | 0.264 | 0.330 | extracted |
-| gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.959 | 0.952 to 0.962 | 0.945 to 0.954 | extracted |
-| cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 9.15 | 9.55 | 9.15 | extracted |
+| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 659 | | | extracted core, schematic integrator |
+| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.970 | 3.984 | 3.959 | extracted core, schematic integrator |
+| det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.68 | 9.12 | 10.50 | extracted |
+| r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.292 | 0.264 | 0.324 | extracted |
+| gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.957 | 0.952 to 0.960 | 0.946 to 0.954 | extracted |
+| cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 6.35 | 6.85 | 6.25 | extracted |
 | i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted core, schematic integrator |
-| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.43 | 0.39 | 0.43 | model |
-| model_agree | model against channel, 50 nA | at most 2% | 0.15 | 0.14 | 0 | model; channel: extracted core, schematic integrator |
+| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.43 | 0.40 | 0.53 | model |
+| model_agree | model against channel, 50 nA | at most 2% | 0.15 | 0.13 | 0.17 | model; channel: extracted core, schematic integrator |
 | reset_leak (stretch) | RST low, VINT 0.8 V, 70 C | at most 20 pA | 0.72 | 0.54 | 1.02 | schematic integrator |
-| noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.075 | 0.075 | 0.075 | extracted |
-| cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 7.08 | 6.11 | 8.23 | extracted |
+| noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.078 | 0.077 | 0.077 | extracted |
+| cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 11.4 | 10.5 | 12.3 | extracted |
 | ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
-| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.47 | | | routed controller, OpenSTA |
-| ctrl_hold | as ctrl_setup | at least 0 ns | 0.210 | | | routed controller, OpenSTA |
+| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 36.58 | | | routed controller, OpenSTA |
+| ctrl_hold | as ctrl_setup | at least 0 ns | 0.192 | | | routed controller, OpenSTA |
 | ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
-| gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.31 | 0.37 * | 0.15 * | extracted |
+| gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.39 | 0.52 (missed) | 0.37 | extracted |
 | vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
-| first_valid_err (project) | dark to 50 nA and to 200 nA, 200 nA to 2 nA, worst of three | at most 1.5% | 0.61 | 0.13 | 0 | extracted core, schematic integrator |
+| first_valid_err (project) | five light steps (step bench), worst | at most 1.5% | 0.006 | 0.011 | 0.68 | extracted core, schematic integrator |
+| p1_v_step (project) | P1's largest V_SD or V_SG, five light steps | at most 1.98 V | 1.660 | 1.403 | 1.968 | extracted core, schematic integrator |
+| p1_v_cmistep (project) | as p1_v_step, cmistep's steps | at most 1.98 V | 1.564 | 1.322 | 1.834 | extracted |
+| model_agree_200n (project) | model against channel, 200 nA | at most 2% | 0 | 0 | 0 | model; channel: extracted core, schematic integrator |
+| supply_step_detcom (project) | 10 mV on VDDA and DETCOM at 50 nA, four codes | at most 4 counts | 1 | 1 | 2 | extracted core, schematic integrator |
+| det_bias_lde (project) | as det_bias, drawn stress | at most 15 mV | 10.06 | 9.53 | 10.84 | schematic, drawn stress |
+| gain_dev_lde (project) | as gain_dev, drawn stress | at most 0.5% | 0.35 | 0.43 | 0.37 | schematic, drawn stress |
+| cmp_offset_lde (project) | as cmp_offset, drawn stress | at most 15 mV | 6.35 | 6.65 | 6.35 | schematic, drawn stress |
 
-\* gain_dev runs over 50 samples at tt in sign-off; ss and ff are from `signoff sim signoff/gusmir.toml
-detbias --samples 50` on the same netlists (2026-12-22, doc/failures.md).
-Figures of the model bench in the same run: the model's code at 50 nA 659, 741, 581 against the channel's
-658, 740, 581; C on VINT 2.06, 2.32, 1.81 pF; comparator delay at 200 nA 102, 86, 112 ns. cmistep's
-vin_step_mv, the detector's largest excursion on a 2 to 200 nA step: 431, 413, 450 mV.
+Figures of the model bench in the same run: the model's code at 50 nA 660, 742, 583 against the channel's
+659, 741, 582, at 200 nA 166, 186, 147 against 166, 186, 147; C on VINT 2.06, 2.32, 1.82 pF; comparator
+delay at 200 nA 102, 90, 113 ns. cmistep's vin_step_mv, the detector's largest excursion on a 2 to
+200 nA step: 180, 164, 204 mV (431, 413, 450 mV with the damping capacitor to VSSA). The step bench's
+cases, time to the first valid code and the detector's forward bias are under Behaviour outside the
+range.
 
 ## Curves
 
@@ -135,7 +162,7 @@ Layout of the drawn core (gusmir_integ is not drawn yet):
 
 **Dark (below about 1 nA).** A conversion with no light overflows: the counter saturates at 32767 counts,
 1.639 ms after the integrator's release, and the controller loads code = 32767 with ovf = 1. valid
-stays low: every overflow restarts the two conversions that design review R11 leaves unflagged, so a
+stays low: every overflow restarts the three conversions that design review R11 leaves unflagged, so a
 reader sees darkness as ovf = 1 and no valid pulse. In the dark the integrator reaches only 60, 51 and
 107 mV of its 0.8 V threshold in one conversion at tt, ss and ff (`make curves`, curves_dark: the
 channel on transistors in the dark for 3.4 ms, 2026-12-23). `make channel IIN=0` prints code 32767
@@ -159,32 +186,42 @@ every corner (curves_dc); the failure that R16 found on the earlier cell at ss, 
 current follows the light: 4.6 uA at 1 uA and 7.6 uA at 2 uA (tt), against the 4 uA row, which holds at
 200 nA.
 
-**After light steps (design review R11, R15).** The controller flags a code valid only if it agrees with
-the code before it within (code >> 7) + 1 counts, and never the first two conversions after rst_n or an
-overflow. The step bench (channel on transistors with its controller) gives:
+**After light steps (design review R11, R15, R19).** The controller flags a code valid only if it
+agrees with the code before it within (code >> 7) + 1 counts, and never the first three conversions
+after rst_n or an overflow: the CMI loop takes about three conversions to wake from dark at any current,
+since its wake-up and the conversion both scale as 1/I. The step bench (channel on transistors with its
+controller; cases 4 and 5 with the detector's own junction, 1 nA and ideality 1.5, and the pad's ESD
+diodes) gives:
 
-| Step | Corner | First valid code after the step | Settled code | Error | Time from the step | Largest V(IN) - V(DETCOM) |
-|---|---|---|---|---|---|---|
-| dark to 50 nA | tt / ss / ff | 658 / 740 / 581 | 658 / 740 / 581 | 0 / 0 / 0% | 230 / 244 / 251 us | 444 / 438 / 447 mV |
-| dark to 200 nA | tt / ss / ff | 166 / 186 / 146 | 165 / 186 / 146 | 0.61 / 0 / 0% | 75 / 79 / 72 us | 686 / 665 / 709 mV |
-| 200 nA to 2 nA | tt / ss / ff | 16257 / 18345 / 14319 | 16255 / 18322 / 14319 | 0.012 / 0.13 / 0% | 3.04 / 2.05 / 2.92 ms | 3 / 3 / 4 mV |
+| Step | Corner | First valid code after the step | Settled code | Error | Time from the step | Largest V(IN) - V(DETCOM) | P1's largest voltage |
+|---|---|---|---|---|---|---|---|
+| dark to 50 nA | tt / ss / ff | 659 / 741 / 581 | 659 / 741 / 582 | 0 / 0 / 0.17% | 217 / 234 / 234 us | 192 / 172 / 236 mV | 1.63 / 1.38 / 1.93 V |
+| dark to 200 nA | tt / ss / ff | 166 / 186 / 147 | 166 / 186 / 147 | 0 / 0 / 0% | 59 / 63 / 65 us | 276 / 246 / 338 mV | 1.66 / 1.40 / 1.97 V |
+| 200 nA to 2 nA | tt / ss / ff | 16326 / 18384 / 14376 | 16327 / 18386 / 14377 | 0.006 / 0.011 / 0.007% | 4.66 / 4.71 / 4.42 ms | 3 / 3 / 4 mV | 1.52 / 1.28 / 1.78 V |
+| dark to 50 nA, detector junction | tt / ss / ff | 660 / 742 / 582 | 660 / 742 / 582 | 0 / 0 / 0% | 215 / 195 / 203 us | 126 / 114 / 145 mV | 1.59 / 1.34 / 1.86 V |
+| dark to 200 nA, detector junction | tt / ss / ff | 166 / 186 / 146 | 166 / 186 / 147 | 0 / 0 / 0.68% | 62 / 55 / 60 us | 189 / 171 / 218 mV | 1.61 / 1.36 / 1.89 V |
 
-Source: the .ci/run of commit 08df2b2 (row first_valid_err, at most 1.5%), extracted core and schematic
-integrator, with the controller's RTL. After 200 nA to 2 nA the loop settles over about three 2 nA
-conversions (the mirror gates and the damping capacitor charge at the photocurrent), so the first
-valid code comes 2 to 3 ms after the step.
+Source: the .ci/run of commit e4ec931 (rows first_valid_err, at most 1.5%, and p1_v_step, at most
+1.98 V: P1's largest source-to-drain or source-to-gate voltage), extracted core and schematic
+integrator, with the controller's RTL. The first valid code after dark is the fifth conversion after
+the light returns, against the review's aim of four. After 200 nA to 2 nA the loop settles over about
+five 2 nA conversions, so the first valid code comes 4.4 to 4.7 ms after the step.
 
-While the loop catches up after dark, the detector is forward biased: V(IN) - V(DETCOM) reaches
-about 440 mV after dark to 50 nA and 665 to 710 mV after dark to 200 nA (step bench vin_max_mv). The
-5 pF of the detector then carries the photocurrent for tens of microseconds; the codes of those
-conversions are not flagged. A detector that conducts at those levels returns part of that charge
-through itself instead of the mirror, which the bench's photodiode model (a current source, 5 pF and
-1 GOhm) does not show.
+The damping capacitor sits across P1 (design review R19): when light returns after dark, the rise of
+IN carries X1 with it, and IN rises less than half as far as with the capacitor to VSSA (192 against
+444 mV at 50 nA, tt; 338 against 709 mV at 200 nA, ff); the loop still takes about two conversions
+to wake, with IN forward biased meanwhile. With an ideal current source, V(IN) - V(DETCOM) still reaches 170 to 340 mV (the
+review's aim is 150 mV), and P1 then sees up to 1.968 V at ff, 12 mV inside the 1.98 V top of the
+supply range. A real detector's junction takes the excess: with it IN rises 114 to 218 mV and P1 sees
+at most 1.89 V. The pad's ESD diodes (the kit's pad diode, 90 um2) do not conduct at these levels.
 
 ## What is not met
 
-signoff/pending, which CI prints, holds what is open: the detector-bias aim of design review R14
-(10.7 mV at ff against an aim of 10 mV; the row's 15 mV is met), the parasitic capacitance on VINT
-(47 to 49 fF against the architecture's budget of 30 fF; the model includes it and code_50n is met),
-and the switchable second integration capacitor, which the specification says would follow and which
-is not built. gusmir_integ is a schematic: it is not drawn.
+signoff/pending, which CI prints, holds what is open: the mirror-gain row gain_dev at ss (0.52% in
+one sample of 150 against 0.5%), the aims of design review R14, R18 and R19 (detector bias at most
+10 mV; 10.5 mV extracted and 10.8 mV with the drawn stress, both at ff, against rows of 15 mV that are
+met; the detector's forward bias and the time to the first valid code after dark, above), the
+parasitic capacitance on VINT (52.8 fF at tt against the architecture's budget of 30 fF; the model
+includes it and code_50n is met), the 'tool:' row that says why signoff/lde.toml stands in for stress
+on the extracted netlists, and what is not built: the switchable second integration capacitor, which
+the specification says would follow, the integrator's layout, and the hard macro.

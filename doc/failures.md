@@ -92,6 +92,12 @@ the bottoms a higher V_GS, which costs the flatness that R13 asks for.
    for the same reason. With `.options gmin=1e-15` in detbias, gain_dev reads 0.31, 0.37 and 0.15% (tt,
    ss, ff, worst of 50, sample 47 each; det_bias 9.93, 9.42, 10.72 mV; signoff sim detbias --samples 50 on
    the extracted cell, 2026-12-22). The row is met; the 0.3% from the drawn lvt tops (above) remains in it.
+6. Missed again at ss once the row drew its samples at every corner (design review R22) on the leaves
+   drawn for stress (R18): 0.39, 0.52 and 0.37% at tt, ss and ff, one sample of 150 over the limit
+   (ss sample 21: the gain falls steadily from 1.0469 at 2 nA to 1.0372 at 200 nA, a large mismatch draw
+   turned current-dependent as above), in the .ci/run of commit e4ec931; the schematics with their drawn
+   stress read 0.35, 0.43 and 0.37% (gain_dev_lde). Open on signoff/pending; the level-shifted cascode
+   bias is still the untried fix.
 
 ## The planted circuit fault stopped failing cmistep
 
@@ -184,7 +190,8 @@ bias bank alone, dark then 200 nA at 5 us, and cmistep, through signoff sim on 2
 | as above, and 1.5 pF from GP to VDDA | - / 336 mV | 1.96 V | 14.1% | no gain |
 | CD across P1, 8 units (12.7 pF) | - / 314 mV | 1.94 V | 11.8% (ss 10.9, ff 13.0) | chosen |
 
-Fix: CD across P1, 8 units. Then the rise of IN carries X1 with it through CD, the loop wakes in 24 us
+On the extracted cell the same step gives 338 mV and 1.968 V at ff (.ci/run of commit e4ec931): the
+row holds with 12 mV of margin. Fix: CD across P1, 8 units. Then the rise of IN carries X1 with it through CD, the loop wakes in 24 us
 (tt, to 98% of 200 nA; 44 us before), and P1 stays under 1.98 V at every corner. DC figures
 (det_bias, gamma, r_in, gain_dev) do not change: CD carries no current in the steady state. With the
 detector's own junction (1 nA, ideality 1.5) the same step lifts IN 187 mV at tt and the output reaches
@@ -230,3 +237,13 @@ the loop takes about two conversions to return, so single codes move by up to 13
 charge comes back in the fifth and sixth conversions. Fix: the bench sums the third to sixth codes
 (1 count at tt, 2 at ff; signoff sim, 2026-12-23) and prints the largest single-code change
 (dcode_detcom_peak) beside it.
+
+## make channel printed failed runs as results (design review R20)
+
+The recipe piped the runner into grep without pipefail, so `make channel IIN=0`, `IIN=-5n`, `TEMP=200`
+and `IIN=0.5n` exited 0 with blank values; a dark run waited for a valid pulse that an overflow never
+gives, for 17 minutes; `VDD=5` printed a code. Fix: gusmir/channel.py checks the inputs before any
+build, warns outside the specification's ranges and refuses a supply above 2.0 V; the deck ends at the
+first valid code or overflow (dark: code 32767, ovf 1, in 62 s); a failed run or a missing figure exits
+non-zero with its cause on one line; the default netlists are the signed-off ones. tests/test_channel_cmd.py
+runs the bad inputs in CI.
