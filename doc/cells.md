@@ -100,15 +100,18 @@ C = 2.0 fF/um2 * (W + 0.15)(L + 0.15) a unit, with no perimeter term (the 0.15 u
 one): 4 * 2.0 fF * 15.81^2 = 2.000 pF at tt, 2.256 pF at ss (cap high), 1.758 pF at ff (cap low).
 
 M_RST: VINT at the end of a 400 ns reset that starts from VDDA with 250 nA flowing in is 1.30, 1.42
-and 1.29 mV at tt, ss and ff (integ_inject through scripts/run_deck.sh, 2026-12-22), an R_on near
+and 1.29 mV at tt, ss and ff (integ_inject through scripts/run_deck.sh, 2026-12-23, with RST and RSTB
+through the kit's sky130_fd_sc_hd__buf_2 cells), an R_on near
 5.7 kOhm at ss against the 40 kOhm budget. Its off leakage at ff, 70 C is 1.02 pA (leak, .ci/run of
 6ecc3bc). A longer M_RST would add channel capacitance on VINT and charge to cancel; so L = 1.
 W = 0.84 so that the half-size dummy is 0.42, the minimum.
 
 M_DUM has the same L and half the W of M_RST, so the same total overlap width. Turning on as M_RST
-turns off, it takes back the charge that M_RST leaves on VINT: the step at release is +0.084, +0.068
-and +0.104 mV at tt, ss and ff with 50 nA flowing (integ_inject, same runs; budget +-2 mV). The
-capacitance on VINT, C_INT with M_RST, M_DUM and C_WIRE, reads 2.010, 2.267 and 1.769 pF there.
+turns off, it takes back the charge that M_RST leaves on VINT: the step at release is +0.058, +0.045
+and +0.072 mV at tt, ss and ff with 50 nA flowing, and at most 0.064, 0.051 and 0.080 mV with the
+buffers' inputs skewed from -200 to +200 ps (integ_inject, same runs; budget +-2 mV; the buffers alone
+bring RSTB's rise 56, 90 and 37 ps ahead of RST's fall, design review R24). The capacitance on VINT,
+C_INT with M_RST, M_DUM and C_WIRE, reads 2.010, 2.267 and 1.769 pF there.
 
 C_WIRE, 5 fF, is the estimated wire load of VINT to the comparator and P3C, until the cell is drawn.
 
