@@ -195,7 +195,9 @@ their layouts and the integrator is a schematic.
      - low
      - The datasheet states it (Operating conditions).
      - supplystep, 10 mV at 50 nA: VDDA alone moves the code by 19, 19, 17 counts, VDDA with DETCOM by
-       1, 1, 2 (row supply_step_detcom, at most 4 counts); at 2 nA, tt: @SS2N@.
+       1, 1, 2 (row supply_step_detcom, at most 4 counts); at 2 nA, tt (outside CI, scripts/run_deck.sh on the
+       signed-off netlists of e4ec931, 2026-12-23): 687 and -80 counts over four codes of 16,326, 1.1% and
+       0.12%, single codes up to 329 counts (2%) while the loop settles.
    * - R26
      - Two configurations in signoff/ are not signed off
      - low

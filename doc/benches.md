@@ -227,8 +227,9 @@ The whole channel at 50 nA with a 10 mV step of its supply halfway through the t
 (design review R25): first VDDA (and IREF's source) alone, DETCOM held, then VDDA and DETCOM together.
 The charge that the step moves through the detector's capacitance lands in the third or the fourth
 conversion, so the bench prints code3 + code4 - 2 code2 as dcode_vdda and dcode_detcom. The project
-row supply_step_detcom bounds the second at 4 counts, quantisation of three codes included. The 2 nA
-run is outside CI: `signoff sim signoff/gusmir.toml supplystep --corner tt --at iin=2n`.
+row supply_step_detcom bounds the second at 4 counts. The 2 nA run is outside CI, and longer than
+signoff sim's 30 minutes a run (46 min of one core on 2026-12-23):
+`scripts/run_deck.sh --netlists signoff benches/supplystep.sp tt 1.8 27 -- ".param iin=2n"`.
 
 ## model (command)
 

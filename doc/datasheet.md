@@ -58,7 +58,9 @@ conversion moves C_det times the change through the integrator: 5 fC per mV, 0.3
 1.6 pC, at every current. A 10 mV step of VDDA with DETCOM held moves the code at 50 nA by 19, 19 and
 17 counts (3%) at tt, ss and ff; with DETCOM stepping with VDDA the net change over four conversions is
 1, 1 and 2 counts, though single codes move by up to 13 counts while the loop settles (supplystep, the
-.ci/run of commit e4ec931; row supply_step_detcom). So DETCOM should be VDDA itself, or a source that
+.ci/run of commit e4ec931; row supply_step_detcom). At 2 nA, tt, the same steps move four codes of
+16,326 by 687 counts with DETCOM held and by -80 counts with DETCOM following, single codes by up to
+329 counts (2%) (scripts/run_deck.sh on the same netlists, outside CI, 2026-12-23). So DETCOM should be VDDA itself, or a source that
 follows VDDA's changes within 0.3 mV (0.1% of a code). A DC difference adds its own shunt current:
 1 pA per mV through the bench's 1 GOhm, and V / R_0 through a real detector's junction, whose
 zero-bias resistance R_0 = n U_T / I_s is 39 MOhm for a dark current of 1 nA (26 pA per mV, 1.3% of
