@@ -40,53 +40,12 @@ schematic runs see the layout's stress (R18; signoff/lde.toml).
 
 ## Results
 
-The same table as the datasheet (doc/datasheet.md, Results).
-
-Each figure comes from the `.ci/run` of commit e4ec931 on a clean clone with an empty HOME,
-2026-12-23 (exit 0 in 21 min 35 s; `signoff run signoff/gusmir.toml`, SIGNOFF OPEN: every row met
-but gain_dev, which stands on signoff/pending; `signoff run signoff/lde.toml`, SIGNOFF PASS; each
-leaves its table in build/signoff/NAME/spec/table.md), unless the row says otherwise. Mismatch rows:
-50 fixed-seed samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are
-extracted from their Magic layouts; gusmir_integ is a schematic, so a bench that holds it is marked
-"extracted core, schematic integrator"; the model's rows come from the model fitted, in the same
-bench, from block runs of those netlists; "schematic, drawn stress" rows come from signoff/lde.toml,
-whose schematics carry each device's drawn sa, sb and sd (the extraction writes none).
-
-| Row | Conditions | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|---|
-| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 659 | | | extracted core, schematic integrator |
-| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.970 | 3.984 | 3.959 | extracted core, schematic integrator |
-| det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.68 | 9.12 | 10.50 | extracted |
-| r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.292 | 0.264 | 0.324 | extracted |
-| gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.957 | 0.952 to 0.960 | 0.946 to 0.954 | extracted |
-| cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 6.35 | 6.85 | 6.25 | extracted |
-| i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted core, schematic integrator |
-| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.43 | 0.40 | 0.53 | model |
-| model_agree | model against channel, 50 nA | at most 2% | 0.15 | 0.13 | 0.17 | model; channel: extracted core, schematic integrator |
-| reset_leak (stretch) | RST low, VINT 0.8 V, 70 C | at most 20 pA | 0.72 | 0.54 | 1.02 | schematic integrator |
-| noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.078 | 0.077 | 0.077 | extracted |
-| cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 11.4 | 10.5 | 12.3 | extracted |
-| ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
-| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 36.58 | | | routed controller, OpenSTA |
-| ctrl_hold | as ctrl_setup | at least 0 ns | 0.192 | | | routed controller, OpenSTA |
-| ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
-| gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.39 | 0.52 (missed) | 0.37 | extracted |
-| vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
-| first_valid_err (project) | five light steps (step bench), worst | at most 1.5% | 0.006 | 0.011 | 0.68 | extracted core, schematic integrator |
-| p1_v_step (project) | P1's largest V_SD or V_SG, five light steps | at most 1.98 V | 1.660 | 1.403 | 1.968 | extracted core, schematic integrator |
-| p1_v_cmistep (project) | as p1_v_step, cmistep's steps | at most 1.98 V | 1.564 | 1.322 | 1.834 | extracted |
-| model_agree_200n (project) | model against channel, 200 nA | at most 2% | 0 | 0 | 0 | model; channel: extracted core, schematic integrator |
-| supply_step_detcom (project) | 10 mV on VDDA and DETCOM at 50 nA, four codes | at most 4 counts | 1 | 1 | 2 | extracted core, schematic integrator |
-| det_bias_lde (project) | as det_bias, drawn stress | at most 15 mV | 10.06 | 9.53 | 10.84 | schematic, drawn stress |
-| gain_dev_lde (project) | as gain_dev, drawn stress | at most 0.5% | 0.35 | 0.43 | 0.37 | schematic, drawn stress |
-| cmp_offset_lde (project) | as cmp_offset, drawn stress | at most 15 mV | 6.35 | 6.65 | 6.35 | schematic, drawn stress |
-
-Figures of the model bench in the same run: the model's code at 50 nA 660, 742, 583 against the channel's
-659, 741, 582, at 200 nA 166, 186, 147 against 166, 186, 147; C on VINT 2.06, 2.32, 1.82 pF; comparator
-delay at 200 nA 102, 90, 113 ns. cmistep's vin_step_mv, the detector's largest excursion on a 2 to
-200 nA step: 180, 164, 204 mV (431, 413, 450 mV with the damping capacitor to VSSA). The step bench's
-cases, time to the first valid code and the detector's forward bias are in the datasheet (Behaviour
-outside the range).
+The results table, each row with its limit, its figures at tt, ss and ff and its source (extracted
+core, schematic integrator, model or the schematics with their drawn stress), is in the datasheet
+(doc/datasheet.md, Results), taken from the sign-off report of the `.ci/run` of commit e4ec931 on a
+clean clone with an empty HOME, 2026-12-23 (build/signoff/gusmir/spec/table.md and
+build/signoff/lde/spec/table.md). Every specification row is met at every corner; the project row
+gain_dev misses at ss in one mismatch sample of 150 and stands on signoff/pending.
 
 The drawn leaves, each signed off alone (SIGNOFF PASS in the same run):
 
