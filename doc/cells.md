@@ -64,8 +64,8 @@ on VBN, act as one device of L = 40 and make IREF / 10 = 20 nA by design. MPA an
 into six parallel unit diodes, MD1..MD6. Their gate VPED sets the CMI's pedestal stack of ten units in
 series: I_x = 20 nA / (6 x 10), about 0.33 nA by the count; bias_alone reads 0.388 to 0.424 nA on
 the extracted bank at tt, ss and ff (the drain-voltage effect of the stack; `signoff run
-signoff/bias.toml`, 2026-12-23, on the layout below; the crossings of doc/corners.md were run on the
-earlier layout, 2026-12-22, and not again).
+signoff/bias.toml`, 2026-12-23, on the layout below; the crossings of doc/corners.md were run again on
+it the same day).
 
 Counts of equal units, not widths, set every ratio: the kit's narrow-width effect makes width ratios
 unreliable in weak inversion. Copies are separate instances, not m= multiples, so that each has its
@@ -127,7 +127,8 @@ mirror VBN: each finger of the unit sinks 200 nA.
 Headroom of the input pair (nfet_01v8, standard V_T) at ss, 1.62 V, 0 C, common mode 0.8 V at the
 decision: TAIL = 0.18 V and N1 = 0.41 V, so the pair has V_DS = 0.23 V (4 U_T = 94 mV at 0 C). At ff
 (1.98 V, 70 C) the pair has V_DS = 0.63 V. (Operating point of the extracted comparator with VBN from
-one unit diode, both inputs at 0.8 V, signoff sim on a probe deck, 2026-12-22.)
+one unit diode, both inputs at 0.8 V, signoff sim on a probe deck, 2026-12-22, on the layout before
+the stress redraw of R18; not run again on the present one.)
 
 While INP is far below INM, M1 is off, the mirror carries nothing and TAIL collapses to VSSA; the cell
 then draws only the second-stage sink (M6 on, OUT2 high, OUT low). M7 draws nothing once M6 is off.

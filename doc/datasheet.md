@@ -138,8 +138,9 @@ V_det / 1 GOhm (design review R10), the scatter at 200 nA the one-count quantisa
 gusmir_cmi with its bias bank, extracted, nominal devices, DC with IOUT at 0.4 V and gmin = 1e-15 S
 (`make curves`, curves_dc, 2026-12-23). The detector bias runs from +8.0 mV at 2 nA to -3.4 mV at
 200 nA (tt): it falls as the pedestal's share of P2's current falls (gamma = I / (I + I_x)).
-I_OUT / I_IN stays within +0.10% and -0.04% of its 50 nA value from 2 to 200 nA at every corner, and
-within 0.1% up to 2 uA. The mismatch rows (det_bias, gain_dev) are in the results table.
+I_OUT / I_IN stays within +0.10% and -0.03% of its 50 nA value from 2 to 200 nA at tt and ss, and
+within +0.24% and -0.03% at ff, where it rises towards 2 nA (+0.10% on the leaves before the stress
+redraw); from 200 nA to 2 uA it moves by less than 0.1%. The mismatch rows (det_bias, gain_dev) are in the results table.
 
 ![CMI step response](img/cmistep.png)
 
