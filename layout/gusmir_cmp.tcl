@@ -199,14 +199,12 @@ foreach x $sB {
 }
 
 # --- load: D A B D | D B A D, W=1 L=4 a finger; A = M3 (diode), B = M4; gates on N1
-isl pdiff pdc $xL $yl 1 {4 4 4 4}
-set sL1 $::S; set gL1l $::GL; set gL1r $::GR
-dtie 0 [expr {$yl + 1}] 1 $yt3 0.32; dtie 3 [expr {$yl + 1}] 1 $yt3 0.32
-rail_band 0 [expr {$yl + 1}] $yt3; rail_band 3 [expr {$yl + 1}] $yt3; srail 2 [expr {$yl + 1}] $yt3
-isl pdiff pdc $xR $yl 1 {4 4 4 4}
-set sL2 $::S; set gL2l $::GL; set gL2r $::GR
-dtie 0 [expr {$yl + 1}] 1 $yt3 0.32; dtie 3 [expr {$yl + 1}] 1 $yt3 0.32
-rail_band 0 [expr {$yl + 1}] $yt3; rail_band 3 [expr {$yl + 1}] $yt3; srail 2 [expr {$yl + 1}] $yt3
+foreach x [list $xL $xR] n {1 2} {
+  isl pdiff pdc $x $yl 1 {4 4 4 4}
+  set sL$n $::S; set gL${n}l $::GL; set gL${n}r $::GR
+  dtie 0 [expr {$yl + 1}] 1 $yt3 0.32; dtie 3 [expr {$yl + 1}] 1 $yt3 0.32
+  rail_band 0 [expr {$yl + 1}] $yt3; rail_band 3 [expr {$yl + 1}] $yt3; srail 2 [expr {$yl + 1}] $yt3
+}
 # N1 bars under A and B of each island, contacted beside the diode's drain strip
 set yn [expr {$yq + 1.65}]                                      ;# N1 bars' and OUT1 line's centre
 foreach gl [list $gL1l $gL2l] gr [list $gL1r $gL2r] {
