@@ -229,6 +229,13 @@ gained the transistor run's sequence as a step case, which fails with two. Step 
 (signoff sim, 2026-12-23): 0% at tt case 1 and ss case 2; the first valid code comes one conversion
 later (217 us after the step at 50 nA, tt).
 
+## The step bench's 200 nA to 2 nA case had no settled code in 6 ms (design review R19)
+
+In the .ci/run of commit 884c1fa case 3 printed no first_valid_err_pct at tt, ss and ff: with CD across
+P1 the first valid code after the step to 2 nA came 4.4 to 4.7 ms after it (3.0 ms before), and the run
+ended before a code two conversions later. Fix: case 3 runs 8 ms; in the .ci/run of e4ec931 it gives
+0.006, 0.011 and 0.007%, with the first valid code 4.66, 4.71 and 4.42 ms after the step.
+
 ## The supply-step row read a disturbance as a code change
 
 The first supplystep bench summed the third and fourth codes. In the .ci/run of commit 884c1fa it gave
