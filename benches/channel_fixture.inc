@@ -17,8 +17,11 @@ Vrstn RSTN 0 PWL(0 0 200n 0 201n {vdd})
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
-xch VDDA 0 IN IREF VTH RST RSTB CMP gusmir_channel
+xch VDDA 0 IN IREF VTH RST RSTB HI HIB CMP gusmir_channel
 xctrl VDIG RSTN CMP RSTC RSTBC VALID OVF CODEV ctrl_cosim
 * RESET DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
 xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
 xbrstb RSTBC 0 0 VDIG VDIG RSTB sky130_fd_sc_hd__buf_2
+* LOW RANGE: HI LOW, HIB HIGH
+xbhi   0     0 0 VDIG VDIG HI   sky130_fd_sc_hd__buf_2
+xbhib  VDIG  0 0 VDIG VDIG HIB  sky130_fd_sc_hd__buf_2

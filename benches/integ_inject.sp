@@ -16,11 +16,11 @@ vrstb rstbc 0 pwl(0 0 {trel+tskew} 0 {trel+tskew+tedge} {vdd})
 xbrst  rstc  0 0 vdig vdig rst  sky130_fd_sc_hd__buf_2
 xbrstb rstbc 0 0 vdig vdig rstb sky130_fd_sc_hd__buf_2
 
-* DUT, THREE COPIES ON ONE RESET
-xa vssa va rst rstb gusmir_integ
+* DUT, THREE COPIES ON ONE RESET, LOW RANGE (HI LOW, C2 HELD AT VSSA BY HIB)
+xa vssa va rst rstb 0 vdig gusmir_integ
 ia 0 va 50n
-xb vssa vb rst rstb gusmir_integ
-xc vssa vc rst rstb gusmir_integ
+xb vssa vb rst rstb 0 vdig gusmir_integ
+xc vssa vc rst rstb 0 vdig gusmir_integ
 ic 0 vc 250n
 .ic v(vc)={vdd}
 
@@ -60,7 +60,7 @@ foreach s m200p m100p 0 100p 200p
     let inj_dark_mv = (vb1 - vb0) * 1e3
     let vint_reset_mv = vc0 * 1e3
     let c_vint_pf = 50n / slope * 1e12
-    let c_int_pf = @c.xa.xc_int.c1[capacitance] * 1e12
+    let c_int_pf = @c.xa.xc1.c1[capacitance] * 1e12
     echo "skew_ps = $&skew_ps"
     echo "inj_mv = $&inj_mv"
     echo "inj_dark_mv = $&inj_dark_mv"

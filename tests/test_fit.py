@@ -44,7 +44,7 @@ def folder(tmp_path, template, cells, name=None, **params):
 def integ(c=2e-12, ron=1e3, inj="", leak=""):
     """Ideal integrator: C, a switch on RST (threshold vdd/2, R_on), an optional injection pulse
     after release and a leak."""
-    return f""".subckt gusmir_integ VSSA VINT RST RSTB
+    return f""".subckt gusmir_integ VSSA VINT RST RSTB HI HIB
 C1 VINT VSSA {c}
 S1 VINT VSSA RST VSSA swm
 .model swm sw vt={VDD / 2} vh=0 ron={ron} roff=1e20

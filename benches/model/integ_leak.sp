@@ -7,7 +7,7 @@ vrst  rst   0     0
 vrstb rstb  0     {vdd}
 vhold vint  0     0.8
 * DUT
-xdut vssa vint rst rstb gusmir_integ
+xdut vssa vint rst rstb 0 rstb gusmir_integ
 * MEASURE
 .control
 op

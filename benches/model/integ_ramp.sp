@@ -10,10 +10,12 @@
 vssa  vssa 0 0
 vrst  rst  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 vrstb rstb 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
+* LOW RANGE: C2 HELD AT VSSA
+vhib  vhib 0 {vdd}
 * DUT, TWO COPIES ON ONE RESET
-xa vssa va rst rstb gusmir_integ
+xa vssa va rst rstb 0 vhib gusmir_integ
 ia 0 va {ihi}
-xb vssa vb rst rstb gusmir_integ
+xb vssa vb rst rstb 0 vhib gusmir_integ
 ib 0 vb {ilo}
 * MEASURE
 .control
