@@ -1,56 +1,76 @@
 // gusmir_ctrl: conversion controller of the GUSMIR received-power monitor channel.
 //
-// Single-slope conversion at 20 MHz. The controller resets the 2 pF integrator (rst_int,
-// rst_int_b), releases it and counts clocks until the comparator reports VINT >= VTH.
-// Ideal code = C_INT * V_TH * f_CLK / I = 3.2e-5 A / I.
-// Findings R5, R8 and R11 are from "GUSMIR design review of the plan"; R15 is from its
-// section "Second round: the CMI cell as built".
+// The controller resets the integrator, releases it and counts 20 MHz clocks until the comparator
+// reports VINT at 0.8 V, so that code = C_INT * 0.8 V * 20 MHz / I. The low range integrates on C1
+// (2 pF), the high range on C1 + C2 (about 19.5 pF), which hi joins to VINT, for 20 nA to 2 uA.
+// mode picks the range for each conversion: by the last code (auto), forced, or alternating in
+// calibrate, so that the host learns the ratio of the ranges from one light converted in both.
 //
 // States:
-//   RESET     rst_int high. Lasts at least N_RST cycles and until the synchronised comparator
-//             reads low (R8). A comparator stuck high is released after N_RST_MAX cycles.
-//   INTEGRATE rst_int low. count = 0 at the release edge, +1 per clock after it. The stop is
-//             armed once the synchronised comparator reads low (R8), so a stuck comparator
-//             ends in ovf, never at code 0. Stops on an armed high or at count = 32767.
-//   DONE      One cycle, rst_int high again. code and ovf are loaded on entry and held until
-//             the next DONE; valid is high in this cycle if the conversion is flagged.
+//   DONE      One cycle, the first of each reset: rst_int and hi_b high. code, range and ovf are
+//             loaded on entry; valid is high in this cycle if the conversion is flagged. The edge
+//             that leaves DONE sets hi to the range of the next conversion, with VINT clamped.
+//   RESET     rst_int high for at least N_RST_LO cycles in the low range, N_RST_HI in the high range
+//             (to empty C1 + C2), and until the synchronised comparator reads low, so that a
+//             comparator still recovering never ends the next conversion at code 0. Released after
+//             N_RST_MAX cycles if the comparator stays high. In the high range hi_b falls N_HOLD
+//             cycles before the earliest release; C2 then stays clamped through hi and rst_int.
+//   INTEGRATE rst_int low. count = 0 at the release edge, +1 per clock. The stop is armed once the
+//             synchronised comparator reads low, so a stuck comparator ends in ovf. Stops on an
+//             armed high or at count = 32767.
 //
-// Code: the trip reaches the FSM through two synchroniser flops, so code = count - 2 (R5),
-// clamped at 0. The comparator delay and up to 1 cycle of sampling remain. The largest
-// normal code is 32765. Overflow gives ovf = 1 and code = 32767 (full scale).
+// Code: the trip reaches the state flops through two synchroniser flops, so code = count - 2,
+// clamped at 0. The comparator delay and up to 1 cycle of sampling remain. The largest normal
+// code is 32765. Overflow gives ovf = 1 and code = 32767 (full scale).
 //
-// valid: a conversion is flagged only if both rules allow it. code and ovf update at every
+// Range, read from mode when a conversion ends (mode is quasi-static; two synchroniser flops):
+//   00 auto      low after rst_n. Up after a low code below CODE_UP; down after a high code above
+//                CODE_DOWN or a high overflow. A low overflow stays low.
+//   01 low, 10 high: that range always.
+//   11 calibrate low after rst_n, then the other range each conversion, back to back.
+// range goes out with code: the range of the conversion whose code is on code.
+//
+// valid: a conversion is flagged only if both rules allow it. code, range and ovf update at every
 // DONE, flagged or not.
-//   R11: the first three conversions after rst_n and after an overflow are not flagged: the CMI
-//        loop wakes from dark in about three conversions at any current (R19).
-//   R15: its code agrees with the previous conversion's code within TOL = (code >> 7) + 1,
-//        and the previous conversion did not overflow. So a conversion cut by a light step,
-//        or disturbed by the detector's stored charge, is not flagged.
-//   An overflow is never flagged: R15 would need an overflow before it, whose R11 window is
-//   still open.
+//   Wake-up: the first three conversions after rst_n and after an overflow are not flagged: the
+//        CMI loop wakes from dark in about three conversions at any current.
+//   Agreement: its code agrees within TOL = (code >> 7) + 1 with the code it is compared with,
+//        which must be of the same range and not an overflow: the conversion before, or in
+//        calibrate the one before that. So a conversion cut by a light step, or the first after a
+//        range change, is not flagged. An overflow is never flagged.
 //
-// rst_n: asynchronous, active low. While it is low, rst_int is high and code, valid and ovf
-// are 0, combinationally, before any clock edge. Its release reaches the state flops through
-// two synchroniser flops.
+// rst_n: asynchronous, active low. While it is low, rst_int and hi_b are high and rst_int_b, hi,
+// code, range, valid and ovf are 0, combinationally, before any clock edge. Its release reaches the
+// state flops through two synchroniser flops; they start in DONE, as after a conversion.
 `timescale 1ns/1ps
 
 module gusmir_ctrl (
     input  logic        clk,        // 20 MHz conversion clock
     input  logic        rst_n,      // digital reset, active low, asynchronous
     input  logic        cmp,        // comparator output, asynchronous to clk
+    input  logic [1:0]  mode,       // 00 auto, 01 low, 10 high, 11 calibrate; quasi-static
     output logic        rst_int,    // integrator reset, high = VINT held at VSSA
     output logic        rst_int_b,  // its complement (gate of the half-size dummy switch)
+    output logic        hi,         // range switch: high = C2 on VINT (high range)
+    output logic        hi_b,       // hold switch: high = C2's top plate held at VSSA
     output logic [14:0] code,       // last conversion result, held until the next DONE
-    output logic        valid,      // one-cycle pulse: code and ovf of a flagged conversion
+    output logic        range,      // range of the conversion on code: 0 low, 1 high
+    output logic        valid,      // one-cycle pulse: code of a flagged conversion
     output logic        ovf         // last conversion saturated, held with code
 );
 
-  localparam int          N_RST     = 8;        // minimum RESET length, 400 ns (R7, R8)
-  localparam int          N_RST_MAX = 64;       // RESET release for a comparator stuck high (R8)
-  localparam int          N_SYNC    = 2;        // synchroniser flops, subtracted from the code (R5)
+  localparam int          N_RST_LO  = 8;        // minimum RESET length, low range: 400 ns
+  localparam int          N_RST_HI  = 16;       // minimum RESET length, high range: 800 ns for 20 pF
+  localparam int          N_HOLD    = 4;        // hi_b low this many cycles before the earliest high release
+  localparam int          N_RST_MAX = 128;      // RESET release for a comparator stuck high
+  localparam int          N_SYNC    = 2;        // synchroniser flops, subtracted from the code
   localparam logic [14:0] CNT_MAX   = 15'h7FFF; // 32767: 2 nA with 2 pF up to +100%
-  localparam logic [1:0]  N_SUPP    = 2'd3;     // conversions not flagged after rst_n or ovf: the CMI wakes from dark in three (R11, R19)
-  localparam int          TOL_SHIFT = 7;        // TOL = code / 128 + 1: 0.8% plus 1 count of quantisation (R15)
+  localparam logic [1:0]  N_SUPP    = 2'd3;     // conversions not flagged after rst_n or ovf
+  localparam int          TOL_SHIFT = 7;        // TOL = code / 128 + 1: 0.8% plus 1 count
+  localparam logic [14:0] CODE_UP   = 15'd125;  // auto: up below it, 233 nA at ff, above 200 nA at every corner
+  localparam logic [14:0] CODE_DOWN = 15'd1600; // auto: down above it, 177 nA at ff; hysteresis about 1.3
+
+  localparam logic [1:0] M_AUTO = 2'b00, M_LOW = 2'b01, M_HIGH = 2'b10, M_CAL = 2'b11;
 
   typedef enum logic [1:0] {S_RESET = 2'd0, S_INTEG = 2'd1, S_DONE = 2'd2} state_t;
 
@@ -62,7 +82,13 @@ module gusmir_ctrl (
   logic arst_n;
   assign arst_n = rsync[1];
 
-  // Comparator synchroniser, two flops. Reset to high: RESET waits for two low samples (R8).
+  // Mode synchroniser, two flops: valid when the reset synchroniser releases.
+  logic [1:0] mode_m, mode_s;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {mode_s, mode_m} <= 4'b0000;
+    else        {mode_s, mode_m} <= {mode_m, mode};
+
+  // Comparator synchroniser, two flops. Reset to high: RESET waits for two low samples.
   logic cmp_m, cmp_s;
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) {cmp_s, cmp_m} <= 2'b11;
@@ -70,41 +96,89 @@ module gusmir_ctrl (
 
   state_t      state;
   logic        rst_q;    // registered integrator reset (high in RESET and DONE)
+  logic        hi_q;     // registered range switch: range of the coming or running conversion
+  logic        hib_q;    // registered hold switch
+  logic        cal_q;    // the running conversion is in calibrate
+  logic        fresh;    // no conversion since rst_n
   logic [14:0] count;    // clocks since the release edge
   logic [$clog2(N_RST_MAX)-1:0] rcnt;  // cycles spent in RESET
-  logic        armed;    // synchronised comparator seen low since release (R8)
-  logic [1:0]  supp;     // conversions still to be left unflagged (R11)
-  logic [14:0] code_q;   // code of the last conversion
-  logic        ovf_q;    // ovf of the last conversion
+  logic        armed;    // synchronised comparator seen low since release
+  logic [1:0]  supp;     // conversions still to be left unflagged (wake-up)
+  logic [14:0] code_q;   // the last conversion: code, ovf, range
+  logic        ovf_q;
+  logic        range_q;
+  logic [14:0] code_p;   // the conversion before it
+  logic        ovf_p;
+  logic        range_p;
   logic        valid_q;  // valid pulse
 
-  // Code of a stop at this count (R5), clamped so that it never wraps.
+  // Code of a stop at this count, clamped so that it never wraps.
   logic [14:0] code_n;
   assign code_n = (count >= 15'(N_SYNC)) ? count - 15'(N_SYNC) : '0;
 
-  // R15: a normal code agrees with a normal code before it within TOL.
-  logic [14:0] diff;
-  logic        agree;
-  assign diff  = (code_n >= code_q) ? code_n - code_q : code_q - code_n;
-  assign agree = !ovf_q && (diff <= (code_n >> TOL_SHIFT) + 15'd1);
+  // Agreement: with the conversion before, or in calibrate with the one before that.
+  logic [14:0] ref_code, diff;
+  logic        ref_ovf, ref_range, agree;
+  assign ref_code  = cal_q ? code_p  : code_q;
+  assign ref_ovf   = cal_q ? ovf_p   : ovf_q;
+  assign ref_range = cal_q ? range_p : range_q;
+  assign diff      = (code_n >= ref_code) ? code_n - ref_code : ref_code - code_n;
+  assign agree     = (ref_range == hi_q) && !ref_ovf && (diff <= (code_n >> TOL_SHIFT) + 15'd1);
+
+  // Range of the next conversion, from mode and the conversion that has just ended.
+  logic range_n;
+  always_comb
+    case (mode_s)
+      M_LOW:   range_n = 1'b0;
+      M_HIGH:  range_n = 1'b1;
+      M_CAL:   range_n = !fresh && !range_q;
+      M_AUTO:  range_n = !fresh && (range_q ? !(ovf_q || code_q > CODE_DOWN)
+                                            : (!ovf_q && code_q < CODE_UP));
+    endcase
+
+  // Earliest release of this range reached.
+  logic rst_min;
+  assign rst_min = hi_q ? (int'(rcnt) >= N_RST_HI - 1) : (int'(rcnt) >= N_RST_LO - 1);
+
+  // Stop of the conversion: an armed comparator high, or full scale.
+  logic stop_cmp, stop_ovf;
+  assign stop_cmp = (state == S_INTEG) && armed && cmp_s;
+  assign stop_ovf = (state == S_INTEG) && !stop_cmp && (count == CNT_MAX);
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      state   <= S_RESET;
+      state   <= S_DONE;  // as after a conversion: DONE sets the first range
       rst_q   <= 1'b1;
+      hi_q    <= 1'b0;
+      hib_q   <= 1'b1;
+      cal_q   <= 1'b0;
+      fresh   <= 1'b1;
       count   <= '0;
       rcnt    <= '0;
       armed   <= 1'b0;
-      supp    <= N_SUPP;  // R11 after rst_n
+      supp    <= N_SUPP;  // wake-up after rst_n
       code_q  <= '0;
       ovf_q   <= 1'b0;
+      range_q <= 1'b0;
+      code_p  <= '0;
+      ovf_p   <= 1'b0;
+      range_p <= 1'b0;
       valid_q <= 1'b0;
     end else begin
       valid_q <= 1'b0;    // one-cycle pulse, set only on entry to DONE
       case (state)
-        // RESET: at least N_RST cycles and until the comparator reads low (R8).
+        // DONE: one cycle, VINT already clamped; its closing edge moves hi.
+        S_DONE: begin
+          state <= S_RESET;
+          rcnt  <= '0;
+          hi_q  <= range_n;
+          cal_q <= (mode_s == M_CAL);
+          fresh <= 1'b0;
+        end
+        // RESET: at least the range's minimum and until the comparator reads low.
         S_RESET: begin
-          if ((int'(rcnt) >= N_RST - 1 && !cmp_s) || int'(rcnt) == N_RST_MAX - 1) begin
+          if (hi_q && int'(rcnt) == N_RST_HI - 1 - N_HOLD) hib_q <= 1'b0;
+          if ((rst_min && !cmp_s) || int'(rcnt) == N_RST_MAX - 1) begin
             state <= S_INTEG;
             rst_q <= 1'b0;  // this edge releases the integrator: count = 0 here
             count <= '0;
@@ -113,38 +187,37 @@ module gusmir_ctrl (
             rcnt <= rcnt + 1'b1;
           end
         end
-        // INTEGRATE: count one per clock; stop once armed (R8) or at full scale.
+        // INTEGRATE: count one per clock; stop once armed or at full scale.
         S_INTEG: begin
           if (!cmp_s) armed <= 1'b1;
-          if (armed && cmp_s) begin
+          if (stop_cmp || stop_ovf) begin
+            state   <= S_DONE;
+            rst_q   <= 1'b1;
+            hib_q   <= 1'b1;
+            code_p  <= code_q;
+            ovf_p   <= ovf_q;
+            range_p <= range_q;
+            range_q <= hi_q;
+          end else begin
+            count <= count + 1'b1;
+          end
+          if (stop_cmp) begin
             code_q  <= code_n;
             ovf_q   <= 1'b0;
             valid_q <= (supp == 2'd0) && agree;
             supp    <= (supp == 2'd0) ? 2'd0 : supp - 2'd1;
-            state   <= S_DONE;
-            rst_q   <= 1'b1;
-          end else if (count == CNT_MAX) begin
-            // Overflow: full-scale code, never flagged. R15 would need an overflow before it,
-            // and that overflow opened R11's window (supp = N_SUPP).
+          end
+          if (stop_ovf) begin
+            // Overflow: full-scale code, never flagged; the wake-up window opens again.
             code_q  <= CNT_MAX;
             ovf_q   <= 1'b1;
-            valid_q <= 1'b0;
-            supp    <= N_SUPP;  // R11 after an overflow
-            state   <= S_DONE;
-            rst_q   <= 1'b1;
-          end else begin
-            count <= count + 1'b1;
+            supp    <= N_SUPP;
           end
         end
-        // DONE: one cycle; the integrator is already in reset.
-        S_DONE: begin
-          state <= S_RESET;
-          rcnt  <= '0;
-        end
         default: begin
-          state <= S_RESET;
+          state <= S_DONE;
           rst_q <= 1'b1;
-          rcnt  <= '0;
+          hib_q <= 1'b1;
         end
       endcase
     end
@@ -152,7 +225,10 @@ module gusmir_ctrl (
   // rst_n low sets every output combinationally, before any clock edge.
   assign rst_int   = rst_q | ~rst_n;
   assign rst_int_b = ~rst_int;
+  assign hi        = hi_q & rst_n;
+  assign hi_b      = hib_q | ~rst_n;
   assign code      = code_q & {15{rst_n}};
+  assign range     = range_q & rst_n;
   assign valid     = valid_q & rst_n;
   assign ovf       = ovf_q & rst_n;
 

@@ -6,6 +6,9 @@
 //   - when the reset is released (rst_int falls), it rises trip_n * T + trip_off later, the time
 //     VINT takes to reach VTH (trip_off in (0, T), so the trip lies between clock edges n and n+1
 //     after the release edge, and the ideal code is n); a new reset cancels a pending trip;
+//   - use_i = 1: it rises C * 0.8 V / i_ph + T_D (+ dither_ns) after the release instead, with
+//     C = 2 pF if hi is low at the release and 19.5 pF if it is high, so that one current drives
+//     both ranges consistently; T_D stands for the comparator's delay;
 //   - trip_en = 0: VINT never reaches VTH (too dark: overflow);
 //   - stuck_hi = 1: the output is stuck high; stuck_lo = 1: stuck low.
 // The expected result of a trip between edges n and n+1 after release is code = n: the DUT sees
@@ -13,9 +16,18 @@
 // The bench also counts the clock periods from the release edge to the edge that enters DONE
 // (edges); the count at the stop is edges - 1, so code must equal (edges - 1) - 2.
 //
-// Cases (findings of "GUSMIR design review of the plan", R15 from its second round):
+// Cases (findings of "GUSMIR design review of the plan", R15 from its second round, R28 to R31
+// from its fourth):
 //   (r) reset test: from time 0, every output is checked for X or Z at every clock edge and on
-//       every change, for the whole run; until the first release all outputs hold reset values.
+//       every change, for the whole run; until the first release all outputs hold reset values;
+//       rst_n low sets rst_int, hi_b high and rst_int_b, hi, code, range, valid, ovf low at once.
+//   (s) range switches, watched for the whole run: hi changes only while rst_int is high, one cycle
+//       after a reset that a DONE started; hi_b rises only at a DONE entry (or with rst_n), falls
+//       only in a high-range reset, is never low with hi low, and is low at least 3 cycles before
+//       each high-range release after at least 12 cycles high; a high-range reset lasts at least
+//       16 cycles (R28), a low-range one at least 8; range changes only at a DONE entry, to the
+//       value hi had at the release.
+//   Cases (a) to (h) run in mode 01 (low range), as the controller ran before the high range.
 //   (a) normal conversions; the first three after rst_n are not valid (R11, R19); a code is valid only
 //       if it agrees with the code before it (R15); code = count - 2 (R5); valid is a one-cycle
 //       pulse; reset lasts at least 8 cycles (R8).
@@ -34,6 +46,22 @@
 //   (h) light steps as trip-count sequences (dark to 50 nA, dark to 200 nA, 200 to 2 nA): every
 //       code follows its trip count; a flagged code lies within 1.5% of the settled code of its
 //       light level; a flagged code comes after the step (R11, R15).
+// Cases (i) to (m) drive the comparator model by a current (use_i). Every conversion's range and
+// code are checked against the current, and valid against a reference of the flag rules: three
+// unflagged after rst_n and after an overflow; agreement within TOL with the conversion before (in
+// calibrate, the one before that), of the same range and not an overflow.
+//   (i) auto (00): up across the overlap after a low code below 125, down after a high code above
+//       1,600 (R31); the first conversion after each range change is not flagged, even where a
+//       light step makes its code equal to the code of the other range before it.
+//   (j) a current held at each threshold, ten conversions, also with a one-count dither: at most
+//       one range change (no chatter); 124 moves up, 125 stays low, 1,601 moves down, 1,600 stays.
+//   (k) overflow in each range in auto: a low overflow stays low, a high overflow moves to low.
+//   (l) forced modes: 10 stays high at 100 nA and in the dark, 01 stays low at 400 nA; a mode
+//       change takes effect at the end of the conversion after it (the next one is decided);
+//       in the high range a slow comparator recovery (hi_b stays low while the reset waits) and a
+//       comparator stuck high (released at the 128-cycle limit, overflow).
+//   (m) calibrate (11): low, high, low, high at one light; a flagged low code next to a flagged
+//       high code gives the range ratio (R29); a light step and a high-range overflow.
 // A change of rec_ns or glitch takes effect in the next reset that starts after it (next_conv
 // returns one cycle after DONE, when the reset that follows it has already begun).
 // Every failed check is counted; the last line is "failures = N".
@@ -44,18 +72,24 @@ module gusmir_ctrl_tb;
   localparam real T         = 50.0;      // 20 MHz clock period, ns
   localparam int  CNT_MAX   = 32767;     // count at which a conversion overflows
   localparam int  N_RST     = 8;         // minimum reset length, cycles (R8)
-  localparam int  N_RST_MAX = 64;        // RESET limit for a comparator stuck high (RTL, R8)
-  localparam real TMO       = 40000 * T; // longest wait for any event (> 1 + 64 + 32768 cycles)
+  localparam int  N_RST_HI  = 16;        // minimum reset length in the high range, cycles (R28)
+  localparam int  N_RST_MAX = 128;       // RESET limit for a comparator stuck high (RTL, R8)
+  localparam real TMO       = 40000 * T; // longest wait for any event (> 1 + 128 + 32768 cycles)
+  localparam real C_LO      = 2.0e-12;   // F, low range (C1)
+  localparam real C_HI      = 19.5e-12;  // F, high range (C1 + C2)
+  localparam real V_TH      = 0.8;       // V
+  localparam real T_D       = 12.3;      // ns, comparator delay in the current-driven model
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
   logic        cmp   = 1'b1;
-  wire         rst_int, rst_int_b, valid, ovf;
+  logic [1:0]  mode  = 2'b01;            // cases (a) to (h): low range
+  wire         rst_int, rst_int_b, hi, hi_b, range, valid, ovf;
   wire  [14:0] code;
 
   gusmir_ctrl dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp), .rst_int(rst_int), .rst_int_b(rst_int_b),
-      .code(code), .valid(valid), .ovf(ovf));
+      .clk(clk), .rst_n(rst_n), .cmp(cmp), .mode(mode), .rst_int(rst_int), .rst_int_b(rst_int_b),
+      .hi(hi), .hi_b(hi_b), .code(code), .range(range), .valid(valid), .ovf(ovf));
 
   always #(T / 2) clk = ~clk;   // posedges at 25, 75, 125 ... ns
 
@@ -95,6 +129,14 @@ module gusmir_ctrl_tb;
   int  trip_n    = 20;
   real trip_off  = 17.3;
   real t_cmp_fall = -1.0;
+  bit  use_i     = 0;       // (i) to (m): trip time from the current and the range
+  real i_ph      = 100e-9;  // A
+  real dither_ns = 0.0;     // added to the trip time of the current-driven model
+
+  // Trip time after the release edge, ns, for the current-driven model.
+  function automatic real t_trip(input bit rng);
+    return (rng ? C_HI : C_LO) * V_TH / i_ph * 1e9 + T_D + dither_ns;
+  endfunction
 
   always @(posedge stuck_hi) cmp = 1'b1;
   always @(posedge stuck_lo) cmp = 1'b0;
@@ -116,10 +158,12 @@ module gusmir_ctrl_tb;
   end
 
   initial forever begin   // trip after the release, cancelled by a new reset
+    real t_wait;
     @(negedge rst_int);
+    t_wait = use_i ? t_trip(hi) : trip_n * T + trip_off;
     if (trip_en && !stuck_hi && !stuck_lo) begin
       fork : trip_wait
-        #(trip_n * T + trip_off) cmp = 1'b1;
+        #(t_wait) cmp = 1'b1;
         @(posedge rst_int);
       join_any
       disable trip_wait;
@@ -128,7 +172,12 @@ module gusmir_ctrl_tb;
 
   // ---------------------------------------------------------------- monitors
   real t_rst_rise = 0.0;
-  always @(posedge rst_int) t_rst_rise = $realtime;
+  bit  rst_by_done = 0;     // the reset in progress started at a DONE entry (rst_n high)
+  always @(posedge rst_int) begin
+    t_rst_rise = $realtime;
+    rst_by_done = (rst_n === 1'b1);
+  end
+  always @(negedge rst_n) rst_by_done = 0;   // also when rst_n falls inside a reset
 
   bit allow_code0 = 0;      // set only in (f), where code 0 is the expected clamp
   bit started     = 0;      // rst_n has been released once
@@ -152,18 +201,24 @@ module gusmir_ctrl_tb;
   task automatic xchk_all(input string at);
     xchk(15'(rst_int), "rst_int", at);
     xchk(15'(rst_int_b), "rst_int_b", at);
+    xchk(15'(hi), "hi", at);
+    xchk(15'(hi_b), "hi_b", at);
     xchk(code, "code", at);
+    xchk(15'(range), "range", at);
     xchk(15'(valid), "valid", at);
     xchk(15'(ovf), "ovf", at);
   endtask
   initial #0.001 xchk_all("1 ps after time 0");
-  wire [18:0] outs = {rst_int, rst_int_b, valid, ovf, code};  // one test, then the report
+  wire [21:0] outs = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code};  // one test, then the report
   always @(clk)
     if ($isunknown(outs)) xchk_all("at a clock edge");
-    else n_xchk += 5;
+    else n_xchk += 8;
   always @(rst_int)   xchk(15'(rst_int), "rst_int", "on a change");
   always @(rst_int_b) xchk(15'(rst_int_b), "rst_int_b", "on a change");
+  always @(hi)        xchk(15'(hi), "hi", "on a change");
+  always @(hi_b)      xchk(15'(hi_b), "hi_b", "on a change");
   always @(code)      xchk(code, "code", "on a change");
+  always @(range)     xchk(15'(range), "range", "on a change");
   always @(valid)     xchk(15'(valid), "valid", "on a change");
   always @(ovf)       xchk(15'(ovf), "ovf", "on a change");
 
@@ -178,9 +233,10 @@ module gusmir_ctrl_tb;
       #0.001;
       if (!rel_seen) begin
         n_rchk++;
-        if (!(rst_int === 1'b1 && rst_int_b === 1'b0 && code === 15'd0 && valid === 1'b0 && ovf === 1'b0))
-          check(0, $sformatf("(r) before the first release: rst_int %b rst_int_b %b code %b valid %b ovf %b",
-                             rst_int, rst_int_b, code, valid, ovf));
+        if (!(rst_int === 1'b1 && rst_int_b === 1'b0 && hi === 1'b0 && hi_b === 1'b1 && code === 15'd0 &&
+              range === 1'b0 && valid === 1'b0 && ovf === 1'b0))
+          check(0, $sformatf({"(r) before the first release: rst_int %b rst_int_b %b hi %b hi_b %b code %b ",
+                              "range %b valid %b ovf %b"}, rst_int, rst_int_b, hi, hi_b, code, range, valid, ovf));
       end
     end
 
@@ -189,19 +245,96 @@ module gusmir_ctrl_tb;
     check(rst_int_b === ~rst_int, "rst_int_b is not the complement of rst_int");
   end
 
+  // (s) range switches. hi and hi_b are registered: each change is checked where it happens.
+  int  n_hi_chg = 0, n_hi_rel = 0, n_lo_rel = 0;
+  real t_hib_fall = -1.0;
+  // Each change is judged 1 ps later, once rst_int and the reset's start time have settled.
+  always @(hi) begin : hi_mon
+    real t_chg;
+    bit  by_rst_n;
+    t_chg = $realtime;
+    by_rst_n = (rst_n !== 1'b1);
+    #0.001;
+    if (started && !by_rst_n) begin
+      n_hi_chg++;
+      check(rst_int === 1'b1 && t_rst_rise < t_chg,
+            $sformatf("(s) hi changed to %b outside reset", hi));
+      if (rst_by_done)
+        check(t_chg - t_rst_rise > T - 0.01 && t_chg - t_rst_rise < T + 0.01,
+              $sformatf("(s) hi changed %0.3f ns after the reset started, not in its second cycle",
+                        t_chg - t_rst_rise));
+    end
+  end
+  always @(hi_b) begin : hib_mon
+    real t_chg;
+    bit  by_rst_n;
+    t_chg = $realtime;
+    by_rst_n = (rst_n !== 1'b1);
+    #0.001;
+    if (started && !by_rst_n) begin
+      if (hi_b === 1'b1)
+        check(rst_int === 1'b1 && t_chg == t_rst_rise && rst_by_done,
+              "(s) hi_b rose other than at a DONE entry");
+      else begin
+        t_hib_fall = t_chg;
+        check(rst_int === 1'b1 && t_rst_rise < t_chg, "(s) hi_b fell outside reset");
+        check(hi === 1'b1, "(s) hi_b fell in the low range");
+        check(t_chg - t_rst_rise >= 12 * T - 0.01,
+              $sformatf("(s) hi_b high only %0.1f ns of the reset", t_chg - t_rst_rise));
+      end
+    end
+  end
+  always @(range) begin : range_mon
+    real t_chg;
+    bit  by_rst_n;
+    t_chg = $realtime;
+    by_rst_n = (rst_n !== 1'b1);
+    #0.001;
+    if (started && !by_rst_n)
+      check(t_chg == t_rst_rise && rst_by_done, "(s) range changed other than at a DONE entry");
+  end
+  always @(hi or hi_b) begin
+    #0.001;
+    check(!(hi === 1'b0 && hi_b === 1'b0), "(s) hi and hi_b both low: C2 floating");
+  end
+  always @(posedge rst_int) begin
+    #0.001;
+    check(hi_b === 1'b1, "(s) hi_b not high at the start of a reset");
+  end
+  always @(negedge rst_int) begin
+    if (started && rst_n === 1'b1) begin
+      if (hi === 1'b1) begin
+        n_hi_rel++;
+        check(hi_b === 1'b0 && $realtime - t_hib_fall >= 3 * T - 0.01,
+              $sformatf("(s) high-range release: hi_b %b, low for %0.1f ns", hi_b, $realtime - t_hib_fall));
+        check($realtime - t_rst_rise >= N_RST_HI * T - 0.01,
+              $sformatf("(s) high-range reset lasted %0.1f ns < %0d cycles (R28)", $realtime - t_rst_rise,
+                        N_RST_HI));
+      end else begin
+        n_lo_rel++;
+        check(hi_b === 1'b1, "(s) low-range release with hi_b low");
+        check($realtime - t_rst_rise >= N_RST * T - 0.01,
+              $sformatf("(s) low-range reset lasted %0.1f ns < %0d cycles (R8)", $realtime - t_rst_rise, N_RST));
+      end
+    end
+  end
+
   // ---------------------------------------------------------------- conversion observer
   // Call while rst_int is high (after rst_n or after the previous DONE). Waits for the release,
   // counts clock periods to the DONE edge, samples the outputs in the DONE cycle and the next.
+  // The controller reads mode when a conversion ends (one cycle after DONE), for the conversion
+  // after it: nx_cal is the tb's mode at that point, c_cal the one the observed conversion ran in.
   real         c_t_rel, c_rst_ns;
   int          c_edges;
   logic [14:0] c_code;
-  logic        c_ovf, c_valid, c_valid_next;
-  bit          c_ok;
+  logic        c_ovf, c_valid, c_valid_next, c_range, c_hi_rel;
+  bit          c_ok, c_cal, nx_cal = 0;
 
   task automatic next_conv();
     c_ok = 0;
     c_edges = 0;
-    c_code = 'x; c_ovf = 'x; c_valid = 'x; c_valid_next = 'x;
+    c_code = 'x; c_ovf = 'x; c_valid = 'x; c_valid_next = 'x; c_range = 'x; c_hi_rel = 'x;
+    c_cal = nx_cal;
     fork : w_rel
       @(negedge rst_int);
       #(TMO);
@@ -213,6 +346,7 @@ module gusmir_ctrl_tb;
     end
     c_t_rel  = $realtime;
     c_rst_ns = c_t_rel - t_rst_rise;
+    c_hi_rel = hi;
     while (c_edges <= CNT_MAX + 100) begin
       @(negedge clk);
       if (rst_int) break;
@@ -225,8 +359,11 @@ module gusmir_ctrl_tb;
     c_code  = code;
     c_ovf   = ovf;
     c_valid = valid;
+    c_range = range;
+    check(c_range === c_hi_rel, $sformatf("range %b, but hi was %b at the release", c_range, c_hi_rel));
     @(negedge clk);
     c_valid_next = valid;
+    nx_cal = (mode == 2'b11);
     c_ok = 1;
   endtask
 
@@ -258,15 +395,18 @@ module gusmir_ctrl_tb;
     rst_n = 1'b0;
     #0.001;
     check(rst_int === 1'b1 && rst_int_b === 1'b0, "(e) rst_int not high 1 ps after rst_n fell");
-    check(valid === 1'b0 && ovf === 1'b0 && code === 15'd0, "(e) state not reset by rst_n");
+    check(hi === 1'b0 && hi_b === 1'b1, "(e) hi not low and hi_b not high 1 ps after rst_n fell");
+    check(valid === 1'b0 && ovf === 1'b0 && code === 15'd0 && range === 1'b0, "(e) state not reset by rst_n");
     repeat (low_cycles) begin
       @(posedge clk);
       #0.001;
       check(rst_int === 1'b1 && rst_int_b === 1'b0, "(e) rst_int fell while rst_n low");
+      check(hi === 1'b0 && hi_b === 1'b1, "(e) hi or hi_b moved while rst_n low");
     end
     #13.3;
     rst_n = 1'b1;
     t_rstn_rise = $realtime;
+    nx_cal = (mode == 2'b11);
   endtask
 
   // One light step as a sequence of trip counts sq (DARK: no trip). step_at is the index of the
@@ -316,6 +456,88 @@ module gusmir_ctrl_tb;
     end
     check(n_flag > 0, {tag, ": no valid code after the step"});
     trip_en = 1;
+  endtask
+
+  // ---------------------------------------------------------------- current-driven conversions
+  // Reference of the flag rules for cases (i) to (m): the conversion before ([0]) and the one
+  // before that ([1]).
+  int sb_supp = 3;
+  int sb_code[2];
+  bit sb_ovf[2], sb_rng[2];
+
+  task automatic sb_reset();
+    sb_supp = 3;
+    sb_code = '{0, 0};
+    sb_ovf  = '{0, 0};
+    sb_rng  = '{0, 0};
+  endtask
+
+  task automatic sb_next(input int cd, input bit ov, input bit rg, input bit cal, output bit flag);
+    int k, d;
+    k = cal ? 1 : 0;
+    d = (cd > sb_code[k]) ? cd - sb_code[k] : sb_code[k] - cd;
+    flag = !ov && sb_supp == 0 && sb_rng[k] == rg && !sb_ovf[k] && d <= (cd >> 7) + 1;
+    if (ov) sb_supp = 3;
+    else if (sb_supp > 0) sb_supp--;
+    sb_code[1] = sb_code[0]; sb_ovf[1] = sb_ovf[0]; sb_rng[1] = sb_rng[0];
+    sb_code[0] = cd;         sb_ovf[0] = ov;         sb_rng[0] = rg;
+  endtask
+
+  // Current for a trip t_c clock periods after the release in range r (before dither).
+  function automatic real i_at(input real t_c, input bit r);
+    return (r ? C_HI : C_LO) * V_TH / ((t_c * T - T_D) * 1e-9);
+  endfunction
+
+  // One conversion at the current i_a (0: dark) in the expected range exp_rng: range, code and
+  // ovf from the model, valid from the reference.
+  int  n_iconv = 0, n_flag_i = 0;
+  task automatic iconv(input real i_a, input bit exp_rng, input string tag);
+    int  n;
+    real t, fr;
+    bit  exp_ovf, exp_v;
+    i_ph = (i_a > 0.0) ? i_a : 1e-9;
+    trip_en = (i_a > 0.0);
+    next_conv();
+    check(c_ok, {tag, ": conversion did not complete"});
+    if (!c_ok) return;
+    n_iconv++;
+    if (i_a > 0.0 && !stuck_hi) begin
+      t  = t_trip(exp_rng);
+      n  = int'($floor(t / T));
+      fr = t - n * T;
+      check(fr > 0.2 && fr < T - 0.2, $sformatf("%s: bench error, trip %0.2f ns from a clock edge", tag, fr));
+      exp_ovf = (n >= CNT_MAX - 1);
+    end else begin
+      n = CNT_MAX;
+      exp_ovf = 1;
+    end
+    if (exp_ovf) n = CNT_MAX;
+    sb_next(n, exp_ovf, exp_rng, c_cal, exp_v);
+    check(c_range === exp_rng, $sformatf("%s: range %b, expected %b", tag, c_range, exp_rng));
+    check(c_ovf === exp_ovf && int'(c_code) == n,
+          $sformatf("%s: code %0d ovf %b, expected %0d ovf %b", tag, c_code, c_ovf, n, exp_ovf));
+    check(c_valid === exp_v, $sformatf("%s: valid %b, expected %b", tag, c_valid, exp_v));
+    check(c_valid_next === 1'b0, {tag, ": valid longer than one cycle"});
+    if (c_valid === 1'b1) n_flag_i++;
+    $display("  %s: %0.2f nA, range %b code %0d ovf %b valid %b, reset %0.0f ns", tag, i_a * 1e9,
+             c_range, c_code, c_ovf, c_valid, c_rst_ns);
+  endtask
+
+  // A current held for n conversions; the ranges expected are rngs (one a conversion). Counts
+  // the range changes inside the hold; dith alternates the trip by +-dith ns, starting with +.
+  task automatic hold(input real i_a, input string rngs, input real dith, input int max_chg, input string tag);
+    int  chg = 0;
+    bit  r, last;
+    for (int k = 0; k < rngs.len(); k++) begin
+      r = (rngs[k] == "H");
+      dither_ns = (k % 2 == 0) ? dith : -dith;
+      iconv(i_a, r, $sformatf("%s %0d", tag, k + 1));
+      if (k > 0 && c_range !== last) chg++;
+      last = c_range;
+    end
+    dither_ns = 0.0;
+    check(chg <= max_chg, $sformatf("%s: %0d range changes, at most %0d (chatter)", tag, chg, max_chg));
+    $display("  %s: %0d range changes in %0d conversions", tag, chg, rngs.len());
   endtask
 
   // ---------------------------------------------------------------- sequence
@@ -526,6 +748,112 @@ module gusmir_ctrl_tb;
     step_case("200 nA to 2 nA, cut conversion 11200 (-30%)", 3);
     sq = '{16000, 16000, 16000, 8100, 161, 160, 160};
     step_case("2 nA to 200 nA", 3);
+
+    // ---- (i) auto-ranging across the overlap
+    case_name = "(i) auto";
+    $display("case (i): auto, up after a low code below 125, down after a high code above 1600 (R31)");
+    use_i = 1;
+    mode = 2'b00;
+    pulse_rst_n(2);
+    sb_reset();
+    hold(100e-9, "LLLL", 0.0, 0, "100 nA");
+    hold(400e-9, "LHH", 0.0, 1, "400 nA, low code 80: up");
+    hold(100e-9, "HLL", 0.0, 1, "100 nA, high code 3120: down");
+    hold(400e-9, "L", 0.0, 0, "400 nA, low code 80: up");
+    hold(i_at(80.5, 1), "HH", 0.0, 0, "step to 3.9 uA with the range: high code 80 after low code 80");
+    check(c_valid === 1'b1, "a high code that agrees with the high code before not flagged");
+    hold(1e-6, "HH", 0.0, 0, "1 uA");
+    hold(2e-6, "HH", 0.0, 0, "2 uA");
+    hold(150e-9, "HLL", 0.0, 1, "150 nA, high code 2080: down");
+    hold(20e-9, "LL", 0.0, 0, "20 nA");
+    hold(2e-9, "LL", 0.0, 0, "2 nA");
+
+    // ---- (j) a current held at each threshold
+    case_name = "(j) thresholds";
+    $display("case (j): currents held at the thresholds: at most one range change (no chatter)");
+    pulse_rst_n(2);
+    sb_reset();
+    hold(i_at(125.5, 0), "LLLLLLLLLL", 0.0, 0, "low code 125");
+    hold(i_at(124.5, 0), "LHHHHHHHHH", 0.0, 1, "low code 124");
+    hold(i_at(1600.5, 1), "HHHHHHHHHH", 0.0, 0, "high code 1600");
+    hold(i_at(1601.5, 1), "HLLLLLLLLL", 0.0, 1, "high code 1601");
+    hold(i_at(125.0, 0), "LLHHHHHHHH", 15.0, 1, "low code 125 / 124 dithered");
+    hold(i_at(1601.0, 1), "HHLLLLLLLL", -15.0, 1, "high code 1600 / 1601 dithered");
+
+    // ---- (k) overflow in each range, auto
+    case_name = "(k) overflow";
+    $display("case (k): auto, a low overflow stays low, a high overflow moves to low");
+    hold(100e-9, "LLLL", 0.0, 0, "100 nA");
+    hold(0.0, "LL", 0.0, 0, "dark, low range");
+    hold(100e-9, "LLLL", 0.0, 0, "100 nA after a low overflow");
+    hold(1e-6, "LHHHH", 0.0, 1, "1 uA");
+    hold(0.0, "HLL", 0.0, 1, "dark, high range");
+    hold(1e-6, "LHHHH", 0.0, 1, "1 uA after a high overflow");
+
+    // ---- (l) forced modes
+    case_name = "(l) forced";
+    $display("case (l): forced high (10) and low (01); a mode change is read when a conversion ends");
+    mode = 2'b10;
+    pulse_rst_n(2);
+    sb_reset();
+    hold(1e-6, "HHHH", 0.0, 0, "forced high, 1 uA");
+    hold(100e-9, "HHH", 0.0, 0, "forced high, 100 nA (high code 3120)");
+    hold(0.0, "HH", 0.0, 0, "forced high, dark");
+    hold(2e-6, "HHHH", 0.0, 0, "forced high, 2 uA");
+    rec_ns = 30 * T + 12.7;   // the reset waits for the comparator beyond its 16 cycles
+    hold(2e-6, "HH", 0.0, 0, "forced high, recovery 30 cycles");
+    check(c_rst_ns > rec_ns, $sformatf("reset %0.1f ns ended before the comparator recovered", c_rst_ns));
+    rec_ns = 30.0;
+    stuck_hi = 1;             // one cycle into the reset after the last DONE
+    hold(0.0, "H", 0.0, 0, "forced high, comparator stuck high");
+    check(c_rst_ns >= (N_RST_MAX - 1) * T && c_rst_ns <= (N_RST_MAX + 1) * T + 0.01,
+          $sformatf("stuck high: reset %0.1f ns, expected the %0d-cycle limit", c_rst_ns, N_RST_MAX));
+    stuck_hi = 0;
+    cmp = 1'b0;
+    hold(2e-6, "HHHH", 0.0, 0, "forced high, after stuck");
+    mode = 2'b01;             // the conversion in progress was decided in mode 10
+    hold(400e-9, "HLLLL", 0.0, 1, "forced low from here, 400 nA (low code 80)");
+    mode = 2'b00;
+    hold(400e-9, "LHH", 0.0, 1, "auto from here, 400 nA");
+    mode = 2'b10;
+    hold(100e-9, "HHHH", 0.0, 0, "forced high from here, 100 nA");
+
+    // ---- (m) calibrate
+    case_name = "(m) calibrate";
+    $display("case (m): calibrate (11), low and high alternate; a flagged pair gives the range ratio (R29)");
+    mode = 2'b11;
+    pulse_rst_n(2);
+    sb_reset();
+    begin
+      int  lo_code, hi_code, n_pair;
+      bit  lo_flag, hi_flag;
+      real ratio;
+      string rs;
+      lo_code = 0; hi_code = 0; n_pair = 0; lo_flag = 0; hi_flag = 0;
+      rs = "LHLHLHLH";
+      for (int k = 0; k < rs.len(); k++) begin
+        iconv(100e-9, rs[k] == "H", $sformatf("100 nA %0d", k + 1));
+        if (c_range === 1'b1) begin hi_code = c_code; hi_flag = c_valid; end
+        else                  begin lo_code = c_code; lo_flag = c_valid; end
+        if (k > 0 && lo_flag && hi_flag && c_valid === 1'b1) begin
+          n_pair++;
+          ratio = real'(hi_code) / lo_code;
+          check(ratio > 0.99 * C_HI / C_LO && ratio < 1.01 * C_HI / C_LO,
+                $sformatf("pair %0d / %0d: ratio %0.4f, expected %0.4f", lo_code, hi_code, ratio, C_HI / C_LO));
+          $display("  calibrate pair: code_lo = %0d, code_hi = %0d, ratio = %0.4f", lo_code, hi_code, ratio);
+        end
+      end
+      check(n_pair >= 3, $sformatf("calibrate: %0d flagged pairs in eight conversions, expected 3", n_pair));
+    end
+    hold(110e-9, "LHLH", 0.0, 4, "110 nA, step");
+    hold(5e-9, "LHLH", 0.0, 4, "5 nA, the high range overflows");
+    hold(100e-9, "LHLHLH", 0.0, 5, "100 nA after overflows");
+    use_i = 0;
+    check(n_flag_i >= 20, $sformatf("(i) to (m): only %0d flagged codes", n_flag_i));
+    check(n_hi_rel >= 50 && n_hi_chg >= 10,
+          $sformatf("(s) only %0d high-range releases and %0d changes of hi checked", n_hi_rel, n_hi_chg));
+    $display("range switches: %0d high-range and %0d low-range releases, %0d changes of hi checked",
+             n_hi_rel, n_lo_rel, n_hi_chg);
 
     check(n_xchk > 1000, $sformatf("(r) only %0d unknown-value checks ran", n_xchk));
     check(n_rchk >= 8, $sformatf("(r) only %0d reset-value checks ran before the first release", n_rchk));
