@@ -1,5 +1,6 @@
-* channel_fixture: supplies, clock, reset and photodiode around gusmir_channel and its controller
-* The deck that includes it defines the photocurrent Iph (DETCOM into IN).
+* channel_fixture: supplies, clock, reset, mode and photodiode around gusmir_channel and its controller
+* The deck that includes it sets .param mode (0 auto, 1 low, 2 high, 3 calibrate) before it and
+* defines the photocurrent Iph (DETCOM into IN).
 * gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not (R23)
 .options gmin=1e-15
 .include $ROOT/spice/gusmir_channel.spice
@@ -11,17 +12,18 @@ Vdet DETCOM 0 {vdd}
 Vdig VDIG 0 {vdd}
 Iref VDDA IREF 200n
 Vth VTH 0 0.8
-* RESET (THE CLOCK IS INSIDE ctrl_cosim)
+* RESET AND MODE (THE CLOCK IS INSIDE ctrl_cosim)
 Vrstn RSTN 0 PWL(0 0 200n 0 201n {vdd})
+Vmode1 MODE1 0 {mode >= 2 ? vdd : 0}
+Vmode0 MODE0 0 {(mode == 1 || mode == 3) ? vdd : 0}
 * PHOTODIODE
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
 xch VDDA 0 IN IREF VTH RST RSTB HI HIB CMP gusmir_channel
-xctrl VDIG RSTN CMP RSTC RSTBC VALID OVF CODEV ctrl_cosim
-* RESET DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
+xctrl VDIG RSTN MODE1 MODE0 CMP RSTC RSTBC HIC HIBC RANGE VALID OVF CODEV ctrl_cosim
+* SWITCH DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
 xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
 xbrstb RSTBC 0 0 VDIG VDIG RSTB sky130_fd_sc_hd__buf_2
-* LOW RANGE: HI LOW, HIB HIGH
-xbhi   0     0 0 VDIG VDIG HI   sky130_fd_sc_hd__buf_2
-xbhib  VDIG  0 0 VDIG VDIG HIB  sky130_fd_sc_hd__buf_2
+xbhi   HIC   0 0 VDIG VDIG HI   sky130_fd_sc_hd__buf_2
+xbhib  HIBC  0 0 VDIG VDIG HIB  sky130_fd_sc_hd__buf_2
