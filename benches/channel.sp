@@ -2,6 +2,8 @@
 * Prints code_50n, code_200n_first and code_200n (first and fourth code after the step to 200 nA)
 * and code_ratio = code_50n / code_200n. 50 nA from the operating point, 200 nA from the first code.
 .options num_threads=1
+* low range: the locked rows are set there
+.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * STEP LATCH ON VALID

@@ -10,6 +10,8 @@
 .csparam half={vdd / 2}
 * time steps of 5 ns at most in the range, as the channel bench; 20 ns below it, as the step bench
 .csparam tmax={iin < 2n ? 20n : 5n}
+* low range
+.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE

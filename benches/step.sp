@@ -10,6 +10,8 @@
 .param tstep={case == 3 ? 20u : 5u} pd={case >= 4 ? 1 : 0}
 .csparam tstep={tstep} tconv={1.6e-12 / i1}
 .csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : 140u)}
+* low range
+.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)

@@ -2,6 +2,8 @@
 * Prints i_analog_ua, the current of Vdd (VDDA and IREF) averaged from the first valid pulse to the
 * third, reset included; DETCOM and VDIG are not counted.
 .options num_threads=1
+* low range: the locked rows are set there
+.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE

@@ -8,6 +8,8 @@
 .param iin=50n tconv={1.6e-12 / iin}
 .csparam v0={vdd} v1={vdd + 10m}
 .csparam tsup={0.6u + 2.5 * (tconv + 0.45u)} tstop={0.6u + 6.3 * (1.2 * tconv + 0.45u)}
+* low range
+.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE

@@ -5,6 +5,8 @@
 .param iin=50n nconv=2
 * tstop: nconv conversions of up to 1.3 times the ideal time, with their resets
 .csparam tstop={1u + nconv * (1.3 * 1.6e-12 / iin + 0.6u)}
+* low range: the locked rows are set there
+.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
