@@ -8,12 +8,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Asynchronous inputs: no timing relation to clk. Input delay 0 only starts their paths.
-set_input_delay 0 -clock clk [get_ports {cmp rst_n}]
-# cmp enters the comparator synchroniser's first flop; the second resolves metastability.
-set_false_path -from [get_ports cmp] -to [all_registers -data_pins]
-# rst_n clears the reset synchroniser asynchronously; its release is synchronised (two flops).
+set_input_delay 0 -clock clk [get_ports {cmp rst_n mode[*]}]
+# cmp and mode (quasi-static) each enter a two-flop synchroniser.
+set_false_path -from [get_ports {cmp mode[*]}] -to [all_registers -data_pins]
+# rst_n clears the synchronisers asynchronously; its release is synchronised (two flops).
 set_false_path -from [get_ports rst_n] -to [all_registers -async_pins]
-# rst_n -> rst_int, rst_int_b is combinational: setup bound 40 ns (output delay below), no hold.
+# rst_n -> the outputs is combinational: setup bound 40 ns (output delay below), no hold.
 set_false_path -hold -from [get_ports rst_n]
 
 # Outputs: 10 ns (20% of the period) for the reader's wiring and setup; 0 ns hold.
