@@ -1,5 +1,6 @@
 # GUSMIR: received-power monitor channel on SKY130.
-#   make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n   the whole channel on transistors; prints the code
+#   make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n MODE=auto   the whole channel on transistors;
+#                                                    prints the code and its range
 #   make mismatch                                    offset and detector bias over 50 samples, worst printed
 #   make core drc lvs pex                            draws the core, checks it and extracts it
 #   make test                                        CI's command: the model's tests, then signoff of the
@@ -13,6 +14,7 @@ CORNER ?= tt
 VDD    ?= 1.8
 TEMP   ?= 27
 IIN    ?= 50n
+MODE   ?= auto
 
 LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -46,11 +48,13 @@ build/rtl/gusmir_ctrl_cosim.so: rtl/gusmir_ctrl.sv rtl/gusmir_ctrl_cosim.sv
 
 # The whole channel on transistors at one operating point (gusmir/channel.py). The inputs are
 # checked before anything is built: bad ones are refused, those outside the specification's ranges
-# get a warning. NETLIST=signoff simulates what sign-off signs off (the core extracted by make pex,
-# the schematic integrator); NETLIST=schematic every leaf's xschem netlist. Each set of inputs keeps
+# get a warning. MODE is the controller's: auto (it picks the range), low or high. NETLIST=signoff
+# simulates what sign-off signs off (the leaves extracted by make pex); NETLIST=schematic every
+# leaf's xschem netlist. Each set of inputs keeps
 # its own run folder under build/run/channel. A failed run exits non-zero with its cause on one line.
 NETLIST ?= signoff
-CHANNEL_ARGS := --corner='$(CORNER)' --vdd='$(VDD)' --temp='$(TEMP)' --iin='$(IIN)' --netlist='$(NETLIST)'
+CHANNEL_ARGS := --corner='$(CORNER)' --vdd='$(VDD)' --temp='$(TEMP)' --iin='$(IIN)' --mode='$(MODE)' \
+                --netlist='$(NETLIST)'
 
 channel:
 	@python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy

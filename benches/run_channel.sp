@@ -1,17 +1,19 @@
 * run_channel: one code of the whole channel on transistors at the photocurrent iin (make channel)
-* Prints code, ovf, valid_at_us (first valid code, the fourth conversion) and i_analog_ua (Vdd's
-* current from the first reset release to the third); after an overflow, ovf_at_us and i_analog_ua
-* over the conversion that overflowed. The run ends 40 ns after the first valid code or overflow.
+* Prints code, ovf, range (0 low, 1 high), valid_at_us (first valid code, the fourth conversion) and
+* i_analog_ua (Vdd's current from the first reset release to the third); after an overflow, ovf_at_us
+* and i_analog_ua over the conversion that overflowed. The run ends 40 ns after the first valid code
+* or overflow. mode as the fixture's: 1 (low range) unless the command gives another.
 .options num_threads=1
 .param iin=50n
-* tstop: 4.6 conversions of up to 1.15 times the ideal time, and never past three overflows
-.param tconv={1.6e-12 / max(iin, 1e-12)}
+* low range, unless the command sets mode
+.param mode=1
+* tstop: 4.6 conversions of up to 1.15 times the ideal time, in the high range unless mode is low,
+* and never past three overflows
+.param tconv={(mode == 1 ? 1.6e-12 : 1.6e-11) / max(iin, 1e-12)}
 .csparam tstop={min(0.7u + 4.6 * (1.15 * tconv + 0.5u), 0.7u + 3 * (32768 * 50n + 0.5u))}
 .csparam half={vdd / 2}
 * time steps of 5 ns at most in the range, as the channel bench; 20 ns below it, as the step bench
 .csparam tmax={iin < 2n ? 20n : 5n}
-* low range
-.param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
@@ -24,13 +26,14 @@ ahalt [dh_valid dh_ovf] dh_end halt_or
 ahaltout [dh_end] [HALT] halt_dac
 .model halt_dac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 * MEASURE
-.save v(VALID) v(OVF) v(CODEV) v(RST) v(HALT) i(Vdd)
+.save v(VALID) v(OVF) v(CODEV) v(RANGE) v(RST) v(HALT) i(Vdd)
 .control
 stop when v(halt) gt 0.5
 tran 5n $&tstop 0 $&tmax
 let n = length(time) - 1
 let code_n = v(codev)[n]
 let ovf_n = v(ovf)[n] / (2 * $&half)
+let range_n = v(range)[n] / (2 * $&half)
 if v(halt)[n] gt 0.5
   meas tran t_a when v(rst)=$&half fall=1
   if ovf_n gt 0.5
@@ -46,6 +49,7 @@ if v(halt)[n] gt 0.5
   let i_analog_ua = -i_vdd * 1e6
   echo "code = $&code_n"
   echo "ovf = $&ovf_n"
+  echo "range = $&range_n"
   if ovf_n gt 0.5
     echo "ovf_at_us = $&ovf_at_us"
   else

@@ -1,17 +1,23 @@
 * step: first valid code of the channel and its controller after a light step (design review R11, R15, R19)
 * case 1: dark, then 50 nA at 5 us. case 2: dark, then 200 nA at 5 us. case 3: 200 nA, then 2 nA at 20 us.
 * cases 4 and 5: as 1 and 2 with the detector's own junction and the pad's ESD diodes (R19).
+* Cases 1 to 5 in the low range (mode 01). Cases 6 and 7 in auto mode (00), across the ranges' overlap:
+* case 6: 50 nA, then 1 uA at 140 us (the high range's); case 7: 1 uA, then 50 nA at 60 us (the low range's).
 * Dark is the operating point with no light. Edges 10 ns. The settled code is the last valid code of
 * the run, at least two conversions after the first. Prints first_valid_err_pct = 100 |first - settled|
 * / settled, code_first, code_settled, t_first_us (step to the first valid code), vin_max_mv (largest
-* V(IN) - V(DETCOM)) and p1_v_max (largest source-to-drain or source-to-gate voltage of P1, R19).
+* V(IN) - V(DETCOM)), p1_v_max (largest source-to-drain or source-to-gate voltage of P1, R19), and
+* range_first, range_settled (0 low, 1 high) and range_err = |range_first - the range of the light
+* after the step| (cases 6 and 7: 1 and 0).
 .options num_threads=1
-.param i0={case == 3 ? 200n : 0} i1={(case == 1 || case == 4) ? 50n : (case == 3 ? 2n : 200n)}
-.param tstep={case == 3 ? 20u : 5u} pd={case >= 4 ? 1 : 0}
-.csparam tstep={tstep} tconv={1.6e-12 / i1}
-.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : 140u)}
-* low range
-.param mode=1
+.param mode={case >= 6 ? 0 : 1}
+.param i0={case == 3 ? 200n : (case == 6 ? 50n : (case == 7 ? 1u : 0))}
+.param i1={(case == 1 || case == 4 || case == 7) ? 50n : (case == 3 ? 2n : (case == 6 ? 1u : 200n))}
+.param tstep={case == 3 ? 20u : (case == 6 ? 140u : (case == 7 ? 60u : 5u))} pd={(case == 4 || case == 5) ? 1 : 0}
+.param range1={case == 6 ? 1 : 0}
+* tconv: one conversion after the step in the range of the light after it
+.csparam tstep={tstep} tconv={(range1 ? 1.6e-11 : 1.6e-12) / i1} range1={range1}
+.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : (case == 6 ? 240u : (case == 7 ? 420u : 140u)))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)
@@ -25,7 +31,7 @@ Xesdn 0 IN sky130_fd_pr__diode_pw2nd_05v5 area={pd ? 90e-12 : 1e-24} perim={pd ?
 * FORCE
 Iph DETCOM IN PWL(0 {i0} {tstep} {i0} {tstep + 10n} {i1})
 * MEASURE
-.save v(VALID) v(CODEV) v(IN) v(DETCOM) v(VDDA) v(xch.xcmi.x1) v(xch.xcmi.gp)
+.save v(VALID) v(CODEV) v(RANGE) v(IN) v(DETCOM) v(VDDA) v(xch.xcmi.x1) v(xch.xcmi.gp)
 .control
 * steps of 20 ns at most: the steady codes equal those of 5 ns steps (channel deck at tt)
 tran 5n $&tstop 0 20n
@@ -34,6 +40,11 @@ meas tran code_first find v(codev) when v(valid)=$&half td=$&tstep fall=1
 meas tran t_first when v(valid)=$&half td=$&tstep fall=1
 meas tran code_settled find v(codev) when v(valid)=$&half fall=last
 meas tran t_settled when v(valid)=$&half fall=last
+meas tran range_first_v find v(range) when v(valid)=$&half td=$&tstep fall=1
+meas tran range_settled_v find v(range) when v(valid)=$&half fall=last
+let range_first = range_first_v gt half
+let range_settled = range_settled_v gt half
+let range_err = abs(range_first - range1)
 meas tran vin_max max v(in) from=$&tstep
 let p1_sd = v(in) - v(xch.xcmi.x1)
 let p1_sg = v(in) - v(xch.xcmi.gp)
@@ -47,6 +58,9 @@ echo "code_settled = $&code_settled"
 echo "t_first_us = $&t_first_us"
 echo "vin_max_mv = $&vin_max_mv"
 echo "p1_v_max = $&p1_v_max"
+echo "range_first = $&range_first"
+echo "range_settled = $&range_settled"
+echo "range_err = $&range_err"
 * the settled code must come two conversions or more after the first valid one
 if t_settled - t_first > 1.9 * tconv
   let first_valid_err_pct = abs(code_first - code_settled) / code_settled * 100

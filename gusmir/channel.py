@@ -1,16 +1,18 @@
 """The channel's command, `make channel`: one code of the whole channel on transistors.
 
-    python3 -m gusmir.channel check --corner tt --vdd 1.8 --temp 27 --iin 50n [--netlist signoff]
-    python3 -m gusmir.channel run   --corner tt --vdd 1.8 --temp 27 --iin 50n [--netlist signoff]
+    python3 -m gusmir.channel check --corner tt --vdd 1.8 --temp 27 --iin 50n [--mode auto] [--netlist signoff]
+    python3 -m gusmir.channel run   --corner tt --vdd 1.8 --temp 27 --iin 50n [--mode auto] [--netlist signoff]
 
 check refuses bad inputs with one line and exit 2, before make builds anything. run checks them
 again, warns of inputs outside the specification's ranges, runs benches/run_channel.sp through
-scripts/run_deck.sh in a folder of its own, build/run/channel/CORNER_VDD_TEMP_IIN_NETLIST, and
-prints the netlist of each leaf and the figures. A failed run, or a figure missing from it, exits 1
+scripts/run_deck.sh in a folder of its own, build/run/channel/CORNER_VDD_TEMP_IIN_MODE_NETLIST, and
+prints the netlist of each leaf and the figures, the code's range among them. A failed run, or a figure missing from it, exits 1
 with its cause on one line.
 
-Netlists: signoff (the default) simulates what sign-off signs off, the core extracted by make pex
-and the schematic integrator; schematic simulates every leaf's xschem netlist.
+Modes, as the controller's mode pins: auto (the default: the controller picks the range), low
+(2 pF, 2 to 200 nA) and high (C1 + C2, 20 nA to 2 uA).
+Netlists: signoff (the default) simulates what sign-off signs off, the leaves extracted by make pex;
+schematic simulates every leaf's xschem netlist.
 """
 import argparse
 import re
@@ -31,7 +33,10 @@ TEMP_RANGE = (0.0, 70.0)        # the specification's temperature range, C
 # (sky130A under /opt/pdk) states no absolute maximum for its 1.8 V devices; its standard cells are
 # characterised up to 1.95 V (sky130_fd_sc_hd__ff_n40C_1v95.lib), below the range's own 1.98 V.
 VDD_RATED = 2.0
-FIGURES = ("code", "ovf", "valid_at_us", "ovf_at_us", "i_analog_ua")
+# The controller's mode pins for each mode, and the photocurrent range that each mode covers, A.
+MODES = {"auto": 0, "low": 1, "high": 2}
+MODE_RANGE = {"auto": (I_MIN, 10 * I_MAX), "low": (I_MIN, I_MAX), "high": (10 * I_MIN, 10 * I_MAX)}
+FIGURES = ("code", "ovf", "range", "valid_at_us", "ovf_at_us", "i_analog_ua")
 
 
 class Refused(Exception):
@@ -49,6 +54,8 @@ def inputs(a):
         bad.append(f"CORNER={a.corner} is not a corner (tt, ss, ff)")
     if a.netlist not in NETLISTS:
         bad.append(f"NETLIST={a.netlist} is not signoff or schematic")
+    if a.mode not in MODES:
+        bad.append(f"MODE={a.mode} is not a mode (auto, low, high)")
     for key, text, what in (("vdd", a.vdd, "a supply in V"), ("temp", a.temp, "a temperature in C"),
                             ("iin", a.iin, "a current in A (e.g. 50n, 5e-8; 0 is dark)")):
         try:
@@ -73,15 +80,18 @@ def inputs(a):
         warn.append(f"TEMP={a.temp} C is outside the specified temperature range, 0 to 70 C")
     if v["iin"] == 0:
         warn.append("IIN=0: dark, the conversion overflows")
-    elif not I_MIN * (1 - 1e-9) <= v["iin"] <= I_MAX * (1 + 1e-9):
-        warn.append(f"IIN={a.iin} is outside the specified current range, 2 nA to 200 nA")
+    else:
+        lo, hi = MODE_RANGE[a.mode]
+        if not lo * (1 - 1e-9) <= v["iin"] <= hi * (1 + 1e-9):
+            warn.append(f"IIN={a.iin} is outside the current range of MODE={a.mode}, "
+                        f"{lo * 1e9:g} nA to {hi * 1e9:g} nA")
     return v, warn
 
 
 def folder(a, v):
     """The run's own folder: one for each set of inputs."""
     iin = "dark" if v["iin"] == 0 else f"{v['iin'] * 1e9:g}nA"
-    return ROOT / "build/run/channel" / f"{a.corner}_{v['vdd']:g}V_{v['temp']:g}C_{iin}_{a.netlist}"
+    return ROOT / "build/run/channel" / f"{a.corner}_{v['vdd']:g}V_{v['temp']:g}C_{iin}_{a.mode}_{a.netlist}"
 
 
 def figures(text):
@@ -101,22 +111,26 @@ def figures(text):
     for name in need:
         if name not in fig:
             raise Failed(f"no value for {name}")
-    for name in ("code", "ovf"):
+    if "range" not in fig:
+        raise Failed("no value for range")
+    for name in ("code", "ovf", "range"):
         if abs(fig[name] - round(fig[name])) > 1e-3:
             raise Failed(f"{name} = {fig[name]:g} is not a whole number")
         fig[name] = int(round(fig[name]))
-    if fig["ovf"] not in (0, 1) or not 0 <= fig["code"] <= CODE_MAX:
-        raise Failed(f"code = {fig['code']}, ovf = {fig['ovf']}: not a code of the controller")
+    if fig["ovf"] not in (0, 1) or fig["range"] not in (0, 1) or not 0 <= fig["code"] <= CODE_MAX:
+        raise Failed(f"code = {fig['code']}, ovf = {fig['ovf']}, range = {fig['range']}: "
+                     "not a code of the controller")
     when = "ovf_at_us" if fig["ovf"] else "valid_at_us"
     if when not in fig:
         raise Failed(f"no value for {when}")
-    return {k: fig[k] for k in ("code", "ovf", when, "i_analog_ua")}
+    return {k: fig[k] for k in ("code", "ovf", "range", when, "i_analog_ua")}
 
 
 def run(a, v):
     out = folder(a, v)
     cmd = [str(ROOT / "scripts/run_deck.sh"), "--out", str(out), "--netlists", a.netlist, DECK,
-           a.corner, f"{v['vdd']:.6g}", f"{v['temp']:.6g}", "--", f".param iin={v['iin']:.6g}"]
+           a.corner, f"{v['vdd']:.6g}", f"{v['temp']:.6g}", "--", f".param iin={v['iin']:.6g}",
+           f".param mode={MODES[a.mode]}"]
     r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     lines = r.stderr.strip().splitlines()
     if r.returncode != 0:
@@ -130,13 +144,16 @@ def run(a, v):
         fig = figures(text)
     except (RuntimeError, Failed) as e:
         raise Failed(f"{e} (log: {log.relative_to(ROOT)})") from None
-    print(f"channel at {a.corner}, {v['vdd']:g} V, {v['temp']:g} C, {v['iin'] * 1e9:g} nA; "
-          f"run folder {out.relative_to(ROOT)}")
+    print(f"channel at {a.corner}, {v['vdd']:g} V, {v['temp']:g} C, {v['iin'] * 1e9:g} nA, "
+          f"mode {a.mode}; run folder {out.relative_to(ROOT)}")
     for ln in lines:
         if ln.startswith("leaf "):
             print(ln)
     for k, x in fig.items():
-        print(f"{k} = {x}" if isinstance(x, int) else f"{k} = {x:.6g}")
+        if k == "range":
+            print(f"range = {x} ({'high' if x else 'low'})")
+        else:
+            print(f"{k} = {x}" if isinstance(x, int) else f"{k} = {x:.6g}")
     return 0
 
 
@@ -147,6 +164,7 @@ def main(argv=None):
     ap.add_argument("--vdd", required=True)
     ap.add_argument("--temp", required=True)
     ap.add_argument("--iin", required=True)
+    ap.add_argument("--mode", default="auto")
     ap.add_argument("--netlist", default="signoff")
     a = ap.parse_args(argv)
     try:

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
     ("VDD=abc", "VDD=abc is not a supply"),
     ("TEMP=hot", "TEMP=hot is not a temperature"),
     ("NETLIST=nokit", "NETLIST=nokit is not signoff or schematic"),
+    ("MODE=calibrate", "MODE=calibrate is not a mode (auto, low, high)"),
 ])
 def test_make_channel_refuses_bad_input_at_once(arg, says):
     before = set((ROOT / "build/run/channel").glob("*")) if (ROOT / "build/run/channel").is_dir() else set()
@@ -38,7 +39,7 @@ def test_make_channel_refuses_bad_input_at_once(arg, says):
 
 
 def args(**change):
-    a = dict(corner="tt", vdd="1.8", temp="27", iin="50n", netlist="signoff")
+    a = dict(corner="tt", vdd="1.8", temp="27", iin="50n", mode="auto", netlist="signoff")
     a.update(change)
     return Namespace(**a)
 
@@ -54,17 +55,20 @@ def test_inputs_in_range_no_warning():
     ({"temp": "85"}, "TEMP=85 C is outside the specified temperature range"),
     ({"temp": "-1"}, "TEMP=-1 C is outside"),
     ({"iin": "0"}, "IIN=0: dark"),
-    ({"iin": "1.9n"}, "IIN=1.9n is outside the specified current range"),
-    ({"iin": "201n"}, "IIN=201n is outside the specified current range"),
+    ({"iin": "1.9n"}, "IIN=1.9n is outside the current range of MODE=auto, 2 nA to 2000 nA"),
+    ({"iin": "2.01u"}, "IIN=2.01u is outside the current range of MODE=auto"),
+    ({"iin": "201n", "mode": "low"}, "IIN=201n is outside the current range of MODE=low, 2 nA to 200 nA"),
+    ({"iin": "19n", "mode": "high"}, "IIN=19n is outside the current range of MODE=high, 20 nA to 2000 nA"),
 ])
 def test_inputs_out_of_range_warned(change, says):
     _, warn = channel.inputs(args(**change))
     assert len(warn) == 1 and says in warn[0]
 
 
-@pytest.mark.parametrize("iin", ["2n", "200n", "2e-9", "2.0E-07"])
-def test_range_ends_no_warning(iin):
-    assert channel.inputs(args(iin=iin))[1] == []
+@pytest.mark.parametrize("iin, mode", [("2n", "auto"), ("2u", "auto"), ("2e-9", "low"),
+                                       ("2.0E-07", "low"), ("20n", "high"), ("2u", "high")])
+def test_range_ends_no_warning(iin, mode):
+    assert channel.inputs(args(iin=iin, mode=mode))[1] == []
 
 
 def test_every_refusal_on_one_line():
@@ -77,29 +81,34 @@ def test_every_refusal_on_one_line():
 def test_run_folder_per_input():
     folders = {channel.folder(args(**c), channel.inputs(args(**c))[0])
                for c in ({}, {"iin": "0"}, {"iin": "200n"}, {"vdd": "1.62"}, {"temp": "70"},
-                         {"corner": "ss"}, {"netlist": "schematic"})}
-    assert len(folders) == 7
+                         {"corner": "ss"}, {"netlist": "schematic"}, {"mode": "high"})}
+    assert len(folders) == 8
 
 
 def test_figures_valid_code():
-    text = "code = 6.580000000e+02\nmeas\novf = 0\nvalid_at_us = 100.825\ni_analog_ua = 1.76682\n"
-    assert channel.figures(text) == {"code": 658, "ovf": 0, "valid_at_us": 100.825,
+    text = ("code = 6.580000000e+02\nmeas\novf = 0\nrange = 0\nvalid_at_us = 100.825\n"
+            "i_analog_ua = 1.76682\n")
+    assert channel.figures(text) == {"code": 658, "ovf": 0, "range": 0, "valid_at_us": 100.825,
                                      "i_analog_ua": 1.76682}
 
 
 def test_figures_overflow():
-    text = "code = 32767\novf = 1\novf_at_us = 1639.08\ni_analog_ua = 1.11\n"
-    assert channel.figures(text) == {"code": 32767, "ovf": 1, "ovf_at_us": 1639.08, "i_analog_ua": 1.11}
+    text = "code = 32767\novf = 1\nrange = 1\novf_at_us = 1639.08\ni_analog_ua = 1.11\n"
+    assert channel.figures(text) == {"code": 32767, "ovf": 1, "range": 1, "ovf_at_us": 1639.08,
+                                     "i_analog_ua": 1.11}
 
 
 @pytest.mark.parametrize("text, says", [
-    ("ovf = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "no value for code"),
-    ("code = 658\novf = 0\ni_analog_ua = 1\n", "no value for valid_at_us"),
-    ("code = 32767\novf = 1\nvalid_at_us = 1\ni_analog_ua = 1\n", "no value for ovf_at_us"),
-    ("code = 658.4\novf = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "not a whole number"),
-    ("code = 658\novf = 0.5\nvalid_at_us = 1\ni_analog_ua = 1\n", "not a whole number"),
-    ("code = 658\nvalid_at_us = 1\novf = 0\ni_analog_ua = \n", "no value for i_analog_ua"),
-    ("code = 658\ncode = 659\novf = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "printed twice"),
+    ("ovf = 0\nrange = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "no value for code"),
+    ("code = 658\novf = 0\nrange = 0\ni_analog_ua = 1\n", "no value for valid_at_us"),
+    ("code = 32767\novf = 1\nrange = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "no value for ovf_at_us"),
+    ("code = 658.4\novf = 0\nrange = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "not a whole number"),
+    ("code = 658\novf = 0.5\nrange = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "not a whole number"),
+    ("code = 658\novf = 0\nrange = 0.5\nvalid_at_us = 1\ni_analog_ua = 1\n", "not a whole number"),
+    ("code = 658\novf = 0\nrange = 2\nvalid_at_us = 1\ni_analog_ua = 1\n", "not a code of the controller"),
+    ("code = 658\novf = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "no value for range"),
+    ("code = 658\nrange = 0\nvalid_at_us = 1\novf = 0\ni_analog_ua = \n", "no value for i_analog_ua"),
+    ("code = 658\ncode = 659\novf = 0\nrange = 0\nvalid_at_us = 1\ni_analog_ua = 1\n", "printed twice"),
     ("run_channel: no valid code and no overflow by the stop time\n", "no valid code"),
 ])
 def test_figures_missing_or_garbled_fail(text, says):

@@ -254,3 +254,13 @@ build, warns outside the specification's ranges and refuses a supply above 2.0 V
 first valid code or overflow (dark: code 32767, ovf 1, in 62 s); a failed run or a missing figure exits
 non-zero with its cause on one line; the default netlists are the signed-off ones. tests/test_channel_cmd.py
 runs the bad inputs in CI.
+
+## The first range switch leaked 10 pA through the kit's narrow bin
+
+The first schematic's range switch, M_HI 3/0.15 with its body on its source, was sized from a run at
+W = 10 um, where a body-tied device would have had 1.5 pA. The low range's leak bench at tt, 70 C then
+read 10.5 pA on VINT against 1.0 pA before (signoff sim leak, 2026-12-23): the kit's models bin the
+narrow L = 0.15 devices apart, and below 7 um they leak 10 to 20 times more a micron, 31 pA at ff, 70 C
+for W = 3. Fix: M_HI 2.5/0.2, out of that bin, with 3.8 kOhm at 0.8 V, ss, 0 C and 3.3 pA at ff, 70 C
+(device sweep in ngspice, one transistor, 2026-12-23); the leak bench then read 2.8 pA in all at tt,
+70 C. A bulk-on-VSSA switch cannot meet both budgets: at 5 kOhm it leaks 5.4 pA at ss, 70 C.
