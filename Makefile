@@ -168,7 +168,8 @@ model-params: netlists rtl core
 	    --by "make model-params: $$cmd" || exit 1; \
 	done
 
-# The long recorded sweep of the model: 201 log-spaced currents, 2 to 200 nA, at every corner.
+# The long recorded sweep of the model at every corner, in both ranges: 201 log-spaced currents
+# from 2 to 200 nA in the low range and from 20 nA to 2 uA in the high range.
 linearity:
 	@mkdir -p doc/img
 	python3 -m gusmir.model linearity --points 201 --csv doc/linearity.csv --png doc/img/linearity.png

@@ -1,17 +1,29 @@
 """GUSMIR model: the code of the channel from its fitted block parameters (GUSMIR architecture, Model).
 
-    I_eff   = G(I) (I + V_det(I) / R_sh) - I_leak
-    t_cross = (C_INT (V_TH + V_os) + Q_inj) / I_eff + t_d(slope),   slope = I_eff / C_INT
+In range r, low (C1 alone) or high (C1 + C2, the range switch closed):
+
+    I_eff   = G(I) (I + V_det(I) / R_sh) - I_leak,r
+    t_cross = (C_INT,r (V_TH + V_os) + Q_inj,r(I)) / I_eff + t_d(slope),   slope = I_eff / C_INT,r
     code    = floor(t_cross f_CLK) + N_s
 
-G, V_det: DC sweep of gusmir_cmi + gusmir_bias, IOUT held at 0.4 V, interpolated in log I.
-C_INT: gusmir_integ's ramp, plus the comparator's input charge and the CMI's output capacitance.
-Q_inj(I) = q_inj0 + q_inj_tau I: the release step and VINT's start at I R_on, from two ramps.
-I_leak: gusmir_integ, reset off, VINT at 0.8 V. V_os: comparator's DC trip point less V_TH.
-t_d: comparator delay on ramps at the slopes of 2 to 200 nA, interpolated in log slope.
-Parameters: gusmir/params/CORNER.json, written by the command bench model (gusmir/fit.py).
+    ideal code = K_r / I,   K_low  = 2 pF x 0.8 V x 20 MHz = 3.2e-5 A   (2 nA to 200 nA)
+                            K_high = 20 pF x 0.8 V x 20 MHz = 3.2e-4 A  (20 nA to 2 uA)
+    range ratio = C_INT,high / C_INT,low   (about 9.75: VINT's own 60 fF does not scale with C2)
 
-    python -m gusmir.model sweep --from 2n --to 200n --corner ff [--points N]
+G, V_det: DC sweep of gusmir_cmi + gusmir_bias, IOUT held at 0.4 V, 2 nA to 2 uA, interpolated in log I.
+C_INT,r: gusmir_integ's ramp in range r, plus the comparator's input charge and the CMI's output
+capacitance, which both ranges share.
+Q_inj,r(I) = q_inj0 + q_inj_tau I: the release step and VINT's start at I R_on (in the high range also
+C2's lag behind VINT through the range switch), from two ramps: 20 and 200 nA low, 200 nA and 2 uA high.
+I_leak,r: gusmir_integ in range r, reset off, VINT at 0.8 V. V_os: comparator's DC trip point less V_TH.
+t_d: comparator delay on ramps at the slopes of 2 to 200 nA on 2 pF, interpolated in log slope; the
+high range's slopes, 20 nA to 2 uA on C_INT,high, are the same.
+G, V_det, V_os, t_d and N_s are those of both ranges.
+Parameters: gusmir/params/CORNER.json, written by the command bench model (gusmir/fit.py): the low
+range's C_INT, Q_inj and I_leak at the top level, the high range's under "high".
+
+    python -m gusmir.model sweep --corner ff [--range high] [--from 20n --to 2u] [--points N]
+    python -m gusmir.model ratio
     python -m gusmir.model linearity [--points N]
 """
 import argparse
@@ -27,10 +39,15 @@ from gusmir.measure import parse_number
 R_SH = 1e9          # photodiode shunt, Ohm; its current adds to I when V_det > 0 (R10)
 V_TH = 0.8          # comparator threshold, V
 F_CLK = 20e6        # conversion clock, Hz
-K_IDEAL = 3.2e-5    # 2 pF x 0.8 V x 20 MHz, A: ideal code = K_IDEAL / I
 CODE_MAX = 32767    # 15 bits; the controller saturates here (ovf)
-I_MIN, I_MAX = 2e-9, 200e-9
-FIT_I = np.geomspace(I_MIN, I_MAX, 101)     # the corner's own fit of gain and latency (model_error)
+RANGES = ("low", "high")
+K = {"low": 3.2e-5, "high": 3.2e-4}     # nominal C_INT x V_TH x f_CLK, A: ideal code = K / I
+K_IDEAL, K_HIGH = K["low"], K["high"]
+SPAN = {"low": (2e-9, 200e-9), "high": (20e-9, 2e-6)}  # the currents each range converts, A
+I_MIN, I_MAX = SPAN["low"]
+# the corner's own fit of gain and latency (model_error, model_error_high): 101 log-spaced currents
+FIT = {r: np.geomspace(*SPAN[r], 101) for r in RANGES}
+FIT_I = FIT["low"]
 CORNERS = ("tt", "ss", "ff")
 PARAMS = Path(__file__).resolve().parent / "params"
 
@@ -47,6 +64,18 @@ def _interp_log(x, xs, ys):
     return np.interp(np.log(x), np.log(xs), ys)
 
 
+def integrator(p, rng="low"):
+    """The range's C_INT, q_inj0, q_inj_tau and i_leak: the low range's at the top level of the
+    parameters, the high range's under "high"."""
+    if rng == "low":
+        return p
+    if rng == "high":
+        if "high" not in p:
+            raise KeyError(f"parameters of {p.get('run', '?')}: no high range (make model-params)")
+        return p["high"]
+    raise ValueError(f"unknown range {rng!r} (low, high)")
+
+
 def gain(p, i):
     """G(I) = I_OUT / I_IN, interpolated in log I."""
     return _interp_log(i, p["cmi"]["i"], p["cmi"]["g"])
@@ -57,9 +86,10 @@ def v_det(p, i):
     return _interp_log(i, p["cmi"]["i"], p["cmi"]["v_det"])
 
 
-def q_inj(p, i):
+def q_inj(p, i, rng="low"):
     """Charge to add at release, C."""
-    return p["q_inj0"] + p["q_inj_tau"] * np.asarray(i, float)
+    r = integrator(p, rng)
+    return r["q_inj0"] + r["q_inj_tau"] * np.asarray(i, float)
 
 
 def t_d(p, slope):
@@ -67,43 +97,49 @@ def t_d(p, slope):
     return _interp_log(slope, p["t_d"]["slope"], p["t_d"]["t"])
 
 
-def i_eff(p, i):
-    return gain(p, i) * (i + v_det(p, i) / R_SH) - p["i_leak"]
+def i_eff(p, i, rng="low"):
+    return gain(p, i) * (i + v_det(p, i) / R_SH) - integrator(p, rng)["i_leak"]
 
 
-def t_cross(p, i):
-    ie = np.maximum(i_eff(p, i), 1e-18)     # no current left: the code saturates (ovf)
-    return (p["c_int"] * (V_TH + p["v_os"]) + q_inj(p, i)) / ie + t_d(p, ie / p["c_int"])
+def t_cross(p, i, rng="low"):
+    c_int = integrator(p, rng)["c_int"]
+    ie = np.maximum(i_eff(p, i, rng), 1e-18)    # no current left: the code saturates (ovf)
+    return (c_int * (V_TH + p["v_os"]) + q_inj(p, i, rng)) / ie + t_d(p, ie / c_int)
 
 
-def code(p, i):
+def code(p, i, rng="low"):
     # 1e-9 count: a guard against rounding below a whole count (16000 at 2 nA, ideal)
-    return np.minimum(np.floor(t_cross(p, i) * F_CLK + 1e-9) + p["n_s"], CODE_MAX).astype(int)
+    return np.minimum(np.floor(t_cross(p, i, rng) * F_CLK + 1e-9) + p["n_s"], CODE_MAX).astype(int)
 
 
-def error(i, codes, g, b):
-    """Input-referred error, 100 (I_read - I) / I, with I_read = g K / (code - b)."""
+def range_ratio(p):
+    """C_INT,high / C_INT,low."""
+    return integrator(p, "high")["c_int"] / integrator(p, "low")["c_int"]
+
+
+def error(i, codes, g, b, k=K_IDEAL):
+    """Input-referred error, 100 (I_read - I) / I, with I_read = g k / (code - b)."""
     i = np.asarray(i, float)
-    return 100 * (g * K_IDEAL / (np.asarray(codes, float) - b) - i) / i
+    return 100 * (g * k / (np.asarray(codes, float) - b) - i) / i
 
 
-def fit_error(i, codes):
-    """Fits code = g K/I + b by least squares weighted by 1/(K/I); returns the input-referred
+def fit_error(i, codes, k=K_IDEAL):
+    """Fits code = g k/I + b by least squares weighted by 1/(k/I); returns the input-referred
     error at those currents, and g, b."""
     i = np.asarray(i, float)
-    n = K_IDEAL / i
+    n = k / i
     a = np.column_stack([np.ones_like(n), 1 / n])
     (g, b), *_ = np.linalg.lstsq(a, np.asarray(codes, float) / n, rcond=None)
-    return error(i, codes, g, b), float(g), float(b)
+    return error(i, codes, g, b, k), float(g), float(b)
 
 
-def corner_fit(p):
-    """The corner's own fit over 2 to 200 nA (FIT_I), as the model_error row defines it: the
-    errors there, and g, b."""
-    return fit_error(FIT_I, code(p, FIT_I))
+def corner_fit(p, rng="low"):
+    """The corner's own fit over the range's span (FIT), as the rows model_error (2 to 200 nA)
+    and model_error_high (20 nA to 2 uA) define it: the errors there, and g, b."""
+    return fit_error(FIT[rng], code(p, FIT[rng], rng), K[rng])
 
 
-def noise_pct(p, i):
+def noise_pct(p, i, rng="low"):
     """Estimate: input-referred rms noise over one integration time T = t_cross, % of I.
 
     At each .noise current, sigma = sqrt(int S_out(f) sinc^2(pi f T) df) / G; sigma is then
@@ -111,7 +147,7 @@ def noise_pct(p, i):
     """
     i = np.atleast_1d(np.asarray(i, float))
     out = []
-    for cur, t in zip(i, np.atleast_1d(t_cross(p, i))):
+    for cur, t in zip(i, np.atleast_1d(t_cross(p, i, rng))):
         sig = []
         for pt in p["noise"]:
             f, s = np.array(pt["f"]), np.array(pt["s_out"])
@@ -141,44 +177,90 @@ def bad(argument, message):
     sys.exit(2)
 
 
-def current(argument, text):
+def si(x):
+    """2e-09 as 2n, 2e-06 as 2u."""
+    for scale, suffix in ((1e-6, "u"), (1e-9, "n")):
+        if x >= scale * (1 - 1e-9):
+            return f"{x / scale:g}{suffix}"
+    return f"{x:g}"
+
+
+def current(argument, text, rng):
     try:
         v = parse_number(text)
     except ValueError:
         bad(argument, f"not a current: {text!r} (e.g. 2n, 2e-9)")
     if not v > 0:
         bad(argument, f"{text} is not a positive current")
-    if not I_MIN * (1 - 1e-9) <= v <= I_MAX * (1 + 1e-9):
-        bad(argument, f"{text} is outside the fitted range, 2n to 200n")
+    lo, hi = SPAN[rng]
+    if not lo * (1 - 1e-9) <= v <= hi * (1 + 1e-9):
+        bad(argument, f"{text} is outside the {rng} range's fitted span, {si(lo)} to {si(hi)}")
     return v
 
 
-def sweep_table(p, i, g, b):
+def sweep_table(p, i, g, b, rng="low"):
     """Codes, errors against the fit g, b, and the noise estimate at the currents i."""
-    codes = code(p, i)
-    return codes, error(i, codes, g, b), noise_pct(p, i)
+    codes = code(p, i, rng)
+    return codes, error(i, codes, g, b, K[rng]), noise_pct(p, i, rng)
 
 
 def cmd_sweep(a):
-    lo, hi = current("--from", a.lo), current("--to", a.hi)
+    if a.range not in RANGES:
+        bad("--range", f"unknown range {a.range!r} (low, high)")
+    rng, (lo_d, hi_d) = a.range, SPAN[a.range]
+    lo = current("--from", a.lo, rng) if a.lo is not None else lo_d
+    hi = current("--to", a.hi, rng) if a.hi is not None else hi_d
     if lo >= hi:
-        bad("--from", f"{a.lo} is not below --to {a.hi}")
+        bad("--from", f"{a.lo or si(lo)} is not below --to {a.hi or si(hi)}")
     if a.corner not in CORNERS:
         bad("--corner", f"unknown corner {a.corner!r} (tt, ss, ff)")
     if a.points < 2:
         bad("--points", f"{a.points}: at least 2")
     p = load(a.corner)
     i = np.geomspace(lo, hi, a.points)
-    _, g, b = corner_fit(p)
-    codes, err, noise = sweep_table(p, i, g, b)
-    print(f"# GUSMIR model at {a.corner}: parameters of {p['run']}, {p['date']}")
-    print(f"# error: input-referred, % of reading, against the corner's own fit of code = g 3.2e-5 A / I + b "
-          f"over 2 to 200 nA (as model_error), not over the currents printed: g = {g:.5f}, b = {b:.3f} counts")
+    _, g, b = corner_fit(p, rng)
+    codes, err, noise = sweep_table(p, i, g, b, rng)
+    k_text, span, row = {"low": ("3.2e-5", "2 to 200 nA", "model_error"),
+                         "high": ("3.2e-4", "20 nA to 2 uA", "model_error_high")}[rng]
+    print(f"# GUSMIR model at {a.corner}, {rng} range: parameters of {p['run']}, {p['date']}")
+    print(f"# error: input-referred, % of reading, against the corner's own fit of code = g {k_text} A / I + b "
+          f"over {span} (as {row}), not over the currents printed: g = {g:.5f}, b = {b:.3f} counts")
+    if rng == "high":
+        print(f"# range ratio C_INT(high) / C_INT(low) = {range_ratio(p):.4f}")
     print("# noise_est_pct: an estimate from .noise (CMI and bias), rms over T = code / 20 MHz")
     print(f"{'current_a':>11} {'code':>6} {'err_pct':>8} {'noise_est_pct':>13}")
     for row in zip(i, codes, err, noise):
         print(f"{row[0]:11.4e} {row[1]:6d} {row[2]:+8.3f} {row[3]:13.3f}")
     return 0
+
+
+def cmd_ratio(a):
+    for c in CORNERS:
+        print(f"range_ratio_{c} = {range_ratio(load(c)):.5f}")
+    return 0
+
+
+def linearity_table(points):
+    """The linearity record: every corner, both ranges, points log-spaced currents a range, each
+    range's errors against its own fit over those currents. Returns the CSV's lines and the
+    curves (corner, range, currents, errors)."""
+    lines = [f"# command: python3 -m gusmir.model linearity --points {points}",
+             f"# date: {datetime.datetime.now().isoformat(timespec='seconds')}",
+             "# err_pct: % of reading, against the corner and range's own fit of code = g K / I + b over the "
+             "range's currents (K = 3.2e-5 A low, 3.2e-4 A high)"]
+    rows, ratios, curves = [], [], []
+    for c in CORNERS:
+        p = load(c)
+        for rng in RANGES:
+            i = np.geomspace(*SPAN[rng], points)
+            _, g, b = fit_error(i, code(p, i, rng), K[rng])
+            codes, err, noise = sweep_table(p, i, g, b, rng)
+            lines.append(f"# {c}, {rng} range: parameters of {p['run']}, {p['date']}; fit g = {g:.5f}, b = {b:.3f}")
+            rows += [f"{c},{rng},{x:.5e},{n},{e:.4f},{s:.4f}" for x, n, e, s in zip(i, codes, err, noise)]
+            curves.append((c, rng, i, err))
+        ratios.append(f"range_ratio_{c} = {range_ratio(p):.5f}")
+    lines += [f"# {r}" for r in ratios] + ["corner,range,current_a,code,err_pct,noise_est_pct"] + rows
+    return lines, curves, ratios
 
 
 def cmd_linearity(a):
@@ -187,25 +269,22 @@ def cmd_linearity(a):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    i = np.geomspace(I_MIN, I_MAX, a.points)
-    lines = [f"# command: python3 -m gusmir.model linearity --points {a.points}",
-             f"# date: {datetime.datetime.now().isoformat(timespec='seconds')}"]
-    rows, fig = [], plt.figure(figsize=(7, 4.5), dpi=100)
-    for c in CORNERS:
-        p = load(c)
-        _, g, b = fit_error(i, code(p, i))
-        codes, err, noise = sweep_table(p, i, g, b)
-        lines.append(f"# {c}: parameters of {p['run']}, {p['date']}; fit g = {g:.5f}, b = {b:.3f}")
-        rows += [f"{c},{x:.5e},{n},{e:.4f},{s:.4f}" for x, n, e, s in zip(i, codes, err, noise)]
-        plt.semilogx(i * 1e9, err, label=f"{c}: worst {np.max(np.abs(err)):.2f}%")
-    Path(a.csv).write_text("\n".join(lines + ["corner,current_a,code,err_pct,noise_est_pct"] + rows) + "\n")
+    lines, curves, ratios = linearity_table(a.points)
+    Path(a.csv).write_text("\n".join(lines) + "\n")
+    fig = plt.figure(figsize=(7, 4.5), dpi=100)
+    for c, rng, i, err in curves:
+        plt.semilogx(i * 1e9, err, "-" if rng == "low" else "--", color=f"C{CORNERS.index(c)}",
+                     label=f"{c} {rng}: worst {np.max(np.abs(err)):.2f}%")
+    plt.xlim(SPAN["low"][0] * 1e9, SPAN["high"][1] * 1e9)
     plt.xlabel("photocurrent (nA)")
     plt.ylabel("error (% of reading)")
-    plt.title("GUSMIR model: error after gain and latency fit", fontsize=10)
+    plt.title("GUSMIR model: error after gain and latency fit, low range (solid) and high (dashed)",
+              fontsize=10)
     plt.grid(True, which="both", alpha=0.3)
-    plt.legend(fontsize=8)
+    plt.legend(fontsize=8, ncol=2)
     plt.tight_layout()
     fig.savefig(a.png)
+    print("\n".join(ratios))
     print(f"wrote {a.csv} and {a.png}")
     return 0
 
@@ -214,12 +293,14 @@ def main(argv=None):
     ap = Parser(prog="python -m gusmir.model", description="GUSMIR model of the channel's code")
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=Parser)
     s = sub.add_parser("sweep", help="code, error and estimated noise over a current range")
-    s.add_argument("--from", dest="lo", required=True, help="lowest current, e.g. 2n")
-    s.add_argument("--to", dest="hi", required=True, help="highest current, e.g. 200n")
+    s.add_argument("--range", default="low", help="low (2n to 200n, the default) or high (20n to 2u)")
+    s.add_argument("--from", dest="lo", help="lowest current, e.g. 2n (default: the range's lowest)")
+    s.add_argument("--to", dest="hi", help="highest current, e.g. 200n (default: the range's highest)")
     s.add_argument("--corner", required=True, help="tt, ss or ff")
     s.add_argument("--points", type=int, default=41, help="log-spaced currents (41)")
-    li = sub.add_parser("linearity", help="every corner, 2 to 200 nA: CSV and PNG")
-    li.add_argument("--points", type=int, default=201)
+    sub.add_parser("ratio", help="the range ratio C_INT(high) / C_INT(low) at every corner")
+    li = sub.add_parser("linearity", help="every corner, both ranges, 2 nA to 2 uA: CSV and PNG")
+    li.add_argument("--points", type=int, default=201, help="log-spaced currents a range (201)")
     li.add_argument("--csv", default="doc/linearity.csv")
     li.add_argument("--png", default="doc/img/linearity.png")
     argv, args = list(sys.argv[1:] if argv is None else argv), []
@@ -230,9 +311,9 @@ def main(argv=None):
         args.append(x)
     a = ap.parse_args(args)
     try:
-        return cmd_sweep(a) if a.cmd == "sweep" else cmd_linearity(a)
+        return {"sweep": cmd_sweep, "ratio": cmd_ratio, "linearity": cmd_linearity}[a.cmd](a)
     except (FileNotFoundError, KeyError, ValueError) as e:
-        print(f"gusmir.model: {e}", file=sys.stderr)
+        print(f"gusmir.model: {e.args[0] if isinstance(e, KeyError) else e}", file=sys.stderr)
         return 1
 
 
