@@ -4,10 +4,13 @@ signoff runs it once a corner (python3 -m gusmir.fit) with SIGNOFF_DIR, SIGNOFF_
 SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set. Each run gets a deck from benches/model/,
 written into its own folder under $SIGNOFF_DIR with the header and the netlist included, and runs
 in ngspice -b, one thread; GUSMIR_JOBS runs that many at once (default 1). The parameters come
-from these runs only. Prints err_pct (against the corner's own fit over 2 to 200 nA), agree_pct and
-agree_200n_pct (the model against the transistor channel at 50 nA and 200 nA, in % of the
-channel's code) and the fitted parameters as figures; writes
-$SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log holds an error.
+from these runs only, the integrator's in each range. Prints err_pct (against the corner's own fit
+over 2 to 200 nA), agree_pct and agree_200n_pct (the model against the transistor channel at 50 nA
+and 200 nA, in % of the channel's code), err_high_pct (the high range against its own fit over
+20 nA to 2 uA), range_ratio (C_INT high / low), agree_high_pct (the model against the channel at
+1 uA in the high range, once the controller takes mode: HIGH_CHANNEL) and the fitted parameters
+as figures; writes $SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log
+holds an error.
 
 Also: python3 -m gusmir.fit channel ...   one transistor-channel run, outside signoff
       python3 -m gusmir.fit stamp ...     copies a params.json, naming the command that made it
@@ -32,12 +35,22 @@ DECKS = ROOT / "benches" / "model"
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 # Block-run conditions
-I_RAMP = (200e-9, 20e-9)            # integ_ramp currents, ihi and ilo
-T_REL = 400e-9 + 5e-12              # integ_ramp release: trel plus half the 10 ps edge
+# integ_ramp in each range: currents ihi and ilo (a decade up in the high range); the release trel
+# after 8 and 16 cycles of reset, HIB falling thold before it in the high range; cint, the largest
+# capacitance expected, sets the stop time
+RAMP = {"low": {"ihi": 200e-9, "ilo": 20e-9, "trel": 400e-9, "hi": 0, "cint": 2.2e-12},
+        "high": {"ihi": 2e-6, "ilo": 200e-9, "trel": 800e-9, "hi": 1, "thold": 200e-9, "cint": 22e-12}}
+T_EDGE = 10e-12                     # integ_ramp's RST and RSTB edges
 RAMP_LOW, RAMP_HIGH = 0.2, 0.8      # VINT levels between which C_INT is read, V
 SLOPE_I = np.geomspace(1.5e-9, 250e-9, 6)   # cmp_ramp slopes as I / 2 pF: 2 nA to 200 nA, wide
-NOISE_I = (2e-9, 20e-9, 200e-9)     # cmi_noise currents
+                                            # (and 20 nA to 2 uA on C_INT of the high range)
+NOISE_I = (2e-9, 20e-9, 200e-9, 2e-6)       # cmi_noise currents
 CHANNEL_I = ("50n", "200n")         # channel_code currents: the model against the channel
+CHANNEL_I_HIGH = "1u"               # and in the high range (mode 2)
+# The 1 uA channel run in the high range needs a controller that takes mode[1:0]; until it is on
+# main the channel runs in the low range alone, and agree_high_pct is not printed.
+HIGH_CHANNEL = False
+MODE = {"low": 1, "high": 2}        # the controller's mode[1:0] for each range
 
 
 # ---------------------------------------------------------------- decks and runs
@@ -93,11 +106,11 @@ def run(folder):
 # ---------------------------------------------------------------- block runs and their fits
 
 def cmi_dc(folder):
-    """G(I) = I_OUT / I_IN and V_det(I), 15 points; C of IOUT at 50 nA."""
+    """G(I) = I_OUT / I_IN and V_det(I), 22 points from 2 nA to 2 uA; C of IOUT at 50 nA."""
     text = run(folder)
     rows = measure.read_rows(text, "cmi_dc")
-    if len(rows) != 15:
-        raise ValueError(f"cmi_dc: {len(rows)} rows, not 15")
+    if len(rows) != 22:
+        raise ValueError(f"cmi_dc: {len(rows)} rows, not 22")
     i = np.array([r["i_ph"] for r in rows])
     g = np.array([r["i_out"] / r["i_in"] for r in rows])
     vdet = np.array([r["v_det"] for r in rows])
@@ -107,19 +120,24 @@ def cmi_dc(folder):
     return {"i": i.tolist(), "g": g.tolist(), "v_det": vdet.tolist(), "c_cmi": c_out}
 
 
-def integ_ramp(folder):
-    """C_INT from the ramp between 0.2 and 0.8 V; Q_inj = I t(0.8 V) - C_INT 0.8 V, at two currents."""
+def integ_ramp(folder, rng="low"):
+    """C_INT from the ramp between 0.2 and 0.8 V; Q_inj = I t(0.8 V) - C_INT 0.8 V, at two currents,
+    in the range that the deck ran in (RAMP[rng])."""
     run(folder)
     w = measure.read_wrdata(folder / "ramp.txt")
+    cond = RAMP[rng]
+    t_rel = cond["trel"] + T_EDGE / 2               # half the 10 ps edge
+    currents = (cond["ihi"], cond["ilo"])
     c, q = [], []
-    for cur, col in zip(I_RAMP, ("v(va)", "v(vb)")):
-        t_lo = measure.crossing(w["time"], w[col], RAMP_LOW, "rise", after=T_REL)
-        t_hi = measure.crossing(w["time"], w[col], RAMP_HIGH, "rise", after=T_REL)
+    for cur, col in zip(currents, ("v(va)", "v(vb)")):
+        t_lo = measure.crossing(w["time"], w[col], RAMP_LOW, "rise", after=t_rel)
+        t_hi = measure.crossing(w["time"], w[col], RAMP_HIGH, "rise", after=t_rel)
         c.append(cur * (t_hi - t_lo) / (RAMP_HIGH - RAMP_LOW))
-        q.append(cur * (t_hi - T_REL) - c[-1] * RAMP_HIGH)
-    # Q_inj(I) = q0 + tau I: the release step, and VINT's start at I R_on of M_RST in reset
-    tau = (q[0] - q[1]) / (I_RAMP[0] - I_RAMP[1])
-    return {"c_integ": c[0], "c_integ_lo": c[1], "q_inj0": q[1] - tau * I_RAMP[1], "q_inj_tau": tau}
+        q.append(cur * (t_hi - t_rel) - c[-1] * RAMP_HIGH)
+    # Q_inj(I) = q0 + tau I: the release step, VINT's start at I R_on of M_RST in reset and, in the
+    # high range, C2's lag behind VINT through the range switch
+    tau = (q[0] - q[1]) / (currents[0] - currents[1])
+    return {"c_integ": c[0], "c_integ_lo": c[1], "q_inj0": q[1] - tau * currents[1], "q_inj_tau": tau}
 
 
 def integ_leak(folder):
@@ -162,8 +180,9 @@ def cmi_noise(folder, iph):
             "s_out": w["onoise_spectrum"].tolist()}
 
 
-def channel_codes(folder, vdd, nconv):
-    """Codes of the first nconv conversions: CODEV half a clock after each DONE (RST rising)."""
+def channel_codes(folder, vdd, nconv, rng="low"):
+    """Codes of the first nconv conversions: CODEV half a clock after each DONE (RST rising). Each
+    conversion must have run in the range rng: HI high (high) or low (low) halfway through it."""
     run(folder)
     w = measure.read_wrdata(folder / "channel.txt")
     t, rst = w["time"], w["v(rst)"]
@@ -171,6 +190,11 @@ def channel_codes(folder, vdd, nconv):
     codes = []
     for k in range(1, nconv + 1):
         t_done = measure.crossing(t, rst, vdd / 2, "rise", after=t0, n=k)
+        t_rel = measure.crossing(t, rst, vdd / 2, "fall", n=k)
+        hi = measure.value_at(t, w["v(hi)"], (t_rel + t_done) / 2) > vdd / 2
+        if hi != (rng == "high"):
+            raise ValueError(f"{folder.name}: conversion {k} ran in the {'high' if hi else 'low'} range, "
+                             f"not the {rng}")
         t_s = t_done + 0.5 / model.F_CLK
         if measure.value_at(t, w["v(ovf)"], t_s) > vdd / 2:
             raise ValueError(f"{folder.name}: conversion {k} overflowed")
@@ -209,8 +233,11 @@ def bench():
 
     slopes = SLOPE_I / 2e-12
     tasks = {"cmi_dc": lambda: cmi_dc(deck("cmi_dc", "cmi_dc.sp")),
-             "integ_ramp": lambda: integ_ramp(deck("integ_ramp", "integ_ramp.sp")),
-             "integ_leak": lambda: integ_leak(deck("integ_leak", "integ_leak.sp")),
+             "integ_ramp": lambda: integ_ramp(deck("integ_ramp", "integ_ramp.sp", **RAMP["low"])),
+             "integ_ramp_high": lambda: integ_ramp(deck("integ_ramp_high", "integ_ramp.sp", **RAMP["high"]),
+                                                   "high"),
+             "integ_leak": lambda: integ_leak(deck("integ_leak", "integ_leak.sp", hi=0)),
+             "integ_leak_high": lambda: integ_leak(deck("integ_leak_high", "integ_leak.sp", hi=1)),
              "cmp_dc": lambda: cmp_dc(deck("cmp_dc", "cmp_dc.sp"), vdd)}
     for k, s in enumerate(slopes):
         tasks[f"cmp_ramp{k}"] = lambda s=s, k=k: cmp_ramp(deck(f"cmp_ramp{k}", "cmp_ramp.sp", slope=f"{s:.6g}"), vdd, s)
@@ -218,10 +245,31 @@ def bench():
         tasks[f"cmi_noise{k}"] = lambda cur=cur, k=k: cmi_noise(deck(f"cmi_noise{k}", "cmi_noise.sp", iph=cur), cur)
     for iin in CHANNEL_I:
         tasks[f"channel_{iin}"] = lambda iin=iin: channel_codes(
-            deck(f"channel_{iin}", "channel_code.sp", iin=iin, nconv=2), vdd, 2)
+            deck(f"channel_{iin}", "channel_code.sp", iin=iin, nconv=2, mode=MODE["low"]), vdd, 2, "low")
+    if HIGH_CHANNEL:
+        tasks[f"channel_{CHANNEL_I_HIGH}_high"] = lambda: channel_codes(
+            deck(f"channel_{CHANNEL_I_HIGH}_high", "channel_code.sp", iin=CHANNEL_I_HIGH, nconv=2,
+                 mode=MODE["high"]), vdd, 2, "high")
     res = run_all(tasks, jobs)
+    p = parameters(res, len(slopes), corner, vdd, temp)
+
+    # the model against the channel's second conversion from the operating point
+    channel = {iin: res[f"channel_{iin}"] for iin in CHANNEL_I}
+    if HIGH_CHANNEL:
+        channel[f"{CHANNEL_I_HIGH}_high"] = res[f"channel_{CHANNEL_I_HIGH}_high"]
+    fig = figures(p, {k: v[1] for k, v in channel.items()})
+    p.update(generated_by=f"python3 -m gusmir.fit (command bench model, corner {corner})",
+             date=datetime.datetime.now().isoformat(timespec="seconds"), run=str(d),
+             figures=fig, **{f"channel_codes_{k}": v for k, v in channel.items()})
+    (d / "params.json").write_text(dump(p))
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+
+
+def parameters(res, n_ramps, corner, vdd, temp):
+    """The model's parameters from the block runs' results (res, by task name)."""
     v_os = res["cmp_dc"]["v_os"]
-    cmp = comparator([res[f"cmp_ramp{k}"] for k in range(len(slopes))], v_os)
+    cmp = comparator([res[f"cmp_ramp{k}"] for k in range(n_ramps)], v_os)
     p = {"corner": corner, "vdd": vdd, "temp": temp,
          "cmi": {k: res["cmi_dc"][k] for k in ("i", "g", "v_det")},
          "c_integ": res["integ_ramp"]["c_integ"], "c_cmp": cmp["c_cmp"], "c_cmi": res["cmi_dc"]["c_cmi"],
@@ -231,13 +279,35 @@ def bench():
          "noise": [res[f"cmi_noise{k}"] for k in range(len(NOISE_I))],
          "n_s": model.N_S}
     p["c_int"] = p["c_integ"] + p["c_cmp"] + p["c_cmi"]
+    hi = res["integ_ramp_high"]
+    p["high"] = {"c_integ": hi["c_integ"], "c_int": hi["c_integ"] + p["c_cmp"] + p["c_cmi"],
+                 "q_inj0": hi["q_inj0"], "q_inj_tau": hi["q_inj_tau"],
+                 "i_leak": res["integ_leak_high"]["i_leak"]}
+    check_slopes(p)
+    return p
 
-    # the model against the channel's second conversion from the operating point
-    code_t = {iin: res[f"channel_{iin}"][1] for iin in CHANNEL_I}
+
+def check_slopes(p):
+    """The comparator's delay table must span the slopes of both ranges, I_eff / C_INT at the ends
+    of each range's span: the model reads t_d there and does not extrapolate."""
+    table = p["t_d"]["slope"]
+    for rng in model.RANGES:
+        c_int = model.integrator(p, rng)["c_int"]
+        for i in model.SPAN[rng]:
+            s = float(model.i_eff(p, i, rng)) / c_int
+            if not min(table) <= s <= max(table):
+                raise ValueError(f"the comparator's delay table ({min(table):.4g} to {max(table):.4g} V/s) "
+                                 f"does not reach {s:.4g} V/s, {i:g} A in the {rng} range")
+
+
+def figures(p, code_t):
+    """The figures that the bench prints, from the parameters p and the channel's codes code_t
+    (by current, "1u_high" for the high range's)."""
     code_m = {iin: int(model.code(p, measure.parse_number(iin))) for iin in CHANNEL_I}
     err, g_fit, b_fit = model.corner_fit(p)
-    err_pct = measure.worst(err)[0]
-    fig = {"err_pct": abs(err_pct),
+    err_h, g_h, b_h = model.corner_fit(p, "high")
+    c_high = p["high"]["c_int"]
+    fig = {"err_pct": abs(measure.worst(err)[0]),
            "agree_pct": agree(code_m["50n"], code_t["50n"]),
            "agree_200n_pct": agree(code_m["200n"], code_t["200n"]),
            "code_50n_model": code_m["50n"], "code_50n_channel": code_t["50n"],
@@ -247,19 +317,29 @@ def bench():
            "v_det_2n_mv": model.v_det(p, 2e-9) * 1e3, "v_det_200n_mv": model.v_det(p, 200e-9) * 1e3,
            "c_int_pf": p["c_integ"] * 1e12, "c_cmp_ff": p["c_cmp"] * 1e15, "c_cmi_ff": p["c_cmi"] * 1e15,
            "c_vint_pf": p["c_int"] * 1e12, "q_inj_fc": model.q_inj(p, 50e-9) * 1e15,
-           "i_leak_pa": p["i_leak"] * 1e12, "v_os_mv": v_os * 1e3,
+           "i_leak_pa": p["i_leak"] * 1e12, "v_os_mv": p["v_os"] * 1e3,
            "td_2n_ns": model.t_d(p, 2e-9 / p["c_int"]) * 1e9,
            "td_200n_ns": model.t_d(p, 200e-9 / p["c_int"]) * 1e9,
-           "noise_2n_est_pct": model.noise_pct(p, 2e-9)}
+           "noise_2n_est_pct": model.noise_pct(p, 2e-9),
+           # the high range
+           "err_high_pct": abs(measure.worst(err_h)[0]),
+           "range_ratio": model.range_ratio(p),
+           "fit_gain_high": g_h, "fit_latency_high_counts": b_h,
+           "g_2u": model.gain(p, 2e-6), "v_det_2u_mv": model.v_det(p, 2e-6) * 1e3,
+           "c_int_high_pf": p["high"]["c_integ"] * 1e12, "c_vint_high_pf": c_high * 1e12,
+           "q_inj_high_fc": model.q_inj(p, 500e-9, "high") * 1e15,
+           "i_leak_high_pa": p["high"]["i_leak"] * 1e12,
+           "td_2u_high_ns": model.t_d(p, 2e-6 / c_high) * 1e9,
+           "noise_20n_high_est_pct": model.noise_pct(p, 20e-9, "high")}
+    key = f"{CHANNEL_I_HIGH}_high"
+    if key in code_t:
+        m = int(model.code(p, measure.parse_number(CHANNEL_I_HIGH), "high"))
+        fig.update({"agree_high_pct": agree(m, code_t[key]),
+                    f"code_{key}_model": m, f"code_{key}_channel": code_t[key]})
     missing = [k for k, v in fig.items() if not np.isfinite(v)]
     if missing:
         raise ValueError(f"no value for {', '.join(missing)}")
-    p.update(generated_by=f"python3 -m gusmir.fit (command bench model, corner {corner})",
-             date=datetime.datetime.now().isoformat(timespec="seconds"), run=str(d),
-             figures=fig, channel_codes_50n=res["channel_50n"], channel_codes_200n=res["channel_200n"])
-    (d / "params.json").write_text(dump(p))
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}")
+    return fig
 
 
 def agree(code_model, code_channel):
@@ -305,6 +385,8 @@ def main(argv=None):
     ch.add_argument("--vdd", type=float, required=True)
     ch.add_argument("--iin", required=True)
     ch.add_argument("--conversions", type=int, default=1)
+    ch.add_argument("--range", choices=model.RANGES, default="low",
+                    help="low (mode 1, the default) or high (mode 2, needs the controller's mode)")
     ch.add_argument("--out", required=True)
     st = sub.add_parser("stamp", help="copy a params.json and name its command")
     st.add_argument("src")
@@ -316,8 +398,9 @@ def main(argv=None):
         return 0
     measure.parse_number(a.iin)
     folder = write_deck("channel_code.sp", Path(a.out).resolve(), Path(a.header).resolve(),
-                        Path(a.netlist).resolve(), {"iin": a.iin, "nconv": a.conversions})
-    for k, c in enumerate(channel_codes(folder, a.vdd, a.conversions), 1):
+                        Path(a.netlist).resolve(), {"iin": a.iin, "nconv": a.conversions,
+                                                    "mode": MODE[a.range]})
+    for k, c in enumerate(channel_codes(folder, a.vdd, a.conversions, a.range), 1):
         print(f"code_conversion{k} = {c}")
     return 0
 

@@ -1,20 +1,23 @@
 * model channel_code: the transistor channel with its controller at the photocurrent iin
-* Writes channel.txt: RST, CODEV and OVF for nconv conversions from the operating point.
+* Writes channel.txt: RST, CODEV, OVF and HI for nconv conversions from the operating point.
+* mode is the controller's mode[1:0] (1 the low range, 2 the high range), which the fixture passes
+* to the controller; HI shows the range that each conversion ran in.
 * gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
-.param iin=50n nconv=2
-* tstop: nconv conversions of up to 1.3 times the ideal time, with their resets
-.csparam tstop={1u + nconv * (1.3 * 1.6e-12 / iin + 0.6u)}
+.param iin=50n nconv=2 mode=1
+* tstop: nconv conversions of up to 1.3 times the ideal time, with their resets (16 cycles and its
+* wait for the comparator in the high range, 8 in the low)
+.csparam tstop={1u + nconv * (1.3 * (mode == 2 ? 16e-12 : 1.6e-12) / iin + (mode == 2 ? 1u : 0.6u))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
 Iph DETCOM IN {iin}
 * MEASURE
-.save v(RST) v(CODEV) v(OVF)
+.save v(RST) v(CODEV) v(OVF) v(HI)
 .control
 tran 5n $&tstop
 set wr_vecnames
 set wr_singlescale
-wrdata channel.txt v(rst) v(codev) v(ovf)
+wrdata channel.txt v(rst) v(codev) v(ovf) v(hi)
 .endc
 .end

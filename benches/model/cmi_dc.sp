@@ -1,7 +1,7 @@
 * model cmi_dc: mirror gain G(I) and detector bias V_det(I) of gusmir_cmi with gusmir_bias, DC
-* Prints a cmi_dc row per photocurrent (15 log points, 2 nA to 200 nA): i_in (into IN, shunt
-* included), i_out (into IOUT held at 0.4 V, the middle of VINT's ramp), v_det = V(DETCOM) - V(IN);
-* then c_out_ff, the capacitance of IOUT at 50 nA (.ac at 100 kHz).
+* Prints a cmi_dc row per photocurrent (22 log points, 2 nA to 2 uA: both ranges, seven a decade):
+* i_in (into IN, shunt included), i_out (into IOUT held at 0.4 V, the middle of VINT's ramp),
+* v_det = V(DETCOM) - V(IN); then c_out_ff, the capacitance of IOUT at 50 nA (.ac at 100 kHz).
 * gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 * SUPPLY AND BIAS
@@ -19,7 +19,7 @@ Vout IOUT 0 DC 0.4 AC 1
 xdut VDDA 0 IN IOUT VPED gusmir_cmi
 * MEASURE
 .control
-foreach i 2n 2.779n 3.861n 5.365n 7.455n 10.36n 14.39n 20n 27.79n 38.61n 53.65n 74.55n 103.6n 143.9n 200n
+foreach i 2n 2.779n 3.861n 5.365n 7.455n 10.36n 14.39n 20n 27.79n 38.61n 53.65n 74.55n 103.6n 143.9n 200n 277.9n 386.1n 536.5n 745.5n 1.036u 1.439u 2u
   alter Iph dc=$i
   op
   let i_in = i(Vin)

@@ -1,13 +1,18 @@
-* model integ_leak: current leaked by VINT of gusmir_integ held at 0.8 V, reset off
+* model integ_leak: current leaked by VINT of gusmir_integ held at 0.8 V, reset off, one range
 * Prints an integ_leak row: i_leak at gmin = 1e-15 S and i_leak_gmin at ngspice's default 1e-12 S.
+* hi = 0, the low range: HI low, HIB high (C2 held at VSSA); hi = 1, the high range: HI high, HIB
+* low (C2 on VINT).
 .options num_threads=1 gmin=1e-15
-* RESET OFF, VINT AT 0.8 V
+.param hi=0
+* RESET OFF, RANGE, VINT AT 0.8 V
 vssa  vssa  0     0
 vrst  rst   0     0
 vrstb rstb  0     {vdd}
+vhi   vhi   0     {hi * vdd}
+vhib  vhib  0     {(1 - hi) * vdd}
 vhold vint  0     0.8
 * DUT
-xdut vssa vint rst rstb 0 rstb gusmir_integ
+xdut vssa vint rst rstb vhi vhib gusmir_integ
 * MEASURE
 .control
 op

@@ -1,21 +1,25 @@
-* model integ_ramp: charge of gusmir_integ from reset release to VINT, two current ramps
+* model integ_ramp: charge of gusmir_integ from reset release to VINT, two current ramps, one range
 * Writes ramp.txt: VINT of two copies charged by ihi and ilo through reset and after its release
-* at trel (RST and RSTB edges of 10 ps, as the controller's bridges give them).
+* at trel (RST and RSTB edges of 10 ps, as the controller's bridges give them). hi = 0, the low
+* range: HI low, HIB high throughout (C2 held at VSSA). hi = 1, the high range: HI high, HIB high
+* until thold before the release, as the controller's high-range reset drives them; cint, the
+* largest capacitance expected, sets the stop time.
 * gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
-.param trel=400n tedge=10p ihi=200n ilo=20n
-.csparam tstop={trel + 2.2p * 0.9 / ilo}
-.csparam tmax={2.2p * 0.9 / ilo / 5000}
+.param trel=400n tedge=10p ihi=200n ilo=20n hi=0 thold=200n cint=2.2p
+.csparam tstop={trel + cint * 0.9 / ilo}
+.csparam tmax={cint * 0.9 / ilo / 5000}
 * RESET
 vssa  vssa 0 0
 vrst  rst  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 vrstb rstb 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
-* LOW RANGE: C2 HELD AT VSSA
-vhib  vhib 0 {vdd}
+* RANGE: HI, AND HIB RELEASED THOLD BEFORE THE RESET IN THE HIGH RANGE
+vhi   vhi  0 {hi * vdd}
+vhib  vhib 0 pwl(0 {vdd} {trel-thold} {vdd} {trel-thold+tedge} {(1 - hi) * vdd})
 * DUT, TWO COPIES ON ONE RESET
-xa vssa va rst rstb 0 vhib gusmir_integ
+xa vssa va rst rstb vhi vhib gusmir_integ
 ia 0 va {ihi}
-xb vssa vb rst rstb 0 vhib gusmir_integ
+xb vssa vb rst rstb vhi vhib gusmir_integ
 ib 0 vb {ilo}
 * MEASURE
 .control
