@@ -8,8 +8,7 @@ from these runs only, the integrator's in each range. Prints err_pct (against th
 over 2 to 200 nA), agree_pct and agree_200n_pct (the model against the transistor channel at 50 nA
 and 200 nA, in % of the channel's code), err_high_pct (the high range against its own fit over
 20 nA to 2 uA), range_ratio (C_INT high / low), agree_high_pct (the model against the channel at
-1 uA in the high range, once the controller takes mode: HIGH_CHANNEL) and the fitted parameters
-as figures; writes $SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log
+1 uA in the high range, mode 2) and the fitted parameters as figures; writes $SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log
 holds an error.
 
 Also: python3 -m gusmir.fit channel ...   one transistor-channel run, outside signoff
@@ -47,9 +46,6 @@ SLOPE_I = np.geomspace(1.5e-9, 250e-9, 6)   # cmp_ramp slopes as I / 2 pF: 2 nA 
 NOISE_I = (2e-9, 20e-9, 200e-9, 2e-6)       # cmi_noise currents
 CHANNEL_I = ("50n", "200n")         # channel_code currents: the model against the channel
 CHANNEL_I_HIGH = "1u"               # and in the high range (mode 2)
-# The 1 uA channel run in the high range needs a controller that takes mode[1:0]; until it is on
-# main the channel runs in the low range alone, and agree_high_pct is not printed.
-HIGH_CHANNEL = False
 MODE = {"low": 1, "high": 2}        # the controller's mode[1:0] for each range
 
 
@@ -246,17 +242,14 @@ def bench():
     for iin in CHANNEL_I:
         tasks[f"channel_{iin}"] = lambda iin=iin: channel_codes(
             deck(f"channel_{iin}", "channel_code.sp", iin=iin, nconv=2, mode=MODE["low"]), vdd, 2, "low")
-    if HIGH_CHANNEL:
-        tasks[f"channel_{CHANNEL_I_HIGH}_high"] = lambda: channel_codes(
-            deck(f"channel_{CHANNEL_I_HIGH}_high", "channel_code.sp", iin=CHANNEL_I_HIGH, nconv=2,
-                 mode=MODE["high"]), vdd, 2, "high")
+    tasks[f"channel_{CHANNEL_I_HIGH}_high"] = lambda: channel_codes(
+        deck(f"channel_{CHANNEL_I_HIGH}_high", "channel_code.sp", iin=CHANNEL_I_HIGH, nconv=2,
+             mode=MODE["high"]), vdd, 2, "high")
     res = run_all(tasks, jobs)
     p = parameters(res, len(slopes), corner, vdd, temp)
 
     # the model against the channel's second conversion from the operating point
-    channel = {iin: res[f"channel_{iin}"] for iin in CHANNEL_I}
-    if HIGH_CHANNEL:
-        channel[f"{CHANNEL_I_HIGH}_high"] = res[f"channel_{CHANNEL_I_HIGH}_high"]
+    channel = {iin: res[f"channel_{iin}"] for iin in (*CHANNEL_I, f"{CHANNEL_I_HIGH}_high")}
     fig = figures(p, {k: v[1] for k, v in channel.items()})
     p.update(generated_by=f"python3 -m gusmir.fit (command bench model, corner {corner})",
              date=datetime.datetime.now().isoformat(timespec="seconds"), run=str(d),
@@ -302,8 +295,10 @@ def check_slopes(p):
 
 def figures(p, code_t):
     """The figures that the bench prints, from the parameters p and the channel's codes code_t
-    (by current, "1u_high" for the high range's)."""
+    (by current: "50n", "200n", and "1u_high" in the high range)."""
     code_m = {iin: int(model.code(p, measure.parse_number(iin))) for iin in CHANNEL_I}
+    key = f"{CHANNEL_I_HIGH}_high"
+    code_m[key] = int(model.code(p, measure.parse_number(CHANNEL_I_HIGH), "high"))
     err, g_fit, b_fit = model.corner_fit(p)
     err_h, g_h, b_h = model.corner_fit(p, "high")
     c_high = p["high"]["c_int"]
@@ -330,12 +325,9 @@ def figures(p, code_t):
            "q_inj_high_fc": model.q_inj(p, 500e-9, "high") * 1e15,
            "i_leak_high_pa": p["high"]["i_leak"] * 1e12,
            "td_2u_high_ns": model.t_d(p, 2e-6 / c_high) * 1e9,
-           "noise_20n_high_est_pct": model.noise_pct(p, 20e-9, "high")}
-    key = f"{CHANNEL_I_HIGH}_high"
-    if key in code_t:
-        m = int(model.code(p, measure.parse_number(CHANNEL_I_HIGH), "high"))
-        fig.update({"agree_high_pct": agree(m, code_t[key]),
-                    f"code_{key}_model": m, f"code_{key}_channel": code_t[key]})
+           "noise_20n_high_est_pct": model.noise_pct(p, 20e-9, "high"),
+           "agree_high_pct": agree(code_m[key], code_t[key]),
+           f"code_{key}_model": code_m[key], f"code_{key}_channel": code_t[key]}
     missing = [k for k, v in fig.items() if not np.isfinite(v)]
     if missing:
         raise ValueError(f"no value for {', '.join(missing)}")

@@ -331,16 +331,17 @@ def test_figures_agree_high_on_a_synthetic_channel(tmp_path, no_sim):
     assert fig["range_ratio"] == pytest.approx(9.75, rel=1e-9)
     assert fig["c_vint_high_pf"] == pytest.approx(19.5, rel=1e-9)
     assert fig["err_high_pct"] < 1.0                                  # quantisation alone
-    # without the high-range channel run (no controller with mode yet), no agree_high_pct
-    fig = fit.figures(p, {"50n": m[50e-9], "200n": m[200e-9]})
-    assert "agree_high_pct" not in fig and "err_high_pct" in fig
+    # no high-range channel code: no figures
+    with pytest.raises(KeyError):
+        fit.figures(p, {"50n": m[50e-9], "200n": m[200e-9]})
 
 
 def test_err_high_sees_a_high_range_fault():
     # 20 pA of leakage in the high range alone, 0.1% of 20 nA but a gain error that follows 1/I
     p = fit.parameters(block_results(), len(fit.SLOPE_I), "tt", VDD, 27)
-    clean = fit.figures(p, {"50n": 1, "200n": 1})
+    codes = {"50n": 1, "200n": 1, "1u_high": 1}
+    clean = fit.figures(p, codes)
     p["high"]["i_leak"] = 200e-12
-    leaky = fit.figures(p, {"50n": 1, "200n": 1})
+    leaky = fit.figures(p, codes)
     assert leaky["err_pct"] == clean["err_pct"]
     assert leaky["err_high_pct"] > clean["err_high_pct"] + 0.3

@@ -241,16 +241,16 @@ the release of a 16-cycle reset, as the controller drives them), cmp_dc and cmp_
 at the slopes of 2 to 200 nA on 2 pF, which are also those of 20 nA to 2 uA on C_INT of the high
 range; the fit refuses a table that does not span both), cmi_noise (.noise at 2, 20 and 200 nA and
 2 uA) and channel_code (the channel with its controller at 50 nA and at 200 nA in the low range,
-second conversion of each; each conversion must show HI at its range). Every deck sets gmin = 1e-15 S.
+mode 1, and at 1 uA in the high range, mode 2; second conversion of each, and each conversion must
+show HI at its range). Every deck sets gmin = 1e-15 S.
 It fits the parameters from these runs alone and prints err_pct (worst input-referred residual over
 101 log-spaced currents, 2 to 200 nA, after a least-squares fit of gain and fixed latency: the
 corner's own fit), agree_pct and agree_200n_pct (model against channel at 50 nA and at 200 nA, in %
 of the channel's code; at 200 nA, 165 counts at tt, the comparator delay and the injected charge
 weigh four times as much as at 50 nA), err_high_pct (the same over 20 nA to 2 uA in the high range,
-against code = g 3.2e-4 A / I + b), range_ratio (C_INT of the high range over the low range's) and
-the parameters. The channel run at 1 uA in the high range (mode 2), which gives agree_high_pct, waits
-for the controller that takes mode (HIGH_CHANNEL in gusmir/fit.py). It writes params.json, which
-`make model-params` copies to gusmir/params.
+against code = g 3.2e-4 A / I + b), range_ratio (C_INT of the high range over the low range's),
+agree_high_pct (model against channel at 1 uA in the high range) and the parameters. It writes
+params.json, which `make model-params` copies to gusmir/params.
 
 tests/test_fit.py runs each block deck in ngspice on synthetic cells with a known answer (an ideal
 capacitor and switch with a known injected charge and leak, C2 behind an ideal range switch and hold
