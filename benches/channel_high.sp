@@ -8,7 +8,7 @@
 * code_cal_lo, the ratio of the ranges' gains that the host learns.
 .options num_threads=1
 .param mode={case == 1 ? 2 : 3}
-.csparam tstop={case == 1 ? 330u : 560u}
+.csparam tstop={case == 1 ? 420u : 560u}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * VALID COUNTER: one volt a valid pulse (20 uA for the pulse's 50 ns into 1 pF)
@@ -29,10 +29,13 @@ if case = 1
   meas tran code_2u find v(codev) when v(valid)=$&half fall=1
   meas tran code_1u find v(codev) when v(valid)=$&half fall=2
   meas tran code_200n find v(codev) when v(valid)=$&half fall=4
+  meas tran t_200n when v(valid)=$&half fall=4
+  let t_200n_us = t_200n * 1e6
   let code_ratio_high = code_200n / code_2u
   echo "code_2u = $&code_2u"
   echo "code_1u = $&code_1u"
   echo "code_200n = $&code_200n"
+  echo "t_200n_us = $&t_200n_us"
   echo "code_ratio_high = $&code_ratio_high"
   * supply at 2 uA: the second and third conversions, each from the reset that starts it
   meas tran t_a when v(rst)=$&half rise=1
