@@ -90,7 +90,7 @@ mismatch: netlists core
 # The drawn core: one Magic Tcl script a leaf, run in batch with the kit's magicrc. Each writes
 # build/layout/CELL.gds. drc and lvs are signoff's checks on each leaf's own configuration;
 # pex writes the extracted netlists (build/extracted/CELL.spice) that the benches simulate.
-DRAWN   := gusmir_cmi gusmir_bias gusmir_cmp
+DRAWN   := gusmir_cmi gusmir_bias gusmir_cmp gusmir_integ
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 core: $(DRAWN:%=build/layout/%.gds)

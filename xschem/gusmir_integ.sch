@@ -9,6 +9,9 @@ T {gusmir_integ: integrator with reset and range switch} 40 -620 0 0 0.4 0.4 {}
 T {integrating capacitors} 160 -320 0 0 0.3 0.3 {}
 T {reset switch and dummy} 760 -320 0 0 0.3 0.3 {}
 T {range switch and hold switch} 1560 -320 0 0 0.3 0.3 {}
+T {Every switch a lone island as drawn: sa = sb = 0.34, sd = 0.} 760 -20 0 0 0.25 0.25 {}
+T {The layout's ring of 32 dummy units, both plates on VSSA, is not drawn here:
+LVS drops shorted devices.} 40 -20 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 60 -480 0 0 {name=p1 lab=VSSA}
 C {devices/iopin.sym} 60 -450 0 0 {name=p2 lab=VINT}
 C {devices/ipin.sym} 60 -420 0 0 {name=p3 lab=RST}
@@ -35,7 +38,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=0.34 sb=0.34 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -55,7 +58,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=0.34 sb=0.34 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -75,7 +78,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=0.34 sb=0.34 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -98,7 +101,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
+sa=0.34 sb=0.34 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
