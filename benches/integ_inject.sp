@@ -1,30 +1,50 @@
-GUSMIR integ_inject: reset charge injection and reset hold of gusmir_integ
-* RST and RSTB reach the switches through the kit's buffer cells, as in the channel benches (R24).
+GUSMIR integ_inject: reset charge injection and reset hold of gusmir_integ, in either range
+* RST, RSTB, HI and HIB reach the switches through the kit's buffer cells, as in the channel
+* benches (R24). range = 0, the low range: HI low, HIB high, reset 400 ns (8 cycles). range = 1, the
+* high range: HI high; reset 800 ns (16 cycles), HIB high from its start until 200 ns before release.
 * Prints skew_ps (RSTB's rise after RST's fall at the switches, buffers alone), inj_mv (signed step
-* of VINT at release, 50 nA; budget +-2 mV) at each added skew of the buffers' inputs from -200 to
-* +200 ps (inj_mv_skew_m200p for -200 ps), inj_worst_mv (the largest magnitude of those), inj_dark_mv (no current, no added skew),
-* vint_reset_mv (VINT after 400 ns of reset at 250 nA, from VINT = vdd), c_vint_pf, c_int_pf.
+* of VINT at release, 50 nA in the low range and 500 nA in the high; budget +-2 mV) at each added skew
+* of the buffers' inputs from -200 to +200 ps (inj_mv_skew_m200p for -200 ps), inj_worst_mv (the
+* largest magnitude of those), inj_dark_mv (no current, no added skew), c_vint_pf (the capacitance
+* that the ramp after release sees) and c_int_pf (the kit's model of C1, or of C1 + C2 in the high
+* range). Low range: vint_reset_mv (VINT after the reset at 250 nA, from VINT = vdd). High range:
+* vint_reset_high_mv, the magnitude of VINT at release from VINT = VC2 = 0.82 V with no current
+* (budget 0.5 mV at 1.62 V and 70 C, design review R28), vint_reset_high_signed_mv, the same with its
+* sign, and vint_static_2u_mv, the same with 2 uA flowing (I x R_on, a fixed latency).
 .options num_threads=1 reltol=1e-5
-.param trel=400n tedge=100p tskew=0
+.param range=0
+.param trel={400n + range * 400n} thib={trel - 200n} tedge=100p tskew=0
+.param iina={50n + range * 450n} iinc={250n * (1 - range)} vstart={range * 0.82 + (1 - range) * vdd}
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* SUPPLY AND RESET THROUGH THE KIT'S BUFFERS
+* SUPPLY, RESET AND RANGE THROUGH THE KIT'S BUFFERS
 vssa  vssa 0 0
 vdig  vdig 0 {vdd}
 vrst  rstc  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 vrstb rstbc 0 pwl(0 0 {trel+tskew} 0 {trel+tskew+tedge} {vdd})
+vhi   hic   0 {range * vdd}
+vhib  hibc  0 pwl(0 {vdd} {thib} {vdd} {thib+tedge} {(1 - range) * vdd})
 xbrst  rstc  0 0 vdig vdig rst  sky130_fd_sc_hd__buf_2
 xbrstb rstbc 0 0 vdig vdig rstb sky130_fd_sc_hd__buf_2
+xbhi   hic   0 0 vdig vdig hi   sky130_fd_sc_hd__buf_2
+xbhib  hibc  0 0 vdig vdig hib  sky130_fd_sc_hd__buf_2
 
-* DUT, THREE COPIES ON ONE RESET, LOW RANGE (HI LOW, C2 HELD AT VSSA BY HIB)
-xa vssa va rst rstb 0 vdig gusmir_integ
-ia 0 va 50n
-xb vssa vb rst rstb 0 vdig gusmir_integ
-xc vssa vc rst rstb 0 vdig gusmir_integ
-ic 0 vc 250n
-.ic v(vc)={vdd}
+* DUT, FOUR COPIES ON ONE RESET
+xa vssa va rst rstb hi hib gusmir_integ
+ia 0 va {iina}
+xb vssa vb rst rstb hi hib gusmir_integ
+xc vssa vc rst rstb hi hib gusmir_integ
+ic 0 vc {iinc}
+xd vssa vd rst rstb hi hib gusmir_integ
+id 0 vd {2u * range}
+.ic v(vc)={vstart} v(xc.vc2)={range * 0.82} v(vd)={vstart} v(xd.vc2)={range * 0.82}
+* THE KIT'S MODEL OF C1 AND C2, FOR c_int_pf
+xr1 r1 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=4 m=4
+xr2 r2 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=36 m=36
+vr1 r1 0 0
+vr2 r2 0 0
 
-.csparam trel={trel} tedge={tedge}
+.csparam trel={trel} tedge={tedge} range={range}
 
 * MEASURE
 .control
@@ -57,16 +77,26 @@ foreach s m200p m100p 0 100p 200p
     meas tran vb0 find v(vb) at=$&tb
     meas tran vb1 find v(vb) at=$&t1
     meas tran vc0 find v(vc) at=$&tb
+    meas tran vd0 find v(vd) at=$&tb
     let inj_dark_mv = (vb1 - vb0) * 1e3
-    let vint_reset_mv = vc0 * 1e3
-    let c_vint_pf = 50n / slope * 1e12
-    let c_int_pf = @c.xa.xc1.c1[capacitance] * 1e12
+    let c_vint_pf = (50n + range * 450n) / slope * 1e12
+    let c_int_pf = (@c.xr1.c1[capacitance] + range * @c.xr2.c1[capacitance]) * 1e12
     echo "skew_ps = $&skew_ps"
     echo "inj_mv = $&inj_mv"
     echo "inj_dark_mv = $&inj_dark_mv"
-    echo "vint_reset_mv = $&vint_reset_mv"
     echo "c_vint_pf = $&c_vint_pf"
     echo "c_int_pf = $&c_int_pf"
+    if range = 0
+      let vint_reset_mv = vc0 * 1e3
+      echo "vint_reset_mv = $&vint_reset_mv"
+    else
+      let vint_reset_high_signed_mv = vc0 * 1e3
+      let vint_reset_high_mv = abs(vc0) * 1e3
+      let vint_static_2u_mv = vd0 * 1e3
+      echo "vint_reset_high_mv = $&vint_reset_high_mv"
+      echo "vint_reset_high_signed_mv = $&vint_reset_high_signed_mv"
+      echo "vint_static_2u_mv = $&vint_static_2u_mv"
+    end
   end
 end
 echo "inj_worst_mv = $&const.worst"
