@@ -4,13 +4,15 @@ GUSMIR integ_switch: on-resistance of the range switch and the load of both swit
 * VINT steps by 2 mV in 1 ns, up on xa and down on xe; once the edge is over, C1 draws nothing and
 * the current of the source is what flows through M_HI into C2: R_on = (V(VINT) - V(VC2)) / I,
 * 20 ns after the edge, the mean of the two steps (which cancels the step's own first-order term).
-* load_ff: the capacitance that M_HI and M_HOLD add on VINT in the low range (HI 0, HIB at vdd),
-* VINT at 0.4 V (budget 8 fF): C(VINT) of the cell, by .ac at 100 kHz, less that of its twin
-* without them (C1, M_RST and M_DUM as the schematic draws them, on the kit's devices). On the
-* extracted cell the difference also holds all of VINT's wiring. c_vint_pf is the cell's C(VINT).
+* load_ff: the capacitance that M_HI and M_HOLD put on VINT in the low range (HI 0, HIB at vdd),
+* VINT at 0.4 V (budget 8 fF), by .ac at 100 kHz: load_hi_ff, VINT to HI, from the current of HI's
+* source on xb; load_vc2_ff, VINT to VC2, from the divider that it makes with VC2's own
+* capacitance when both switches are off (xc): C = k / (1 - k) * C(VC2), k = v(VC2) / v(VINT),
+* C(VC2) being xd's C(VINT) with M_HI on less xb's. M_HOLD touches VC2 alone. load_twin_ff checks
+* it: C(VINT) of the cell less that of its twin without the switches (benches/integ_twin.inc); on
+* the extracted cell that difference also holds VINT's wiring to VSSA. c_vint_pf is xb's C(VINT).
 .options num_threads=1 reltol=1e-6 abstol=1e-15 vntol=1e-10 method=gear gmin=1e-15
 .param hion=1.62 t0=10n dv=2m
-
 .include $ROOT/benches/integ_twin.inc
 
 * FORCE
@@ -26,7 +28,7 @@ vsc  vc   0 dc 0.4 ac 1
 vsd  vd   0 dc 0.4 ac 1
 vst  vt   0 dc 0.4 ac 1
 
-* DUT: A AND E HIGH RANGE (R_ON); B LOW RANGE; C BOTH SWITCHES OFF; D HIGH RANGE; THE TWIN AS B
+* DUT: A AND E HIGH RANGE (R_ON); B LOW RANGE; C BOTH SWITCHES OFF; D M_HI ON; THE TWIN AS B
 xa vssa va rst rstb hi 0 gusmir_integ
 xe vssa ve rst rstb hi 0 gusmir_integ
 xb vssa vb rst rstb hib_b rstb gusmir_integ
@@ -48,21 +50,21 @@ let ron_kohm = ((va1 - vc1) / abs(ia1) + (vc2e - ve1) / abs(ie1)) / 2e3
 echo "ron_kohm = $&ron_kohm"
 ac lin 1 100k 100k
 let w = 2 * pi * 100e3
-let ca = -imag(i(vsb)) / w
+let cb = -imag(i(vsb)) / w
 let chi = imag(i(vhb)) / w
 let k = real(v(xc.vc2) / v(vc))
 let cd = -imag(i(vsd)) / w
-let cx = k / (1 - k) * (cd - ca)
+let cvc2 = k / (1 - k) * (cd - cb)
 let ct = -imag(i(vst)) / w
-let load_ff = (chi + cx) * 1e15
-let load_twin_ff = (ca - ct) * 1e15
-let c_vint_pf = ca * 1e12
+let load_hi_ff = chi * 1e15
+let load_vc2_ff = cvc2 * 1e15
+let load_ff = load_hi_ff + load_vc2_ff
+let load_twin_ff = (cb - ct) * 1e15
+let c_vint_pf = cb * 1e12
 echo "load_ff = $&load_ff"
+echo "load_hi_ff = $&load_hi_ff"
+echo "load_vc2_ff = $&load_vc2_ff"
 echo "load_twin_ff = $&load_twin_ff"
 echo "c_vint_pf = $&c_vint_pf"
-let chi_ff = chi * 1e15
-let cx_ff = cx * 1e15
-echo "chi_ff = $&chi_ff"
-echo "cx_ff = $&cx_ff"
 .endc
 .end

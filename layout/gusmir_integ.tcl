@@ -16,8 +16,8 @@
 # at the array's centre. A dummy's pad goes down to the plate through a via3 strip beyond its
 # outer edge. VINT leaves C1 on a met4 line down the gap between columns 5 and 6 (52 um), over a
 # slot in the plate; VC2 leaves C2 in the next gap to the right.
-# Switches below the array, where VINT leaves, one lone island each (sa = sb = 0.34): M_RST and
-# M_DUM left of the VINT line; M_HI right of it, in a p-well of its own (body tap on VC2) inside a
+# Switches below the array, where VINT leaves, one lone island each (sa = sb = 0.34 but M_HI's
+# VC2 side, sb = 2): M_RST and M_DUM left of the VINT line; M_HI right of it, in a p-well of its own (body tap on VC2) inside a
 # deep n-well whose n-well ring is tied to HI; M_HOLD right of the VC2 line.
 # Rows in the strip, bottom up: port stubs, gate contacts, islands, VINT and VC2 tracks (met1),
 # VSSA tap rail, via stacks up to the array.
@@ -54,12 +54,13 @@ proc tap {tp tc x1 x2 y} {
   m1h $y $x1 $x2
 }
 # A one-finger nfet from x, diffusion y to y+w, gate length l, gate type gt painted over the
-# channel ("" for nfet_01v8): contacted strips of 0.34 on li, the gate down to a contact at yg.
-# Returns the centres of the left strip, the gate and the right strip.
-proc fet {gt x y w l yg} {
-  set xe [expr {$x + 0.68 + $l}]
+# channel ("" for nfet_01v8): contacted strips on li, the gate down to a contact at yg. The left
+# strip is 0.34, the right one r (its contacts beside the gate). Returns the centres of the left
+# strip's contacts, the gate and the right strip's.
+proc fet {gt x y w l yg {r 0.34}} {
+  set xe [expr {$x + 0.34 + $l + $r}]
   R ndiff $x $y $xe [expr {$y+$w}]
-  set s1 [expr {$x+0.17}]; set s2 [expr {$xe-0.17}]; set g [expr {$x+0.34+$l/2.0}]
+  set s1 [expr {$x+0.17}]; set s2 [expr {$x+0.34+$l+0.17}]; set g [expr {$x+0.34+$l/2.0}]
   foreach c [list $s1 $s2] {
     R ndc [expr {$c-0.085}] [expr {$y+0.06}] [expr {$c+0.085}] [expr {$y+$w-0.06}]
     liv $c [expr {$y-0.03}] [expr {$y+$w+0.03}]
@@ -168,8 +169,10 @@ lassign [fet "" [expr {$xDUM-1.0-0.68-$l}] $yD 0.84 $l $yG] sR gRST dR
 foreach x [list $sd1 $sd2 $dR] {liv $x $yD [expr {$yT+0.1}]; mc $x $yT}
 liv $sR $yD $yR
 # --- M_HI 2.5/0.2: VINT to VC2, gate HI, in its own p-well: a hole in an n-well ring (HI) over a
-# deep n-well 1.03 beyond the hole, the ring 0.4 beyond that (nwell.5a); the body tap on VC2
-set hx [expr {$xc+2.63}]; set hy 2.0; set hw 3.0; set hh 4.6
+# deep n-well 1.03 beyond the hole, the ring 0.4 beyond that (nwell.5a); the body tap on VC2.
+# Its VC2 side runs 2 um beyond the gate (sb = 2): with 0.34 each side, the kit's stress terms
+# put R_on at 5.2 kOhm at ss; source and body are both VC2, so that junction never leaks.
+set hx [expr {$xc+2.63}]; set hy 2.0; set hw 4.3; set hh 4.6
 R dnwell [expr {$hx-1.03}] [expr {$hy-1.03}] [expr {$hx+$hw+1.03}] [expr {$hy+$hh+1.03}]
 R nwell [expr {$hx-1.43}] [expr {$hy-1.43}] [expr {$hx+$hw+1.43}] [expr {$hy+$hh+1.43}]
 E nwell $hx $hy [expr {$hx+$hw}] [expr {$hy+$hh}]
@@ -186,8 +189,8 @@ foreach {x1 y1 x2 y2} [list [expr {$a1+0.6}] [expr {$b1+0.165}] [expr {$a2-0.6}]
     [expr {$a2-0.335}] [expr {$b1+0.6}] [expr {$a2-0.165}] [expr {$b2-0.6}]] {
   R nsc $x1 $y1 $x2 $y2
 }
-lassign [fet "" [expr {$hx+0.5}] [expr {$hy+1.0}] 2.5 0.2 [expr {$hy+0.5}]] dHI gHI sHI
-set xpt [expr {$sHI+0.17+0.27}]    ;# body tap, 0.27 from the island
+lassign [fet "" [expr {$hx+0.5}] [expr {$hy+1.0}] 2.5 0.2 [expr {$hy+0.5}] 2.0] dHI gHI sHI
+set xpt [expr {$hx+0.5+0.34+0.2+2.0+0.27}]    ;# body tap, 0.27 from the island
 R psd $xpt [expr {$hy+1.0}] [expr {$xpt+0.5}] [expr {$hy+3.5}]
 R psc [expr {$xpt+0.165}] [expr {$hy+1.06}] [expr {$xpt+0.335}] [expr {$hy+3.44}]
 set xtap [expr {$xpt+0.25}]

@@ -9,7 +9,7 @@ T {gusmir_integ: integrator with reset and range switch} 40 -620 0 0 0.4 0.4 {}
 T {integrating capacitors} 160 -320 0 0 0.3 0.3 {}
 T {reset switch and dummy} 760 -320 0 0 0.3 0.3 {}
 T {range switch and hold switch} 1560 -320 0 0 0.3 0.3 {}
-T {Every switch a lone island as drawn: sa = sb = 0.34, sd = 0.} 760 -20 0 0 0.25 0.25 {}
+T {Every switch a lone island as drawn: sa = sb = 0.34, sd = 0, but M_HI sb = 2.} 760 -20 0 0 0.25 0.25 {}
 T {The layout's ring of 32 dummy units, both plates on VSSA, is not drawn here:
 LVS drops shorted devices.} 40 -20 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 60 -480 0 0 {name=p1 lab=VSSA}
@@ -78,7 +78,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0.34 sb=0.34 sd=0
+sa=0.34 sb=2 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -87,9 +87,10 @@ C {devices/lab_pin.sym} 1580 -200 0 0 {name=l_M_HI_g sig_type=std_logic lab=HI}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l_M_HI_s sig_type=std_logic lab=VC2}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l_M_HI_b sig_type=std_logic lab=VC2}
 T {M_HI 2.5/0.2 in its own p-well (deep n-well on HI), body on
-its source: no body effect, so 3.8 kOhm at 0.8 V and ss (budget
-5 kOhm) from a device small enough for 3 fF on VINT and
-3.3 pA of leakage at ff, 70 C (budgets 8 fF, 5 pA). L = 0.2
+its source: no body effect, so 4.3 kOhm at 0.8 V and ss with the
+drawn stress (budget 5 kOhm; its VC2 side 2 um long, 5.2 kOhm at
+0.34) from a device small enough for 3 fF on VINT and 4 pA of
+leakage at ff, 70 C (budgets 8 fF, 5 pA). L = 0.2
 keeps it out of the short, leaky narrow bin.} 1560 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M_HOLD
 L=1
