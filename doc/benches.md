@@ -162,33 +162,62 @@ about one standard-cell gate.
 
 The reset is released (RST low, RSTB at vdd) and vhold holds VINT at VTH = 0.8 V. The current that
 vhold supplies is what the integrator takes from I_OUT during a conversion: M_RST's off-state
-subthreshold current and junctions, M_DUM's junctions and channel. ngspice puts gmin (default
-1e-12 S) across every junction, 0.8 pA a junction at 0.8 V, which silicon does not have. i_leak_pa is
-taken with gmin = 1e-15 S; i_leak_gmin_pa repeats it with the default gmin, as the channel benches
-see it.
+subthreshold current and junctions, M_DUM's junctions and channel, and the range switch's. `.param
+range` picks the range: 0 (the default, and the locked row reset_leak's), HI low and HIB at vdd, so
+M_HI is off with VC2 held at VSSA; 1, HI at vdd and HIB low, so VC2 sits at 0.8 V through M_HI and
+M_HOLD leaks from it. ngspice puts gmin (default 1e-12 S) across every junction, 0.8 pA a junction at
+0.8 V, which silicon does not have. i_leak_pa is taken with gmin = 1e-15 S; i_leak_gmin_pa repeats it
+with the default gmin, as the channel benches see it. i_leak_switch_pa is what M_HI and M_HOLD add:
+i_leak_pa less the current of integ_twin (benches/integ_twin.inc: C1, M_RST and M_DUM as the
+schematic draws them) under the same bias; budget 5 pA at 70 C. On the extracted cell that
+difference also holds what Magic's junction areas on VINT add to the twin's.
+
+## integ_switch
+
+ron_kohm is the range switch's R_on with VINT and VC2 at 0.8 V and HI at 1.62 V, the bottom of the
+supply, at every corner (design review R30). In the high range with the reset off, VINT steps by
+2 mV in 1 ns (up on xa, down on xe); once the edge is over C1 draws nothing, so the source's current
+is what flows through M_HI into C2, and R_on = (V(VINT) - V(VC2)) / I 20 ns after the edge. The mean
+of the two steps cancels the step's own first-order effect (10 mV reads 0.3% below 2 mV at ss).
+
+load_ff is the capacitance that M_HI and M_HOLD put on VINT in the low range (HI 0, HIB at vdd), at
+VINT = 0.4 V, by .ac at 100 kHz: load_hi_ff, VINT to HI, is the current of HI's own source on xb;
+load_vc2_ff, VINT to VC2, comes from the divider that it makes with VC2's capacitance when both
+switches are off (xc): C = k / (1 - k) C(VC2), k = v(VC2) / v(VINT), with C(VC2) the rise of C(VINT)
+when M_HI is on (xd against xb). M_HOLD sits on VC2 alone. load_twin_ff checks the split: C(VINT) of
+the cell less that of integ_twin; on the schematic the two agree within 0.02 fF, on the extracted
+cell load_twin_ff also holds VINT's wiring to VSSA (about 11 fF). c_vint_pf is xb's C(VINT).
 
 ## integ_inject
 
-RST and RSTB reach the switches through the kit's sky130_fd_sc_hd__buf_2 cells on the digital supply, as
-in the channel fixture (design review R24); the buffers' inputs are skewed from -200 to +200 ps and
-inj_worst_mv is the largest step of VINT at release over that sweep.
+RST, RSTB, HI and HIB reach the switches through the kit's sky130_fd_sc_hd__buf_2 cells on the
+digital supply, as in the channel fixture (design review R24); the buffers' inputs are skewed from
+-200 to +200 ps and inj_worst_mv is the largest step of VINT at release over that sweep.
 
-Three copies of the integrator share one reset: RST is high from 0 to trel, then falls to 0 in tedge
-while RSTB rises to vdd (RSTB's edge late by tskew).
+Four copies of the integrator share one reset: RST is high from 0 to trel, then falls to 0 in tedge
+while RSTB rises to vdd (RSTB's edge late by tskew). `.param range` picks the range as the controller
+drives it: 0, HI low and HIB high, trel = 400 ns (8 cycles); 1, HI high, trel = 800 ns (16 cycles),
+HIB high from the start and falling 200 ns before release.
 
-- xa, 50 nA into VINT (a mid-range conversion). inj_mv is the step of VINT at release: VINT just
-  before release (the I R_on of M_RST in reset) subtracted from the ramp 100 to 300 ns after release,
-  extrapolated back to the middle of the edge. It is negative when M_RST's channel electrons
-  outweigh what M_DUM takes back. Budget +-2 mV. c_vint_pf = 50 nA / ramp slope: C_INT plus every
-  parasitic on VINT (wire load, M_DUM's channel, junctions and overlaps). c_int_pf is C_INT alone, as
-  the kit's model sets it at this corner; ngspice reports it with the instance's m=4 applied.
+- xa, 50 nA into VINT in the low range and 500 nA in the high (a mid-range conversion). inj_mv is the
+  step of VINT at release: VINT just before release (the I R_on of M_RST in reset) subtracted from
+  the ramp 100 to 300 ns after release, extrapolated back to the middle of the edge. It is negative
+  when M_RST's channel electrons outweigh what M_DUM takes back; in the high range it also holds C2's
+  lag behind VINT on the ramp. Budget +-2 mV. c_vint_pf = current / ramp slope: C_INT plus every
+  parasitic on VINT. c_int_pf is C_INT alone (C1, or C1 + C2 in the high range), as the kit's model
+  sets it at this corner, read from reference instances of the same MIM units in the deck.
 - xb, no current. inj_dark_mv is the same step with nothing else moving VINT.
-- xc, 250 nA into VINT (200 nA plus margin; the CMI output keeps sourcing in reset), from
-  VINT = vdd, the worst case after an overflow. vint_reset_mv is VINT at the end of the 400 ns reset;
-  it must have settled to a few mV above VSSA.
+- xc, low range: 250 nA into VINT (200 nA plus margin; the CMI output keeps sourcing in reset), from
+  VINT = vdd, the worst case after an overflow; vint_reset_mv is VINT at the end of the reset, a few
+  mV above VSSA. High range: no current, from VINT = VC2 = 0.82 V, just past a decision;
+  vint_reset_high_mv is the magnitude of VINT just before release (budget 0.5 mV at 1.62 V and 70 C,
+  design review R28: `--at range=1 --at vdd=1.62 --at temp=70`) and vint_reset_high_signed_mv the
+  same with its sign.
+- xd, high range: 2 uA into VINT from 0.82 V. vint_static_2u_mv is VINT just before release, 2 uA
+  through M_RST's R_on: a fixed latency, reported.
 
-The deck is not in a signoff configuration; run it with
-`scripts/run_deck.sh benches/integ_inject.sp CORNER VDD TEMP`.
+Run it with `signoff sim signoff/integ.toml integ_inject --corner C --at range=0,1`, or with
+`scripts/run_deck.sh benches/integ_inject.sp CORNER VDD TEMP -- .param range=1`.
 
 ## step
 

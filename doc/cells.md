@@ -87,33 +87,97 @@ before), from the same sign-off run.
 
 Current: 200 nA (IREF) + 20 nA + 20 nA = 0.24 uA at every input (budget 0.60 uA).
 
-## gusmir_integ: integrator with reset
+## gusmir_integ: integrator with reset and range switch
 
-Ports, in order: VSSA VINT RST RSTB.
+Ports, in order: VSSA VINT RST RSTB HI HIB. Probe node: VC2, C2's top plate.
 
-I_OUT of gusmir_cmi charges C_INT from VSSA; gusmir_cmp trips at VINT = VTH = 0.8 V. M_RST holds VINT
-at VSSA while RST is high (8 clocks, 400 ns); P3 keeps sourcing into it. M_DUM, gate on RSTB, drain
-and source on VINT, takes back at release the half of M_RST's channel charge that lands on VINT.
+I_OUT of gusmir_cmi charges VINT from VSSA; gusmir_cmp trips at VINT = VTH = 0.8 V. M_RST holds VINT
+at VSSA while RST is high; P3 keeps sourcing into it. M_DUM, gate on RSTB, drain and source on VINT,
+takes back at release the half of M_RST's channel charge that lands on VINT. In the low range (HI
+low, HIB high) M_HOLD holds C2's top plate VC2 at VSSA and C1 integrates alone; the reset lasts 8
+clocks (400 ns). In the high range (HI high) the range switch M_HI joins C2 to VINT, so C1 + C2
+integrate; the reset lasts 16 clocks (800 ns), and HIB is high from its start until 4 clocks
+(200 ns) before release, so that the charge M_HOLD leaves on VC2 as it opens goes out through M_HI
+and M_RST (design review R28). Both new switches move only during reset, when both their sides are
+clamped, so they have no dummies.
 
-C_INT is four square MIM units in a 2x2 array, top plate (c0) on VINT. The kit's model gives
-C = 2.0 fF/um2 * (W + 0.15)(L + 0.15) a unit, with no perimeter term (the 0.15 um edge growth acts as
-one): 4 * 2.0 fF * 15.81^2 = 2.000 pF at tt, 2.256 pF at ss (cap high), 1.758 pF at ff (cap low).
+C1 is four square MIM units and C2 36 of the same unit, so that the range ratio follows the units'
+match, not their tolerance. The kit's model gives C = 2.0 fF/um2 * (W + 0.15)(L + 0.15) a unit, with
+no perimeter term (the 0.15 um edge growth acts as one): C1 = 4 * 2.0 fF * 15.81^2 = 2.000 pF at tt,
+2.256 pF at ss (cap high), 1.758 pF at ff (cap low); C1 + C2 = 20.00, 22.56, 17.58 pF.
 
-M_RST: VINT at the end of a 400 ns reset that starts from VDDA with 250 nA flowing in is 1.30, 1.42
-and 1.29 mV at tt, ss and ff (integ_inject through scripts/run_deck.sh, 2026-12-23, with RST and RSTB
-through the kit's sky130_fd_sc_hd__buf_2 cells), an R_on near
-5.7 kOhm at ss against the 40 kOhm budget. Its off leakage at ff, 70 C is 1.02 pA (leak, .ci/run of
-6ecc3bc). A longer M_RST would add channel capacitance on VINT and charge to cancel; so L = 1.
-W = 0.84 so that the half-size dummy is 0.42, the minimum.
+Switch sizes. M_RST 0.84/1: VINT at the end of the low range's 400 ns reset from VDDA with 250 nA
+flowing is 1.25 to 1.37 mV (table below), an R_on near 5 kOhm against the 40 kOhm budget; a longer
+M_RST would add channel capacitance on VINT and charge to cancel, so L = 1, and W = 0.84 so that the
+half-size dummy M_DUM is 0.42, the minimum. M_HI 2.5/0.2 sits in a p-well of its own whose body tap
+is on VC2, inside a deep n-well whose n-well ring is on HI, so it has no body effect: R_on meets
+5 kOhm at ss with a device small enough for 3 fF of load and 4 pA of leakage on VINT (a bulk on VSSA
+that meets 5 kOhm leaks 5.4 pA at ss, 70 C; the narrow bins at L = 0.15 up to 60 pA at ff, 70 C;
+lead's runs of the schematic). M_HOLD 2/1 empties C2 to microvolts in the high range's 600 ns of
+hold; L = 1 keeps the high range's added leakage at ff, 70 C to 3 pA (table below).
 
-M_DUM has the same L and half the W of M_RST, so the same total overlap width. Turning on as M_RST
-turns off, it takes back the charge that M_RST leaves on VINT: the step at release is +0.058, +0.045
-and +0.072 mV at tt, ss and ff with 50 nA flowing, and at most 0.064, 0.051 and 0.080 mV with the
-buffers' inputs skewed from -200 to +200 ps (integ_inject, same runs; budget +-2 mV; the buffers alone
-bring RSTB's rise 56, 90 and 37 ps ahead of RST's fall, design review R24). The capacitance on VINT,
-C_INT with M_RST, M_DUM and C_WIRE, reads 2.010, 2.267 and 1.769 pF there.
+Layout (layout/gusmir_integ.tcl, 205.6 x 114.6 um, 23,556 um2, doc/img/gusmir_integ_layout.png).
+One array of 12 x 6 units, 1.5 um apart on one met3 plate (VSSA): C1's four units at its centre, the
+36 of C2 around them in the inner 10 x 4, and a ring of 32 dummy units (both plates on VSSA; 44% of
+the array), so C1's and C2's centroids coincide and every active unit has a unit on each side. Each
+unit's top plate meets met4 through one 1 x 1 um contact under a 1.3 um met4 pad: Magic counts met4
+over a MIM as met4 over met3 (0.09 fF/um2, which the top plate shields in silicon), so the full met4
+plates of gusmir_cmi's units would add 23 fF a unit to the kit's model, 91 fF on C1 (about 29 counts
+of code_50n at tt). C2's pads sit at their units' centres, joined by met4 straps; C1's at the four
+corners that meet at the array's centre, joined by 0.3 um bars. VINT leaves on a 0.3 um met4 line
+down the gap between the two middle columns, past one C2 row and one dummy row (52 um), over a slot
+in the plate that saves 3.4 fF; VC2 leaves in the next gap to the right. The four switches lie in a
+strip below the array, where VINT leaves: M_RST and M_DUM left of the VINT line, M_HI right of it in
+its wells, M_HOLD right of the VC2 line; every port is on the bottom edge. VINT's wiring in the
+extracted cell (`signoff extract`): 10.7 fF to VSSA (the line 6.2 fF, C1's pads and bars 2.6 fF, the
+strip 1.9 fF), 0.4 fF to HI, 0.3 fF to VC2. LVS drops the 32 dummies, which it sees shorted, so the
+schematic has none.
 
-C_WIRE, 5 fF, is the estimated wire load of VINT to the comparator and P3C, until the cell is drawn.
+Stress (design review R18). Every switch is a lone island, sa = sb = 0.34 um, sd = 0, but M_HI's VC2
+side runs 2 um beyond its gate (sb = 2): with 0.34 on both sides, the schematic with the drawn
+stress gave M_HI 5.18 kOhm at ss (integ_switch --schematic, 2026-12-23), over the 5 kOhm budget;
+sb = 2 gives 4.32 kOhm. That side's junction is source to body, both on VC2, so it never leaks. The
+schematic carries these values; Magic's extraction writes none, so the extracted runs see no stress.
+
+Not modelled: M_HI's p-well to deep n-well junction (VC2 to HI) and the deep n-well to the
+substrate (HI to VSSA); neither the schematic nor Magic's extraction has them. In the high range the
+first is reversed by vdd - 0.8 V and leaks from HI into VC2, against the other leakage; by the
+kit's parameters for that diode (js, jsw, xti, eg) it is about 0.5 pA at 70 C over the p-well's
+19.8 um2 and 17.8 um (a calculation, not a run).
+
+Figures of the cell alone (`signoff sim signoff/integ.toml BENCH --corner tt,ss,ff`, with
+`--at range=0,1` for leak and integ_inject, leak also `--at temp=70`, 2026-12-23); extracted, then
+in brackets the schematic with its drawn stress (`--schematic`):
+
+| Figure | Budget | tt | ss | ff |
+|---|---|---|---|---|
+| ron_kohm, M_HI at 0.8 V, 1.62 V gate | at most 5 | 2.79 (3.12) | 3.78 (4.32) | 2.17 (2.39) |
+| load_ff, both switches on VINT, low range | at most 8 | 2.90 (2.00) | 3.09 (2.17) | 2.70 (1.82) |
+| load_twin_ff, the cell less its twin without them | - | 15.5 (1.99) | 16.0 (2.15) | 15.0 (1.80) |
+| i_leak_switch_pa at 70 C, low range | at most 5 | 3.02 (1.68) | 2.23 (1.12) | 4.31 (2.59) |
+| i_leak_switch_pa at 70 C, high range | at most 5 | 2.23 (0.97) | 1.78 (0.70) | 2.95 (1.39) |
+| i_leak_pa at 70 C, low range | reset_leak, at most 20 | 3.60 (2.26) | 2.69 (1.58) | 5.10 (3.38) |
+| i_leak_pa at 70 C, high range | - | 2.81 (1.55) | 2.24 (1.16) | 3.74 (2.18) |
+| inj_mv, low range, 50 nA | +-2 | 0.080 (0.062) | 0.063 (0.049) | 0.101 (0.077) |
+| inj_worst_mv, low range, skew +-200 ps | 2 | 0.088 (0.068) | 0.069 (0.055) | 0.110 (0.085) |
+| vint_reset_mv, low range, 250 nA from vdd | a few mV | 1.25 (1.32) | 1.37 (1.45) | 1.24 (1.31) |
+| inj_mv, high range, 500 nA | +-2 | 0.146 (0.165) | 0.151 (0.169) | 0.149 (0.167) |
+| vint_reset_high_mv, at the corner | - | 0.080 (0.085) | 0.085 (0.089) | 0.081 (0.088) |
+| vint_reset_high_mv, 1.62 V, 70 C | at most 0.5 | 0.109 (0.113) | 0.124 (0.126) | 0.090 (0.095) |
+| vint_static_2u_mv, 1.62 V, 70 C | reported | 10.9 (11.3) | 11.2 (11.5) | 10.6 (11.0) |
+| c_vint_pf, low range | - | 2.021 (2.008) | 2.279 (2.265) | 1.780 (1.766) |
+| c_vint_pf, high range | - | 20.22 (20.01) | 22.79 (22.57) | 17.81 (17.60) |
+
+The reset leaves VINT 80 to 126 uV below VSSA: the charge that M_HOLD's channel leaves on VC2 as HIB
+falls, 200 ns before release, not yet gone through M_HI and M_RST. In the high range inj_mv holds
+C2's lag behind VINT on the ramp (500 nA through M_HI), a fixed latency, beside M_RST's charge
+(inj_dark_mv, at most 0.007 mV). vint_static_2u_mv is 2 uA through M_RST (5.6 kOhm at ss, 70 C):
+VINT starts that much higher, a fixed latency of R_on C, about 110 ns (2.2 counts at 2 uA). Alone,
+the cell's high-range capacitance is 10.00 times its low-range one at tt; the comparator's input and
+the CMI's output on VINT make the ratio about 9.75 in the channel (R29). load_twin_ff holds all of
+VINT's wiring on the extracted cell; load_ff only what VINT has towards HI and VC2. Magic's
+extraction gives M_DUM's source the whole of VINT's diffusion (1.42 um2) beside each device's own,
+so VINT's junction area is counted about twice, which adds to i_leak_pa.
 
 ## gusmir_cmp: two-stage continuous-time comparator
 

@@ -254,3 +254,26 @@ build, warns outside the specification's ranges and refuses a supply above 2.0 V
 first valid code or overflow (dark: code 32767, ovf 1, in 62 s); a failed run or a missing figure exits
 non-zero with its cause on one line; the default netlists are the signed-off ones. tests/test_channel_cmd.py
 runs the bad inputs in CI.
+
+## The drawn range switch missed its R_on with the drawn stress (design review R18, R30)
+
+The first layout of gusmir_integ drew M_HI, 2.5/0.2, as a lone island with 0.34 um of diffusion on
+each side of its gate. With those sa = sb = 0.34 on the schematic, integ_switch gave 5.18 kOhm at ss
+(`signoff sim signoff/integ.toml integ_switch --corner ss --schematic`, 2026-12-23) against the
+5 kOhm budget; the extracted cell, which carries no stress, read 3.78 kOhm and passed its row.
+Cause: the kit's length-of-diffusion terms at L = 0.2 with the shortest diffusion. Fix: M_HI's VC2
+side runs 2 um beyond its gate (sb = 2; 0.7 um gives 4.66 and 1 um 4.51 kOhm): 4.32 kOhm at ss on
+the schematic. That junction is source to body, both on VC2, so the longer side adds no leakage,
+and its capacitance adds to C2 alone.
+
+## Full met4 plates put 91 fF more on C1 in the extraction
+
+The first array drew each MIM unit as gusmir_cmi does, one contact over the whole top plate under a
+met4 plate, and the extracted cell held 106 fF from VINT to VSSA beside C1's 2 pF (900 fF on VC2).
+Cause: Magic counts met4 over a MIM as met4 over the met3 plate, 0.09 fF/um2 or 23 fF a unit, which
+in silicon the top plate shields; the kit's model already holds the unit's fringe. At 0.32 counts
+per fF that would have moved code_50n by about 30 counts at tt. Fix: a 1 x 1 um contact under a
+1.3 um met4 pad on each unit, C1's at the corners that meet at the centre, and VINT's line over a
+slot in the plate: 10.7 fF from VINT to VSSA (Magic extraction of layout/gusmir_integ.tcl,
+2026-12-23). gusmir_cmi's damping capacitor CD, drawn the old way, carries the same: 568 fF beside
+12.7 pF across P1.
