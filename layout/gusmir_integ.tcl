@@ -14,7 +14,7 @@
 # silicon), so the full met4 plate of gusmir_cmi's units would add 23 fF a unit to the kit's
 # model. C2's and the dummies' pads sit at their units' centres, C1's at the corners that meet
 # at the array's centre. A dummy's pad goes down to the plate through a via3 strip beyond its
-# outer edge. VINT leaves C1 on a met4 line down the gap between columns 5 and 6 (52 um), over a
+# outer edge. VINT leaves C1 on a met4 line down the gap between columns 5 and 6 (51 um), over a
 # slot in the plate; VC2 leaves C2 in the next gap to the right.
 # Switches below the array, where VINT leaves, one lone island each (sa = sb = 0.34 but M_HI's
 # VC2 side, sb = 2): M_RST and M_DUM left of the VINT line; M_HI right of it, in a p-well of its own (body tap on VC2) inside a

@@ -125,7 +125,7 @@ over a MIM as met4 over met3 (0.09 fF/um2, which the top plate shields in silico
 plates of gusmir_cmi's units would add 23 fF a unit to the kit's model, 91 fF on C1 (about 29 counts
 of code_50n at tt). C2's pads sit at their units' centres, joined by met4 straps; C1's at the four
 corners that meet at the array's centre, joined by 0.3 um bars. VINT leaves on a 0.3 um met4 line
-down the gap between the two middle columns, past one C2 row and one dummy row (52 um), over a slot
+down the gap between the two middle columns, past one C2 row and one dummy row (51 um), over a slot
 in the plate that saves 3.4 fF; VC2 leaves in the next gap to the right. The four switches lie in a
 strip below the array, where VINT leaves: M_RST and M_DUM left of the VINT line, M_HI right of it in
 its wells, M_HOLD right of the VC2 line; every port is on the bottom edge. VINT's wiring in the
