@@ -126,9 +126,11 @@ pngs: core
 	  -rd gds=build/layout/$$c.gds -rd png=doc/img/$${c}_layout.png || exit 1; done
 
 # The datasheet's curves (doc/img/detbias.png, cmistep.png, code.png), outside CI: detector bias and
-# mirror gain against current, the CMI step response, and channel codes from 50 nA to 2 uA (overload,
-# design review R16) at tt, ss and ff on gusmir.toml's netlists, then the model's code and error.
+# mirror gain against current, the CMI step response, and channel codes from 50 nA to 2 uA in the low
+# range (overload, design review R16) and from 200 nA to 2 uA in the high range (mode 2) at tt, ss and
+# ff on gusmir.toml's netlists, then the model's code and error in both ranges.
 CURVE_IIN := 50n,200n,1u,2u
+CURVE_IIN_HIGH := 200n,1u,2u
 
 curves: netlists rtl core
 	@mkdir -p build/curves
@@ -139,7 +141,9 @@ curves: netlists rtl core
 	    > build/curves/$$c-blocks.log 2>&1 || { cat build/curves/$$c-blocks.log; exit 1; }; \
 	  signoff sim runs/curves.toml run_channel --corner $$c --at iin=$(CURVE_IIN) \
 	    --out build/curves/$$c-channel > build/curves/$$c-channel.log 2>&1 || { cat build/curves/$$c-channel.log; exit 1; }; \
-	  grep '^run_channel' build/curves/$$c-channel.log; \
+	  signoff sim runs/curves.toml run_channel --corner $$c --at iin=$(CURVE_IIN_HIGH) --at mode=2 \
+	    --out build/curves/$$c-high > build/curves/$$c-high.log 2>&1 || { cat build/curves/$$c-high.log; exit 1; }; \
+	  grep '^run_channel' build/curves/$$c-channel.log build/curves/$$c-high.log; \
 	done
 	PYTHONPATH=$(CURDIR) python3 scripts/datasheet_plots.py build/curves
 
@@ -154,6 +158,7 @@ test: netlists rtl core
 	signoff run signoff/cmi.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/cmp.toml
+	signoff run signoff/integ.toml
 	signoff run signoff/gusmir.toml
 	signoff run signoff/lde.toml
 

@@ -17,7 +17,7 @@
 .param range1={case == 6 ? 1 : 0}
 * tconv: one conversion after the step in the range of the light after it
 .csparam tstep={tstep} tconv={(range1 ? 1.6e-11 : 1.6e-12) / i1} range1={range1}
-.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : (case == 6 ? 240u : (case == 7 ? 420u : 140u)))}
+.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : (case == 6 ? 240u : (case == 7 ? 600u : 140u)))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)

@@ -53,16 +53,17 @@ def dc_curve(out, corner):
     return i[k], vdet[k], gain[k]
 
 
-def channel_codes(out, corner):
-    """Transistor codes of run_channel at each current that ran, {current: code}."""
+def channel_codes(out, corner, run="channel"):
+    """Transistor codes of run_channel at each current that ran, {current: code}: the low range's
+    runs (OUT/CORNER-channel) or the high range's (OUT/CORNER-high)."""
     codes = {}
-    for d in sorted(Path(out).glob(f"*/spec/run_channel/{corner}_iin_*")):
+    for d in sorted(Path(out).glob(f"{corner}-{run}/spec/run_channel/{corner}_iin_*")):
         f = figures(d / "run.log")
         if "code" not in f:
             sys.exit(f"no code in {d}/run.log")
-        codes[current(d.name.split("_iin_")[1])] = f["code"]
+        codes[current(d.name.split("_iin_")[1].split("_")[0])] = f["code"]
     if not codes:
-        sys.exit(f"no run_channel runs at {corner} under {out}")
+        sys.exit(f"no run_channel runs at {corner} under {out}/{corner}-{run}")
     return codes
 
 
@@ -103,26 +104,32 @@ def main(out):
     fig.tight_layout()
     fig.savefig(img / "cmistep.png")
 
-    # Code and error against current: the model at each corner, transistor codes as points
+    # Code and error against current in both ranges: the model at each corner, transistor codes as
+    # points (filled: low range, open: high range)
     fig, (a, b) = plt.subplots(2, 1, sharex=True, **FIG)
-    i = np.logspace(np.log10(2e-9), np.log10(200e-9), 200)
+    spans = {"low": np.logspace(np.log10(2e-9), np.log10(200e-9), 200),
+             "high": np.logspace(np.log10(20e-9), np.log10(2e-6), 200)}
     for c in CORNERS:
         p = model.load(c)
-        codes = model.code(p, i)
-        err, _, _ = model.fit_error(i, codes)
-        line, = a.loglog(i, codes, lw=1, label=f"{c} model")
-        b.semilogx(i, err, lw=1, color=line.get_color(), label=c)
-        pts = channel_codes(out, c)
-        a.loglog(list(pts), list(pts.values()), "o", ms=4, color=line.get_color(),
-                 label=f"{c} transistors")
+        color = None
+        for rng, i in spans.items():
+            codes = model.code(p, i, rng)
+            err, _, _ = model.fit_error(i, codes, model.K[rng])
+            style = "-" if rng == "low" else "--"
+            line, = a.loglog(i, codes, style, lw=1, color=color, label=f"{c} {rng}")
+            color = line.get_color()
+            b.semilogx(i, err, style, lw=1, color=color)
+            pts = channel_codes(out, c, "channel" if rng == "low" else "high")
+            a.loglog(list(pts), list(pts.values()), "o", ms=4, color=color,
+                     mfc=color if rng == "low" else "none")
     a.set_ylabel("code")
     b.set_ylabel("error, % of reading")
-    b.set_xlabel("photocurrent, A")
+    b.set_xlabel("photocurrent, A (solid: low range, dashed: high range)")
     b.grid(True, which="both", lw=0.3)
     a.grid(True, which="both", lw=0.3)
-    a.legend(fontsize=7, ncol=2)
-    a.set_title("Code against current (model, points: channel on transistors); error after the "
-                "gain and latency fit", fontsize=9)
+    a.legend(fontsize=7, ncol=3)
+    a.set_title("Code against current in both ranges (model; points: channel on transistors);\n"
+                "error after each range's gain and latency fit", fontsize=9)
     fig.tight_layout()
     fig.savefig(img / "code.png")
 
