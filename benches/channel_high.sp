@@ -8,7 +8,7 @@
 * code_cal_lo, the ratio of the ranges' gains that the host learns.
 .options num_threads=1
 .param mode={case == 1 ? 2 : 3}
-.csparam tstop={case == 1 ? 420u : 560u}
+.csparam tstop={case == 1 ? 540u : 560u}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * VALID COUNTER: one volt a valid pulse (20 uA for the pulse's 50 ns into 1 pF)

@@ -2,7 +2,8 @@
 * case 1: dark, then 50 nA at 5 us. case 2: dark, then 200 nA at 5 us. case 3: 200 nA, then 2 nA at 20 us.
 * cases 4 and 5: as 1 and 2 with the detector's own junction and the pad's ESD diodes (R19).
 * Cases 1 to 5 in the low range (mode 01). Cases 6 and 7 in auto mode (00), across the ranges' overlap:
-* case 6: 50 nA, then 1 uA at 140 us (the high range's); case 7: 1 uA, then 50 nA at 60 us (the low range's).
+* case 6: 50 nA, then 1 uA at 180 us (the high range's); case 7: 1 uA, then 50 nA at 100 us (the low range's),
+* each after the first valid code before the step at every corner.
 * Dark is the operating point with no light. Edges 10 ns. The settled code is the last valid code of
 * the run, at least two conversions after the first. Prints first_valid_err_pct = 100 |first - settled|
 * / settled, code_first, code_settled, t_first_us (step to the first valid code), vin_max_mv (largest
@@ -13,11 +14,11 @@
 .param mode={case >= 6 ? 0 : 1}
 .param i0={case == 3 ? 200n : (case == 6 ? 50n : (case == 7 ? 1u : 0))}
 .param i1={(case == 1 || case == 4 || case == 7) ? 50n : (case == 3 ? 2n : (case == 6 ? 1u : 200n))}
-.param tstep={case == 3 ? 20u : (case == 6 ? 140u : (case == 7 ? 60u : 5u))} pd={(case == 4 || case == 5) ? 1 : 0}
+.param tstep={case == 3 ? 20u : (case == 6 ? 180u : (case == 7 ? 100u : 5u))} pd={(case == 4 || case == 5) ? 1 : 0}
 .param range1={case == 6 ? 1 : 0}
 * tconv: one conversion after the step in the range of the light after it
 .csparam tstep={tstep} tconv={(range1 ? 1.6e-11 : 1.6e-12) / i1} range1={range1}
-.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : (case == 6 ? 240u : (case == 7 ? 600u : 140u)))}
+.csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : (case == 6 ? 300u : (case == 7 ? 720u : 140u)))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
 .include $ROOT/benches/channel_fixture.inc
 * DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)

@@ -1,9 +1,10 @@
 * supplystep: code change of the channel for a 10 mV supply step during a conversion (design review R25)
 * First VDDA (and IREF's source) steps +10 mV with DETCOM held, then VDDA and DETCOM step together.
 * The step comes halfway through the third conversion at the photocurrent iin (50 nA; 2 nA outside
-* CI). The loop takes about two conversions to settle after the step, so the code change is the sum of
-* the third to sixth codes less four times the second. Prints it as dcode_vdda and dcode_detcom,
-* dcode_detcom_abs, and the largest single-code change with DETCOM following, dcode_detcom_peak.
+* CI). The loop takes about two conversions to settle after the step, so the code change is the sum
+* over the third to sixth codes of each code less the same code of a first run with no step, whose
+* codes carry the same rounding. Prints it as dcode_vdda and dcode_detcom, dcode_detcom_abs, and the
+* largest single-code change with DETCOM following, dcode_detcom_peak.
 .options num_threads=1
 .param iin=50n tconv={1.6e-12 / iin}
 .csparam v0={vdd} v1={vdd + 10m}
@@ -18,30 +19,40 @@ Iph DETCOM IN {iin}
 .save v(RST) v(CODEV) v(VDDA)
 .control
 let t1 = tsup + 100n
-alter @vdd[pwl] = [ 0 $&v0 $&tsup $&v0 $&t1 $&v1 ]
 let k = 0
-foreach run vdda detcom
+* the first run's codes, kept in the const plot across the runs
+let ref3 = 0
+let ref4 = 0
+let ref5 = 0
+let ref6 = 0
+foreach run none vdda detcom
   if k = 1
+    alter @vdd[pwl] = [ 0 $&v0 $&tsup $&v0 $&t1 $&v1 ]
+  end
+  if k = 2
     alter @vdet[pwl] = [ 0 $&v0 $&tsup $&v0 $&t1 $&v1 ]
   end
   tran 5n $&tstop
   let half = v(vdda)[0] / 2
-* the code register changes as RST rises at each conversion's end
-  meas tran t_end2 when v(rst)=$&half rise=2
-  let ta = t_end2 + 50n
-  meas tran code2 find v(codev) at=$&ta
   let dcode = 0
   let peak = 0
+* the code register changes as RST rises at each conversion's end
   foreach n 3 4 5 6
     meas tran t_end when v(rst)=$&half rise=$n
     let tn = t_end + 50n
     meas tran code_n find v(codev) at=$&tn
-    let dcode = dcode + code_n - code2
-    if abs(code_n - code2) > peak
-      let peak = abs(code_n - code2)
+    if k = 0
+      let const.ref$n = code_n
+    else
+      let dcode = dcode + code_n - const.ref$n
+      if abs(code_n - const.ref$n) > peak
+        let peak = abs(code_n - const.ref$n)
+      end
     end
   end
-  echo "dcode_$run = $&dcode"
+  if k > 0
+    echo "dcode_$run = $&dcode"
+  end
   let k = k + 1
 end
 let dcode_detcom_abs = abs(dcode)

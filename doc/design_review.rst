@@ -212,23 +212,40 @@ their layouts and the integrator is a schematic.
    * - R28
      - The eight-cycle reset cannot empty 20 pF
      - high
-     - Not built: the bright range (second capacitor) is the next issue.
-     - Not covered yet (pending second_cap).
+     - The hold switch M_HOLD (2/1) clamps C2's plate from each reset's first clock; the high range's
+       reset lasts at least 17 clocks (850 ns) and releases the hold 200 ns before the reset, so its
+       charge leaves through M_HI and M_RST.
+     - integ_inject ``vint_reset_high_mv`` (row reset_residual_high, at most 0.5 mV, from 0.82 V with
+       no light, 1.62 V, 70 C): @R28@ mV at tt, ss, ff; ``vint_static_2u_mv``, the 2 uA flowing
+       through the reset path, a fixed latency: about 11 mV. ctrl bench: every high-range reset at least
+       16 clocks after DONE, hi_b low at least 3 clocks before each high-range release.
    * - R29
      - The range ratio is 9.72 to 9.77, not 10
      - medium
-     - Not built (bright range).
-     - Not covered yet (pending second_cap).
+     - The calibrate mode (mode 11) converts the same light in each range by turns and flags each code
+       that agrees with the last of its range; the host learns K(high) / K(low) from a pair.
+     - channel_high case 2 at 100 nA (row range_ratio_cal, 9.5 to 10): @R29@; the model's C_INT ratio
+       @R29M@ (model bench ``range_ratio``). ctrl bench cases for calibrate (pairs and flags).
    * - R30
      - No range switch of the plan meets both its load budget and the ramp
      - medium
-     - Not built (bright range).
-     - Not covered yet (pending second_cap).
+     - No dummies. M_HI 2.5/0.2 in its own p-well with its body on its source (no body effect), its
+       VC2 side 2 um long against the kit's stress terms; M_HOLD off VINT behind it.
+     - integ_switch ``ron_kohm`` (rows range_switch_ron, at most 5 kOhm, and range_switch_ron_alone in
+       integ.toml, extracted): @R30R@ kOhm; with the drawn stress (row range_switch_ron_lde):
+       @R30L@ kOhm; ``load_ff`` (row switch_load, at most 8 fF): @R30C@ fF; leak
+       ``i_leak_switch_pa`` at 70 C (row switch_leak, at most 5 pA), low / high range: @R30I@ pA.
    * - R31
      - The switch-up threshold lay inside the specified range at ff
      - medium
-     - Not built (bright range).
-     - Not covered yet (pending second_cap).
+     - Auto mode moves up below a low-range code of 125 and down above a high-range code of 1,600;
+       the benches of the locked rows tie the mode to 01 (low range) and say so.
+     - Model thresholds: up above 268, 301, 237 nA and down below 202, 226, 178 nA at tt, ss, ff
+       (gusmir/params of commit 74daff3). Step bench cases 6 (50 nA to 1 uA) and 7 (1 uA to 50 nA) in
+       auto mode (rows first_valid_err and range_first): @R31@. ctrl bench: auto up and down across
+       the overlap, a current held at each threshold (no chatter), overflow in each range. Planted
+       fault tests/faults/ctrl_range_up_wrong_way.patch (the threshold compared the wrong way): caught
+       by the ctrl bench.
    * - R32
      - The planned column put the integrator between IOUT and INP, so VINT ran long
      - high

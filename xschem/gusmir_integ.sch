@@ -111,5 +111,5 @@ C {devices/lab_pin.sym} 2080 -200 0 0 {name=l_M_HOLD_g sig_type=std_logic lab=HI
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l_M_HOLD_s sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2120 -200 0 1 {name=l_M_HOLD_b sig_type=std_logic lab=VSSA}
 T {M_HOLD 2/1: empties C2 to microvolts in the high range's
-600 ns of hold (budget 0.5 mV); L = 1 for 2 pA of leakage at
+650 ns of hold (budget 0.5 mV); L = 1 for 2 pA of leakage at
 ff, 70 C in the high range (budget 5 pA).} 2060 -130 0 0 0.25 0.25 {}

@@ -21,9 +21,13 @@ source is ideal. In the CMI benches IOUT is held at 0.4 V, the middle of VINT's 
 What the channel benches share around gusmir_channel and the controller. Vdd feeds VDDA and the bench
 reference IREF = 200 nA. DETCOM (the photodiode's cathode) and VDIG (the controller's digital supply)
 have their own sources. VTH = 0.8 V comes from the bench. The 20 MHz clock is inside ctrl_cosim;
-rst_n is low for the first 200 ns. The deck that includes the fixture defines the photocurrent Iph, from DETCOM into IN.
-The controller's RST and RSTB reach the integrator's switches through the kit's sky130_fd_sc_hd__buf_2
-cells on VDIG (design review R24), from the kit's SPICE netlist of the library. gmin is 1e-15 S, as in
+rst_n is low for the first 200 ns. The deck that includes the fixture sets `.param mode` (0 auto,
+1 low, 2 high, 3 calibrate), from which the fixture drives the controller's MODE1 and MODE0, and
+defines the photocurrent Iph, from DETCOM into IN. The benches of the specification's rows (channel,
+supply, and the others on the low range's currents) set mode 1, the low range, where those rows are
+set; the step bench's cases 6 and 7 run in auto mode and channel_high in the high range and in
+calibrate. The controller's RST, RSTB, HI and HIB reach the integrator's switches through the kit's
+sky130_fd_sc_hd__buf_2 cells on VDIG (design review R24), from the kit's SPICE netlist of the library. gmin is 1e-15 S, as in
 detbias (R23): the default 1e-12 S passes 1 pA a junction at 1 V, 0.05% of 2 nA.
 
 ## ctrl_cosim.inc
@@ -39,18 +43,19 @@ four breakpoints a cycle, 28 time points a cycle in all; the channel bench took 
 this clock: see doc/failures.md, "Icarus reported time reversal with the digital clock".
 
 Ports: VDD is the supply level, and the clock's control input (its frequency does not depend on it);
-the bridges use the parameter vdd. RSTN and CMP are analog inputs with their threshold at vdd/2 and no
-hysteresis band (in_low = in_high).
-RST, RSTB, VALID and OVF are analog outputs at 0 or vdd. CODEV is the code as a voltage,
+the bridges use the parameter vdd. RSTN, MODE1, MODE0 and CMP are analog inputs with their threshold
+at vdd/2 and no hysteresis band (in_low = in_high).
+RST, RSTB, HI, HIB, RANGE, VALID and OVF are analog outputs at 0 or vdd. CODEV is the code as a voltage,
 CODEV = sum code[i] * 2^i volts (0 to 32767 V).
 
 Bit order of d_cosim's bracket lists, measured with a probe module (ngspice-45, Icarus 13; Verilator's shim takes the same order): the first
 element of a list is the most significant bit of the Verilog vector and the last is bit 0, as in a
-Verilog concatenation. So [dcmp drstn dclk] is in_v = {cmp, rst_n, clk}, and the output list runs
-from out_v[18] = rst_int down to out_v[0] = code[0]:
-out_v = {rst_int, rst_int_b, valid, ovf, code[14:0]}.
+Verilog concatenation. So [dmode1 dmode0 dcmp drstn dclk] is in_v = {mode[1], mode[0], cmp, rst_n,
+clk}, and the output list runs from out_v[21] = rst_int down to out_v[0] = code[0]:
+out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code[14:0]}.
 
-rst_int = rst_q | ~rst_n is repeated outside the co-simulator. d_cosim outputs 0 at the operating
+rst_int = rst_q | ~rst_n is repeated outside the co-simulator, and so are hi_b (high) and hi (low)
+while rst_n is low. d_cosim outputs 0 at the operating
 point, since it starts with the transient; without these gates RST would be low and the integrator
 would float in the operating point while RSTN is low. In the transient they change nothing.
 
@@ -69,9 +74,12 @@ the light-step case of design review R15 (see doc/failures.md, "The channel's co
 
 ## run_channel
 
-One code of the whole channel at the photocurrent iin, given on the command line
-(`make channel IIN=...`). The controller flags no code for three conversions after rst_n; from the
-operating point the fourth conversion agrees with the third and gives the first valid code. A
+One code of the whole channel at the photocurrent iin and the controller's mode, given on the
+command line (`make channel IIN=... MODE=...`; the deck's own mode is 1, the low range, which
+runs/curves.toml uses). The controller flags no code for three conversions after rst_n; from the
+operating point the fourth conversion agrees with the third and gives the first valid code. In auto
+mode above about 250 nA the first conversion, in the low range, moves the controller up, and the
+fourth, in the high range, is still the first valid code (1 uA at tt: code 320, range 1, at 54 us). A
 conversion that reaches count 32767 ends in an overflow (code 32767, ovf 1, never flagged): in the
 dark, or below about 1 nA, the first conversion overflows 32768 clocks after the first release of
 the reset, at 1639 us. HALT, the OR of VALID and OVF delayed by 40 ns (XSPICE gates), ends the
@@ -81,7 +89,8 @@ overflowing conversions, only bounds a run that gives neither, which then prints
 Time steps are at most 5 ns in the range, as in the channel bench, and 20 ns below 2 nA, as in the
 step bench: in scratch runs at tt (2026-12-23, not kept) 20 ns steps gave the same codes at 50 and
 200 nA and 16255 against 16256 at 2 nA, and the dark run took 60 s against 237 s.
-Figures: code and ovf (read 40 ns after the valid pulse or the overflow), valid_at_us (the valid
+The stop time takes the high range's conversions unless mode is 1.
+Figures: code, ovf and range (read 40 ns after the valid pulse or the overflow), valid_at_us (the valid
 pulse's rise) or ovf_at_us (the overflow's), and i_analog_ua, measured as in the supply bench: the
 current of Vdd (VDDA and IREF) averaged from the first release of the reset to the third (whole
 conversion cycles), or to the overflow.
@@ -92,11 +101,12 @@ number, a negative current, a temperature below absolute zero, and a supply abov
 rating taken here for the 1.8 V devices: the top of the supply range, 1.98 V, plus 20 mV. The kit
 under /opt/pdk gives no absolute maximum for them; its standard cells are characterised up to
 1.95 V, below the specification's own 1.98 V corner. It warns of a supply outside 1.62 to 1.98 V, a
-temperature outside 0 to 70 C and a current outside 2 to 200 nA (dark included). It builds the
+temperature outside 0 to 70 C and a current outside the mode's range (dark included): 2 nA to 2 uA
+in auto, 2 to 200 nA in low, 20 nA to 2 uA in high. MODE is auto (the default), low or high. It builds the
 netlists, the controller and, with NETLIST=signoff (the default), the extracted core; runs the deck
 through `scripts/run_deck.sh --netlists signoff` (or schematic) in
-build/run/channel/CORNER_VDDV_TEMPC_IIN_NETLIST, a folder for each set of inputs; prints each leaf's
-netlist and the figures, the code and ovf as integers. A failed run, or a figure missing from its
+build/run/channel/CORNER_VDDV_TEMPC_IIN_MODE_NETLIST, a folder for each set of inputs; prints each
+leaf's netlist and the figures, the code and ovf as integers and the range as 0 (low) or 1 (high). A failed run, or a figure missing from its
 log, exits 1 with the cause on one line.
 
 ## supply
@@ -222,9 +232,21 @@ Run it with `signoff sim signoff/integ.toml integ_inject --corner C --at range=0
 ## step
 
 The whole channel with its controller after a light step (design review R11, R15, R19), one case a
-run (`at = {case = [1, 2, 3, 4, 5]}` in signoff/gusmir.toml). Case 1: dark, then 50 nA at 5 us. Case
-2: dark, then 200 nA at 5 us. Case 3: 200 nA, then 2 nA at 20 us. Cases 4 and 5: as 1 and 2 with the
-detector's own junction and the pad's ESD diodes beside the 5 pF and 1 GOhm. Dark is the operating
+run (`at = {case = [1, 2, 3, 4, 5, 6, 7]}` in signoff/gusmir.toml). Case 1: dark, then 50 nA at 5 us.
+Case 2: dark, then 200 nA at 5 us. Case 3: 200 nA, then 2 nA at 20 us. Cases 4 and 5: as 1 and 2
+with the detector's own junction and the pad's ESD diodes beside the 5 pF and 1 GOhm. Cases 1 to 5
+run in the low range (mode 1). Cases 6 and 7 run in auto mode, across the ranges' overlap: case 6,
+50 nA from the operating point, then 1 uA at 180 us, after the first valid code at 50 nA; case 7,
+1 uA from the operating point, then 50 nA at 100 us, after the first valid code at 1 uA (the first
+conversion after rst_n is a low-range one, which moves the controller up). Both steps come after
+that first valid code at every corner: in the .ci/run of commit 74daff3 case 7 stepped at 60 us,
+and at ss the fourth conversion at 1 uA ended just after the step and was flagged, a code of the
+high range at 1 uA read as the first after the step (first_valid_err 51%). range_first and
+range_settled are the range of the first valid code after the step and of the settled code, and
+range_err = |range_first - the range the light belongs in| (1 for case 6, 0 for case 7) is row
+range_first's figure. The settled code must come two conversions of the new range after the first
+valid one. Case 7 runs 720 us: at ff its first valid code comes 378 us after the step (signoff sim,
+2026-12-23), after a high-range conversion at 50 nA and the loop's settling in the low range. Dark is the operating
 point with no light; light edges are 10 ns. first_valid_err_pct compares the first code flagged valid
 after the step with the last valid code of the run, which must come at least two conversions later
 (else no figure is printed and the row fails). Also printed: t_first_us, the time from the step to
@@ -250,12 +272,32 @@ matched the run at 5 ns but one transient code after the light step, one count a
 steady 200 nA code moved by one count.
 Case 3 simulates 6 ms of channel, about 10 min.
 
+## channel_high
+
+The whole channel with its controller in the high range. Case 1 forces the high range (mode 2):
+2 uA from the operating point; a counter of valid pulses (a current into 1 pF, one volt a pulse)
+steps the light to 1 uA at the first valid code and to 200 nA at the second. code_2u, code_1u and
+code_200n are the first valid code at 2 uA, the first at 1 uA and the second at 200 nA, and
+code_ratio_high = code_200n / code_2u is row code_ratio_high's figure (ideal 10; the fixed latency
+of a few counts lifts it a little). i_vdda_2u_ua is Vdd's current (VDDA and IREF) over the second and
+third conversions at 2 uA, each from the reset that starts it. Case 2 runs the calibrate mode
+(mode 3) at 100 nA: the conversions alternate between the ranges, and code_cal_lo and code_cal_hi
+are the first flagged code of each; range_ratio = code_cal_hi / code_cal_lo is the ratio that a host
+learns on the die (it includes each range's latency in counts). The bench fails when the first two
+flagged codes are not one of each range. Time steps are those of the channel bench.
+A B source's current written with a conditional in braces, `{case == 1 ? 1 : 0} * (...)`, read as
+1 A in ngspice-45 (a one-resistor deck, 2026-12-23): the deck takes the factor as a .param.
+
 ## supplystep
 
 The whole channel at 50 nA with a 10 mV step of its supply halfway through the third conversion
 (design review R25): first VDDA (and IREF's source) alone, DETCOM held, then VDDA and DETCOM together.
-The charge that the step moves through the detector's capacitance lands in the third or the fourth
-conversion, so the bench prints code3 + code4 - 2 code2 as dcode_vdda and dcode_detcom. The project
+A first run has no step. The charge that the step moves through the detector's capacitance lands in
+the third and fourth conversions and, as the loop settles, the fifth and sixth, so the bench prints
+the sum over the third to sixth codes of each code less the same code of the run with no step, as
+dcode_vdda and dcode_detcom. Both runs' codes carry the same rounding until the step, so the figure
+reads the step's own effect: the earlier form, four codes less four times the second, moved by
+four counts with one count of the second code's rounding (doc/failures.md). The project
 row supply_step_detcom bounds the second at 4 counts. The 2 nA run is outside CI, and longer than
 signoff sim's 30 minutes a run (46 min of one core on 2026-12-23):
 `scripts/run_deck.sh --netlists signoff benches/supplystep.sp tt 1.8 27 -- ".param iin=2n"`.

@@ -94,10 +94,10 @@ Ports, in order: VSSA VINT RST RSTB HI HIB. Probe node: VC2, C2's top plate.
 I_OUT of gusmir_cmi charges VINT from VSSA; gusmir_cmp trips at VINT = VTH = 0.8 V. M_RST holds VINT
 at VSSA while RST is high; P3 keeps sourcing into it. M_DUM, gate on RSTB, drain and source on VINT,
 takes back at release the half of M_RST's channel charge that lands on VINT. In the low range (HI
-low, HIB high) M_HOLD holds C2's top plate VC2 at VSSA and C1 integrates alone; the reset lasts 8
-clocks (400 ns). In the high range (HI high) the range switch M_HI joins C2 to VINT, so C1 + C2
-integrate; the reset lasts 16 clocks (800 ns), and HIB is high from its start until 4 clocks
-(200 ns) before release, so that the charge M_HOLD leaves on VC2 as it opens goes out through M_HI
+low, HIB high) M_HOLD holds C2's top plate VC2 at VSSA and C1 integrates alone; the reset lasts at
+least 9 clocks (450 ns, the controller's DONE cycle and 8 more). In the high range (HI high) the
+range switch M_HI joins C2 to VINT, so C1 + C2 integrate; the reset lasts at least 17 clocks
+(850 ns), and HIB is high from its start until 4 clocks (200 ns) before release, so that the charge M_HOLD leaves on VC2 as it opens goes out through M_HI
 and M_RST (design review R28). Both new switches move only during reset, when both their sides are
 clamped, so they have no dummies.
 
@@ -113,7 +113,7 @@ half-size dummy M_DUM is 0.42, the minimum. M_HI 2.5/0.2 sits in a p-well of its
 is on VC2, inside a deep n-well whose n-well ring is on HI, so it has no body effect: R_on meets
 5 kOhm at ss with a device small enough for 3 fF of load and 4 pA of leakage on VINT (a bulk on VSSA
 that meets 5 kOhm leaks 5.4 pA at ss, 70 C; the narrow bins at L = 0.15 up to 60 pA at ff, 70 C;
-lead's runs of the schematic). M_HOLD 2/1 empties C2 to microvolts in the high range's 600 ns of
+lead's runs of the schematic). M_HOLD 2/1 empties C2 to microvolts in the high range's 650 ns of
 hold; L = 1 keeps the high range's added leakage at ff, 70 C to 3 pA (table below).
 
 Layout (layout/gusmir_integ.tcl, 205.6 x 114.6 um, 23,556 um2, doc/img/gusmir_integ_layout.png).

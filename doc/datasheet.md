@@ -5,19 +5,25 @@ GUSMIR is the received-power monitor channel of an optical transceiver, analog I
 current-mirroring-integration (CMI) input copies the photocurrent onto a 2 pF MIM integrator; a
 two-stage continuous-time comparator trips at VTH = 0.8 V; a SystemVerilog controller counts the
 20 MHz clocks from the integrator's release to the trip. The code is inversely proportional to the
-current:
+current. For brighter links a second MIM capacitor C2, nine times C1, joins the integrator in the
+high range, which converts 20 nA to 2 uA with the codes that the low range gives for 2 to 200 nA;
+in auto mode the controller picks the range itself, so GUSMIR covers 2 nA to 2 uA:
 
-    ideal code = 2 pF x 0.8 V x 20 MHz / I = 3.2e-5 A / I     640 at 50 nA, 160 at 200 nA, 16,000 at 2 nA
+    low range:  ideal code = 2 pF x 0.8 V x 20 MHz / I = 3.2e-5 A / I    640 at 50 nA, 160 at 200 nA, 16,000 at 2 nA
+    high range: ideal code = 20 pF x 0.8 V x 20 MHz / I = 3.2e-4 A / I   160 at 2 uA, 1,600 at 200 nA, 16,000 at 20 nA
 
     DETCOM (VDDA level, own source)
        |
      [photodiode: Iph || 5 pF || 1 GOhm]             bench model
        |
        IN --> gusmir_cmi --IOUT/VINT--> gusmir_integ --VINT--> gusmir_cmp --CMP--> gusmir_ctrl (SV)
-                 ^                       2 pF MIM,      ^ RST,       ^ VTH 0.8 V      |  code[14:0]
-                VPED                     nfet reset,    | RSTB       |  (bench)       |  valid, ovf
-                 |                       1/2 dummy      +------------|----------------+
-              gusmir_bias <--- IREF 200 nA (bench)        VBN ------+
+                 ^                       C1 2 pF MIM,   ^ RST, RSTB  ^ VTH 0.8 V      |  code[14:0], range
+                VPED                     nfet reset,    | HI, HIB    |  (bench)       |  valid, ovf
+                 |                       1/2 dummy;     +------------|----------------+  mode[1:0] in
+              gusmir_bias <--- IREF     C2 18 pF MIM      VBN ------+
+                               200 nA   through the range
+                               (bench)  switch (HI), held
+                                        at VSSA (HIB)
 
 ## Ports
 
@@ -28,11 +34,16 @@ current:
 | IREF | gusmir_channel | input | bias reference, 200 nA into the cell |
 | VTH | gusmir_channel | input | comparator threshold, 0.8 V |
 | RST, RSTB | gusmir_channel | input | integrator reset and its complement, from the controller |
+| HI | gusmir_channel | input | range switch: high joins C2 to VINT (high range), from the controller |
+| HIB | gusmir_channel | input | hold switch: high holds C2's plate at VSSA (low range, and in every reset) |
 | CMP | gusmir_channel | output | comparator output, a full-swing level on VDDA |
 | clk | gusmir_ctrl | input | 20 MHz conversion clock |
 | rst_n | gusmir_ctrl | input | digital reset, active low, asynchronous |
 | cmp | gusmir_ctrl | input | from CMP, asynchronous (two-flop synchroniser inside) |
+| mode[1:0] | gusmir_ctrl | input | 00 auto, 01 low range, 10 high range, 11 calibrate; quasi-static (two-flop synchroniser) |
 | rst_int, rst_int_b | gusmir_ctrl | output | to RST and RSTB |
+| hi, hi_b | gusmir_ctrl | output | to HI and HIB |
+| range | gusmir_ctrl | output | range of the conversion whose code is on code: 0 low, 1 high |
 | code[14:0] | gusmir_ctrl | output | last conversion's code, held until the next conversion ends |
 | valid | gusmir_ctrl | output | one-cycle pulse: the code is flagged valid |
 | ovf | gusmir_ctrl | output | last conversion overflowed (code 32767), held with code |
@@ -45,7 +56,8 @@ The leaf cells' own ports are in the README and doc/cells.md.
 |---|---|
 | Analog supply VDDA | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
-| Photocurrent, specified range | 2 nA to 200 nA |
+| Photocurrent, specified range | 2 nA to 200 nA (low range) |
+| Photocurrent, high range | 20 nA to 2 uA |
 | Detector | 5 pF, 1 GOhm shunt (bench model), cathode at the VDDA level |
 | DETCOM | follows VDDA: within 0.3 mV of VDDA's changes during a conversion, within 1 mV DC |
 | IREF | 200 nA |
@@ -151,15 +163,21 @@ settles in about 150 us at 20 nA, and the time scales as 1/I.
 
 ![Model error against current](img/linearity.png)
 
-The model at 201 log-spaced currents a corner (`make linearity`, doc/linearity.csv, whose header
-names the command, the date and the parameters' run): worst error 0.43, 0.40 and 0.54% of reading at
-tt, ss and ff, after the gain and latency fit at that corner. Model, not transistors.
+The model at 201 log-spaced currents a corner in each range (`make linearity`, doc/linearity.csv,
+whose header names the command, the date and the parameters' run): worst error 0.42, 0.40 and 0.51%
+of reading at tt, ss and ff in the low range (2 to 200 nA), and 0.31, 0.33 and 0.47% in the high
+range (20 nA to 2 uA), each after its own range's gain and latency fit at that corner. The scatter
+at the top of each range is the one-count quantisation. Model, not transistors.
 
-Layout of the drawn core (gusmir_integ is not drawn yet):
+Layout of the four drawn leaves:
 
 | gusmir_cmi, 8884 um2 | gusmir_bias, 888 um2 | gusmir_cmp, 1002 um2 |
 |---|---|---|
 | ![](img/gusmir_cmi_layout.png) | ![](img/gusmir_bias_layout.png) | ![](img/gusmir_cmp_layout.png) |
+
+| gusmir_integ, 23556 um2: C1 at the centre of C2's units, a ring of dummies, the switches below |
+|---|
+| ![](img/gusmir_integ_layout.png) |
 
 ## Behaviour outside the range
 

@@ -287,3 +287,22 @@ per fF that would have moved code_50n by about 30 counts at tt. Fix: a 1 x 1 um 
 slot in the plate: 10.7 fF from VINT to VSSA (Magic extraction of layout/gusmir_integ.tcl,
 2026-12-23). gusmir_cmi's damping capacitor CD, drawn the old way, carries the same: 568 fF beside
 12.7 pF across P1.
+
+## Two bright-range benches ended too soon or stepped too early at ss
+
+In the .ci/run of commit 74daff3 the step bench's case 7 (1 uA, then 50 nA in auto mode) gave
+first_valid_err 51% and a first valid code in the high range at ss: the light stepped at 60 us, and at
+ss, where C_INT is 13% larger, the fourth conversion at 1 uA, the first that may be flagged, ended
+just after the step, so the bench took a 1 uA code as the first after it. channel_high's case 1 found
+no second valid code at 200 nA at ss within 420 us: its conversions there last 91 us. Fix: case 6
+steps at 180 us and case 7 at 100 us, after the first valid code at every corner, case 7 runs
+720 us, and channel_high's case 1 540 us.
+
+## The supply-step row read the rounding of one code four times
+
+The supplystep bench took the third to sixth codes less four times the second. In the .ci/run of
+commit 74daff3, with the integrator drawn, code_50n moved from 659 to 662 at tt, and dcode_detcom
+went from 1 to -4 counts (the row's limit is 4), dcode_vdda from 19 to 16: one count of the second
+code's rounding, counted four times. Fix: a first run with no step; each of the third to sixth codes
+is compared with the same code of that run, which carries the same rounding. At tt: 0 counts with
+DETCOM following, 20 with VDDA alone (signoff sim supplystep, 2026-12-23).
