@@ -7,7 +7,8 @@ its severity, the fix, and the test or run that covers it now. "Not covered" is 
 nothing does yet. Figures name their run: rows R1 to R17 cite the ``.ci/run`` of commit 08df2b2 on a
 clean clone (2026-12-22) unless they say otherwise; rows R18 to R27 and R12 cite the ``.ci/run`` of
 commit e4ec931 (2026-12-23). In both the CMI cell, the bias bank and the comparator are extracted from
-their layouts and the integrator is a schematic.
+their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/run`` of commit
+35df9e9 (2026-12-23), in which all four leaves are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +214,10 @@ their layouts and the integrator is a schematic.
      - The eight-cycle reset cannot empty 20 pF
      - high
      - The hold switch M_HOLD (2/1) clamps C2's plate from each reset's first clock; the high range's
-       reset lasts at least 17 clocks (850 ns) and releases the hold 200 ns before the reset, so its
+       reset lasts at least 17 clocks (850 ns) and releases the hold 200 ns before the reset ends, so its
        charge leaves through M_HI and M_RST.
      - integ_inject ``vint_reset_high_mv`` (row reset_residual_high, at most 0.5 mV, from 0.82 V with
-       no light, 1.62 V, 70 C): @R28@ mV at tt, ss, ff; ``vint_static_2u_mv``, the 2 uA flowing
+       no light, 1.62 V, 70 C): 0.109, 0.124, 0.090 mV at tt, ss, ff; ``vint_static_2u_mv``, the 2 uA flowing
        through the reset path, a fixed latency: about 11 mV. ctrl bench: every high-range reset at least
        16 clocks after DONE, hi_b low at least 3 clocks before each high-range release.
    * - R29
@@ -224,28 +225,28 @@ their layouts and the integrator is a schematic.
      - medium
      - The calibrate mode (mode 11) converts the same light in each range by turns and flags each code
        that agrees with the last of its range; the host learns K(high) / K(low) from a pair.
-     - channel_high case 2 at 100 nA (row range_ratio_cal, 9.5 to 10): @R29@; the model's C_INT ratio
-       @R29M@ (model bench ``range_ratio``). ctrl bench cases for calibrate (pairs and flags).
+     - channel_high case 2 at 100 nA (row range_ratio_cal, 9.5 to 10): code ratios 9.747, 9.772, 9.697 at tt, ss, ff (332 and 3236 at tt); the model's C_INT ratio
+       9.765, 9.715, 9.759 (model bench ``range_ratio``). ctrl bench cases for calibrate (pairs and flags).
    * - R30
      - No range switch of the plan meets both its load budget and the ramp
      - medium
      - No dummies. M_HI 2.5/0.2 in its own p-well with its body on its source (no body effect), its
        VC2 side 2 um long against the kit's stress terms; M_HOLD off VINT behind it.
      - integ_switch ``ron_kohm`` (rows range_switch_ron, at most 5 kOhm, and range_switch_ron_alone in
-       integ.toml, extracted): @R30R@ kOhm; with the drawn stress (row range_switch_ron_lde):
-       @R30L@ kOhm; ``load_ff`` (row switch_load, at most 8 fF): @R30C@ fF; leak
-       ``i_leak_switch_pa`` at 70 C (row switch_leak, at most 5 pA), low / high range: @R30I@ pA.
+       integ.toml, extracted): 2.79, 3.78, 2.17 kOhm; with the drawn stress (row range_switch_ron_lde):
+       3.12, 4.32, 2.39 kOhm; ``load_ff`` (row switch_load, at most 8 fF): 2.90, 3.09, 2.70 fF; leak
+       ``i_leak_switch_pa`` at 70 C (row switch_leak, at most 5 pA), low / high range: 3.02 / 2.23, 2.23 / 1.78, 4.31 / 2.95 pA.
    * - R31
      - The switch-up threshold lay inside the specified range at ff
      - medium
      - Auto mode moves up below a low-range code of 125 and down above a high-range code of 1,600;
        the benches of the locked rows tie the mode to 01 (low range) and say so.
      - Model thresholds: up above 268, 301, 237 nA and down below 202, 226, 178 nA at tt, ss, ff
-       (gusmir/params of commit 74daff3). Step bench cases 6 (50 nA to 1 uA) and 7 (1 uA to 50 nA) in
-       auto mode (rows first_valid_err and range_first): @R31@. ctrl bench: auto up and down across
+       (gusmir/params as committed in 74daff3). Step bench cases 6 (50 nA to 1 uA) and 7 (1 uA to 50 nA) in
+       auto mode (rows first_valid_err and range_first): first valid code in the new range at every corner (high after the step up, low after the step down), error 0 to 0.15%. ctrl bench: auto up and down across
        the overlap, a current held at each threshold (no chatter), overflow in each range. Planted
        fault tests/faults/ctrl_range_up_wrong_way.patch (the threshold compared the wrong way): caught
-       by the ctrl bench.
+       by the ctrl bench (signoff's faults check, 4 of 4 caught in the same run).
    * - R32
      - The planned column put the integrator between IOUT and INP, so VINT ran long
      - high
@@ -260,8 +261,10 @@ their layouts and the integrator is a schematic.
    * - R34
      - The behavioural model as planned could not meet a known fault
      - medium
-     - Not built (the model of the bright range and the macro).
-     - Not covered yet (pending second_cap).
+     - Not built: the Python model carries the high range (C_INT, Q_inj and I_leak of each range, rows
+       model_error_high and model_agree_high), but the behavioural SystemVerilog view of the channel
+       is part of the hard macro's views.
+     - Not covered yet (pending hard_macro).
    * - R35
      - A 2 nA run of the macro does not fit in CI
      - medium
@@ -270,5 +273,6 @@ their layouts and the integrator is a schematic.
    * - R36
      - A one-point calibration needs a stated current
      - low
-     - Not stated yet: the datasheet will name the calibration current with the bright range.
-     - Not covered yet (pending second_cap).
+     - Not stated yet: the datasheet's section on integration and calibration comes with the hard
+       macro; the bright range's section says how the host reads I from K(range) and b(range).
+     - Not covered yet (pending hard_macro).

@@ -87,51 +87,133 @@ with resistors and capacitors low. Mismatch rows run 50 fixed-seed samples at ea
 
 ## Results
 
-Each figure comes from the `.ci/run` of commit e4ec931 on a clean clone with an empty HOME,
-2026-12-23 (exit 0 in 21 min 35 s; `signoff run signoff/gusmir.toml`, SIGNOFF OPEN: every row met
-but gain_dev, which stands on signoff/pending; `signoff run signoff/lde.toml`, SIGNOFF PASS; each
-leaves its table in build/signoff/NAME/spec/table.md), unless the row says otherwise. Mismatch rows:
-50 fixed-seed samples a corner, worst sample. Sources: gusmir_cmi, gusmir_bias and gusmir_cmp are
-extracted from their Magic layouts; gusmir_integ is a schematic, so a bench that holds it is marked
-"extracted core, schematic integrator"; the model's rows come from the model fitted, in the same
-bench, from block runs of those netlists; "schematic, drawn stress" rows come from signoff/lde.toml,
-whose schematics carry each device's drawn sa, sb and sd (the extraction writes none).
+Each figure comes from the `.ci/run` of commit 35df9e9 on a clean clone with an empty HOME,
+2026-12-23 (exit 0 in 21 min 38 s; `signoff run signoff/gusmir.toml`, SIGNOFF OPEN: every row met
+but gain_dev, which stands on signoff/pending; `signoff run signoff/lde.toml` and
+`signoff run signoff/integ.toml`, SIGNOFF PASS; each leaves its table in
+build/signoff/NAME/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
+samples a corner, worst sample. Sources: all four leaves are extracted from their Magic layouts
+("extracted"); the model's rows come from the model fitted, in the same bench, from block runs of
+those netlists; "schematic, drawn stress" rows come from signoff/lde.toml, whose schematics carry
+each device's drawn sa, sb and sd (the extraction writes none). The benches of the specification's
+rows run the controller in the low range (mode 01), where those rows are set.
 
 | Row | Conditions | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 659 | | | extracted core, schematic integrator |
-| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.970 | 3.984 | 3.959 | extracted core, schematic integrator |
+| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 662 | | | extracted |
+| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.964 | 3.979 | 3.980 | extracted |
 | det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.68 | 9.12 | 10.50 | extracted |
 | r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.292 | 0.264 | 0.324 | extracted |
 | gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.957 | 0.952 to 0.960 | 0.946 to 0.954 | extracted |
 | cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 6.35 | 6.85 | 6.25 | extracted |
-| i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted core, schematic integrator |
-| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.43 | 0.40 | 0.53 | model |
-| model_agree | model against channel, 50 nA | at most 2% | 0.15 | 0.13 | 0.17 | model; channel: extracted core, schematic integrator |
-| reset_leak (stretch) | RST low, VINT 0.8 V, 70 C | at most 20 pA | 0.72 | 0.54 | 1.02 | schematic integrator |
+| i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted |
+| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.42 | 0.40 | 0.49 | model |
+| model_agree | model against channel, 50 nA | at most 2% | 0 | 0.13 | 0.17 | model; channel extracted |
+| reset_leak (stretch) | RST low, VINT 0.8 V, 70 C, low range | at most 20 pA | 3.60 | 2.69 | 5.10 | extracted |
 | noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.078 | 0.077 | 0.077 | extracted |
 | cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 11.4 | 10.5 | 12.3 | extracted |
 | ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
-| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 36.58 | | | routed controller, OpenSTA |
-| ctrl_hold | as ctrl_setup | at least 0 ns | 0.192 | | | routed controller, OpenSTA |
+| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.35 | | | routed controller, OpenSTA |
+| ctrl_hold | as ctrl_setup | at least 0 ns | 0.208 | | | routed controller, OpenSTA |
 | ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
 | gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.39 | 0.52 (missed) | 0.37 | extracted |
 | vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
-| first_valid_err (project) | five light steps (step bench), worst | at most 1.5% | 0.006 | 0.011 | 0.68 | extracted core, schematic integrator |
-| p1_v_step (project) | P1's largest V_SD or V_SG, five light steps | at most 1.98 V | 1.660 | 1.403 | 1.968 | extracted core, schematic integrator |
+| first_valid_err (project) | seven light steps (step bench), worst | at most 1.5% | 0.15 | 0.005 | 0.68 | extracted |
+| range_first (project) | auto mode: first valid code after a step across the overlap in the light's range, 1 if not | 0 | 0 | 0 | 0 | extracted |
+| p1_v_step (project) | P1's largest V_SD or V_SG, seven light steps | at most 1.98 V | 1.660 | 1.403 | 1.968 | extracted |
 | p1_v_cmistep (project) | as p1_v_step, cmistep's steps | at most 1.98 V | 1.564 | 1.322 | 1.834 | extracted |
-| model_agree_200n (project) | model against channel, 200 nA | at most 2% | 0 | 0 | 0 | model; channel: extracted core, schematic integrator |
-| supply_step_detcom (project) | 10 mV on VDDA and DETCOM at 50 nA, four codes | at most 4 counts | 1 | 1 | 2 | extracted core, schematic integrator |
+| model_agree_200n (project) | model against channel, 200 nA | at most 2% | 0 | 0 | 0 | model; channel extracted |
+| supply_step_detcom (project) | 10 mV on VDDA and DETCOM at 50 nA, four codes against a run with no step | at most 4 counts | 0 | 1 | 2 | extracted |
+| code_ratio_high (project) | high range: 200 nA to 2 uA | 9.6 to 10.4 | 10.056 | 10.122 | 10.042 | extracted |
+| range_ratio_cal (project) | calibrate at 100 nA: high-range code over low-range code | 9.5 to 10 | 9.747 | 9.772 | 9.697 | extracted |
+| model_error_high (project) | high range, 20 nA to 2 uA, after its gain and latency fit | at most 1.5% | 0.27 | 0.26 | 0.45 | model |
+| model_agree_high (project) | high range: model against channel, 1 uA | at most 2% | 0.31 | 0.55 | 0 | model; channel extracted |
+| range_switch_ron (project) | M_HI, VINT and C2 at 0.8 V, gate 1.62 V | at most 5 kOhm | 2.79 | 3.78 | 2.17 | extracted integrator |
+| switch_load (project) | M_HI and M_HOLD on VINT, low range, 0.4 V | at most 8 fF | 2.90 | 3.09 | 2.70 | extracted integrator |
+| switch_leak (project) | M_HI and M_HOLD on VINT at 0.8 V, 70 C, low / high range | at most 5 pA | 3.02 / 2.23 | 2.23 / 1.78 | 4.31 / 2.95 | extracted integrator |
+| reset_injection (project) | VINT's step at release, 50 nA, +-200 ps of skew, low / high range | at most 2 mV | 0.088 / 0.147 | 0.070 / 0.152 | 0.110 / 0.150 | extracted integrator |
+| reset_residual_high (project) | high-range reset from 0.82 V, no light, 1.62 V, 70 C | at most 0.5 mV | 0.109 | 0.124 | 0.090 | extracted integrator |
 | det_bias_lde (project) | as det_bias, drawn stress | at most 15 mV | 10.06 | 9.53 | 10.84 | schematic, drawn stress |
 | gain_dev_lde (project) | as gain_dev, drawn stress | at most 0.5% | 0.35 | 0.43 | 0.37 | schematic, drawn stress |
 | cmp_offset_lde (project) | as cmp_offset, drawn stress | at most 15 mV | 6.35 | 6.65 | 6.35 | schematic, drawn stress |
+| range_switch_ron_lde (project) | as range_switch_ron, drawn stress | at most 5 kOhm | 3.12 | 4.32 | 2.39 | schematic, drawn stress |
 
-Figures of the model bench in the same run: the model's code at 50 nA 660, 742, 583 against the channel's
-659, 741, 582, at 200 nA 166, 186, 147 against 166, 186, 147; C on VINT 2.06, 2.32, 1.82 pF; comparator
-delay at 200 nA 102, 90, 113 ns. cmistep's vin_step_mv, the detector's largest excursion on a 2 to
-200 nA step: 180, 164, 204 mV (431, 413, 450 mV with the damping capacitor to VSSA). The step bench's
-cases, time to the first valid code and the detector's forward bias are under Behaviour outside the
+Figures of the model bench in the same run: the model's code at 50 nA 663, 746, 586 against the
+channel's 663, 745, 585, at 200 nA 167, 187, 147 against 167, 187, 147, at 1 uA in the high range
+323, 361, 285 against 324, 363, 285; C on VINT 2.072, 2.332, 1.828 pF in the low range and 20.24,
+22.65, 17.84 pF in the high; the ranges' ratio 9.765, 9.715, 9.759. cmistep's vin_step_mv, the
+detector's largest excursion on a 2 to 200 nA step: 180, 164, 204 mV. The step bench's cases, time
+to the first valid code and the detector's forward bias are under Behaviour outside the range.
+
+## The bright range
+
+**How it works.** The integrator's second capacitor C2, 36 MIM units of C1's size (nine times C1),
+joins VINT through the range switch M_HI; in the low range, and in every reset, the hold switch
+M_HOLD holds C2's top plate at VSSA, so C2 carries no charge into a conversion. In the high range
+C1 + C2 integrate together: 20.24, 22.65 and 17.84 pF on VINT at tt, ss and ff with VINT's parasitics (the model's
+parameters, gusmir/params), against 2.072, 2.332 and 1.828 pF in the low range. M_HI sits in its own p-well with its body on
+its source, inside a deep n-well tied to HI: without the body effect a 2.5/0.2 device meets the
+on-resistance budget, where a bulk on VSSA would need one too large for VINT's load and leakage
+budgets (doc/cells.md). Both switches move only during reset, when both of their sides are clamped,
+so neither needs a dummy. The CMI, the comparator, the threshold and the clock are those of the low
 range.
+
+**Modes.** mode[1:0] on the controller:
+
+| mode | Range | Use |
+|---|---|---|
+| 00 auto | low after rst_n; up after a low-range code below 125, down after a high-range code above 1,600 or a high-range overflow | normal operation, 2 nA to 2 uA |
+| 01 low | low always | the specified range, 2 to 200 nA; the benches of the specification's rows run here |
+| 10 high | high always | 20 nA to 2 uA |
+| 11 calibrate | low and high by turns, back to back | learning the ranges' ratio on the die |
+
+In auto mode the thresholds fall, by the model at each corner (gusmir/params as `make model-params` wrote
+them with the four leaves extracted, committed in 74daff3), at these currents:
+
+| Corner | Up (low-range code below 125) above | Down (high-range code above 1,600) below | Hysteresis |
+|---|---|---|---|
+| tt | 268 nA | 202 nA | 1.33 |
+| ss | 301 nA | 226 nA | 1.33 |
+| ff | 237 nA | 178 nA | 1.33 |
+
+so every corner keeps the whole specified range, 2 to 200 nA, in the low range (design review R31).
+range goes out with each code. A conversion after a range change is never flagged, and the agreement
+rule compares codes of one range only; after a step across the overlap the first valid code is in
+the new range (step bench, cases 6 and 7, under Behaviour outside the range). Overflow in the high range moves to the low range.
+
+**Reset.** The controller holds the reset at least 17 clocks (850 ns) in the high range, against 9
+(450 ns) in the low range, and lets the hold switch go 200 ns before the release, so its charge
+leaves through M_HI and the reset switch. From 0.82 V on C1 and C2 with no light, the reset leaves
+0.109, 0.124 and 0.090 mV on VINT at 1.62 V and 70 C (tt, ss, ff process; row reset_residual_high, at
+most 0.5 mV, design review R28). With light, VINT starts from I R_on of the reset path, 10.9, 11.2 and 10.6 mV at 2 uA in the same
+conditions (integ_inject vint_static_2u_mv), which is a fixed latency of R_on C_INT, about two counts,
+that each range's latency fit takes.
+
+**Reading the current.** The host reads I = K(range) / (code - b(range)). In the low range K(low)
+and b(low) come from the host's calibration at known currents (a gain at one current, or gain and
+latency from two); in the high range K(high) = ratio K(low),
+where the ratio of the ranges' gains is about 9.75, not 10 (design review R29): about 60 fF on VINT
+(the comparator's input, the CMI's output, the wiring and the switches) does not scale with C2. It
+differs with the corner: the model gives 9.765, 9.715 and 9.759 at tt, ss and ff. The host learns it on its own
+die in calibrate mode: at a current in the overlap, 20 to 200 nA, the controller converts the same
+light in each range by turns and flags each code that agrees with the last one of its range, so a
+flagged low code next to a flagged high code is a pair. At 100 nA the first pair reads 332 and 3236, 373
+and 3645, 294 and 2851 at tt, ss and ff (channel_high case 2): code ratios of 9.747, 9.772 and
+9.697 (row range_ratio_cal), within 0.6% of the model's ratio of the capacitances; one count of 330
+is 0.3%. The code ratio includes each range's latency in counts; (code_hi - b(high)) / (code_lo -
+b(low)) is the ratio of the gains.
+
+**Supply.** The analog supply current follows the light in the high range: 7.61, 7.51 and 7.72 uA at 2 uA
+(channel_high i_vdda_2u_ua at tt, ss, ff; VDDA and IREF); the 4 uA row holds at 200 nA, where the specification
+sets it.
+
+**The channel in the high range** (channel_high case 1, high range forced, the same run as Results):
+
+| Corner | 2 uA | 1 uA | 200 nA | 200 nA over 2 uA (row code_ratio_high, 9.6 to 10.4) |
+|---|---|---|---|---|
+| tt | 161 | 324 | 1619 | 10.056 |
+| ss | 180 | 363 | 1822 | 10.122 |
+| ff | 142 | 285 | 1426 | 10.042 |
 
 ## Curves
 
@@ -216,17 +298,23 @@ diodes) gives:
 
 | Step | Corner | First valid code after the step | Settled code | Error | Time from the step | Largest V(IN) - V(DETCOM) | P1's largest voltage |
 |---|---|---|---|---|---|---|---|
-| dark to 50 nA | tt / ss / ff | 659 / 741 / 581 | 659 / 741 / 582 | 0 / 0 / 0.17% | 217 / 234 / 234 us | 192 / 172 / 236 mV | 1.63 / 1.38 / 1.93 V |
-| dark to 200 nA | tt / ss / ff | 166 / 186 / 147 | 166 / 186 / 147 | 0 / 0 / 0% | 59 / 63 / 65 us | 276 / 246 / 338 mV | 1.66 / 1.40 / 1.97 V |
-| 200 nA to 2 nA | tt / ss / ff | 16326 / 18384 / 14376 | 16327 / 18386 / 14377 | 0.006 / 0.011 / 0.007% | 4.66 / 4.71 / 4.42 ms | 3 / 3 / 4 mV | 1.52 / 1.28 / 1.78 V |
-| dark to 50 nA, detector junction | tt / ss / ff | 660 / 742 / 582 | 660 / 742 / 582 | 0 / 0 / 0% | 215 / 195 / 203 us | 126 / 114 / 145 mV | 1.59 / 1.34 / 1.86 V |
-| dark to 200 nA, detector junction | tt / ss / ff | 166 / 186 / 146 | 166 / 186 / 147 | 0 / 0 / 0.68% | 62 / 55 / 60 us | 189 / 171 / 218 mV | 1.61 / 1.36 / 1.89 V |
+| dark to 50 nA | tt / ss / ff | 662 / 745 / 585 | 663 / 745 / 585 | 0.15 / 0 / 0% | 217 / 234 / 235 us | 192 / 172 / 236 mV | 1.63 / 1.38 / 1.93 V |
+| dark to 200 nA | tt / ss / ff | 167 / 187 / 147 | 167 / 187 / 147 | 0 / 0 / 0% | 60 / 64 / 65 us | 276 / 246 / 338 mV | 1.66 / 1.40 / 1.97 V |
+| 200 nA to 2 nA | tt / ss / ff | 16406 / 18445 / 14446 | 16407 / 18446 / 14477 | 0.006 / 0.005 / 0.21% | 4.70 / 4.74 / 3.74 ms | 3 / 3 / 4 mV | 1.52 / 1.28 / 1.78 V |
+| dark to 50 nA, detector junction | tt / ss / ff | 663 / 745 / 585 | 663 / 745 / 586 | 0 / 0 / 0.17% | 216 / 196 / 204 us | 126 / 114 / 145 mV | 1.59 / 1.34 / 1.86 V |
+| dark to 200 nA, detector junction | tt / ss / ff | 167 / 187 / 147 | 167 / 187 / 148 | 0 / 0 / 0.68% | 62 / 56 / 60 us | 189 / 171 / 218 mV | 1.61 / 1.36 / 1.89 V |
+| 50 nA to 1 uA, auto mode | tt / ss / ff | 324 / 363 / 285, high range | 324 / 363 / 285 | 0 / 0 / 0% | 40 / 43 / 34 us | 127 / 117 / 144 mV | 1.44 / 1.30 / 1.69 V |
+| 1 uA to 50 nA, auto mode | tt / ss / ff | 662 / 745 / 585, low range | 663 / 745 / 585 | 0.15 / 0 / 0% | 184 / 399 / 207 us | 7 / 7 / 7 mV | 1.41 / 1.20 / 1.65 V |
 
-Source: the .ci/run of commit e4ec931 (rows first_valid_err, at most 1.5%, and p1_v_step, at most
-1.98 V: P1's largest source-to-drain or source-to-gate voltage), extracted core and schematic
-integrator, with the controller's RTL. The first valid code after dark is the fifth conversion after
-the light returns, against the review's aim of four. After 200 nA to 2 nA the loop settles over about
-five 2 nA conversions, so the first valid code comes 4.4 to 4.7 ms after the step.
+Source: the .ci/run of commit 35df9e9 (rows first_valid_err, at most 1.5%, range_first, and
+p1_v_step, at most 1.98 V: P1's largest source-to-drain or source-to-gate voltage), all four leaves
+extracted, with the controller's RTL; the first five steps in the low range (mode 01), the last two
+in auto mode. The first valid code after dark is the fifth conversion after the light returns,
+against the review's aim of four. After 200 nA to 2 nA the loop settles over about five 2 nA
+conversions, so the first valid code comes 3.7 to 4.7 ms after the step. After 1 uA to 50 nA the
+conversion that the step cuts runs on in the high range (a code above 1,600 at 50 nA), the
+controller moves down, and the low range's first conversion is never flagged: the first valid code
+is the second or a later low-range conversion, 184 to 399 us after the step.
 
 The damping capacitor sits across P1 (design review R19): when light returns after dark, the rise of
 IN carries X1 with it, and IN rises less than half as far as with the capacitor to VSSA (192 against
@@ -242,7 +330,9 @@ signoff/pending, which CI prints, holds what is open: the mirror-gain row gain_d
 one sample of 150 against 0.5%), the aims of design review R14, R18 and R19 (detector bias at most
 10 mV; 10.5 mV extracted and 10.8 mV with the drawn stress, both at ff, against rows of 15 mV that are
 met; the detector's forward bias and the time to the first valid code after dark, above), the
-parasitic capacitance on VINT (52.8 fF at tt against the architecture's budget of 30 fF; the model
-includes it and code_50n is met), the 'tool:' row that says why signoff/lde.toml stands in for stress
-on the extracted netlists, and what is not built: the switchable second integration capacitor, which
-the specification says would follow, the integrator's layout, and the hard macro.
+parasitic capacitance on VINT (72 fF beyond C1 at tt against the architecture's budget of 30 fF; the
+model includes it and code_50n is met), the leakage on VINT at 70 C (5.10 pA at ff on the extracted
+integrator against the architecture's 5 pA for IN and VINT; 3.4 pA on the schematic with its drawn
+stress), the extra capacitance that Magic's extraction puts beside the CMI's damping capacitor, the
+'tool:' row that says why signoff/lde.toml stands in for stress on the extracted netlists, and what
+is not built: the hard macro with its views, and the documents with one home for each fact.
