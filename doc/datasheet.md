@@ -219,13 +219,20 @@ sets it.
 
 ![Code and error against current](img/code.png)
 
-Lines: the model at each corner (gusmir/params, `make model-params` on commit 9fcf5bc). Points: the
-channel on transistors with its controller at 50 nA, 200 nA, 1 uA and 2 uA (`make curves`,
-2026-12-23; extracted core, schematic integrator). The corners differ mainly by the MIM capacitance on
-VINT, 2.06, 2.32 and 1.82 pF at tt, ss and ff (model bench c_vint_pf): a gain that the specification's
-error row fits, with a fixed latency of 1.5 to 2.2 counts. After that fit the model's error stays
-within -0.23% and +0.54% of reading from 2 to 200 nA (doc/linearity.csv); the rise at 2 nA is the shunt current
-V_det / 1 GOhm (design review R10), the scatter at 200 nA the one-count quantisation.
+Lines: the model at each corner in both ranges (gusmir/params as committed in 74daff3, `make
+model-params` with the four leaves extracted); solid the low range from 2 to 200 nA, dashed the high
+range from 20 nA to 2 uA. Points: the channel on transistors with its controller (`make curves`,
+2026-12-23, all four leaves extracted), filled in the low range (mode 01) at 50 nA, 200 nA, 1 uA and
+2 uA, open in the high range (mode 10) at 200 nA, 1 uA and 2 uA. The corners differ mainly by the
+MIM capacitance, 2.07, 2.33 and 1.83 pF on VINT at tt, ss and ff in the low range and 20.2, 22.7 and
+17.8 pF in the high: a gain that each range's error row fits, with a fixed latency of 1.5 to 2.0
+counts in the low range and -0.4 to +0.2 counts in the high, where the reset path's I R_on start
+takes back about two counts of the comparator's delay. After that fit the model's error stays within
+0.51% of reading in the low range and 0.47% in the high (doc/linearity.csv); the rise at 2 nA is the
+shunt current V_det / 1 GOhm (design review R10), the scatter at the top of each range the one-count
+quantisation. In the high range the channel's codes at 200 nA, 1 uA and 2 uA lie within 0.6 counts
+of the line through its 200 nA and 2 uA codes at every corner (1 uA: 324, 363, 285 against 323.0,
+362.4, 284.7).
 
 ![Detector bias and mirror gain](img/detbias.png)
 
@@ -272,22 +279,24 @@ channel on transistors in the dark for 3.4 ms, 2026-12-23). `make channel IIN=0`
 and ovf 1 at the first overflow. At 2 nA, 15 bits leave room for a
 capacitor 100% high (code 16,000 at 2 pF; 18,300 at ss).
 
-**Overload (design review R16).** Above 200 nA the code keeps following 1/I. Channel on transistors with
-its controller (`make curves`, run_channel, 2026-12-23), against the line code = g 32000 / I[nA] + b
-through the same corner's codes at 50 and 200 nA:
+**Overload (design review R16).** In auto mode a current above about 250 nA moves the channel to the
+high range (The bright range). With the low range forced (mode 01), above 200 nA the code keeps
+following 1/I. Channel on transistors with its controller (`make curves`, run_channel, 2026-12-23,
+all four leaves extracted), against the line code = g 32000 / I[nA] + b through the same corner's
+codes at 50 and 200 nA:
 
 | Corner | 50 nA | 200 nA | 1 uA, code (line) | 2 uA, code (line) | I_OUT/I_IN at 2 uA against 200 nA | V_det at 2 uA |
 |---|---|---|---|---|---|---|
-| tt | 659 | 166 | 34 (34.5) | 17 (18.1) | -0.06% | -10.5 mV |
-| ss | 741 | 186 | 37 (38.0) | 19 (19.5) | -0.06% | -10.5 mV |
-| ff | 582 | 147 | 30 (31.0) | 15 (16.5) | -0.07% | -10.8 mV |
+| tt | 663 | 167 | 34 (34.7) | 17 (18.2) | -0.06% | -10.5 mV |
+| ss | 744 | 187 | 38 (38.5) | 19 (19.9) | -0.06% | -10.5 mV |
+| ff | 585 | 147 | 30 (30.2) | 15 (15.6) | -0.06% | -10.8 mV |
 
 Every overload code lies within 1.5 counts of the line; one count is 3% of reading at 1 uA and 6% at
-2 uA, so the resolution, not the CMI, limits the reading there. The CMI cell stays in its loop at 2 uA at
-every corner (curves_dc); the failure that R16 found on the earlier cell at ss, 2 uA (gamma 0.42,
--61 mV, I_OUT 19% low) is gone with P2 at 16/10 and the output pair at 800/1. The analog supply
-current follows the light: 4.6 uA at 1 uA and 7.6 uA at 2 uA (tt), against the 4 uA row, which holds at
-200 nA.
+2 uA, so the resolution, not the CMI, limits the reading there, and the high range gives those
+currents ten times the counts. The CMI cell stays in its loop at 2 uA at every corner (curves_dc);
+the failure that R16 found on the earlier cell at ss, 2 uA (gamma 0.42, -61 mV, I_OUT 19% low) is
+gone with P2 at 16/10 and the output pair at 800/1. The analog supply current follows the light:
+4.6 uA at 1 uA and 7.6 uA at 2 uA (tt, either range), against the 4 uA row, which holds at 200 nA.
 
 **After light steps (design review R11, R15, R19).** The controller flags a code valid only if it
 agrees with the code before it within (code >> 7) + 1 counts, and never the first three conversions
