@@ -47,7 +47,9 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - The controller loads code = count - 2.
      - ctrl bench, case (a) checks code = count - 2 on every conversion (0 failures); channel
        ``code_ratio`` 3.988, 3.978, 3.979. Planted logic fault tests/faults/ctrl_code_off_by_one.patch
-       (code = count - 1): 140 failures, caught (``.ci/run`` of 08df2b2).
+       (code = count - 1): 140 failures, caught (``.ci/run`` of 08df2b2); made again on the controller
+       with the bright range, 343 failures (bash tb/ctrl.sh on a patched copy, 2026-12-23), caught by
+       signoff's faults check in the ``.ci/run`` of 35df9e9.
    * - R6
      - The detector-bias stack did not add up
      - medium
@@ -65,9 +67,11 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
    * - R8
      - Reset too short for the comparator to recover
      - high
-     - RESET lasts 8 cycles and until the synchronised comparator reads low; the stop is armed only
-       after a low; rst_int high while rst_n is low.
-     - ctrl bench cases (c) slow recovery and (d) stuck high (0 failures).
+     - RESET lasts 8 cycles after the DONE cycle (16 in the high range) and until the synchronised
+       comparator reads low, at most 128 cycles; the stop is armed only after a low; rst_int high
+       while rst_n is low.
+     - ctrl bench cases (c) slow recovery and (d) stuck high, and the high range's stuck-high case in
+       (l) (0 failures, ``.ci/run`` of 35df9e9).
    * - R9
      - The rin bench could not resolve gamma, and measured another gamma
      - medium

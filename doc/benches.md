@@ -337,8 +337,8 @@ with a known capacitor ratio and a known channel code at 1 uA in the high range.
 CORNERS = slow fast, HOLD_SLACK_MARGIN 0.2 ns), then OpenSTA on the routed netlist with the flow's
 SPEF at ss_100C_1v60 and ff_n40C_1v95, each with a 5% derate (flow/sta.tcl). Prints the worse corner's
 setup_slack_ns and hold_slack_ns, and drc_violations from the detailed router's final report.
-flow/constraint.sdc: clk 50 ns; cmp and rst_n asynchronous (false paths into the synchroniser and to
-the reset pins); outputs 10 ns.
+flow/constraint.sdc: clk 50 ns; cmp, mode[1:0] and rst_n asynchronous (false paths into their
+two-flop synchronisers and to the reset pins); outputs 10 ns.
 
 ## curves (outside CI)
 
