@@ -221,7 +221,7 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
        reset lasts at least 17 clocks (850 ns) and releases the hold 200 ns before the reset ends, so its
        charge leaves through M_HI and M_RST.
      - integ_inject ``vint_reset_high_mv`` (row reset_residual_high, at most 0.5 mV, from 0.82 V with
-       no light, 1.62 V, 70 C): 0.109, 0.124, 0.090 mV at tt, ss, ff; ``vint_static_2u_mv``, the 2 uA flowing
+       no light, 1.62 V, 70 C; figures in the datasheet's Results); ``vint_static_2u_mv``, the 2 uA flowing
        through the reset path, a fixed latency: about 11 mV. ctrl bench: every high-range reset at least
        16 clocks after DONE, hi_b low at least 3 clocks before each high-range release.
    * - R29
@@ -229,17 +229,17 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - medium
      - The calibrate mode (mode 11) converts the same light in each range by turns and flags each code
        that agrees with the last of its range; the host learns K(high) / K(low) from a pair.
-     - channel_high case 2 at 100 nA (row range_ratio_cal, 9.5 to 10): code ratios 9.747, 9.772, 9.697 at tt, ss, ff (332 and 3236 at tt); the model's C_INT ratio
-       9.765, 9.715, 9.759 (model bench ``range_ratio``). ctrl bench cases for calibrate (pairs and flags).
+     - channel_high case 2 at 100 nA (row range_ratio_cal, 9.5 to 10; figures in the datasheet's Results, and the pairs' codes
+       in its section on the bright range) against the model's C_INT ratio (model bench ``range_ratio``). ctrl bench cases for calibrate (pairs and flags).
    * - R30
      - No range switch of the plan meets both its load budget and the ramp
      - medium
      - No dummies. M_HI 2.5/0.2 in its own p-well with its body on its source (no body effect), its
        VC2 side 2 um long against the kit's stress terms; M_HOLD off VINT behind it.
      - integ_switch ``ron_kohm`` (rows range_switch_ron, at most 5 kOhm, and range_switch_ron_alone in
-       integ.toml, extracted): 2.79, 3.78, 2.17 kOhm; with the drawn stress (row range_switch_ron_lde):
-       3.12, 4.32, 2.39 kOhm; ``load_ff`` (row switch_load, at most 8 fF): 2.90, 3.09, 2.70 fF; leak
-       ``i_leak_switch_pa`` at 70 C (row switch_leak, at most 5 pA), low / high range: 3.02 / 2.23, 2.23 / 1.78, 4.31 / 2.95 pA.
+       integ.toml, extracted), with the drawn stress (row range_switch_ron_lde), ``load_ff`` (row
+       switch_load, at most 8 fF) and leak ``i_leak_switch_pa`` at 70 C in both ranges (row switch_leak,
+       at most 5 pA): all met, figures in the datasheet's Results.
    * - R31
      - The switch-up threshold lay inside the specified range at ff
      - medium
@@ -247,7 +247,8 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
        the benches of the locked rows tie the mode to 01 (low range) and say so.
      - Model thresholds: up above 268, 301, 237 nA and down below 202, 226, 178 nA at tt, ss, ff
        (gusmir/params as committed in 74daff3). Step bench cases 6 (50 nA to 1 uA) and 7 (1 uA to 50 nA) in
-       auto mode (rows first_valid_err and range_first): first valid code in the new range at every corner (high after the step up, low after the step down), error 0 to 0.15%. ctrl bench: auto up and down across
+       auto mode (rows first_valid_err and range_first): the first valid code is in the new range at
+       every corner (figures in the datasheet, Behaviour outside the range). ctrl bench: auto up and down across
        the overlap, a current held at each threshold (no chatter), overflow in each range. Planted
        fault tests/faults/ctrl_range_up_wrong_way.patch (the threshold compared the wrong way): caught
        by the ctrl bench (signoff's faults check, 4 of 4 caught in the same run).

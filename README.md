@@ -51,8 +51,8 @@ its own p-well with its body on its source, which removes the body effect that w
 demand a device too large for VINT's load and leakage budgets. The controller's mode pins choose
 auto (up below a low-range code of 125, down above a high-range code of 1,600), either range, or a
 calibrate mode that converts the same light in both ranges back to back, from which the host learns
-the ranges' ratio on its own die (about 9.75, not 10, because about 60 fF on VINT does not scale
-with C2). The reset lasts 850 ns in the high range, long enough to empty 20 pF.
+the ranges' ratio on its own die (about 9.75 by the GUSMIR architecture's estimate, not 10,
+because about 60 fF on VINT does not scale with C2). The reset lasts 850 ns in the high range, long enough to empty 20 pF.
 
 ## Results
 

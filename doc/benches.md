@@ -79,7 +79,8 @@ command line (`make channel IIN=... MODE=...`; the deck's own mode is 1, the low
 runs/curves.toml uses). The controller flags no code for three conversions after rst_n; from the
 operating point the fourth conversion agrees with the third and gives the first valid code. In auto
 mode above about 250 nA the first conversion, in the low range, moves the controller up, and the
-fourth, in the high range, is still the first valid code (1 uA at tt: code 320, range 1, at 54 us). A
+fourth, in the high range, is still the first valid code (`make channel IIN=1u MODE=auto` on the clean
+clone of commit 35df9e9 after its .ci/run: code 324, range 1, valid at 54 us). A
 conversion that reaches count 32767 ends in an overflow (code 32767, ovf 1, never flagged): in the
 dark, or below about 1 nA, the first conversion overflows 32768 clocks after the first release of
 the reset, at 1639 us. HALT, the OR of VALID and OVF delayed by 40 ns (XSPICE gates), ends the
@@ -245,8 +246,9 @@ high range at 1 uA read as the first after the step (first_valid_err 51%). range
 range_settled are the range of the first valid code after the step and of the settled code, and
 range_err = |range_first - the range the light belongs in| (1 for case 6, 0 for case 7) is row
 range_first's figure. The settled code must come two conversions of the new range after the first
-valid one. Case 7 runs 720 us: at ff its first valid code comes 378 us after the step (signoff sim,
-2026-12-23), after a high-range conversion at 50 nA and the loop's settling in the low range. Dark is the operating
+valid one. Case 7 runs 720 us: its first valid code comes 184, 399 and 207 us after the step at tt,
+ss and ff (the .ci/run of commit 35df9e9), after a high-range conversion at 50 nA and the loop's
+settling in the low range. Dark is the operating
 point with no light; light edges are 10 ns. first_valid_err_pct compares the first code flagged valid
 after the step with the last valid code of the run, which must come at least two conversions later
 (else no figure is printed and the row fails). Also printed: t_first_us, the time from the step to
@@ -317,7 +319,7 @@ show HI at its range). Every deck sets gmin = 1e-15 S.
 It fits the parameters from these runs alone and prints err_pct (worst input-referred residual over
 101 log-spaced currents, 2 to 200 nA, after a least-squares fit of gain and fixed latency: the
 corner's own fit), agree_pct and agree_200n_pct (model against channel at 50 nA and at 200 nA, in %
-of the channel's code; at 200 nA, 165 counts at tt, the comparator delay and the injected charge
+of the channel's code; at 200 nA, about 167 counts at tt, the comparator delay and the injected charge
 weigh four times as much as at 50 nA), err_high_pct (the same over 20 nA to 2 uA in the high range,
 against code = g 3.2e-4 A / I + b), range_ratio (C_INT of the high range over the low range's),
 agree_high_pct (model against channel at 1 uA in the high range) and the parameters. It writes

@@ -150,8 +150,8 @@ to the first valid code and the detector's forward bias are under Behaviour outs
 **How it works.** The integrator's second capacitor C2, 36 MIM units of C1's size (nine times C1),
 joins VINT through the range switch M_HI; in the low range, and in every reset, the hold switch
 M_HOLD holds C2's top plate at VSSA, so C2 carries no charge into a conversion. In the high range
-C1 + C2 integrate together: 20.24, 22.65 and 17.84 pF on VINT at tt, ss and ff with VINT's parasitics (the model's
-parameters, gusmir/params), against 2.072, 2.332 and 1.828 pF in the low range. M_HI sits in its own p-well with its body on
+C1 + C2 integrate together: about 20 pF on VINT with VINT's parasitics, against about 2.07 pF in
+the low range (each corner's figure is under Results, with the model bench's). M_HI sits in its own p-well with its body on
 its source, inside a deep n-well tied to HI: without the body effect a 2.5/0.2 device meets the
 on-resistance budget, where a bulk on VSSA would need one too large for VINT's load and leakage
 budgets (doc/cells.md). Both switches move only during reset, when both of their sides are clamped,
@@ -184,8 +184,8 @@ the new range (step bench, cases 6 and 7, under Behaviour outside the range). Ov
 **Reset.** The controller holds the reset at least 17 clocks (850 ns) in the high range, against 9
 (450 ns) in the low range, and lets the hold switch go 200 ns before the release, so its charge
 leaves through M_HI and the reset switch. From 0.82 V on C1 and C2 with no light, the reset leaves
-0.109, 0.124 and 0.090 mV on VINT at 1.62 V and 70 C (tt, ss, ff process; row reset_residual_high, at
-most 0.5 mV, design review R28). With light, VINT starts from I R_on of the reset path, 10.9, 11.2 and 10.6 mV at 2 uA in the same
+on VINT at 1.62 V and 70 C well under 0.5 mV at every process corner (row reset_residual_high in
+Results; design review R28). With light, VINT starts from I R_on of the reset path, 10.9, 11.2 and 10.6 mV at 2 uA in the same
 conditions (integ_inject vint_static_2u_mv), which is a fixed latency of R_on C_INT, about two counts,
 that each range's latency fit takes.
 
@@ -194,13 +194,12 @@ and b(low) come from the host's calibration at known currents (a gain at one cur
 latency from two); in the high range K(high) = ratio K(low),
 where the ratio of the ranges' gains is about 9.75, not 10 (design review R29): about 60 fF on VINT
 (the comparator's input, the CMI's output, the wiring and the switches) does not scale with C2. It
-differs with the corner: the model gives 9.765, 9.715 and 9.759 at tt, ss and ff. The host learns it on its own
+differs with the corner: the model bench's figures under Results give it at each corner. The host learns it on its own
 die in calibrate mode: at a current in the overlap, 20 to 200 nA, the controller converts the same
 light in each range by turns and flags each code that agrees with the last one of its range, so a
 flagged low code next to a flagged high code is a pair. At 100 nA the first pair reads 332 and 3236, 373
-and 3645, 294 and 2851 at tt, ss and ff (channel_high case 2): code ratios of 9.747, 9.772 and
-9.697 (row range_ratio_cal), within 0.6% of the model's ratio of the capacitances; one count of 330
-is 0.3%. The code ratio includes each range's latency in counts; (code_hi - b(high)) / (code_lo -
+and 3645, 294 and 2851 at tt, ss and ff (channel_high case 2): code ratios (row range_ratio_cal in
+Results) within 0.6% of the model's ratio of the capacitances; one count of 330 is 0.3%. The code ratio includes each range's latency in counts; (code_hi - b(high)) / (code_lo -
 b(low)) is the ratio of the gains.
 
 **Supply.** The analog supply current follows the light in the high range: 7.61, 7.51 and 7.72 uA at 2 uA
@@ -209,11 +208,13 @@ sets it.
 
 **The channel in the high range** (channel_high case 1, high range forced, the same run as Results):
 
-| Corner | 2 uA | 1 uA | 200 nA | 200 nA over 2 uA (row code_ratio_high, 9.6 to 10.4) |
-|---|---|---|---|---|
-| tt | 161 | 324 | 1619 | 10.056 |
-| ss | 180 | 363 | 1822 | 10.122 |
-| ff | 142 | 285 | 1426 | 10.042 |
+| Corner | 2 uA | 1 uA | 200 nA |
+|---|---|---|---|
+| tt | 161 | 324 | 1619 |
+| ss | 180 | 363 | 1822 |
+| ff | 142 | 285 | 1426 |
+
+The ratio of the 200 nA and 2 uA codes is row code_ratio_high in Results.
 
 ## Curves
 
@@ -224,8 +225,7 @@ model-params` with the four leaves extracted); solid the low range from 2 to 200
 range from 20 nA to 2 uA. Points: the channel on transistors with its controller (`make curves`,
 2026-12-23, all four leaves extracted), filled in the low range (mode 01) at 50 nA, 200 nA, 1 uA and
 2 uA, open in the high range (mode 10) at 200 nA, 1 uA and 2 uA. The corners differ mainly by the
-MIM capacitance, 2.07, 2.33 and 1.83 pF on VINT at tt, ss and ff in the low range and 20.2, 22.7 and
-17.8 pF in the high: a gain that each range's error row fits, with a fixed latency of 1.5 to 2.0
+MIM capacitance on VINT (the model bench's figures under Results): a gain that each range's error row fits, with a fixed latency of 1.5 to 2.0
 counts in the low range and -0.4 to +0.2 counts in the high, where the reset path's I R_on start
 takes back about two counts of the comparator's delay. After that fit the model's error stays within
 0.51% of reading in the low range and 0.47% in the high (doc/linearity.csv); the rise at 2 nA is the
