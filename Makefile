@@ -187,5 +187,27 @@ linearity:
 pytest:
 	python3 -m pytest -q tests
 
+# The controller as a hard macro beside the analog one: its flow (bash flow/flow.sh, the command
+# bench flow that CI runs) writes the routed GDS and the abstract LEF into build/macro/, with the
+# pins of RST, RSTB, HI, HIB and CMP on its west edge (flow/io.tcl). Views newer than the RTL and
+# the flow's files are reused, whichever run made them.
+.PHONY: controller pins table
+CTRL_VIEWS := build/macro/gusmir_ctrl.gds build/macro/gusmir_ctrl.lef
+
+controller: $(CTRL_VIEWS)
+
+$(CTRL_VIEWS) &: rtl/gusmir_ctrl.sv $(wildcard flow/*)
+	bash flow/flow.sh
+
+# The pins of both macros and the nets between them (doc/pins.md, committed), from the analog
+# macro's LEF (make macro) and the controller's.
+pins: build/macro/gusmir_ctrl.lef
+	python3 scripts/pin_table.py
+
+# The results table (doc/results.md, committed) from the sign-off reports that make test or a
+# .ci/run left in build/signoff/: one small table a configuration, with its verdict.
+table:
+	python3 scripts/results_table.py
+
 clean:
 	rm -rf build

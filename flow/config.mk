@@ -25,5 +25,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.6
 
+# Pins: the nets to the analog macro on the west edge, the host's on the north and east (flow/io.tcl).
+export IO_CONSTRAINTS = $(GUSMIR_ROOT)/flow/io.tcl
+
 # Fixed seed for the detailed router.
 export OR_SEED = 1

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # gusmir_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd, then OpenSTA of the routed
 # design at slow and fast Liberty with a 5% derate. Run from the project's root: bash flow/flow.sh.
-# Needs PATH, PDK_ROOT, FLOW_HOME. Output under build/flow/; prints setup_slack_ns, hold_slack_ns,
-# drc_violations (worse corner for the slacks).
+# Needs PATH, PDK_ROOT, FLOW_HOME. Output under build/flow/; the macro's views, the flow's GDS and its
+# abstract LEF, in build/macro/ (make controller reuses them). Prints setup_slack_ns, hold_slack_ns,
+# drc_violations (worse corner for the slacks) and core_area_um2.
 set -euo pipefail
 : "${FLOW_HOME:?FLOW_HOME unset}" "${PDK_ROOT:?PDK_ROOT unset}"
 ROOT=$(pwd)
@@ -11,10 +12,13 @@ LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 test -f "$ROOT/rtl/gusmir_ctrl.sv" || { echo "run from the project's root"; exit 1; }
 export TMPDIR=/tmp
 
-# Flow: synthesis to final report, two cores; the working folder is the output folder.
-rm -rf "$OUT"; mkdir -p "$OUT"
+# Flow: synthesis to final report and the abstract (write_abstract_lef), two cores; the working
+# folder is the output folder. The macro's views of an earlier run go first, so a failed run
+# leaves none.
+MACRO=$ROOT/build/macro
+rm -rf "$OUT"; mkdir -p "$OUT" "$MACRO"; rm -f "$MACRO"/gusmir_ctrl.gds "$MACRO"/gusmir_ctrl.lef
 ( cd "$OUT" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \
-    WORK_HOME="$OUT" NUM_CORES=2 finish ) > "$OUT/flow.log" 2>&1 \
+    WORK_HOME="$OUT" NUM_CORES=2 finish generate_abstract ) > "$OUT/flow.log" 2>&1 \
   || { tail -n 40 "$OUT/flow.log"; echo "flow failed: $OUT/flow.log"; exit 1; }
 RES=$OUT/results/sky130hd/gusmir_ctrl/base
 REP=$OUT/reports/sky130hd/gusmir_ctrl/base
@@ -46,3 +50,8 @@ echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "drc_violations = $drc"
 echo "core_area_um2 = $area"
+
+# Macro views, once every figure is read: the final GDS and the abstract LEF.
+for f in 6_final.gds gusmir_ctrl.lef; do test -s "$RES/$f" || { echo "flow wrote no $RES/$f"; exit 1; }; done
+cp "$RES/6_final.gds" "$MACRO/gusmir_ctrl.gds"
+cp "$RES/gusmir_ctrl.lef" "$MACRO/gusmir_ctrl.lef"
