@@ -120,7 +120,8 @@ def parse_macro(tok, i, name):
 def read_macro(path, name):
     p = Path(path)
     if not p.is_file():
-        raise LefError(f"{path}: no such LEF")
+        hint = {"gusmir_channel": "make macro", "gusmir_ctrl": "make controller"}.get(name)
+        raise LefError(f"{path}: no such LEF" + (f" ({hint} writes it)" if hint else ""))
     tok = tokens(p.read_text())
     i = 0
     while i < len(tok):
