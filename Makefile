@@ -20,7 +20,7 @@ LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists rtl channel mismatch core drc lvs pex pngs curves test clean
+.PHONY: all netlists rtl channel mismatch core drc lvs pex macro pngs curves test clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -118,6 +118,24 @@ drc lvs: core netlists
 pex: core netlists
 	signoff extract signoff/gusmir.toml $(DRAWN)
 
+# The channel as one hard macro: layout/gusmir_channel.tcl places the four drawn leaves and writes
+# its GDS and its LEF (Magic's lef write, every metal layer blocked over the macro). Its schematic
+# for LVS is spice/gusmir_channel.spice with the leaves' xschem netlists.
+MACRO := build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef build/macro/gusmir_channel.spice
+
+macro: $(MACRO)
+
+build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef &: layout/gusmir_channel.tcl $(DRAWN:%=build/layout/%.gds)
+	@mkdir -p build/layout build/macro
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/gusmir_channel.log 2>&1 \
+	  || { cat build/layout/gusmir_channel.log; exit 1; }
+	@test -s build/layout/gusmir_channel.gds && test -s build/macro/gusmir_channel.lef \
+	  || { echo "magic wrote no GDS or LEF of gusmir_channel"; cat build/layout/gusmir_channel.log; exit 1; }
+
+build/macro/gusmir_channel.spice: spice/gusmir_channel.spice $(NETLISTS)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
 # Small PNGs of the drawn leaves for the documents (doc/img, committed): KLayout in batch with
 # the kit's layer colours.
 pngs: core
@@ -150,7 +168,7 @@ curves: netlists rtl core
 # CI's command: every check of the drawn leaves' configurations, of the channel's and of lde.toml
 # (the mismatch rows on the schematics with their drawn stress), after the pending list it is judged
 # against. signoff's last line is its verdict; only SIGNOFF PASS is signed off.
-test: netlists rtl core
+test: netlists rtl core macro pex
 	@echo "== signoff/pending: rows not met yet and parts not built yet"
 	@cat signoff/pending
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
@@ -160,6 +178,7 @@ test: netlists rtl core
 	signoff run signoff/cmp.toml
 	signoff run signoff/integ.toml
 	signoff run signoff/gusmir.toml
+	signoff run signoff/channel.toml
 	signoff run signoff/lde.toml
 
 # The model's parameters (gusmir/params/CORNER.json, committed): the command bench model at each
@@ -201,7 +220,7 @@ $(CTRL_VIEWS) &: rtl/gusmir_ctrl.sv $(wildcard flow/*)
 
 # The pins of both macros and the nets between them (doc/pins.md, committed), from the analog
 # macro's LEF (make macro) and the controller's.
-pins: build/macro/gusmir_ctrl.lef
+pins: build/macro/gusmir_ctrl.lef build/macro/gusmir_channel.lef
 	python3 scripts/pin_table.py
 
 # The results table (doc/results.md, committed) from the sign-off reports that make test or a

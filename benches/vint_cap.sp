@@ -50,7 +50,7 @@ XC1d VC1 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 IC1 0 VC1 PWL(0 0 2u 0 2.01u 50n)
 RC1 VC1 0 1e14
 * MEASURE
-.tran 20n 36u
+.tran 20n 45u
 .meas tran ta_mac WHEN v(xmac.vint)=0.05 RISE=1
 .meas tran tb_mac WHEN v(xmac.vint)=0.79 RISE=1
 .meas tran ta_ref WHEN v(VINTB)=0.05 RISE=1
