@@ -1,14 +1,4 @@
-# GUSMIR: received-power monitor channel on SKY130.
-#   make channel CORNER=tt VDD=1.8 TEMP=27 IIN=50n MODE=auto   the whole channel on transistors;
-#                                                    prints the code and its range
-#   make mismatch                                    offset and detector bias over 50 samples, worst printed
-#   make core drc lvs pex                            draws the core, checks it and extracts it
-#   make test                                        CI's command: the model's tests, then signoff of the
-#                                                    drawn leaves, of the channel, and of the leaves with
-#                                                    their drawn stress (signoff/lde.toml)
-#   python3 -m gusmir.model sweep --from 2n --to 200n --corner ff   the model's code, error and noise
-#   make model-params linearity curves               the model's parameters, its recorded sweep, the
-#                                                    datasheet's curves (outside CI)
+# GUSMIR: the received-power monitor channel on SKY130; the README says what each target does.
 SHELL := /bin/bash
 CORNER ?= tt
 VDD    ?= 1.8

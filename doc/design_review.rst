@@ -255,14 +255,21 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
    * - R32
      - The planned column put the integrator between IOUT and INP, so VINT ran long
      - high
-     - Not built: the hard macro is a later issue.
-     - Not covered yet (pending hard_macro).
+     - layout/gusmir_channel.tcl turns the CMI so that IOUT is on its top edge, right under the
+       integrator's switches, and puts the comparator beside that line: VINT is one met2 line from the
+       switches past INP to IOUT, crossed only at right angles. Any long run is C2's plate, inside the
+       integrator.
+     - signoff/channel.toml: vint_cap on the extracted macro, row vint_wiring (the wiring between the
+       leaves, at most 10 fF: met) and row vint_beyond_c1 (at most 70 fF beyond C1: missed, the leaves'
+       own part is above the budget; signoff/pending); code_50n_macro and code_ratio_macro on the whole
+       extracted macro. Figures in doc/results.md.
    * - R33
      - A LEF from Magic leaves met5 open over VINT and X1
      - medium
-     - Not built (hard macro). The CMI's CD now puts IN on met4 over the cell, so met5 over the CMI
-       couples to IN as well.
-     - Not covered yet (pending hard_macro).
+     - obsm5 is drawn over the whole macro, so Magic's ``lef write -hide`` writes OBS on met5 as on
+       li1 to met4; the datasheet's Integration section states the keep-out.
+     - signoff/channel.toml's lef check (pins on their own nets, all metal covered); the OBS on met5
+       is read in build/macro/gusmir_channel.lef after ``make macro`` (not a check of signoff's).
    * - R34
      - The behavioural model as planned could not meet a known fault
      - medium
@@ -273,11 +280,12 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
    * - R35
      - A 2 nA run of the macro does not fit in CI
      - medium
-     - Not built (hard macro).
-     - Not covered yet (pending hard_macro).
+     - signoff/channel.toml runs the channel bench at 50 and 200 nA only, and vint_cap's 35 us ramps;
+       2 nA reaches the macro through the model, whose C on VINT comes from the extracted leaves.
+     - The time of the channel configuration in the .ci/run named in doc/results.md.
    * - R36
      - A one-point calibration needs a stated current
      - low
-     - Not stated yet: the datasheet's section on integration and calibration comes with the hard
-       macro; the bright range's section says how the host reads I from K(range) and b(range).
-     - Not covered yet (pending hard_macro).
+     - The datasheet's Integration section names the currents (20 to 50 nA in the low range, 500 nA in
+       the high) and gives the two-point method with a worked example on the model.
+     - scripts/calibration_example.py, whose output the datasheet quotes.

@@ -33,48 +33,21 @@ covers 2 nA to 2 uA, 60 dB of photocurrent.
 | gusmir_bias | xschem, Magic Tcl (layout/) | VDDA VSSA IREF VPED VBN |
 | gusmir_integ | xschem, Magic Tcl (layout/) | VSSA VINT RST RSTB HI HIB |
 | gusmir_cmp | xschem, Magic Tcl (layout/) | VDDA VSSA INP INM OUT VBN |
-| gusmir_channel | SPICE (spice/) | VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP |
-| gusmir_ctrl | SystemVerilog (rtl/) | clk rst_n cmp mode[1:0] rst_int rst_int_b hi hi_b code[14:0] range valid ovf |
+| gusmir_channel | SPICE (spice/), the hard macro (layout/gusmir_channel.tcl) | VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP |
+| gusmir_ctrl | SystemVerilog (rtl/), a digital macro from its flow (flow/) | clk rst_n cmp mode[1:0] rst_int rst_int_b hi hi_b code[14:0] range valid ovf |
 
-The CMI cell sets its loop gain with a pedestal: about 0.4 nA from the bias bank flows through the
-feedback diode P2 but not through the input device P1, so gamma = I / (I + I_x), 0.95 to 0.96 at
-10 nA. The output path (N3 into P3D, copied by P3) carries no pedestal, so the gain I_OUT/I_IN does
-not follow gamma. Every cascode gate comes from the signal branch (self-cascodes). A 12.7 pF MIM
-capacitor across P1 (X1 to IN), drawn over the devices, damps the loop against the 5 pF detector and
-carries X1 up with IN when light returns after dark (design review R19). Every matched set is drawn
-with a dummy gate at both ends of each island, and the schematics carry the drawn sa, sb and sd, so
-schematic runs see the layout's stress (R18; signoff/lde.toml).
-
-The integrator holds C1 (four MIM units) at the centre of one common-centroid array with C2's 36
-units and a ring of dummies, so the ranges' ratio follows the units' match. The range switch sits in
-its own p-well with its body on its source, which removes the body effect that would otherwise
-demand a device too large for VINT's load and leakage budgets. The controller's mode pins choose
-auto (up below a low-range code of 125, down above a high-range code of 1,600), either range, or a
-calibrate mode that converts the same light in both ranges back to back, from which the host learns
-the ranges' ratio on its own die (about 9.75 by the GUSMIR architecture's estimate, not 10,
-because about 60 fF on VINT does not scale with C2). The reset lasts 850 ns in the high range, long enough to empty 20 pF.
+We draw the channel as one hard macro of the four leaves and the controller as a second, digital
+macro placed east of it; the datasheet's Integration section gives the macros' size, pins, keep-out
+and calibration, and doc/cells.md how each leaf works and why its devices are the size they are.
 
 ## Results
 
-The results table, each row with its limit, its figures at tt, ss and ff and its source (extracted
-leaves, model or the schematics with their drawn stress), is in the datasheet
-(doc/datasheet.md, Results), taken from the sign-off report of the last `.ci/run` that the datasheet
-names (build/signoff/gusmir/spec/table.md and build/signoff/lde/spec/table.md). Every specification
-row is met at every corner, with all four leaves extracted; the project row gain_dev misses at ss in
-one mismatch sample of 150 and stands on signoff/pending.
-
-The drawn leaves, each signed off alone (SIGNOFF PASS in the same run):
-
-| Leaf | Configuration | Row on the block alone | Area | Layout |
-|---|---|---|---|---|
-| gusmir_cmi | signoff/cmi.toml | gamma at 10 nA, 0.72 to 0.97, 50 samples a corner (cmi_alone) | 8884 um2 | doc/img/gusmir_cmi_layout.png |
-| gusmir_bias | signoff/bias.toml | pedestal current 0.31 to 0.75 nA (bias_alone) | 888 um2 | doc/img/gusmir_bias_layout.png |
-| gusmir_cmp | signoff/cmp.toml | offset at most 15 mV, 50 samples a corner (cmp_alone) | 1002 um2 | doc/img/gusmir_cmp_layout.png |
-| gusmir_integ | signoff/integ.toml | range switch on-resistance at most 5 kOhm (integ_switch) | 23556 um2 | doc/img/gusmir_integ_layout.png |
-
-The layout PNGs are made by `make pngs`. The crossings of supply and temperature, and the passives
-corners, are in doc/corners.md. What is not met or not built yet is listed, with its reason, in
-signoff/pending, which CI prints.
+doc/results.md, written by `make table` from the sign-off reports of the run that its first line
+names, holds every row with its limit and its figures at tt, ss and ff, for each configuration: the
+four leaves alone (signoff/cmi.toml, bias.toml, cmp.toml, integ.toml), the channel on its extracted
+leaves (gusmir.toml), the macro drawn whole (channel.toml) and the mismatch rows with the drawn stress
+(lde.toml). What is not met or not built yet is in signoff/pending, with its reason; CI prints it.
+The layouts are in doc/img (`make pngs`).
 
 ## Use
 
@@ -108,7 +81,10 @@ model_error_high rows', whatever currents are asked for), and the estimated nois
 from the committed parameters gusmir/params/CORNER.json. Further
 targets: `make mismatch` (comparator offset, detector bias and mirror gain over 50 fixed-seed samples at
 tt, ss and ff, the worst of each with its corner and sample), `make core drc lvs pex` (draws the four
-leaves in Magic, checks them through signoff and extracts them), `make pngs`, and, outside CI,
+leaves in Magic, checks them through signoff and extracts them), `make macro` (the channel's GDS and
+LEF, build/layout/gusmir_channel.gds and build/macro/gusmir_channel.lef), `make controller` (the
+controller's GDS and LEF from its flow), `make pins` (doc/pins.md from both LEFs), `make table`
+(doc/results.md from the last sign-off reports), `make pngs`, and, outside CI,
 `make model-params` (the model bench at each corner, copied to gusmir/params), `make linearity` (the
 model at 201 currents a corner in each range, doc/linearity.csv and doc/img/linearity.png) and `make curves` (the
 datasheet's curves). The controller's flow runs as `bash flow/flow.sh` (OpenROAD-flow-scripts under
@@ -118,7 +94,8 @@ FLOW_HOME).
 
 The project needs `signoff`, the sign-off tool of this workplace; `make test` runs
 `signoff run` on signoff/cmi.toml, bias.toml, cmp.toml and integ.toml (the drawn leaves), on
-signoff/gusmir.toml (the channel) and on signoff/lde.toml (the mismatch rows on the schematics, which
+signoff/gusmir.toml (the channel on its extracted leaves), on signoff/channel.toml (the macro drawn
+whole: DRC, LVS, LEF and its rows on the extracted macro) and on signoff/lde.toml (the mismatch rows on the schematics, which
 carry the layout's drawn stress: signoff's extraction writes no sa or sb, which signoff/pending
 records as a 'tool:' row) after printing signoff/pending. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
@@ -126,8 +103,10 @@ list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the sp
 
 ## Documents
 
-- doc/datasheet.md: what GUSMIR is, its ports, operating conditions, results with their sources, curves,
-  and its behaviour in the dark, in overload and after light steps.
+- doc/datasheet.md: what GUSMIR is, its ports, operating conditions, integration and calibration,
+  curves, and its behaviour in the dark, in overload and after light steps.
+- doc/results.md: the results table (generated by `make table`).
+- doc/pins.md: the pins of both macros and the nets between them (generated by `make pins`).
 - doc/model_2n_ff.md: the model against the transistor channel at 2 nA, ff (design review R10).
 - doc/design_review.rst: each design-review finding, its severity, and the test or run that covers it.
 - doc/failures.md: design failures met on the way, with cause and fix.

@@ -87,58 +87,17 @@ with resistors and capacitors low. Mismatch rows run 50 fixed-seed samples at ea
 
 ## Results
 
-Each figure comes from the `.ci/run` of commit 35df9e9 on a clean clone with an empty HOME,
-2026-12-23 (exit 0 in 21 min 38 s; `signoff run signoff/gusmir.toml`, SIGNOFF OPEN: every row met
-but gain_dev, which stands on signoff/pending; `signoff run signoff/lde.toml` and
-`signoff run signoff/integ.toml`, SIGNOFF PASS; each leaves its table in
-build/signoff/NAME/spec/table.md), unless the row says otherwise. Mismatch rows: 50 fixed-seed
-samples a corner, worst sample. Sources: all four leaves are extracted from their Magic layouts
-("extracted"); the model's rows come from the model fitted, in the same bench, from block runs of
-those netlists; "schematic, drawn stress" rows come from signoff/lde.toml, whose schematics carry
-each device's drawn sa, sb and sd (the extraction writes none). The benches of the specification's
-rows run the controller in the low range (mode 01), where those rows are set.
+The results table is doc/results.md, written by `make table` from the sign-off reports of one run,
+which its first line names: for each configuration (the four leaves alone, the channel on its
+extracted leaves, the macro drawn whole, and the mismatch rows with the drawn stress) every row with
+its limit, its figure at tt, ss and ff, the netlist it ran on and its verdict. We do not copy its
+figures here. Mismatch rows run 50 fixed-seed samples a corner and report the worst. "Extracted"
+means the leaves extracted from their Magic layouts; the model's rows come from the model fitted in
+the same bench from block runs of those netlists; signoff/lde.toml's rows run on the schematics,
+which carry each device's drawn sa, sb and sd (the extraction writes none). The benches of the
+specification's rows run the controller in the low range (mode 01), where those rows are set.
 
-| Row | Conditions | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|---|
-| code_50n | 50 nA, 1.8 V, 27 C | 608 to 672 counts | 662 | | | extracted |
-| code_ratio | 50 nA to 200 nA, every corner | 3.84 to 4.16 | 3.964 | 3.979 | 3.980 | extracted |
-| det_bias | 2 to 200 nA, worst of 50 | at most 15 mV | 9.68 | 9.12 | 10.50 | extracted |
-| r_in | 10 nA, worst of 50 | at most 1.0 MOhm | 0.292 | 0.264 | 0.324 | extracted |
-| gamma | 10 nA, all 50 | 0.72 to 0.97 | 0.949 to 0.957 | 0.952 to 0.960 | 0.946 to 0.954 | extracted |
-| cmp_offset | DC trip against 0.8 V, worst of 50 | at most 15 mV | 6.35 | 6.85 | 6.25 | extracted |
-| i_analog | 200 nA, whole conversions | at most 4 uA | 2.22 | | | extracted |
-| model_error | 2 to 200 nA, after gain and latency fit | at most 1.5% | 0.42 | 0.40 | 0.49 | model |
-| model_agree | model against channel, 50 nA | at most 2% | 0 | 0.13 | 0.17 | model; channel extracted |
-| reset_leak (stretch) | RST low, VINT 0.8 V, 70 C, low range | at most 20 pA | 3.60 | 2.69 | 5.10 | extracted |
-| noise (stretch) | 2 nA, over 800 us, .noise estimate | at most 1% of 2 nA | 0.078 | 0.077 | 0.077 | extracted |
-| cmi_stability | +-10% steps at 2, 20, 200 nA | at most 25% | 11.4 | 10.5 | 12.3 | extracted |
-| ctrl_bench | RTL bench and reset test | 0 failures | 0 | | | RTL in Icarus |
-| ctrl_setup | slow and fast Liberty, 5% derate, worse | at least 0 ns | 37.35 | | | routed controller, OpenSTA |
-| ctrl_hold | as ctrl_setup | at least 0 ns | 0.208 | | | routed controller, OpenSTA |
-| ctrl_route | detailed route | 0 violations | 0 | | | routed controller |
-| gain_dev (project) | I_OUT/I_IN, 2 to 200 nA against 50 nA, worst of 50 | at most 0.5% | 0.39 | 0.52 (missed) | 0.37 | extracted |
-| vds_min (project) | N1 to N3, 2 to 200 nA | at least 100 mV | 126 | 119 | 132 | extracted |
-| first_valid_err (project) | seven light steps (step bench), worst | at most 1.5% | 0.15 | 0.005 | 0.68 | extracted |
-| range_first (project) | auto mode: first valid code after a step across the overlap in the light's range, 1 if not | 0 | 0 | 0 | 0 | extracted |
-| p1_v_step (project) | P1's largest V_SD or V_SG, seven light steps | at most 1.98 V | 1.660 | 1.403 | 1.968 | extracted |
-| p1_v_cmistep (project) | as p1_v_step, cmistep's steps | at most 1.98 V | 1.564 | 1.322 | 1.834 | extracted |
-| model_agree_200n (project) | model against channel, 200 nA | at most 2% | 0 | 0 | 0 | model; channel extracted |
-| supply_step_detcom (project) | 10 mV on VDDA and DETCOM at 50 nA, four codes against a run with no step | at most 4 counts | 0 | 1 | 2 | extracted |
-| code_ratio_high (project) | high range: 200 nA to 2 uA | 9.6 to 10.4 | 10.056 | 10.122 | 10.042 | extracted |
-| range_ratio_cal (project) | calibrate at 100 nA: high-range code over low-range code | 9.5 to 10 | 9.747 | 9.772 | 9.697 | extracted |
-| model_error_high (project) | high range, 20 nA to 2 uA, after its gain and latency fit | at most 1.5% | 0.27 | 0.26 | 0.45 | model |
-| model_agree_high (project) | high range: model against channel, 1 uA | at most 2% | 0.31 | 0.55 | 0 | model; channel extracted |
-| range_switch_ron (project) | M_HI, VINT and C2 at 0.8 V, gate 1.62 V | at most 5 kOhm | 2.79 | 3.78 | 2.17 | extracted integrator |
-| switch_load (project) | M_HI and M_HOLD on VINT, low range, 0.4 V | at most 8 fF | 2.90 | 3.09 | 2.70 | extracted integrator |
-| switch_leak (project) | M_HI and M_HOLD on VINT at 0.8 V, 70 C, low / high range | at most 5 pA | 3.02 / 2.23 | 2.23 / 1.78 | 4.31 / 2.95 | extracted integrator |
-| reset_injection (project) | VINT's step at release, 50 nA, +-200 ps of skew, low / high range | at most 2 mV | 0.088 / 0.147 | 0.070 / 0.152 | 0.110 / 0.150 | extracted integrator |
-| reset_residual_high (project) | high-range reset from 0.82 V, no light, 1.62 V, 70 C | at most 0.5 mV | 0.109 | 0.124 | 0.090 | extracted integrator |
-| det_bias_lde (project) | as det_bias, drawn stress | at most 15 mV | 10.06 | 9.53 | 10.84 | schematic, drawn stress |
-| gain_dev_lde (project) | as gain_dev, drawn stress | at most 0.5% | 0.35 | 0.43 | 0.37 | schematic, drawn stress |
-| cmp_offset_lde (project) | as cmp_offset, drawn stress | at most 15 mV | 6.35 | 6.65 | 6.35 | schematic, drawn stress |
-| range_switch_ron_lde (project) | as range_switch_ron, drawn stress | at most 5 kOhm | 3.12 | 4.32 | 2.39 | schematic, drawn stress |
-
-Figures of the model bench in the same run: the model's code at 50 nA 663, 746, 586 against the
+Figures of the model bench in the .ci/run of commit 35df9e9, which are not rows of the table: the model's code at 50 nA 663, 746, 586 against the
 channel's 663, 745, 585, at 200 nA 167, 187, 147 against 167, 187, 147, at 1 uA in the high range
 323, 361, 285 against 324, 363, 285; C on VINT 2.072, 2.332, 1.828 pF in the low range and 20.24,
 22.65, 17.84 pF in the high; the ranges' ratio 9.765, 9.715, 9.759. cmistep's vin_step_mv, the
@@ -215,6 +174,64 @@ sets it.
 | ff | 142 | 285 | 1426 |
 
 The ratio of the 200 nA and 2 uA codes is row code_ratio_high in Results.
+
+## Integration
+
+**The macro.** gusmir_channel is one hard macro, 217.8 x 240.2 um, drawn by layout/gusmir_channel.tcl
+from the four leaves; `make macro` writes its GDS (build/layout/gusmir_channel.gds) and its LEF
+(build/macro/gusmir_channel.lef, Magic's lef write). The controller gusmir_ctrl is a second, digital
+macro from its OpenROAD flow; `make controller` writes its GDS and LEF (build/macro/gusmir_ctrl.*).
+We place the controller east of the channel: the channel's RST, RSTB, HI, HIB and CMP leave its east
+edge on met3, north to south, and the controller's rst_int, rst_int_b, hi, hi_b and cmp sit on its
+west edge in the same order, so the five nets run straight across. doc/pins.md, written by `make
+pins` from both LEFs, lists every pin with its layer, side and position. On the channel, IN and IREF
+leave the south edge on met2, VTH the west edge on met3; VDDA and VSSA are met4 rings round the
+macro (VSSA outside), reached on the west edge. The controller's outputs reach RST, RSTB, HI and HIB
+through buffers on the digital supply, as the channel benches drive them (the kit's buf_2).
+
+**Keep-out.** Route nothing over the macro, on any layer. The LEF blocks met1 to met5 over its whole
+area (met5 by an obstruction drawn in the layout, which also keeps metal fill out). VINT carries the
+gain: a full-swing edge coupled into it through a few fF of a wire crossing C1 moves VINT by mV
+against the 0.8 V of a conversion, and the code by up to 1%; X1 and IN are as sensitive. Inside the
+macro VINT is one met2 line from the integrator's switches past the comparator's input to the CMI's
+output, crossed only at right angles by RST, RSTB, VTH and VBN on met3.
+
+**Supplies.** VDDA 1.62 to 1.98 V, VSSA the substrate. DETCOM, the detector's cathode, must follow
+VDDA as Operating conditions says; the simplest way is to tie it to VDDA at the pad. The analog
+current follows the light in the high range (Results).
+
+**Calibration.** The host reads I = K(range) / (code - b(range)). The model's codes (gusmir/model.py,
+parameters of the extracted leaves) bend slightly with current, so a gain K learnt at one current
+leaves an error elsewhere that grows with the distance from it (the worked example below: a gain
+learnt at 200 nA reads 2 nA 1.5% high, one learnt at 50 nA stays within 0.75% over 2 to 200 nA).
+So we calibrate the low range at one current between 20 and 50 nA, and the high range at 500 nA, the
+middle of its span. For the best accuracy a two-point calibration learns the gain and the latency
+b: with codes N_a and N_b at known currents I_a and I_b, K = (N_a - N_b) / (1/I_a - 1/I_b) and
+b = N_a - K / I_a. The ratio of the ranges, K(high) / K(low), is learnt on the die in calibrate mode
+(The bright range).
+
+Worked example, the model at tt (`PYTHONPATH=. python3 scripts/calibration_example.py --corner tt`,
+parameters gusmir/params/tt.json; the host knows the currents of the calibration, the model gives the
+codes):
+
+    low range, tt: one-point at 50 nA: code 663, K = 3.3150e-05 A
+    low range, tt: one-point at 200 nA: code 167, K = 3.3400e-05 A
+    low range, tt: two-point at 20 and 150 nA: codes 1655, 222, K = 3.3069e-05 A, latency = 1.54 counts
+      2 nA: code 16452, one-point reading error +0.75%, +1.51% (at 50, 200 nA), two-point +0.51%
+      10 nA: code 3308, one-point reading error +0.21%, +0.97% (at 50, 200 nA), two-point +0.01%
+      50 nA: code 663, one-point reading error +0.00%, +0.75% (at 50, 200 nA), two-point -0.01%
+      200 nA: code 167, one-point reading error -0.75%, +0.00% (at 50, 200 nA), two-point -0.07%
+    high range, tt: one-point at 500 nA: code 647, K = 3.2350e-04 A
+    high range, tt: one-point at 2000 nA: code 161, K = 3.2200e-04 A
+    high range, tt: two-point at 200 and 1500 nA: codes 1616, 215, K = 3.2331e-04 A, latency = -0.54 counts
+      20 nA: code 16143, one-point reading error +0.20%, -0.27% (at 500, 2000 nA), two-point +0.14%
+      100 nA: code 3231, one-point reading error +0.12%, -0.34% (at 500, 2000 nA), two-point +0.05%
+      500 nA: code 647, one-point reading error +0.00%, -0.46% (at 500, 2000 nA), two-point -0.14%
+      2000 nA: code 161, one-point reading error +0.47%, +0.00% (at 500, 2000 nA), two-point +0.07%
+
+So at tt a one-point calibration at 50 nA reads 2 nA 0.75% high and 200 nA 0.75% low; the two-point
+calibration at 20 and 150 nA (latency 1.54 counts) brings 10 to 200 nA within 0.1%, leaving 0.5% at
+2 nA, where the code's own curvature (the detector's V_det over its shunt) remains.
 
 ## Curves
 
@@ -335,13 +352,11 @@ at most 1.89 V. The pad's ESD diodes (the kit's pad diode, 90 um2) do not conduc
 
 ## What is not met
 
-signoff/pending, which CI prints, holds what is open: the mirror-gain row gain_dev at ss (0.52% in
-one sample of 150 against 0.5%), the aims of design review R14, R18 and R19 (detector bias at most
-10 mV; 10.5 mV extracted and 10.8 mV with the drawn stress, both at ff, against rows of 15 mV that are
-met; the detector's forward bias and the time to the first valid code after dark, above), the
-parasitic capacitance on VINT (72 fF beyond C1 at tt against the architecture's budget of 30 fF; the
-model includes it and code_50n is met), the leakage on VINT at 70 C (5.10 pA at ff on the extracted
-integrator against the architecture's 5 pA for IN and VINT; 3.4 pA on the schematic with its drawn
-stress), the extra capacitance that Magic's extraction puts beside the CMI's damping capacitor, the
-'tool:' row that says why signoff/lde.toml stands in for stress on the extracted netlists, and what
-is not built: the hard macro with its views, and the documents with one home for each fact.
+signoff/pending, which CI prints, holds what is open, each row with its figure and reason: the
+mirror-gain row gain_dev at ss; the aims of design review R14, R18 and R19 (detector bias, the
+detector's forward bias and the time to the first valid code after dark), whose rows are met; the
+capacitance on VINT beyond C1 on the drawn macro against the architecture's 70 fF (the wiring between
+the leaves is within its 10 fF; the leaves' own part is over); the leakage on VINT at 70 C against
+the architecture's 5 pA; the extra capacitance that Magic's extraction puts beside the CMI's damping
+capacitor; and the 'tool:' row that says why signoff/lde.toml stands in for stress on the extracted
+netlists.
