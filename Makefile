@@ -135,7 +135,7 @@ pngs: core
 
 # The datasheet's curves (doc/img/detbias.png, cmistep.png, code.png), outside CI: detector bias and
 # mirror gain against current, the CMI step response, and channel codes from 50 nA to 2 uA in the low
-# range (overload, design review R16) and from 200 nA to 2 uA in the high range (mode 2) at tt, ss and
+# range (overload) and from 200 nA to 2 uA in the high range (mode 2) at tt, ss and
 # ff on gusmir.toml's netlists, then the model's code and error in both ranges.
 CURVE_IIN := 50n,200n,1u,2u
 CURVE_IIN_HIGH := 200n,1u,2u

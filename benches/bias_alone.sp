@@ -1,8 +1,4 @@
 GUSMIR bias bank alone: unit sink current and pedestal current
-* Prints i_unit_na, the current of one comparator sink unit (nfet_01v8 W=2 L=4) on VBN with its
-* drain at 0.9 V, and i_ped_na, the current of the CMI's pedestal stack (ten units in series) on
-* VPED with its top at 1.2 V, the level of GP. Both fixtures are copies of the devices that the
-* channel hangs on these lines.
 .options num_threads=1
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,4 @@
 * channel: codes of the whole channel on transistors with its controller, at 50 nA and 200 nA
-* Prints code_50n, code_200n_first and code_200n (first and fourth code after the step to 200 nA)
-* and code_ratio = code_50n / code_200n. 50 nA from the operating point, 200 nA from the first code.
 .options num_threads=1
 * low range: the locked rows are set there
 .param mode=1

@@ -1,7 +1,4 @@
 * channel_fixture: supplies, clock, reset, mode and photodiode around gusmir_channel and its controller
-* The deck that includes it sets .param mode (0 auto, 1 low, 2 high, 3 calibrate) before it and
-* defines the photocurrent Iph (DETCOM into IN).
-* gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not (R23)
 .options gmin=1e-15
 .include $ROOT/spice/gusmir_channel.spice
 .include $ROOT/benches/ctrl_cosim.inc
@@ -22,7 +19,7 @@ Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
 xch VDDA 0 IN IREF VTH RST RSTB HI HIB CMP gusmir_channel
 xctrl VDIG RSTN MODE1 MODE0 CMP RSTC RSTBC HIC HIBC RANGE VALID OVF CODEV ctrl_cosim
-* SWITCH DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
+* SWITCH DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY
 xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
 xbrstb RSTBC 0 0 VDIG VDIG RSTB sky130_fd_sc_hd__buf_2
 xbhi   HIC   0 0 VDIG VDIG HI   sky130_fd_sc_hd__buf_2

@@ -1,11 +1,4 @@
 * channel_high: the whole channel on transistors in the high range, and its calibrate mode
-* case 1, high range forced (mode 10): 2 uA from the operating point, 1 uA from the first valid code,
-* 200 nA from the second. Prints code_2u, code_1u (first valid code at 1 uA), code_200n (second valid
-* code at 200 nA), code_ratio_high = code_200n / code_2u (ideal 10) and i_vdda_2u_ua (Vdd's current,
-* VDDA and IREF, over the second and third conversions at 2 uA, resets included).
-* case 2, calibrate (mode 11) at 100 nA: the conversions alternate low and high range. Prints
-* code_cal_lo and code_cal_hi, the first flagged code of each range, and range_ratio = code_cal_hi /
-* code_cal_lo, the ratio of the ranges' gains that the host learns.
 .options num_threads=1
 .param mode={case == 1 ? 2 : 3}
 .csparam tstop={case == 1 ? 540u : 560u}

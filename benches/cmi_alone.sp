@@ -1,7 +1,4 @@
 GUSMIR CMI cell alone: input resistance and loop gain at 10 nA by .tf
-* Prints r_in_mohm and gamma = dV_GP / (dV_GP - dV_IN) at 10 nA (design review R9). VPED comes
-* from one bias-bank unit diode (nfet_01v8 W=2 L=4) at 20 nA / 6, as in the bias bank, so only
-* gusmir_cmi is the block under test.
 .options num_threads=1
 
 * SUPPLY AND PEDESTAL BIAS

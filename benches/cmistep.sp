@@ -1,7 +1,4 @@
 * cmistep: overshoot of gusmir_cmi's output current after +10% and -10% light steps
-* Prints overshoot_pct_2n, _20n, _200n and their worst, overshoot_pct, in % of the step (I to 1.1 I
-* at W = 4.8 pC / I, back at 2 W); vin_step_mv, the largest |V(DETCOM) - V(IN)| on a 2 to 200 nA step;
-* p1_v_max, the largest source-to-drain or source-to-gate voltage of P1 over all the steps (R19).
 .options num_threads=1 method=gear
 .param iph=20n w={4.8e-12 / iph} tr=10n big=0
 * SUPPLY AND BIAS
@@ -54,7 +51,7 @@ foreach i 2n 20n 200n
   end
 end
 echo "overshoot_pct = $&const.worst"
-* DETECTOR EXCURSION ON THE LIGHT STEP (R15)
+* DETECTOR EXCURSION ON THE LIGHT STEP
 alterparam iph = 2n
 alterparam big = 1
 reset

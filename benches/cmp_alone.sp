@@ -1,6 +1,4 @@
 GUSMIR comparator alone: DC offset against VTH
-* Prints offset_mv, |trip point of INP - VTH|. VBN comes from one unit diode of the bias bank's
-* kind (nfet_01v8 W=2 L=4 at 200 nA), so only gusmir_cmp is the block under test.
 .options num_threads=1
 .param vth=0.8
 

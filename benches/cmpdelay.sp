@@ -1,6 +1,4 @@
 GUSMIR comparator gusmir_cmp: delay on a 0.1 V/us ramp, supply current, input charge
-* Prints cmp_delay_ns (INP at VTH = 0.8 V to OUT at vdd/2), i_cmp_ua (own supply, averaged from
-* 0 V to VTH + 20 mV) and cin_ff (charge INP draws up to VTH, over VTH). INP: 0.1 V/us from 0 V.
 .options num_threads=1
 .param vth=0.8 slope=1e5
 

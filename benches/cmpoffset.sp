@@ -1,5 +1,4 @@
 GUSMIR comparator gusmir_cmp: DC offset against VTH
-* Prints offset_mv = |DC trip point of INP - VTH|, VTH = 0.8 V (the cmp_offset row).
 .options num_threads=1
 .param vth=0.8
 

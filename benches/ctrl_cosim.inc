@@ -1,8 +1,4 @@
 * ctrl_cosim: the GUSMIR controller (rtl/gusmir_ctrl.sv) in a channel bench, through d_cosim
-* Inputs RSTN MODE1 MODE0 CMP at vdd/2; outputs RST RSTB HI HIB RANGE VALID OVF at 0 / vdd,
-* CODEV = sum code[i] * 2^i V.
-* Needs .param vdd and build/rtl/gusmir_ctrl_cosim.so (make rtl: the RTL through Verilator).
-* Every delay 10 ps. The 20 MHz clock is digital only: an analog clock set 4 breakpoints a cycle.
 
 .subckt ctrl_cosim VDD RSTN MODE1 MODE0 CMP RST RSTB HI HIB RANGE VALID OVF CODEV
 * CLOCK, 20 MHZ, FIRST RISING EDGE AT 25 NS

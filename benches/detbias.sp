@@ -1,6 +1,4 @@
 * detbias: detector bias, mirror gain and mirror V_DS of gusmir_cmi from 2 nA to 200 nA
-* Prints det_bias_mv (largest |V(DETCOM) - V(IN)|), gain_dev_pct (largest deviation of I_OUT / I_IN
-* from its 50 nA value, R1) and vds_min_mv (smallest V_DS of N1 to N3, R4), at 2 to 200 nA, DC.
 .options num_threads=1 gmin=1e-15
 * SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}

@@ -1,16 +1,4 @@
 GUSMIR integ_inject: reset charge injection and reset hold of gusmir_integ, in either range
-* RST, RSTB, HI and HIB reach the switches through the kit's buffer cells, as in the channel
-* benches (R24). range = 0, the low range: HI low, HIB high, reset 400 ns (8 cycles). range = 1, the
-* high range: HI high; reset 800 ns (16 cycles), HIB high from its start until 200 ns before release.
-* Prints skew_ps (RSTB's rise after RST's fall at the switches, buffers alone), inj_mv (signed step
-* of VINT at release, 50 nA in the low range and 500 nA in the high; budget +-2 mV) at each added skew
-* of the buffers' inputs from -200 to +200 ps (inj_mv_skew_m200p for -200 ps), inj_worst_mv (the
-* largest magnitude of those), inj_dark_mv (no current, no added skew), c_vint_pf (the capacitance
-* that the ramp after release sees) and c_int_pf (the kit's model of C1, or of C1 + C2 in the high
-* range). Low range: vint_reset_mv (VINT after the reset at 250 nA, from VINT = vdd). High range:
-* vint_reset_high_mv, the magnitude of VINT at release from VINT = VC2 = 0.82 V with no current
-* (budget 0.5 mV at 1.62 V and 70 C, design review R28), vint_reset_high_signed_mv, the same with its
-* sign, and vint_static_2u_mv, the same with 2 uA flowing (I x R_on, a fixed latency).
 .options num_threads=1 reltol=1e-5
 .param range=0
 .param trel={400n + range * 400n} thib={trel - 200n} tedge=100p tskew=0

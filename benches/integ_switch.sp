@@ -1,16 +1,4 @@
 GUSMIR integ_switch: on-resistance of the range switch and the load of both switches on VINT
-* Prints ron_kohm: M_HI's R_on with VINT and VC2 at 0.8 V and HI at 1.62 V, the bottom of the
-* supply at every corner (budget 5 kOhm, design review R30). In the high range (HIB low, reset off)
-* VINT steps by 2 mV in 1 ns, up on xa and down on xe; once the edge is over, C1 draws nothing and
-* the current of the source is what flows through M_HI into C2: R_on = (V(VINT) - V(VC2)) / I,
-* 20 ns after the edge, the mean of the two steps (which cancels the step's own first-order term).
-* load_ff: the capacitance that M_HI and M_HOLD put on VINT in the low range (HI 0, HIB at vdd),
-* VINT at 0.4 V (budget 8 fF), by .ac at 100 kHz: load_hi_ff, VINT to HI, from the current of HI's
-* source on xb; load_vc2_ff, VINT to VC2, from the divider that it makes with VC2's own
-* capacitance when both switches are off (xc): C = k / (1 - k) * C(VC2), k = v(VC2) / v(VINT),
-* C(VC2) being xd's C(VINT) with M_HI on less xb's. M_HOLD touches VC2 alone. load_twin_ff checks
-* it: C(VINT) of the cell less that of its twin without the switches (benches/integ_twin.inc); on
-* the extracted cell that difference also holds VINT's wiring to VSSA. c_vint_pf is xb's C(VINT).
 .options num_threads=1 reltol=1e-6 abstol=1e-15 vntol=1e-10 method=gear gmin=1e-15
 .param hion=1.62 t0=10n dv=2m
 .include $ROOT/benches/integ_twin.inc

@@ -1,6 +1,4 @@
 * integ_twin: gusmir_integ without the range switch M_HI and the hold switch M_HOLD (C1, M_RST and
-* M_DUM as xschem/gusmir_integ.sch draws them, on the kit's devices), against which the benches
-* integ_switch and leak read what the two switches add on VINT.
 .subckt integ_twin VSSA VINT RST RSTB
 XC1 VINT VSSA sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=4 m=4
 XM_RST VINT RST VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=0.84 nf=1 ad='0.84 * 0.29' as='0.84 * 0.29'

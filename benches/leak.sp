@@ -1,9 +1,4 @@
 GUSMIR leak: current leaked by VINT of gusmir_integ held at 0.8 V, reset off, in either range
-* range = 0, the low range: HI low, HIB at vdd, C2 held at VSSA; range = 1, the high range: HI at
-* vdd, HIB low, VC2 at VINT through M_HI. Prints i_leak_pa, the current of vhold, at gmin = 1e-15 S,
-* and i_leak_gmin_pa, the same at ngspice's default gmin = 1e-12 S, as the channel benches see it;
-* i_leak_switch_pa, what M_HI and M_HOLD add: i_leak_pa less the current of the same bias on the
-* cell without them (benches/integ_twin.inc; budget 5 pA at 70 C).
 .options num_threads=1 gmin=1e-15
 .param range=0
 .include $ROOT/benches/integ_twin.inc

@@ -1,7 +1,4 @@
 * noise: input-referred noise of gusmir_cmi and its bias bank at 2 nA over one integration time
-* Prints noise_pct = 100 sigma_I / 2 nA: the input-referred rms current over T = 800 us, from the
-* output spectrum 1 Hz to 10 MHz weighted by sinc^2(pi f T) (the noise row).
-* sparse: KLU runs no .noise; itl1, itl6: the operating point needs more iterations
 .options num_threads=1 sparse itl1=2000 itl6=200
 * SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}

@@ -1,6 +1,4 @@
-* rin: input resistance and loop gain of gusmir_cmi by .tf (design review R9)
-* Prints r_in_mohm and gamma = dV_GP / (dV_GP - dV_IN) at 10 nA (the r_in and gamma rows), and
-* gamma_2n and gamma_200n (R2).
+* rin: input resistance and loop gain of gusmir_cmi by .tf
 .options num_threads=1
 * SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}

@@ -1,8 +1,4 @@
 * run_channel: one code of the whole channel on transistors at the photocurrent iin (make channel)
-* Prints code, ovf, range (0 low, 1 high), valid_at_us (first valid code, the fourth conversion) and
-* i_analog_ua (Vdd's current from the first reset release to the third); after an overflow, ovf_at_us
-* and i_analog_ua over the conversion that overflowed. The run ends 40 ns after the first valid code
-* or overflow. mode as the fixture's: 1 (low range) unless the command gives another.
 .options num_threads=1
 .param iin=50n
 * low range, unless the command sets mode

@@ -1,15 +1,4 @@
-* step: first valid code of the channel and its controller after a light step (design review R11, R15, R19)
-* case 1: dark, then 50 nA at 5 us. case 2: dark, then 200 nA at 5 us. case 3: 200 nA, then 2 nA at 20 us.
-* cases 4 and 5: as 1 and 2 with the detector's own junction and the pad's ESD diodes (R19).
-* Cases 1 to 5 in the low range (mode 01). Cases 6 and 7 in auto mode (00), across the ranges' overlap:
-* case 6: 50 nA, then 1 uA at 180 us (the high range's); case 7: 1 uA, then 50 nA at 100 us (the low range's),
-* each after the first valid code before the step at every corner.
-* Dark is the operating point with no light. Edges 10 ns. The settled code is the last valid code of
-* the run, at least two conversions after the first. Prints first_valid_err_pct = 100 |first - settled|
-* / settled, code_first, code_settled, t_first_us (step to the first valid code), vin_max_mv (largest
-* V(IN) - V(DETCOM)), p1_v_max (largest source-to-drain or source-to-gate voltage of P1, R19), and
-* range_first, range_settled (0 low, 1 high) and range_err = |range_first - the range of the light
-* after the step| (cases 6 and 7: 1 and 0).
+* step: first valid code of the channel and its controller after a light step
 .options num_threads=1
 .param mode={case >= 6 ? 0 : 1}
 .param i0={case == 3 ? 200n : (case == 6 ? 50n : (case == 7 ? 1u : 0))}

@@ -1,6 +1,4 @@
 * supply: analog supply current of the channel at 200 nA, averaged over whole conversions
-* Prints i_analog_ua, the current of Vdd (VDDA and IREF) averaged from the first valid pulse to the
-* third, reset included; DETCOM and VDIG are not counted.
 .options num_threads=1
 * low range: the locked rows are set there
 .param mode=1

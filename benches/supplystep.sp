@@ -1,10 +1,4 @@
-* supplystep: code change of the channel for a 10 mV supply step during a conversion (design review R25)
-* First VDDA (and IREF's source) steps +10 mV with DETCOM held, then VDDA and DETCOM step together.
-* The step comes halfway through the third conversion at the photocurrent iin (50 nA; 2 nA outside
-* CI). The loop takes about two conversions to settle after the step, so the code change is the sum
-* over the third to sixth codes of each code less the same code of a first run with no step, whose
-* codes carry the same rounding. Prints it as dcode_vdda and dcode_detcom, dcode_detcom_abs, and the
-* largest single-code change with DETCOM following, dcode_detcom_peak.
+* supplystep: code change of the channel for a 10 mV supply step during a conversion
 .options num_threads=1
 .param iin=50n tconv={1.6e-12 / iin}
 .csparam v0={vdd} v1={vdd + 10m}

@@ -1,9 +1,4 @@
 * vint_cap: capacitance on VINT in the low range, the drawn macro against its leaves joined by ideal wires and against C1 alone
-* Each VINT ramps from its reset at 50 nA; C = I_out * dt / dV from 0.05 to 0.79 V, just short of the comparator's threshold. I_out is the CMI's
-* output current at 50 nA with VINT held at 0.42 V, the middle of that, from a third copy of the leaves, so the mirror's
-* gain cancels between the macro and the leaves. Prints c_vint_pf (the macro), c_c1_pf (C1's four
-* MIM units alone), c_beyond_c1_ff (the macro's VINT beyond C1), c_wiring_ff (the macro's VINT beyond
-* that of its leaves joined by ideal wires: the wiring between the leaves) and c_leaves_beyond_c1_ff.
 .options num_threads=1 gmin=1e-15
 .include $ROOT/build/extracted/gusmir_cmi.spice
 .include $ROOT/build/extracted/gusmir_bias.spice

@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
-# gusmir_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd, then OpenSTA of the routed
-# design at slow and fast Liberty with a 5% derate. Run from the project's root: bash flow/flow.sh.
-# Needs PATH, PDK_ROOT, FLOW_HOME. Output under build/flow/; the macro's views, the flow's GDS and its
-# abstract LEF, in build/macro/ (make controller reuses them). Prints setup_slack_ns, hold_slack_ns,
-# drc_violations (worse corner for the slacks) and core_area_um2.
+# gusmir_ctrl through OpenROAD-flow-scripts on sky130hd, then OpenSTA of the routed design (doc/benches.md).
 set -euo pipefail
 : "${FLOW_HOME:?FLOW_HOME unset}" "${PDK_ROOT:?PDK_ROOT unset}"
 ROOT=$(pwd)

@@ -1,7 +1,4 @@
-# gusmir_ctrl: pin sides for placement beside the analog macro (flow/config.mk, IO_CONSTRAINTS).
-# The analog macro gusmir_channel sits to the west with RST, RSTB, HI, HIB and CMP on its east edge,
-# so their controller ends face it, north to south in that order; the host's pins take the others.
-# An ordered group fills its edge from the lower end: south to north on the west and east edges.
+# gusmir_ctrl's pin sides: the nets to the analog macro on the west edge, north to south (doc/pins.md).
 
 proc bus {name lsb msb} {
   set pins {}
@@ -9,7 +6,8 @@ proc bus {name lsb msb} {
   return $pins
 }
 
-# West: the nets to the analog macro, one group, cmp southmost and rst_int northmost.
+# West: the nets to the analog macro, one ordered group; the flow fills an edge from its lower end,
+# so cmp comes first (southmost) and rst_int last (northmost).
 set analog {cmp hi_b hi rst_int_b rst_int}
 set_io_pin_constraint -region left:* -pin_names $analog
 set_io_pin_constraint -group -order -pin_names $analog

@@ -1,5 +1,4 @@
-# gusmir_ctrl: OpenSTA of the routed netlist at one Liberty corner (flow/flow.sh runs it once a corner).
-# Environment: STA_CORNER (name), STA_LIB, STA_NETLIST, STA_SPEF (the flow's OpenRCX extraction), STA_SDC.
+# gusmir_ctrl: OpenSTA of the routed netlist at one Liberty corner, from STA_* variables set by flow/flow.sh.
 
 read_liberty $env(STA_LIB)
 read_verilog $env(STA_NETLIST)

@@ -1,1 +1,1 @@
-"""GUSMIR model: the channel's code from its block runs (GUSMIR architecture, Model)."""
+"""GUSMIR model: the channel's code from its block runs ."""

@@ -1,19 +1,4 @@
-"""The channel's command, `make channel`: one code of the whole channel on transistors.
-
-    python3 -m gusmir.channel check --corner tt --vdd 1.8 --temp 27 --iin 50n [--mode auto] [--netlist signoff]
-    python3 -m gusmir.channel run   --corner tt --vdd 1.8 --temp 27 --iin 50n [--mode auto] [--netlist signoff]
-
-check refuses bad inputs with one line and exit 2, before make builds anything. run checks them
-again, warns of inputs outside the specification's ranges, runs benches/run_channel.sp through
-scripts/run_deck.sh in a folder of its own, build/run/channel/CORNER_VDD_TEMP_IIN_MODE_NETLIST, and
-prints the netlist of each leaf and the figures, the code's range among them. A failed run, or a figure missing from it, exits 1
-with its cause on one line.
-
-Modes, as the controller's mode pins: auto (the default: the controller picks the range), low
-(2 pF, 2 to 200 nA) and high (C1 + C2, 20 nA to 2 uA).
-Netlists: signoff (the default) simulates what sign-off signs off, the leaves extracted by make pex;
-schematic simulates every leaf's xschem netlist.
-"""
+"""The channel's command, `make channel`: one code of the whole channel on transistors."""
 import argparse
 import re
 import subprocess

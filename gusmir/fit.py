@@ -1,19 +1,4 @@
-"""GUSMIR command bench `model`: block runs at one corner, the fit, and the model against the channel.
-
-signoff runs it once a corner (python3 -m gusmir.fit) with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set. Each run gets a deck from benches/model/,
-written into its own folder under $SIGNOFF_DIR with the header and the netlist included, and runs
-in ngspice -b, one thread; GUSMIR_JOBS runs that many at once (default 1). The parameters come
-from these runs only, the integrator's in each range. Prints err_pct (against the corner's own fit
-over 2 to 200 nA), agree_pct and agree_200n_pct (the model against the transistor channel at 50 nA
-and 200 nA, in % of the channel's code), err_high_pct (the high range against its own fit over
-20 nA to 2 uA), range_ratio (C_INT high / low), agree_high_pct (the model against the channel at
-1 uA in the high range, mode 2) and the fitted parameters as figures; writes $SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log
-holds an error.
-
-Also: python3 -m gusmir.fit channel ...   one transistor-channel run, outside signoff
-      python3 -m gusmir.fit stamp ...     copies a params.json, naming the command that made it
-"""
+"""GUSMIR command bench `model`: block runs at one corner, the fit, and the model against the channel."""
 import argparse
 import datetime
 import json

@@ -1,7 +1,4 @@
-"""GUSMIR measurement code: numbers, ngspice tables and waveforms, crossings, worst value.
-
-Every reader raises on a missing file, a garbled line or a missing value: nothing is skipped.
-"""
+"""GUSMIR measurement code: numbers, ngspice tables and waveforms, crossings, worst value."""
 import re
 
 import numpy as np

@@ -1,31 +1,4 @@
-"""GUSMIR model: the code of the channel from its fitted block parameters (GUSMIR architecture, Model).
-
-In range r, low (C1 alone) or high (C1 + C2, the range switch closed):
-
-    I_eff   = G(I) (I + V_det(I) / R_sh) - I_leak,r
-    t_cross = (C_INT,r (V_TH + V_os) + Q_inj,r(I)) / I_eff + t_d(slope),   slope = I_eff / C_INT,r
-    code    = floor(t_cross f_CLK) + N_s
-
-    ideal code = K_r / I,   K_low  = 2 pF x 0.8 V x 20 MHz = 3.2e-5 A   (2 nA to 200 nA)
-                            K_high = 20 pF x 0.8 V x 20 MHz = 3.2e-4 A  (20 nA to 2 uA)
-    range ratio = C_INT,high / C_INT,low   (about 9.75: VINT's own 60 fF does not scale with C2)
-
-G, V_det: DC sweep of gusmir_cmi + gusmir_bias, IOUT held at 0.4 V, 2 nA to 2 uA, interpolated in log I.
-C_INT,r: gusmir_integ's ramp in range r, plus the comparator's input charge and the CMI's output
-capacitance, which both ranges share.
-Q_inj,r(I) = q_inj0 + q_inj_tau I: the release step and VINT's start at I R_on (in the high range also
-C2's lag behind VINT through the range switch), from two ramps: 20 and 200 nA low, 200 nA and 2 uA high.
-I_leak,r: gusmir_integ in range r, reset off, VINT at 0.8 V. V_os: comparator's DC trip point less V_TH.
-t_d: comparator delay on ramps at the slopes of 2 to 200 nA on 2 pF, interpolated in log slope; the
-high range's slopes, 20 nA to 2 uA on C_INT,high, are the same.
-G, V_det, V_os, t_d and N_s are those of both ranges.
-Parameters: gusmir/params/CORNER.json, written by the command bench model (gusmir/fit.py): the low
-range's C_INT, Q_inj and I_leak at the top level, the high range's under "high".
-
-    python -m gusmir.model sweep --corner ff [--range high] [--from 20n --to 2u] [--points N]
-    python -m gusmir.model ratio
-    python -m gusmir.model linearity [--points N]
-"""
+"""GUSMIR model: the code of the channel from its fitted block parameters."""
 import argparse
 import datetime
 import json
@@ -36,7 +9,7 @@ import numpy as np
 
 from gusmir.measure import parse_number
 
-R_SH = 1e9          # photodiode shunt, Ohm; its current adds to I when V_det > 0 (R10)
+R_SH = 1e9          # photodiode shunt, Ohm; its current adds to I when V_det > 0
 V_TH = 0.8          # comparator threshold, V
 F_CLK = 20e6        # conversion clock, Hz
 CODE_MAX = 32767    # 15 bits; the controller saturates here (ovf)

@@ -1,14 +1,4 @@
 # gusmir_bias: bias bank layout, sky130A. Writes build/layout/gusmir_bias.gds.
-# Ports, in order: VDDA VSSA IREF VPED VBN. Units are um.
-# Stress (design review R18): the 17 nfet units (2/4) sit two to an island, D U U D (D a dummy
-# in the island's diffusion; MB0 in D U D D), so every unit has one dummy pitch (4.68 um) to one
-# end of its island and two (9.02 um) to the other, as the comparator's VBN units do.
-# MPA and MPB share one island, D A B D, centred in its n-well.
-# A dummy's gate and outer strip are on the rail; where its inner strip is a signal net it is
-# an off device in the schematic (MY, MYP).
-# Row A (gates up to the VBN bar): the stack MS1..MS10, two to an island, left to right.
-# Row B (VBN gates down to the bar): MD1..MD6, MB0 under the stack's middle, MB0C.
-# The MD pairs are diodes on a poly bridge of their own, on the rail side.
 
 drc off
 load gusmir_bias

@@ -1,15 +1,4 @@
 # gusmir_channel: the analog channel as one hard macro, the four drawn leaves placed and joined in Magic.
-#
-# Placement, bottom up: the bias bank, the CMI turned a quarter left (IOUT on its top edge, IN and
-# VPED on its bottom), the comparator beside the CMI's IOUT, the integrator on top with C1 and its
-# switches at the middle of its bottom edge. VINT is one straight met2 line from the integrator's
-# switches down past the comparator's input to IOUT. Routes are straight: met2 vertical, met3
-# horizontal, met1 stubs into the leaves' pins, nothing over a leaf. Tracks under the integrator
-# take RST, RSTB, HI, HIB and CMP to the east edge; VTH enters on the west edge; IN and IREF leave on
-# the south edge. A met4 VSSA ring with a VDDA ring inside it joins every leaf's supply; VDDA leaves
-# through a gap in the VSSA ring on the west edge. obsm5 over the whole macro makes the LEF block
-# met5, so no wire above couples into VINT, X1 or IN; the other layers are blocked by lef write -hide.
-# Writes build/layout/gusmir_channel.gds and build/macro/gusmir_channel.lef. Units are um.
 
 drc off
 proc f {v} {format %.3f $v}

@@ -1,26 +1,4 @@
 # gusmir_cmi: CMI input cell, drawn in Magic on sky130A. Units are um.
-# Ports, in order: VDDA VSSA IN IOUT VPED. GP and X1 are labelled too, for the benches.
-# Stress: every island of a matched set has a dummy gate at each end, on its diffusion, so every
-# finger has a gate on both sides, and the islands of a set are alike: sa = sb from the outer
-# fingers through the dummies to the island's ends, sd = 0.34 between fingers (the values that the
-# schematic carries). A dummy joins one net to itself: an island ends on the net beside its dummy.
-# Dummy gates are 1 um long (2 um beside P3DC/P3C): sa = sb = 1.68 um (2.68 um for P3DC/P3C).
-# Matching, common centroid in each group; letters are islands unless said, lower row first:
-#   P1/P2: P1 | P2, then P2 | P1, the upper row the lower turned by 180 degrees; two fingers an
-#   island, sharing the drain; each island in its own n-well (P1 on IN, P2 on VDDA), 3.0 um from
-#   every channel to the well's edge.
-#   N1/N2/N3: A B C, then C B A, two fingers an island (A = N1, B = N2, C = N3).
-#   N1C/N2C/N3C lvt: A B C C B A, three fingers an island.
-#   P3DC/P3C lvt: A B B A, two fingers an island (A = P3DC, B = P3C).
-#   P3D/P3: one island a row, D (A B B A) x 5 D, then D (B A A B) x 5 D; the letters are finger
-#   pairs that share a drain (A = P3D, B = P3), 20 fingers of each a row.
-# Each dummy has gate, source and drain on one net, so it is off and LVS drops it: the rail,
-# IN for P1's, the cascodes' own source or drain.
-# CD: eight 28 x 28 MIM units across P1: one met3 plate on X1 over the devices, top plates on
-# met4 (IN).
-# Rows, bottom up: ptap; N1-N3 a, X1 bar, N1-N3 b; ptap; N1C-N3C; ptap; MX1-MX10;
-# P1/P2 a, ntaps, P1/P2 b; n-well: ntap, P3DC/P3C, ntap, P3D/P3 a, ntap, P3D/P3 b, ntap.
-# Wiring: li strips, met1 tracks, met2 risers.
 
 drc off
 proc f {v} {format %.3f $v}

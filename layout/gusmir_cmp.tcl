@@ -1,18 +1,4 @@
 # gusmir_cmp: two-stage comparator, drawn in Magic on sky130A. Units are um.
-# Stress (design review R18): every matched finger has a gate on both sides and the same
-# distances to its island's ends. Islands of four gates, D X Y D (D a dummy in the island's
-# diffusion), so that each active finger has one dummy pitch to one end and two to the other.
-#   input pair, W=2 L=1:  D A A D | D B B D | D B B D | D A A D (A = M1, B = M2): 1.68 and 3.02
-#   load, W=1 L=4:        D A B D | D B A D   (A = M3, B = M4): 4.68 and 9.02
-#   VBN units, W=2 L=4:   D U U D (M5 x4, M7 x2), D D U D (M10): 4.68 and 9.02, as in the bias bank
-# The pair's drains are its islands' middle strips, so its dummies touch only TAIL, not N1 or OUT1.
-# A dummy's gate and outer strip are on the rail (nfet VSSA, pfet VDDA); where its inner strip is
-# a signal net (TAIL, N1, OUT1, NS) it is an off device in the schematic (MDP, MDL, MDS).
-# Rows, bottom up: ptap; M5 | M5; VBN bar; M5 | M5; ptap; - | M7; VBN bar; M10, M9 | M7; ptap;
-# input pair, OUT and OUT2's wires over a B island; n-well: the load's two islands symmetric in
-# the well, M8 and M6 between them; ntap.
-# OUT is on metal2 at the top edge, INP on metal3 at the left.
-# Wiring (signoff extract): OUT1 4.1 fF, OUT2 4.8 fF, INP 5.8 fF.
 
 proc f {v} {format %.3f $v}
 proc R {layer x1 y1 x2 y2} {

@@ -1,26 +1,4 @@
 # gusmir_integ: integrator with reset and range switch, drawn in Magic on sky130A. Units are um.
-# Ports, in order: VSSA VINT RST RSTB HI HIB, on the bottom edge. VC2 is labelled for probes.
-# Capacitors: one array of 12 x 6 MIM units of 15.66 x 15.66 (C1's and C2's unit), 1.5 apart,
-# on one met3 plate (VSSA). Rows bottom up, columns left to right (D dummy, 1 C1, 2 C2):
-#   D D D D D D D D D D D D
-#   D 2 2 2 2 2 2 2 2 2 2 D
-#   D 2 2 2 2 1 1 2 2 2 2 D
-#   D 2 2 2 2 1 1 2 2 2 2 D
-#   D 2 2 2 2 2 2 2 2 2 2 D
-#   D D D D D D D D D D D D
-# C1's four units are the centre, so C1's and C2's centroids coincide. A unit's top plate meets
-# met4 through one 1 x 1 contact under a 1.3 um met4 pad; met4 straps join the pads of one net.
-# Magic counts met4 over a MIM as met4 over met3 (0.09 fF/um2, which the top plate shields in
-# silicon), so the full met4 plate of gusmir_cmi's units would add 23 fF a unit to the kit's
-# model. C2's and the dummies' pads sit at their units' centres, C1's at the corners that meet
-# at the array's centre. A dummy's pad goes down to the plate through a via3 strip beyond its
-# outer edge. VINT leaves C1 on a met4 line down the gap between columns 5 and 6 (51 um), over a
-# slot in the plate; VC2 leaves C2 in the next gap to the right.
-# Switches below the array, where VINT leaves, one lone island each (sa = sb = 0.34 but M_HI's
-# VC2 side, sb = 2): M_RST and M_DUM left of the VINT line; M_HI right of it, in a p-well of its own (body tap on VC2) inside a
-# deep n-well whose n-well ring is tied to HI; M_HOLD right of the VC2 line.
-# Rows in the strip, bottom up: port stubs, gate contacts, islands, VINT and VC2 tracks (met1),
-# VSSA tap rail, via stacks up to the array.
 
 drc off
 proc f {v} {format %.3f $v}

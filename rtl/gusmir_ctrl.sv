@@ -1,47 +1,9 @@
-// gusmir_ctrl: conversion controller of the GUSMIR received-power monitor channel.
-//
-// The controller resets the integrator, releases it and counts 20 MHz clocks until the comparator
-// reports VINT at 0.8 V, so that code = C_INT * 0.8 V * 20 MHz / I. The low range integrates on C1
-// (2 pF), the high range on C1 + C2 (about 19.5 pF), which hi joins to VINT, for 20 nA to 2 uA.
-// mode picks the range for each conversion: by the last code (auto), forced, or alternating in
-// calibrate, so that the host learns the ratio of the ranges from one light converted in both.
-//
-// States:
-//   DONE      One cycle, the first of each reset: rst_int and hi_b high. code, range and ovf are
-//             loaded on entry; valid is high in this cycle if the conversion is flagged. The edge
-//             that leaves DONE sets hi to the range of the next conversion, with VINT clamped.
-//   RESET     rst_int high for at least N_RST_LO cycles in the low range, N_RST_HI in the high range
-//             (to empty C1 + C2), and until the synchronised comparator reads low, so that a
-//             comparator still recovering never ends the next conversion at code 0. Released after
-//             N_RST_MAX cycles if the comparator stays high. In the high range hi_b falls N_HOLD
-//             cycles before the earliest release; C2 then stays clamped through hi and rst_int.
-//   INTEGRATE rst_int low. count = 0 at the release edge, +1 per clock. The stop is armed once the
-//             synchronised comparator reads low, so a stuck comparator ends in ovf. Stops on an
-//             armed high or at count = 32767.
-//
-// Code: the trip reaches the state flops through two synchroniser flops, so code = count - 2,
-// clamped at 0. The comparator delay and up to 1 cycle of sampling remain. The largest normal
-// code is 32765. Overflow gives ovf = 1 and code = 32767 (full scale).
-//
-// Range, read from mode when a conversion ends (mode is quasi-static; two synchroniser flops):
-//   00 auto      low after rst_n. Up after a low code below CODE_UP; down after a high code above
-//                CODE_DOWN or a high overflow. A low overflow stays low.
-//   01 low, 10 high: that range always.
-//   11 calibrate low after rst_n, then the other range each conversion, back to back.
-// range goes out with code: the range of the conversion whose code is on code.
-//
-// valid: a conversion is flagged only if both rules allow it. code, range and ovf update at every
-// DONE, flagged or not.
-//   Wake-up: the first three conversions after rst_n and after an overflow are not flagged: the
-//        CMI loop wakes from dark in about three conversions at any current.
-//   Agreement: its code agrees within TOL = (code >> 7) + 1 with the code it is compared with,
-//        which must be of the same range and not an overflow: the conversion before, or in
-//        calibrate the one before that. So a conversion cut by a light step, or the first after a
-//        range change, is not flagged. An overflow is never flagged.
-//
-// rst_n: asynchronous, active low. While it is low, rst_int and hi_b are high and rst_int_b, hi,
-// code, range, valid and ovf are 0, combinationally, before any clock edge. Its release reaches the
-// state flops through two synchroniser flops; they start in DONE, as after a conversion.
+// gusmir_ctrl: the conversion controller of the GUSMIR received-power monitor channel.
+// It resets the integrator, releases it and counts 20 MHz clocks until the comparator reports VINT
+// at 0.8 V, so that the code is C_INT * 0.8 V * 20 MHz / I. mode chooses the range of each
+// conversion (auto, low, high, or both in turn to calibrate their ratio), and valid flags a code
+// only after the channel has woken and when it agrees with the code before it. doc/controller.md
+// describes its states and rules.
 `timescale 1ns/1ps
 
 module gusmir_ctrl (

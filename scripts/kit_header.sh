@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# Writes, on standard output, the model and corner lines for a plain ngspice run of a GUSMIR
-# deck outside signoff: the cards of the kit's combined library section for the process
-# corner, with the passive corner that the specification pairs with it (ss: resistors and
-# capacitors high; ff: low), then the temperature and the supply parameter vdd.
-# Usage: kit_header.sh CORNER VDD TEMP [SEED]
-# A SEED of 1 or more loads the section's mismatch twin (CORNER_mm) and seeds ngspice with it.
+# Writes the kit's model and corner lines for a plain ngspice run of a GUSMIR bench (doc/benches.md).
 set -euo pipefail
 [ $# -ge 3 ] || { echo "usage: kit_header.sh CORNER VDD TEMP [SEED]" >&2; exit 2; }
 corner=$1 vdd=$2 temp=$3 seed=${4:-}

@@ -1,5 +1,4 @@
-# Writes a small PNG of a drawn GUSMIR leaf from its GDS, for the README and the datasheet.
-# Run by `make pngs` (klayout in batch): klayout -z -nc -rx -r scripts/layout_png.py -rd gds=... -rd png=...
+# A small PNG of a drawn GUSMIR cell from its GDS (make pngs, klayout in batch).
 import pya as lay
 
 view = lay.LayoutView()

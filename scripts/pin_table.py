@@ -1,11 +1,4 @@
-"""Pin table of GUSMIR's two macros from their LEFs, for the chip team that places them side by side.
-
-Usage: python3 scripts/pin_table.py [--channel LEF] [--ctrl LEF] [--out doc/pins.md]
-Defaults: build/macro/gusmir_channel.lef (make macro) and build/macro/gusmir_ctrl.lef (make
-controller). Writes, for each macro, each pin with its direction, use, layer, side and position,
-and the nets between the macros (RST, RSTB, HI, HIB, CMP) with each end's pin, layer and side.
-A missing LEF, macro or pin of those nets stops it with one line and exit 1.
-"""
+"""Pin table of GUSMIR's two macros from their LEFs, for the chip team that places them side by side."""
 import argparse
 import subprocess
 import sys

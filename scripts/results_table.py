@@ -1,14 +1,4 @@
-"""GUSMIR's results table from the sign-off reports, for the README and the datasheet.
-
-Usage: python3 scripts/results_table.py [--signoff build/signoff] [--out doc/results.md]
-`make table` runs it after `make test` or a .ci/run. For every configuration signoff/NAME.toml
-(those that no other one includes) it reads build/signoff/NAME/report.json (verdict, checks, each
-row's status) and build/signoff/NAME/spec/values.csv (each row's values per corner, sample and
-case), and writes one small table a configuration: each row with its limit, its value at each
-corner (the worst over samples or cases where there are several), its verdict, and the
-configuration's verdict line. A missing report, section, row or corner stops it with one line
-and exit 1: a table that can't be made whole is not made.
-"""
+"""GUSMIR's results table from the sign-off reports, for the README and the datasheet."""
 import argparse
 import csv
 import datetime

@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
-# Runs one GUSMIR bench deck in plain ngspice, outside signoff, for design work and for
-# `make channel`: kit models of the corner (scripts/kit_header.sh), the leaf netlists, then the
-# deck with $ROOT set to the project's root.
-# Usage: run_deck.sh [--out DIR] [--netlists schematic|signoff] DECK CORNER VDD TEMP [SEED] [-- .param lines...]
-# Leaf netlists: schematic (the default) takes every leaf from build/xschem (make netlists);
-# signoff takes those that sign-off simulates, build/extracted/CELL.spice (make pex) where it
-# exists and the schematic elsewhere. Each leaf's source is written to standard error and top.sp.
-# Work goes to DIR, by default build/run/<deck>_<corner>[_<seed>]/; the log is printed and kept as
-# run.log. Exits non-zero when ngspice fails or its log holds an error line, and says why on one line.
+# Runs one GUSMIR bench deck in plain ngspice, outside signoff (doc/benches.md).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 die() { echo "run_deck: $*" >&2; exit 1; }
@@ -68,7 +60,7 @@ printf '%s\n' "set ngbehavior=hsa" "set num_threads=1" "set ng_nomodcheck" "set 
   expand "$root/$deck" | sed -e "1d" -e '/^\.end[[:space:]]*$/d'
   for line in "$@"; do echo "$line"; done
   # the corner's temperature and supply once more, after the deck: the last .param wins, so a
-  # deck's own value can never override the corner asked for (design review R17)
+  # deck's own value can never override the corner asked for
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".end"

@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
 # Command bench `ctrl`: the controller's RTL bench (tb/gusmir_ctrl_tb.sv) in Icarus Verilog.
-# Usage, from the repository root: bash tb/ctrl.sh [--out DIR]   (DIR defaults to build/ctrl)
-# Compiles into DIR, runs vvp and prints its output.
-# Exits 0 when the bench printed its "failures = N" line (the gate on N is elsewhere);
-# non-zero when a tool is missing, compilation or simulation fails, or that line is missing.
 set -uo pipefail
 out=build/ctrl
 if [ "${1:-}" = "--out" ] && [ -n "${2:-}" ]; then

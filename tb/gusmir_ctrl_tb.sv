@@ -1,79 +1,13 @@
 // gusmir_ctrl_tb: self-checking bench of the GUSMIR conversion controller (Icarus, -g2012).
-//
-// A behavioural comparator model stands for gusmir_integ + gusmir_cmp:
-//   - when the integrator reset starts (rst_int rises), the comparator output falls rec_ns later
-//     (its recovery from the last decision);
-//   - when the reset is released (rst_int falls), it rises trip_n * T + trip_off later, the time
-//     VINT takes to reach VTH (trip_off in (0, T), so the trip lies between clock edges n and n+1
-//     after the release edge, and the ideal code is n); a new reset cancels a pending trip;
-//   - use_i = 1: it rises C * 0.8 V / i_ph + T_D (+ dither_ns) after the release instead, with
-//     C = 2 pF if hi is low at the release and 19.5 pF if it is high, so that one current drives
-//     both ranges consistently; T_D stands for the comparator's delay;
-//   - trip_en = 0: VINT never reaches VTH (too dark: overflow);
-//   - stuck_hi = 1: the output is stuck high; stuck_lo = 1: stuck low.
-// The expected result of a trip between edges n and n+1 after release is code = n: the DUT sees
-// the trip through its two synchroniser flops at count n + 2 and subtracts 2 (R5).
-// The bench also counts the clock periods from the release edge to the edge that enters DONE
-// (edges); the count at the stop is edges - 1, so code must equal (edges - 1) - 2.
-//
-// Cases (findings of "GUSMIR design review of the plan", R15 from its second round, R28 to R31
-// from its fourth):
-//   (r) reset test: from time 0, every output is checked for X or Z at every clock edge and on
-//       every change, for the whole run; until the first release all outputs hold reset values;
-//       rst_n low sets rst_int, hi_b high and rst_int_b, hi, code, range, valid, ovf low at once.
-//   (s) range switches, watched for the whole run: hi changes only while rst_int is high, one cycle
-//       after a reset that a DONE started; hi_b rises only at a DONE entry (or with rst_n), falls
-//       only in a high-range reset, is never low with hi low, and is low at least 3 cycles before
-//       each high-range release after at least 12 cycles high; a high-range reset lasts at least
-//       16 cycles (R28), a low-range one at least 8; range changes only at a DONE entry, to the
-//       value hi had at the release.
-//   Cases (a) to (h) run in mode 01 (low range), as the controller ran before the high range.
-//   (a) normal conversions; the first three after rst_n are not valid (R11, R19); a code is valid only
-//       if it agrees with the code before it (R15); code = count - 2 (R5); valid is a one-cycle
-//       pulse; reset lasts at least 8 cycles (R8).
-//   (b) overflow: ovf = 1, code = 32767 (saturated, as the RTL documents), the count stops at
-//       32767; never valid (R15 after a normal code, R11 after an overflow); the three conversions
-//       after it are not valid (R11); boundary codes 32765 / overflow.
-//   (c) slow comparator recovery (high for 20 cycles after the reset starts): the reset lasts
-//       until the synchronised comparator reads low (R8), no code 0; and a recovery longer than
-//       the RESET limit: released unarmed, arms when the comparator falls, code still right (R8).
-//   (d) comparator stuck high, then stuck low: every conversion ends in ovf with code 32767,
-//       none flagged; stuck low never stops early (R8, R11, R15).
-//   (e) rst_n low forces rst_int high immediately, resets the state; R11 after rst_n.
-//   (f) underflow clamp: a comparator that rises again at the release edge gives count 1 and
-//       code 0, never a wrapped code (the RTL's clamp).
-//   (g) R15 tolerance TOL = (code >> 7) + 1 at its edges, taken from the new code.
-//   (h) light steps as trip-count sequences (dark to 50 nA, dark to 200 nA, 200 to 2 nA): every
-//       code follows its trip count; a flagged code lies within 1.5% of the settled code of its
-//       light level; a flagged code comes after the step (R11, R15).
-// Cases (i) to (m) drive the comparator model by a current (use_i). Every conversion's range and
-// code are checked against the current, and valid against a reference of the flag rules: three
-// unflagged after rst_n and after an overflow; agreement within TOL with the conversion before (in
-// calibrate, the one before that), of the same range and not an overflow.
-//   (i) auto (00): up across the overlap after a low code below 125, down after a high code above
-//       1,600 (R31); the first conversion after each range change is not flagged, even where a
-//       light step makes its code equal to the code of the other range before it.
-//   (j) a current held at each threshold, ten conversions, also with a one-count dither: at most
-//       one range change (no chatter); 124 moves up, 125 stays low, 1,601 moves down, 1,600 stays.
-//   (k) overflow in each range in auto: a low overflow stays low, a high overflow moves to low.
-//   (l) forced modes: 10 stays high at 100 nA and in the dark, 01 stays low at 400 nA; a mode
-//       change takes effect at the end of the conversion after it (the next one is decided);
-//       in the high range a slow comparator recovery (hi_b stays low while the reset waits) and a
-//       comparator stuck high (released at the 128-cycle limit, overflow).
-//   (m) calibrate (11): low, high, low, high at one light; a flagged low code next to a flagged
-//       high code gives the range ratio (R29); a light step and a high-range overflow.
-// A change of rec_ns or glitch takes effect in the next reset that starts after it (next_conv
-// returns one cycle after DONE, when the reset that follows it has already begun).
-// Every failed check is counted; the last line is "failures = N".
 `timescale 1ns/1ps
 
 module gusmir_ctrl_tb;
 
   localparam real T         = 50.0;      // 20 MHz clock period, ns
   localparam int  CNT_MAX   = 32767;     // count at which a conversion overflows
-  localparam int  N_RST     = 8;         // minimum reset length, cycles (R8)
-  localparam int  N_RST_HI  = 16;        // minimum reset length in the high range, cycles (R28)
-  localparam int  N_RST_MAX = 128;       // RESET limit for a comparator stuck high (RTL, R8)
+  localparam int  N_RST     = 8;         // minimum reset length, cycles
+  localparam int  N_RST_HI  = 16;        // minimum reset length in the high range, cycles
+  localparam int  N_RST_MAX = 128;       // RESET limit for a comparator stuck high (RTL)
   localparam real TMO       = 40000 * T; // longest wait for any event (> 1 + 128 + 32768 cycles)
   localparam real C_LO      = 2.0e-12;   // F, low range (C1)
   localparam real C_HI      = 19.5e-12;  // F, high range (C1 + C2)
@@ -308,13 +242,13 @@ module gusmir_ctrl_tb;
         check(hi_b === 1'b0 && $realtime - t_hib_fall >= 3 * T - 0.01,
               $sformatf("(s) high-range release: hi_b %b, low for %0.1f ns", hi_b, $realtime - t_hib_fall));
         check($realtime - t_rst_rise >= N_RST_HI * T - 0.01,
-              $sformatf("(s) high-range reset lasted %0.1f ns < %0d cycles (R28)", $realtime - t_rst_rise,
+              $sformatf("(s) high-range reset lasted %0.1f ns < %0d cycles", $realtime - t_rst_rise,
                         N_RST_HI));
       end else begin
         n_lo_rel++;
         check(hi_b === 1'b1, "(s) low-range release with hi_b low");
         check($realtime - t_rst_rise >= N_RST * T - 0.01,
-              $sformatf("(s) low-range reset lasted %0.1f ns < %0d cycles (R8)", $realtime - t_rst_rise, N_RST));
+              $sformatf("(s) low-range reset lasted %0.1f ns < %0d cycles", $realtime - t_rst_rise, N_RST));
       end
     end
   end
@@ -367,7 +301,7 @@ module gusmir_ctrl_tb;
     c_ok = 1;
   endtask
 
-  // One normal conversion with its checks. exp_valid: whether R11 lets it be flagged.
+  // One normal conversion with its checks. exp_valid: whether the wake-up rule lets it be flagged.
   task automatic normal_conv(input int n, input real off, input bit exp_valid, input string tag);
     trip_n = n;
     trip_off = off;
@@ -379,10 +313,10 @@ module gusmir_ctrl_tb;
     check(c_code == c_edges - 3,
           $sformatf("%s: code %0d is not count - 2 = %0d", tag, c_code, c_edges - 3));
     check(c_ovf === 1'b0, {tag, ": ovf set on a normal conversion"});
-    check(c_valid === exp_valid, $sformatf("%s: valid %b, expected %b (R11, R15)", tag, c_valid, exp_valid));
+    check(c_valid === exp_valid, $sformatf("%s: valid %b, expected %b", tag, c_valid, exp_valid));
     check(c_valid_next === 1'b0, {tag, ": valid longer than one cycle"});
     check(c_rst_ns >= N_RST * T - 0.01,
-          $sformatf("%s: reset lasted %0.1f ns < %0d cycles (R8)", tag, c_rst_ns, N_RST));
+          $sformatf("%s: reset lasted %0.1f ns < %0d cycles", tag, c_rst_ns, N_RST));
     $display("  %s: code %0d valid %b ovf %b, count %0d, reset %0.0f ns", tag, c_code, c_valid,
              c_ovf, c_edges - 1, c_rst_ns);
   endtask
@@ -414,7 +348,7 @@ module gusmir_ctrl_tb;
   // flagged code lies within ERR_MAX of the settled code of its light level (the entry before
   // step_at, or the last entry); a flagged code comes at or after step_at.
   localparam int  DARK    = -1;
-  localparam real ERR_MAX = 1.5;   // %: first valid code after a step (R15)
+  localparam real ERR_MAX = 1.5;   // %: first valid code after a step
   int sq[$];
 
   task automatic step_case(input string tag, input int step_at);
@@ -553,7 +487,7 @@ module gusmir_ctrl_tb;
 
     // ---- (a) normal conversions
     case_name = "(a) normal";
-    $display("case (a): normal conversions, code is count - 2 (R5), valid after three (R11, R19) and on agreement (R15)");
+    $display("case (a): normal conversions, code is count - 2, valid after three and on agreement");
     trip_n = 20;
     trip_off = 17.3;
     next_conv();   // first conversion: check the reset after rst_n too
@@ -561,12 +495,12 @@ module gusmir_ctrl_tb;
           $sformatf("reset after rst_n released only %0.1f ns later", c_t_rel - t_rstn_rise));
     check(c_ok && c_code == 15'd20 && c_code == c_edges - 3 && c_ovf === 1'b0,
           $sformatf("conversion 1: code %0d count %0d ovf %b", c_code, c_edges - 1, c_ovf));
-    check(c_valid === 1'b0, "conversion 1 after rst_n flagged valid (R11)");
+    check(c_valid === 1'b0, "conversion 1 after rst_n flagged valid");
     $display("  conversion 1: code %0d valid %b", c_code, c_valid);
     normal_conv(20, 17.3, 0, "conversion 2");
     normal_conv(20, 17.3, 0, "conversion 3");
     normal_conv(20, 17.3, 1, "conversion 4");
-    // R15: a code that differs from the one before by more than TOL is not flagged
+    // agreement rule: a code that differs from the one before by more than TOL is not flagged
     normal_conv(160, 0.5, 0, "200 nA (trip after edge 160, trip 0.5 ns after the edge)");
     normal_conv(160, 49.5, 1, "200 nA (trip after edge 160, trip 0.5 ns before the next edge)");
     normal_conv(640, 25.0, 0, "50 nA (trip after edge 640)");
@@ -576,7 +510,7 @@ module gusmir_ctrl_tb;
 
     // ---- (b) overflow
     case_name = "(b) overflow";
-    $display("case (b): overflow, ovf with code 32767, never valid, then three not valid (R11, R15)");
+    $display("case (b): overflow, ovf with code 32767, never valid, then three not valid");
     pulse_rst_n(3);
     normal_conv(160, 10.0, 0, "after rst_n 1");
     normal_conv(160, 10.0, 0, "after rst_n 2");
@@ -587,7 +521,7 @@ module gusmir_ctrl_tb;
     check(c_ok && c_ovf === 1'b1, "ovf not set when the comparator never trips");
     check(c_ok && c_code == 15'd32767, $sformatf("overflow code %0d, expected 32767", c_code));
     check(c_ok && c_edges - 1 == CNT_MAX, $sformatf("count at overflow %0d, expected 32767", c_edges - 1));
-    check(c_valid === 1'b0, "overflow after a normal code flagged (R15)");
+    check(c_valid === 1'b0, "overflow after a normal code flagged");
     check(c_valid_next === 1'b0, "valid longer than one cycle");
     $display("  overflow: code %0d ovf %b valid %b count %0d", c_code, c_ovf, c_valid, c_edges - 1);
     trip_en = 1;
@@ -602,13 +536,13 @@ module gusmir_ctrl_tb;
     next_conv();
     check(c_ok && c_ovf === 1'b1 && c_code == 15'd32767,
           $sformatf("trip after edge 32766: code %0d ovf %b, expected overflow", c_code, c_ovf));
-    check(c_valid === 1'b0, "trip after edge 32766: overflow after a normal code flagged (R15)");
+    check(c_valid === 1'b0, "trip after edge 32766: overflow after a normal code flagged");
     normal_conv(32765, 40.0, 0, "1st after ovf (trip after edge 32765)");
     check(c_ovf === 1'b0, "ovf not cleared by a normal conversion");
 
     // ---- (c) slow comparator recovery
     case_name = "(c) slow recovery";
-    $display("case (c): comparator high for 20 cycles after the reset starts (R8)");
+    $display("case (c): comparator high for 20 cycles after the reset starts");
     pulse_rst_n(2);
     rec_ns = 20 * T + 12.7;
     for (int i = 1; i <= 5; i++) begin
@@ -620,7 +554,7 @@ module gusmir_ctrl_tb;
         check(c_rst_ns > rec_ns, $sformatf("reset %0.1f ns ended before the comparator recovered", c_rst_ns));
       end
     end
-    $display("case (c2): recovery longer than the RESET limit: released unarmed, arms later (R8)");
+    $display("case (c2): recovery longer than the RESET limit: released unarmed, arms later");
     rec_ns = (N_RST_MAX + 40) * T + 12.7;
     normal_conv(160, 10.0, 1, "recovery 20 cycles (last)");
     normal_conv(160, 10.0, 1, "recovery 104 cycles");
@@ -631,7 +565,7 @@ module gusmir_ctrl_tb;
 
     // ---- (d) comparator stuck high
     case_name = "(d) stuck high";
-    $display("case (d): comparator stuck high: ovf, never code 0, never flagged (R8, R11, R15)");
+    $display("case (d): comparator stuck high: ovf, never code 0, never flagged");
     stuck_hi = 1;   // one cycle into the reset after the last DONE
     for (int i = 1; i <= 3; i++) begin
       next_conv();
@@ -639,7 +573,7 @@ module gusmir_ctrl_tb;
       check(c_ok && c_ovf === 1'b1, $sformatf("stuck %0d: ovf %b", i, c_ovf));
       check(c_ok && c_code != 15'd0, $sformatf("stuck %0d: code 0", i));
       check(c_ok && c_code == 15'd32767, $sformatf("stuck %0d: code %0d, expected 32767", i, c_code));
-      check(c_valid === 1'b0, $sformatf("stuck %0d: valid %b (R15, R11: none is flagged)", i, c_valid));
+      check(c_valid === 1'b0, $sformatf("stuck %0d: valid %b (agreement and wake-up rules: none is flagged)", i, c_valid));
       check(c_rst_ns >= N_RST * T - 0.01 && c_rst_ns <= (N_RST_MAX + 1) * T + 0.01,
             $sformatf("stuck %0d: reset %0.1f ns", i, c_rst_ns));
       $display("  stuck %0d: code %0d ovf %b valid %b reset %0.0f ns", i, c_code, c_ovf, c_valid, c_rst_ns);
@@ -658,7 +592,7 @@ module gusmir_ctrl_tb;
     normal_conv(160, 10.0, 1, "4th after stuck");
 
     case_name = "(d) stuck low";
-    $display("case (d2): comparator stuck low: ovf at a full count every time, never flagged (R8, R15)");
+    $display("case (d2): comparator stuck low: ovf at a full count every time, never flagged");
     stuck_lo = 1;   // one cycle into the reset after the last DONE
     for (int i = 1; i <= 3; i++) begin
       next_conv();
@@ -667,7 +601,7 @@ module gusmir_ctrl_tb;
             $sformatf("stuck low %0d: code %0d ovf %b, expected overflow", i, c_code, c_ovf));
       check(c_ok && c_edges - 1 == CNT_MAX,
             $sformatf("stuck low %0d: stopped at count %0d, expected 32767 (false stop)", i, c_edges - 1));
-      check(c_valid === 1'b0, $sformatf("stuck low %0d: valid %b (R15, R11: none is flagged)", i, c_valid));
+      check(c_valid === 1'b0, $sformatf("stuck low %0d: valid %b (agreement and wake-up rules: none is flagged)", i, c_valid));
       check(c_rst_ns >= N_RST * T - 0.01 && c_rst_ns <= (N_RST + 1) * T + 0.01,
             $sformatf("stuck low %0d: reset %0.1f ns, expected %0d cycles", i, c_rst_ns, N_RST));
       $display("  stuck low %0d: code %0d ovf %b valid %b count %0d reset %0.0f ns", i, c_code, c_ovf,
@@ -681,7 +615,7 @@ module gusmir_ctrl_tb;
 
     // ---- (e) rst_n in the middle of a conversion
     case_name = "(e) rst_n";
-    $display("case (e): rst_n low forces rst_int high at once, resets the state (R8, R11)");
+    $display("case (e): rst_n low forces rst_int high at once, resets the state");
     trip_n = 640;
     trip_off = 25.0;
     @(negedge rst_int);
@@ -706,7 +640,7 @@ module gusmir_ctrl_tb;
     check(c_ok && c_edges - 1 == 1, $sformatf("count at stop %0d, expected 1", c_edges - 1));
     check(c_ok && c_code == 15'd0 && c_ovf === 1'b0,
           $sformatf("code %0d ovf %b, expected 0 (clamped, not wrapped)", c_code, c_ovf));
-    check(c_valid === 1'b0, "code 0 after code 640 flagged (R15)");
+    check(c_valid === 1'b0, "code 0 after code 640 flagged");
     $display("  glitch: code %0d ovf %b valid %b count %0d", c_code, c_ovf, c_valid, c_edges - 1);
     glitch = 0;
     rec_ns = 30.0;
@@ -715,9 +649,9 @@ module gusmir_ctrl_tb;
     normal_conv(640, 25.0, 0, "after the glitch");
     normal_conv(640, 25.0, 1, "after the glitch (again)");
 
-    // ---- (g) R15 tolerance at its edges
+    // ---- (g) the agreement rule's tolerance at its edges
     case_name = "(g) tolerance";
-    $display("case (g): TOL = (code >> 7) + 1 of the new code (R15)");
+    $display("case (g): TOL = (code >> 7) + 1 of the new code");
     normal_conv(646, 25.0, 1, "646 after 640: 6 = TOL 6");
     normal_conv(639, 25.0, 0, "639 after 646: 7 > TOL 5");
     normal_conv(644, 25.0, 1, "644 after 639: 5 < TOL 6");
@@ -731,15 +665,15 @@ module gusmir_ctrl_tb;
 
     // ---- (h) light steps
     case_name = "(h) steps";
-    $display("case (h): light steps; a flagged code within 1.5%% of the settled code (R11, R15)");
+    $display("case (h): light steps; a flagged code within 1.5%% of the settled code");
     sq = '{160, 160, DARK, DARK, DARK, 700, 660, 643, 640, 640, 640};
     step_case("dark to 50 nA, first codes high", 2);
     sq = '{DARK, DARK, 400, 604, 630, 638, 640, 640};
     step_case("dark to 50 nA, stored charge dumped, then low", 2);
     sq = '{DARK, DARK, 200, 180, 173, 165, 161, 160, 160};
-    step_case("dark to 200 nA, 173 (+8%) after the three of R11", 2);
+    step_case("dark to 200 nA, 173 (+8%) after the three of the wake-up rule", 2);
     // the channel on transistors, dark to 50 nA at tt (step bench case 1): the CMI's wake-up leaves the
-    // second and third codes 2.7% high; under two unflagged conversions 677 was flagged (R19)
+    // second and third codes 2.7% high; under two unflagged conversions 677 was flagged
     sq = '{DARK, DARK, 1692, 679, 677, 659, 659, 659};
     step_case("dark to 50 nA, CMI wake-up: 679, 677 (+2.7%) before 659", 2);
     sq = '{160, 160, 160, 900, 15300, 15990, 16000, 16000};
@@ -751,7 +685,7 @@ module gusmir_ctrl_tb;
 
     // ---- (i) auto-ranging across the overlap
     case_name = "(i) auto";
-    $display("case (i): auto, up after a low code below 125, down after a high code above 1600 (R31)");
+    $display("case (i): auto, up after a low code below 125, down after a high code above 1600");
     use_i = 1;
     mode = 2'b00;
     pulse_rst_n(2);
@@ -820,7 +754,7 @@ module gusmir_ctrl_tb;
 
     // ---- (m) calibrate
     case_name = "(m) calibrate";
-    $display("case (m): calibrate (11), low and high alternate; a flagged pair gives the range ratio (R29)");
+    $display("case (m): calibrate (11), low and high alternate; a flagged pair gives the range ratio");
     mode = 2'b11;
     pulse_rst_n(2);
     sb_reset();

@@ -1,6 +1,4 @@
-"""Tests of the channel's command, make channel (gusmir/channel.py, design review R20): bad inputs
-are refused at once, before any build or simulation, with one line and a non-zero exit; inputs
-outside the specification's ranges are warned of; the run's figures are read strictly."""
+"""Tests of the channel's command, make channel, gusmir/channel.py (doc/benches.md)."""
 import os
 import subprocess
 from argparse import Namespace

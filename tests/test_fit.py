@@ -1,9 +1,4 @@
-"""Tests of the model's extraction (gusmir/fit.py, design review R21): each block deck of
-benches/model runs in ngspice on synthetic cells with a known answer, in both signs, and the
-extraction must return that answer within a tolerance that a doubled or sign-swapped answer fails.
-The synthetic cells are ideal elements (capacitors, switches, sources, B-sources, a delay line), so
-no kit models are needed. The channel codes are read from a synthetic waveform.
-"""
+"""Tests of the model's extraction, gusmir/fit.py (doc/benches.md)."""
 import numpy as np
 import pytest
 
@@ -309,7 +304,7 @@ def test_delay_table_must_span_both_ranges():
     with pytest.raises(ValueError, match="high range"):
         fit.parameters(block_results(slopes=short), len(short), "tt", VDD, 27)
     # the bench's own table spans both ranges at the corners' capacitances (ss about 2.32 and 22.6 pF,
-    # ff about 1.82 and 17.7 pF, design review R29)
+    # ff about 1.82 and 17.7 pF)
     for c_low, c_high in ((2.32e-12, 22.6e-12), (1.82e-12, 17.7e-12)):
         fit.parameters(block_results(c_integ=c_low - 60e-15, c_integ_high=c_high - 60e-15),
                        len(fit.SLOPE_I), "tt", VDD, 27)

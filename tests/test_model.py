@@ -133,7 +133,7 @@ def sweep_rows(capsys, tmp_path, monkeypatch, p, lo, hi, points):
 
 
 def test_sweep_errors_against_the_corners_own_fit(tmp_path, monkeypatch, capsys):
-    # design review R27: a narrow range prints the errors of the corner's fit over 2 to 200 nA,
+    # a narrow range prints the errors of the corner's fit over 2 to 200 nA,
     # not of a fit on its own few points (which would read 0.00%)
     p = ideal(cmi={"i": [2e-9, 200e-9], "g": [1.0, 1.03], "v_det": [0.0, 0.0]},
               t_d={"slope": [1e2, 1e6], "t": [300e-9, 100e-9]})

@@ -1,6 +1,4 @@
 * curves dark: the whole channel with its controller in the dark, two conversions (datasheet)
-* Prints code_dark and ovf_dark at the end of the first conversion, vint_max_mv (highest VINT) and
-* valid_max_v (highest VALID: 0 if no code was flagged valid).
 .options num_threads=1
 * low range
 .param mode=1

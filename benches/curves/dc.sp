@@ -1,6 +1,4 @@
 * curves dc: detector bias and mirror gain of gusmir_cmi against current, 1 nA to 2 uA (datasheet)
-* Prints vdet_mv_<I> = V(DETCOM) - V(IN) (signed) and gain_<I> = I_OUT / I_IN at each current, DC.
-* gmin 1e-15 S, as in detbias: the default adds 0.55% at 2 nA.
 .options num_threads=1 gmin=1e-15
 * SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}

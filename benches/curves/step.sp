@@ -1,5 +1,4 @@
 * curves step: output current of gusmir_cmi after +10% and -10% light steps at 20 nA (datasheet)
-* Writes cmistep_20n.txt (time, I_OUT) in the run folder; prints i_before_na and i_after_na.
 .options num_threads=1 method=gear
 .param iph=20n w={4.8e-12 / iph} tr=10n
 * SUPPLY AND BIAS

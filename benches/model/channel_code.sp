@@ -1,8 +1,4 @@
 * model channel_code: the transistor channel with its controller at the photocurrent iin
-* Writes channel.txt: RST, CODEV, OVF and HI for nconv conversions from the operating point.
-* mode: the controller's mode[1:0], 1 the low range (the default: the locked rows are set there),
-* 2 the high range; HI shows the range that each conversion ran in.
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 .param iin=50n nconv=2 mode=1
 * tstop: nconv conversions of up to 1.3 times the ideal time, with their resets (16 cycles and its

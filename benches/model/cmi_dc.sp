@@ -1,8 +1,4 @@
 * model cmi_dc: mirror gain G(I) and detector bias V_det(I) of gusmir_cmi with gusmir_bias, DC
-* Prints a cmi_dc row per photocurrent (22 log points, 2 nA to 2 uA: both ranges, seven a decade):
-* i_in (into IN, shunt included), i_out (into IOUT held at 0.4 V, the middle of VINT's ramp),
-* v_det = V(DETCOM) - V(IN); then c_out_ff, the capacitance of IOUT at 50 nA (.ac at 100 kHz).
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 * SUPPLY AND BIAS
 Vdd VDDA 0 {vdd}

@@ -1,8 +1,4 @@
 * model cmi_noise: output noise spectrum of gusmir_cmi with gusmir_bias at the photocurrent iph
-* Prints a cmi_noise row (i_in, i_out at the operating point) and writes noise.txt: the spectral
-* density of I(IOUT), A/rtHz, 1 Hz to 10 MHz, read through a 1-Ohm transresistance.
-* sparse: KLU runs no .noise; itl1, itl6: the operating point needs more iterations
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15 sparse itl1=2000 itl6=200
 .param iph=2n
 * SUPPLY AND BIAS

@@ -1,6 +1,4 @@
 * model cmp_dc: DC trip point of gusmir_cmp with gusmir_bias against VTH = 0.8 V
-* Writes trip.txt: OUT against INP swept through VTH +-50 mV, 0.1 mV a step.
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 .param vth=0.8
 * SUPPLY AND BIAS

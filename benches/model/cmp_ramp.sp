@@ -1,6 +1,4 @@
 * model cmp_ramp: delay of gusmir_cmp with gusmir_bias on a ramp of INP from 0 V at slope V/s
-* Writes ramp.txt: INP, OUT and the charge INP has drawn (q_inp). Load 2 fF, one gate.
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 .param vth=0.8 slope=1e5
 .csparam tstop={0.9 / slope}

@@ -1,7 +1,4 @@
 * model integ_leak: current leaked by VINT of gusmir_integ held at 0.8 V, reset off, one range
-* Prints an integ_leak row: i_leak at gmin = 1e-15 S and i_leak_gmin at ngspice's default 1e-12 S.
-* hi = 0, the low range: HI low, HIB high (C2 held at VSSA); hi = 1, the high range: HI high, HIB
-* low (C2 on VINT).
 .options num_threads=1 gmin=1e-15
 .param hi=0
 * RESET OFF, RANGE, VINT AT 0.8 V

@@ -1,10 +1,4 @@
 * model integ_ramp: charge of gusmir_integ from reset release to VINT, two current ramps, one range
-* Writes ramp.txt: VINT of two copies charged by ihi and ilo through reset and after its release
-* at trel (RST and RSTB edges of 10 ps, as the controller's bridges give them). hi = 0, the low
-* range: HI low, HIB high throughout (C2 held at VSSA). hi = 1, the high range: HI high, HIB high
-* until thold before the release, as the controller's high-range reset drives them; cint, the
-* largest capacitance expected, sets the stop time.
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 .param trel=400n tedge=10p ihi=200n ilo=20n hi=0 thold=200n cint=2.2p
 .csparam tstop={trel + cint * 0.9 / ilo}

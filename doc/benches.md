@@ -30,6 +30,8 @@ calibrate. The controller's RST, RSTB, HI and HIB reach the integrator's switche
 sky130_fd_sc_hd__buf_2 cells on VDIG (design review R24), from the kit's SPICE netlist of the library. gmin is 1e-15 S, as in
 detbias (R23): the default 1e-12 S passes 1 pA a junction at 1 V, 0.05% of 2 nA.
 
+What benches/channel_fixture.inc does: The deck that includes it sets .param mode (0 auto, 1 low, 2 high, 3 calibrate) before it and defines the photocurrent Iph (DETCOM into IN). gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
 ## ctrl_cosim.inc
 
 The controller (rtl/gusmir_ctrl.sv) in a channel bench, through d_cosim. The deck needs `.param vdd`;
@@ -63,6 +65,8 @@ Delays: the XSPICE bridges and d_cosim default to 1 ns each. All are set to 10 p
 follow the clock edge by about 30 ps (d_cosim, gate, dac_bridge), and VALID, OVF and CODEV by about
 30 ps.
 
+What benches/ctrl_cosim.inc does: Inputs RSTN MODE1 MODE0 CMP at vdd/2; outputs RST RSTB HI HIB RANGE VALID OVF at 0 / vdd, CODEV = sum code[i] * 2^i V. Needs .param vdd and build/rtl/gusmir_ctrl_cosim.so (make rtl: the RTL through Verilator). Every delay 10 ps. The 20 MHz clock is digital only: an analog clock set 4 breakpoints a cycle.
+
 ## channel
 
 The whole channel on transistors with its controller. The photocurrent is 50 nA from the operating
@@ -71,6 +75,8 @@ for three conversions after rst_n, nor one that differs from the code before it 
 (code >> 7) + 1 counts. code_50n is the first valid code. code_200n is the fourth valid code after
 the step, once the CMI loop has settled from it. code_200n_first, the first valid code after the step, is
 the light-step case of design review R15 (see doc/failures.md, "The channel's code ratio read 3.64").
+
+What benches/channel.sp does: Prints code_50n, code_200n_first and code_200n (first and fourth code after the step to 200 nA) and code_ratio = code_50n / code_200n. 50 nA from the operating point, 200 nA from the first code.
 
 ## run_channel
 
@@ -110,12 +116,16 @@ build/run/channel/CORNER_VDDV_TEMPC_IIN_MODE_NETLIST, a folder for each set of i
 leaf's netlist and the figures, the code and ovf as integers and the range as 0 (low) or 1 (high). A failed run, or a figure missing from its
 log, exits 1 with the cause on one line.
 
+What benches/run_channel.sp does: Prints code, ovf, range (0 low, 1 high), valid_at_us (first valid code, the fourth conversion) and i_analog_ua (Vdd's current from the first reset release to the third); after an overflow, ovf_at_us and i_analog_ua over the conversion that overflowed. The run ends 40 ns after the first valid code or overflow. mode as the fixture's: 1 (low range) unless the command gives another.
+
 ## supply
 
 One source, Vdd, feeds gusmir_channel's VDDA and the bench reference IREF. The photodiode (DETCOM)
 and the controller (VDIG) have their own and are not counted. The average runs from the first valid
 pulse to the third: two whole conversion cycles, reset included. The measures run in the .control
 block, since a .meas line cannot take another measure's result as a bound (doc/failures.md).
+
+What benches/supply.sp does: Prints i_analog_ua, the current of Vdd (VDDA and IREF) averaged from the first valid pulse to the third, reset included; DETCOM and VDIG are not counted.
 
 ## detbias
 
@@ -127,11 +137,15 @@ review R4).
 The deck sets gmin = 1e-15 S: the default 1e-12 S across each junction adds about 11 pA at
 2 nA, 0.55% of the current (doc/failures.md, gain_dev, fifth attempt).
 
+What benches/detbias.sp does: Prints det_bias_mv (largest |V(DETCOM) - V(IN)|), gain_dev_pct (largest deviation of I_OUT / I_IN from its 50 nA value) and vds_min_mv (smallest V_DS of N1 to N3), at 2 to 200 nA, DC.
+
 ## rin
 
 At the operating point of 10 nA, and for R2 at 2 nA and 200 nA, .tf gives R_in = dV(IN)/dI and
 dV(GP)/dI for the photocurrent I. P1's well is on IN, so gamma = dV_GP / (dV_GP - dV_IN) is the CMI
 paper's Eq. 2 gamma, and Eq. 3 holds as written.
+
+What benches/rin.sp does: Prints r_in_mohm and gamma = dV_GP / (dV_GP - dV_IN) at 10 nA (the r_in and gamma rows), and gamma_2n and gamma_200n.
 
 ## noise
 
@@ -143,6 +157,8 @@ prints noise_pct = 100 sigma_I / 2 nA (the noise row), with the spectrum integra
 Options: sparse, because KLU does not run .noise; itl1 and itl6, because the operating point of
 .noise needs more iterations than ngspice gives by default.
 
+What benches/noise.sp does: Prints noise_pct = 100 sigma_I / 2 nA: the input-referred rms current over T = 800 us, from the output spectrum 1 Hz to 10 MHz weighted by sinc^2(pi f T) (the noise row). sparse: KLU runs no .noise; itl1, itl6: the operating point needs more iterations
+
 ## cmistep
 
 The photocurrent steps from I to 1.1 I at W and back to I at 2 W, with 10 ns edges, for I = 2, 20 and
@@ -152,12 +168,16 @@ Istep is the light step of design review R15: off (big = 0) during the +-10% ste
 (big = 1, I = 2 nA) it steps the light from 2 to 200 nA at 50 us and back to 2 nA at 300 us, and
 vin_step_mv is the largest |V(DETCOM) - V(IN)| from 40 us to 1.5 ms.
 
+What benches/cmistep.sp does: Prints overshoot_pct_2n, _20n, _200n and their worst, overshoot_pct, in % of the step (I to 1.1 I at W = 4.8 pC / I, back at 2 W); vin_step_mv, the largest |V(DETCOM) - V(IN)| on a 2 to 200 nA step; p1_v_max, the largest source-to-drain or source-to-gate voltage of P1 over all the steps.
+
 ## cmpoffset
 
 The DC trip point of INP, where OUT crosses vdd/2, minus VTH = 0.8 V. A trip outside the sweep
 (VTH +-40 mV) fails the measure. The comparator's delay and current are in cmpdelay: ngspice-45 in
 batch mode lost the .meas results of a deck holding both .dc and .tran, so DC and transient are kept
 apart.
+
+What benches/cmpoffset.sp does: Prints offset_mv = |DC trip point of INP - VTH|, VTH = 0.8 V (the cmp_offset row).
 
 ## cmpdelay
 
@@ -168,6 +188,8 @@ decision); Vcmp feeds the comparator alone, and the bias bank and IREF sit on VD
 voltage. cin_ff is the charge that INP draws from 0 V to VTH, over VTH: the comparator's share of the
 load on VINT (budget 30 fF for all of VINT). Cload, 2 fF, is the controller's synchroniser input,
 about one standard-cell gate.
+
+What benches/cmpdelay.sp does: Prints cmp_delay_ns (INP at VTH = 0.8 V to OUT at vdd/2), i_cmp_ua (own supply, averaged from 0 V to VTH + 20 mV) and cin_ff (charge INP draws up to VTH, over VTH). INP: 0.1 V/us from 0 V.
 
 ## leak
 
@@ -182,6 +204,8 @@ with the default gmin, as the channel benches see it. i_leak_switch_pa is what M
 i_leak_pa less the current of integ_twin (benches/integ_twin.inc: C1, M_RST and M_DUM as the
 schematic draws them) under the same bias; budget 5 pA at 70 C. On the extracted cell that
 difference also holds what Magic's junction areas on VINT add to the twin's.
+
+What benches/leak.sp does: range = 0, the low range: HI low, HIB at vdd, C2 held at VSSA; range = 1, the high range: HI at vdd, HIB low, VC2 at VINT through M_HI. Prints i_leak_pa, the current of vhold, at gmin = 1e-15 S, and i_leak_gmin_pa, the same at ngspice's default gmin = 1e-12 S, as the channel benches see it; i_leak_switch_pa, what M_HI and M_HOLD add: i_leak_pa less the current of the same bias on the cell without them (benches/integ_twin.inc; budget 5 pA at 70 C).
 
 ## integ_switch
 
@@ -198,6 +222,8 @@ switches are off (xc): C = k / (1 - k) C(VC2), k = v(VC2) / v(VINT), with C(VC2)
 when M_HI is on (xd against xb). M_HOLD sits on VC2 alone. load_twin_ff checks the split: C(VINT) of
 the cell less that of integ_twin; on the schematic the two agree within 0.02 fF, on the extracted
 cell load_twin_ff also holds VINT's wiring to VSSA (about 11 fF). c_vint_pf is xb's C(VINT).
+
+What benches/integ_switch.sp does: Prints ron_kohm: M_HI's R_on with VINT and VC2 at 0.8 V and HI at 1.62 V, the bottom of the supply at every corner (budget 5 kOhm). In the high range (HIB low, reset off) VINT steps by 2 mV in 1 ns, up on xa and down on xe; once the edge is over, C1 draws nothing and the current of the source is what flows through M_HI into C2: R_on = (V(VINT) - V(VC2)) / I, 20 ns after the edge, the mean of the two steps (which cancels the step's own first-order term). load_ff: the capacitance that M_HI and M_HOLD put on VINT in the low range (HI 0, HIB at vdd), VINT at 0.4 V (budget 8 fF), by .ac at 100 kHz: load_hi_ff, VINT to HI, from the current of HI's source on xb; load_vc2_ff, VINT to VC2, from the divider that it makes with VC2's own capacitance when both switches are off (xc): C = k / (1 - k) * C(VC2), k = v(VC2) / v(VINT), C(VC2) being xd's C(VINT) with M_HI on less xb's. M_HOLD touches VC2 alone. load_twin_ff checks it: C(VINT) of the cell less that of its twin without the switches (benches/integ_twin.inc); on the extracted cell that difference also holds VINT's wiring to VSSA. c_vint_pf is xb's C(VINT).
 
 ## integ_inject
 
@@ -229,6 +255,8 @@ HIB high from the start and falling 200 ns before release.
 
 Run it with `signoff sim signoff/integ.toml integ_inject --corner C --at range=0,1`, or with
 `scripts/run_deck.sh benches/integ_inject.sp CORNER VDD TEMP -- .param range=1`.
+
+What benches/integ_inject.sp does: RST, RSTB, HI and HIB reach the switches through the kit's buffer cells, as in the channel benches. range = 0, the low range: HI low, HIB high, reset 400 ns (8 cycles). range = 1, the high range: HI high; reset 800 ns (16 cycles), HIB high from its start until 200 ns before release. Prints skew_ps (RSTB's rise after RST's fall at the switches, buffers alone), inj_mv (signed step of VINT at release, 50 nA in the low range and 500 nA in the high; budget +-2 mV) at each added skew of the buffers' inputs from -200 to +200 ps (inj_mv_skew_m200p for -200 ps), inj_worst_mv (the largest magnitude of those), inj_dark_mv (no current, no added skew), c_vint_pf (the capacitance that the ramp after release sees) and c_int_pf (the kit's model of C1, or of C1 + C2 in the high range). Low range: vint_reset_mv (VINT after the reset at 250 nA, from VINT = vdd). High range: vint_reset_high_mv, the magnitude of VINT at release from VINT = VC2 = 0.82 V with no current (budget 0.5 mV at 1.62 V and 70 C), vint_reset_high_signed_mv, the same with its sign, and vint_static_2u_mv, the same with 2 uA flowing (I x R_on, a fixed latency).
 
 ## step
 
@@ -274,6 +302,8 @@ matched the run at 5 ns but one transient code after the light step, one count a
 steady 200 nA code moved by one count.
 Case 3 simulates 6 ms of channel, about 10 min.
 
+What benches/step.sp does: case 1: dark, then 50 nA at 5 us. case 2: dark, then 200 nA at 5 us. case 3: 200 nA, then 2 nA at 20 us. cases 4 and 5: as 1 and 2 with the detector's own junction and the pad's ESD diodes. Cases 1 to 5 in the low range (mode 01). Cases 6 and 7 in auto mode (00), across the ranges' overlap: case 6: 50 nA, then 1 uA at 180 us (the high range's); case 7: 1 uA, then 50 nA at 100 us (the low range's), each after the first valid code before the step at every corner. Dark is the operating point with no light. Edges 10 ns. The settled code is the last valid code of the run, at least two conversions after the first. Prints first_valid_err_pct = 100 |first - settled| / settled, code_first, code_settled, t_first_us (step to the first valid code), vin_max_mv (largest V(IN) - V(DETCOM)), p1_v_max (largest source-to-drain or source-to-gate voltage of P1), and range_first, range_settled (0 low, 1 high) and range_err = |range_first - the range of the light after the step| (cases 6 and 7: 1 and 0).
+
 ## channel_high
 
 The whole channel with its controller in the high range. Case 1 forces the high range (mode 2):
@@ -290,6 +320,8 @@ flagged codes are not one of each range. Time steps are those of the channel ben
 A B source's current written with a conditional in braces, `{case == 1 ? 1 : 0} * (...)`, read as
 1 A in ngspice-45 (a one-resistor deck, 2026-12-23): the deck takes the factor as a .param.
 
+What benches/channel_high.sp does: case 1, high range forced (mode 10): 2 uA from the operating point, 1 uA from the first valid code, 200 nA from the second. Prints code_2u, code_1u (first valid code at 1 uA), code_200n (second valid code at 200 nA), code_ratio_high = code_200n / code_2u (ideal 10) and i_vdda_2u_ua (Vdd's current, VDDA and IREF, over the second and third conversions at 2 uA, resets included). case 2, calibrate (mode 11) at 100 nA: the conversions alternate low and high range. Prints code_cal_lo and code_cal_hi, the first flagged code of each range, and range_ratio = code_cal_hi / code_cal_lo, the ratio of the ranges' gains that the host learns.
+
 ## supplystep
 
 The whole channel at 50 nA with a 10 mV step of its supply halfway through the third conversion
@@ -303,6 +335,8 @@ four counts with one count of the second code's rounding (doc/failures.md). The 
 row supply_step_detcom bounds the second at 4 counts. The 2 nA run is outside CI, and longer than
 signoff sim's 30 minutes a run (46 min of one core on 2026-12-23):
 `scripts/run_deck.sh --netlists signoff benches/supplystep.sp tt 1.8 27 -- ".param iin=2n"`.
+
+What benches/supplystep.sp does: First VDDA (and IREF's source) steps +10 mV with DETCOM held, then VDDA and DETCOM step together. The step comes halfway through the third conversion at the photocurrent iin (50 nA; 2 nA outside CI). The loop takes about two conversions to settle after the step, so the code change is the sum over the third to sixth codes of each code less the same code of a first run with no step, whose codes carry the same rounding. Prints it as dcode_vdda and dcode_detcom, dcode_detcom_abs, and the largest single-code change with DETCOM following, dcode_detcom_peak.
 
 ## model (command)
 
@@ -349,3 +383,135 @@ gain, 1 nA to 2 uA), curves/step.sp (I_OUT after +10% and -10% steps at 20 nA, w
 curves/dark.sp (the channel in the dark for two conversions) and run_channel at 50 nA, 200 nA, 1 uA
 and 2 uA (overload, design review R16). scripts/datasheet_plots.py draws doc/img/code.png,
 detbias.png and cmistep.png from them and from the model.
+
+## bias_alone
+
+What benches/bias_alone.sp does: Prints i_unit_na, the current of one comparator sink unit (nfet_01v8 W=2 L=4) on VBN with its drain at 0.9 V, and i_ped_na, the current of the CMI's pedestal stack (ten units in series) on VPED with its top at 1.2 V, the level of GP. Both fixtures are copies of the devices that the channel hangs on these lines.
+
+## cmi_alone
+
+What benches/cmi_alone.sp does: Prints r_in_mohm and gamma = dV_GP / (dV_GP - dV_IN) at 10 nA. VPED comes from one bias-bank unit diode (nfet_01v8 W=2 L=4) at 20 nA / 6, as in the bias bank, so only gusmir_cmi is the block under test.
+
+## cmp_alone
+
+What benches/cmp_alone.sp does: Prints offset_mv, |trip point of INP - VTH|. VBN comes from one unit diode of the bias bank's kind (nfet_01v8 W=2 L=4 at 200 nA), so only gusmir_cmp is the block under test.
+
+## vint_cap
+
+What benches/vint_cap.sp does: Each VINT ramps from its reset at 50 nA; C = I_out * dt / dV from 0.05 to 0.79 V, just short of the comparator's threshold. I_out is the CMI's output current at 50 nA with VINT held at 0.42 V, the middle of that, from a third copy of the leaves, so the mirror's gain cancels between the macro and the leaves. Prints c_vint_pf (the macro), c_c1_pf (C1's four MIM units alone), c_beyond_c1_ff (the macro's VINT beyond C1), c_wiring_ff (the macro's VINT beyond that of its leaves joined by ideal wires: the wiring between the leaves) and c_leaves_beyond_c1_ff.
+
+## integ_twin.inc
+
+What benches/integ_twin.inc does: M_DUM as xschem/gusmir_integ.sch draws them, on the kit's devices), against which the benches integ_switch and leak read what the two switches add on VINT.
+
+## curves (outside CI)
+
+What benches/curves/dark.sp does: Prints code_dark and ovf_dark at the end of the first conversion, vint_max_mv (highest VINT) and valid_max_v (highest VALID: 0 if no code was flagged valid).
+
+## curves (outside CI)
+
+What benches/curves/dc.sp does: Prints vdet_mv_<I> = V(DETCOM) - V(IN) (signed) and gain_<I> = I_OUT / I_IN at each current, DC. gmin 1e-15 S, as in detbias: the default adds 0.55% at 2 nA.
+
+## curves (outside CI)
+
+What benches/curves/step.sp does: Writes cmistep_20n.txt (time, I_OUT) in the run folder; prints i_before_na and i_after_na.
+
+## model (command)
+
+What benches/model/channel_code.sp does: Writes channel.txt: RST, CODEV, OVF and HI for nconv conversions from the operating point. mode: the controller's mode[1:0], 1 the low range (the default: the locked rows are set there), 2 the high range; HI shows the range that each conversion ran in. gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## model (command)
+
+What benches/model/cmi_dc.sp does: Prints a cmi_dc row per photocurrent (22 log points, 2 nA to 2 uA: both ranges, seven a decade): i_in (into IN, shunt included), i_out (into IOUT held at 0.4 V, the middle of VINT's ramp), v_det = V(DETCOM) - V(IN); then c_out_ff, the capacitance of IOUT at 50 nA (.ac at 100 kHz). gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## model (command)
+
+What benches/model/cmi_noise.sp does: Prints a cmi_noise row (i_in, i_out at the operating point) and writes noise.txt: the spectral density of I(IOUT), A/rtHz, 1 Hz to 10 MHz, read through a 1-Ohm transresistance. sparse: KLU runs no .noise; itl1, itl6: the operating point needs more iterations gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## model (command)
+
+What benches/model/cmp_dc.sp does: Writes trip.txt: OUT against INP swept through VTH +-50 mV, 0.1 mV a step. gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## model (command)
+
+What benches/model/cmp_ramp.sp does: Writes ramp.txt: INP, OUT and the charge INP has drawn (q_inp). Load 2 fF, one gate. gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## model (command)
+
+What benches/model/integ_leak.sp does: Prints an integ_leak row: i_leak at gmin = 1e-15 S and i_leak_gmin at ngspice's default 1e-12 S. hi = 0, the low range: HI low, HIB high (C2 held at VSSA); hi = 1, the high range: HI high, HIB low (C2 on VINT).
+
+## model (command)
+
+What benches/model/integ_ramp.sp does: Writes ramp.txt: VINT of two copies charged by ihi and ilo through reset and after its release at trel (RST and RSTB edges of 10 ps, as the controller's bridges give them). hi = 0, the low range: HI low, HIB high throughout (C2 held at VSSA). hi = 1, the high range: HI high, HIB high until thold before the release, as the controller's high-range reset drives them; cint, the largest capacitance expected, sets the stop time. gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## scripts/run_deck.sh
+
+Runs one GUSMIR bench deck in plain ngspice, outside signoff, for design work and for
+`make channel`: kit models of the corner (scripts/kit_header.sh), the leaf netlists, then the
+deck with $ROOT set to the project's root.
+Usage: run_deck.sh [--out DIR] [--netlists schematic|signoff] DECK CORNER VDD TEMP [SEED] [-- .param lines...]
+Leaf netlists: schematic (the default) takes every leaf from build/xschem (make netlists);
+signoff takes those that sign-off simulates, build/extracted/CELL.spice (make pex) where it
+exists and the schematic elsewhere. Each leaf's source is written to standard error and top.sp.
+Work goes to DIR, by default build/run/<deck>_<corner>[_<seed>]/; the log is printed and kept as
+run.log. Exits non-zero when ngspice fails or its log holds an error line, and says why on one line.
+
+## scripts/kit_header.sh
+
+Writes, on standard output, the model and corner lines for a plain ngspice run of a GUSMIR
+deck outside signoff: the cards of the kit's combined library section for the process
+corner, with the passive corner that the specification pairs with it (ss: resistors and
+capacitors high; ff: low), then the temperature and the supply parameter vdd.
+Usage: kit_header.sh CORNER VDD TEMP [SEED]
+A SEED of 1 or more loads the section's mismatch twin (CORNER_mm) and seeds ngspice with it.
+
+## tb/ctrl.sh
+
+Command bench `ctrl`: the controller's RTL bench (tb/gusmir_ctrl_tb.sv) in Icarus Verilog.
+Usage, from the repository root: bash tb/ctrl.sh [--out DIR]   (DIR defaults to build/ctrl)
+Compiles into DIR, runs vvp and prints its output.
+Exits 0 when the bench printed its "failures = N" line (the gate on N is elsewhere);
+non-zero when a tool is missing, compilation or simulation fails, or that line is missing.
+
+## flow/flow.sh
+
+gusmir_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd, then OpenSTA of the routed
+design at slow and fast Liberty with a 5% derate. Run from the project's root: bash flow/flow.sh.
+Needs PATH, PDK_ROOT, FLOW_HOME. Output under build/flow/; the macro's views, the flow's GDS and its
+abstract LEF, in build/macro/ (make controller reuses them). Prints setup_slack_ns, hold_slack_ns,
+drc_violations (worse corner for the slacks) and core_area_um2.
+
+## scripts/results_table.py
+
+GUSMIR's results table from the sign-off reports, for the README and the datasheet.
+Usage: python3 scripts/results_table.py [--signoff build/signoff] [--out doc/results.md]
+`make table` runs it after `make test` or a .ci/run. For every configuration signoff/NAME.toml
+(those that no other one includes) it reads build/signoff/NAME/report.json (verdict, checks, each
+row's status) and build/signoff/NAME/spec/values.csv (each row's values per corner, sample and
+case), and writes one small table a configuration: each row with its limit, its value at each
+corner (the worst over samples or cases where there are several), its verdict, and the
+configuration's verdict line. A missing report, section, row or corner stops it with one line
+and exit 1: a table that can't be made whole is not made.
+
+## scripts/pin_table.py
+
+Pin table of GUSMIR's two macros from their LEFs, for the chip team that places them side by side.
+Usage: python3 scripts/pin_table.py [--channel LEF] [--ctrl LEF] [--out doc/pins.md]
+Defaults: build/macro/gusmir_channel.lef (make macro) and build/macro/gusmir_ctrl.lef (make
+controller). Writes, for each macro, each pin with its direction, use, layer, side and position,
+and the nets between the macros (RST, RSTB, HI, HIB, CMP) with each end's pin, layer and side.
+A missing LEF, macro or pin of those nets stops it with one line and exit 1.
+
+## tests/test_fit.py
+
+Tests of the model's extraction (gusmir/fit.py, design review R21): each block deck of
+benches/model runs in ngspice on synthetic cells with a known answer, in both signs, and the
+extraction must return that answer within a tolerance that a doubled or sign-swapped answer fails.
+The synthetic cells are ideal elements (capacitors, switches, sources, B-sources, a delay line), so
+no kit models are needed. The channel codes are read from a synthetic waveform.
+
+## tests/test_channel_cmd.py
+
+Tests of the channel's command, make channel (gusmir/channel.py, design review R20): bad inputs
+are refused at once, before any build or simulation, with one line and a non-zero exit; inputs
+outside the specification's ranges are warned of; the run's figures are read strictly.

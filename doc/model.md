@@ -1,0 +1,67 @@
+# The model
+
+How the Python model (gusmir/) computes a code, fits its parameters and runs the channel.
+
+## gusmir/model.py
+
+In range r, low (C1 alone) or high (C1 + C2, the range switch closed):
+
+        I_eff   = G(I) (I + V_det(I) / R_sh) - I_leak,r
+        t_cross = (C_INT,r (V_TH + V_os) + Q_inj,r(I)) / I_eff + t_d(slope),   slope = I_eff / C_INT,r
+        code    = floor(t_cross f_CLK) + N_s
+
+        ideal code = K_r / I,   K_low  = 2 pF x 0.8 V x 20 MHz = 3.2e-5 A   (2 nA to 200 nA)
+                                K_high = 20 pF x 0.8 V x 20 MHz = 3.2e-4 A  (20 nA to 2 uA)
+        range ratio = C_INT,high / C_INT,low   (about 9.75: VINT's own 60 fF does not scale with C2)
+
+G, V_det: DC sweep of gusmir_cmi + gusmir_bias, IOUT held at 0.4 V, 2 nA to 2 uA, interpolated in log I.
+C_INT,r: gusmir_integ's ramp in range r, plus the comparator's input charge and the CMI's output
+capacitance, which both ranges share.
+Q_inj,r(I) = q_inj0 + q_inj_tau I: the release step and VINT's start at I R_on (in the high range also
+C2's lag behind VINT through the range switch), from two ramps: 20 and 200 nA low, 200 nA and 2 uA high.
+I_leak,r: gusmir_integ in range r, reset off, VINT at 0.8 V. V_os: comparator's DC trip point less V_TH.
+t_d: comparator delay on ramps at the slopes of 2 to 200 nA on 2 pF, interpolated in log slope; the
+high range's slopes, 20 nA to 2 uA on C_INT,high, are the same.
+G, V_det, V_os, t_d and N_s are those of both ranges.
+Parameters: gusmir/params/CORNER.json, written by the command bench model (gusmir/fit.py): the low
+range's C_INT, Q_inj and I_leak at the top level, the high range's under "high".
+
+        python -m gusmir.model sweep --corner ff [--range high] [--from 20n --to 2u] [--points N]
+        python -m gusmir.model ratio
+        python -m gusmir.model linearity [--points N]
+
+## gusmir/fit.py
+
+signoff runs it once a corner (python3 -m gusmir.fit) with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set. Each run gets a deck from benches/model/,
+written into its own folder under $SIGNOFF_DIR with the header and the netlist included, and runs
+in ngspice -b, one thread; GUSMIR_JOBS runs that many at once (default 1). The parameters come
+from these runs only, the integrator's in each range. Prints err_pct (against the corner's own fit
+over 2 to 200 nA), agree_pct and agree_200n_pct (the model against the transistor channel at 50 nA
+and 200 nA, in % of the channel's code), err_high_pct (the high range against its own fit over
+20 nA to 2 uA), range_ratio (C_INT high / low), agree_high_pct (the model against the channel at
+1 uA in the high range, mode 2) and the fitted parameters as figures; writes $SIGNOFF_DIR/params.json. Exits 1 when a run fails, a value is missing or a log
+holds an error.
+
+Also: python3 -m gusmir.fit channel ...   one transistor-channel run, outside signoff
+          python3 -m gusmir.fit stamp ...     copies a params.json, naming the command that made it
+
+## gusmir/channel.py
+
+        python3 -m gusmir.channel check --corner tt --vdd 1.8 --temp 27 --iin 50n [--mode auto] [--netlist signoff]
+        python3 -m gusmir.channel run   --corner tt --vdd 1.8 --temp 27 --iin 50n [--mode auto] [--netlist signoff]
+
+check refuses bad inputs with one line and exit 2, before make builds anything. run checks them
+again, warns of inputs outside the specification's ranges, runs benches/run_channel.sp through
+scripts/run_deck.sh in a folder of its own, build/run/channel/CORNER_VDD_TEMP_IIN_MODE_NETLIST, and
+prints the netlist of each leaf and the figures, the code's range among them. A failed run, or a figure missing from it, exits 1
+with its cause on one line.
+
+Modes, as the controller's mode pins: auto (the default: the controller picks the range), low
+(2 pF, 2 to 200 nA) and high (C1 + C2, 20 nA to 2 uA).
+Netlists: signoff (the default) simulates what sign-off signs off, the leaves extracted by make pex;
+schematic simulates every leaf's xschem netlist.
+
+## gusmir/measure.py
+
+Every reader raises on a missing file, a garbled line or a missing value: nothing is skipped.
