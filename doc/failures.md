@@ -306,3 +306,23 @@ went from 1 to -4 counts (the row's limit is 4), dcode_vdda from 19 to 16: one c
 code's rounding, counted four times. Fix: a first run with no step; each of the third to sixth codes
 is compared with the same code of that run, which carries the same rounding. At tt: 0 counts with
 DETCOM following, 20 with VDDA alone (signoff sim supplystep, 2026-12-23).
+
+## The macro's VINT is over its budget in the leaves, not in the wiring
+
+Drawn whole, with the CMI turned so that IOUT lies under the integrator's switches and the
+comparator beside that line, the macro adds 3.7 fF of wiring on VINT (row vint_wiring, at most
+10 fF), but VINT carries 79 to 83 fF beyond C1 over the corners against the architecture's 70 fF
+(vint_cap, signoff sim on channel.toml at tt, ss and ff, 2026-12-23): the leaves joined by ideal wires
+already carry 75 to 80 fF. The budget was set against about 60 fF estimated for the leaves; the
+comparator's input pair, the CMI's four output fingers with their IOUT wiring, and the integrator's
+switches with its met4 line from C1 weigh more once extracted over 0.05 to 0.79 V. Cause: the
+leaves' own capacitance, measured for the first time on the ramp that sets the code. Fix not made:
+halving the CMI's output drain area (shared drains) or shortening the integrator's line from C1;
+the comparator's pair is held by its offset row. code_50n on the macro stays inside its limit, and
+the model takes C on VINT from the extracted leaves. First attempt; the row stays pending.
+
+## Magic drops an obstruction painted on a locked layer
+
+The first macro LEF had OBS on li1 to met4 only, although the script painted obsm5 over the macro:
+the kit's technology file locks the obstruction layers, and paint on a locked layer does nothing,
+with no message. Fix: `tech unlock obsm5` before the paint; the LEF now blocks met5 too.
