@@ -47,6 +47,10 @@ NOISE_I = (2e-9, 20e-9, 200e-9, 2e-6)       # cmi_noise currents
 CHANNEL_I = ("50n", "200n")         # channel_code currents: the model against the channel
 CHANNEL_I_HIGH = "1u"               # and in the high range (mode 2)
 MODE = {"low": 1, "high": 2}        # the controller's mode[1:0] for each range
+# For the behavioural model (rtl/gusmir_channel_model.sv) only, not the code model:
+WAKE_I = (2e-9, 20e-9, 50e-9, 200e-9, 1e-6, 2e-6)   # cmi_wake: light returning after dark at these
+WAKE_Q = 14e-12                     # light charge each cmi_wake run lasts, C (8.4 conversions of 2 pF)
+RESET_V0, RESET_TAUS = 0.82, 3      # integ_reset: from 0.82 V to 0.82 V / e^3, three R_on C
 
 
 # ---------------------------------------------------------------- decks and runs
@@ -168,6 +172,65 @@ def comparator(ramps, v_os):
             "c_cmp": float(np.median([r["q_cmp"] for r in ramps])) / model.V_TH}
 
 
+def integ_reset(folder):
+    """The fall times of VINT through M_RST (xa) and of VC2 through M_HOLD (xb), each over
+    RESET_TAUS time constants from RESET_V0: R_on = t / (RESET_TAUS C) with the node's C."""
+    run(folder)
+    w = measure.read_wrdata(folder / "reset.txt")
+    t_rst = 10e-9 + T_EDGE / 2
+    level = RESET_V0 * np.exp(-RESET_TAUS)
+    return {col: measure.crossing(w["time"], w[col], level, "fall", after=t_rst) - t_rst
+            for col in ("v(va)", "v(xb.vc2)")}
+
+
+def cmi_wake(folder, iin):
+    """The charge that gusmir_cmi holds back after light returns from dark, against x, the light's
+    charge since it returned: q(x) = the charge into IN less the charge out of IOUT over G, each
+    counted from the dark and the light's steady input (IN's current at the end, the shunt's
+    included), G the mirror's gain at the end. Returns what the behavioural model reads: q_peak, q
+    where the loop wakes (its first peak: up to it all the light is held); q_under, the least q
+    after it; q_lit, q at the end (the charge held in the light, on the detector's 5 pF, IN and X1);
+    q_dump, the light's charge from the peak to a fall of 1 - 1/e of q_peak - q_under; q_slow, from
+    the least q to a rise of 1 - 1/e of q_lit - q_under."""
+    run(folder)
+    w = measure.read_wrdata(folder / "wake.txt")
+    t, i_in, i_out = w["time"], w["i(vin)"], w["i(vout)"]
+    t_step = 5e-6 + 5e-9                                   # the middle of the 10 ns edge
+    g = i_out[-1] / i_in[-1]
+    y = np.where(t > t_step, i_in[-1] - i_in[0], 0.0) - (i_out - i_out[0]) / g
+    q = np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(t))])
+    x = np.maximum(t - t_step, 0) * iin
+    # the first peak: where q first falls 2% below the largest q before it (past a tenth of q's end)
+    top = np.maximum.accumulate(q)
+    fallen = np.nonzero((top > 0.1 * q[-1]) & (q < 0.98 * top))[0]
+    if len(fallen) == 0:
+        raise ValueError(f"{folder.name}: the light's charge never stops being held (no wake-up)")
+    k_peak = int(np.argmax(q[:fallen[0]]))
+    k_under = k_peak + int(np.argmin(q[k_peak:]))
+    q_peak, q_under = float(q[k_peak]), float(q[k_under])
+    q_lit = float(np.mean(q[x > 0.9 * x[-1]]))
+    if not (0 < q_under <= q_lit < q_peak) or abs(q[-1] - q_lit) > 0.01 * q_lit:
+        raise ValueError(f"{folder.name}: no settled wake-up in the record (peak {q_peak:g}, least "
+                         f"{q_under:g}, end {q_lit:g} C)")
+    x_dump = measure.crossing(x, q, q_peak - (1 - np.exp(-1)) * (q_peak - q_under), "fall",
+                              after=x[k_peak] - 1e-18)
+    x_slow = (measure.crossing(x, q, q_under + (1 - np.exp(-1)) * (q_lit - q_under), "rise",
+                               after=x[k_under] - 1e-18) if q_lit > q_under else x[k_under])
+    return {"i": iin, "g": float(g), "q_peak": q_peak, "q_under": q_under, "q_lit": q_lit,
+            "q_dump": float(x_dump - x[k_peak]), "q_slow": float(x_slow - x[k_under])}
+
+
+def behaviour(res, p):
+    """The behavioural model's own parameters, from integ_reset and cmi_wake: the reset switch's
+    and the hold switch's R_on, and the CMI's wake-up table."""
+    c2 = p["high"]["c_integ"] - p["c_integ"]
+    rst = res["integ_reset"]
+    wake = [res[f"cmi_wake{k}"] for k in range(len(WAKE_I))]
+    return {"r_rst": rst["v(va)"] / (RESET_TAUS * p["c_integ"]),
+            "r_hold": rst["v(xb.vc2)"] / (RESET_TAUS * c2),
+            "wake": {k: [wk[k] for wk in wake] for k in wake[0]}}
+
+
 def cmi_noise(folder, iph):
     """Output current noise spectrum at iph, and the gain there."""
     row = measure.read_rows(run(folder), "cmi_noise")[0]
@@ -237,6 +300,10 @@ def bench():
              "cmp_dc": lambda: cmp_dc(deck("cmp_dc", "cmp_dc.sp"), vdd)}
     for k, s in enumerate(slopes):
         tasks[f"cmp_ramp{k}"] = lambda s=s, k=k: cmp_ramp(deck(f"cmp_ramp{k}", "cmp_ramp.sp", slope=f"{s:.6g}"), vdd, s)
+    tasks["integ_reset"] = lambda: integ_reset(deck("integ_reset", "integ_reset.sp"))
+    for k, cur in enumerate(WAKE_I):
+        tasks[f"cmi_wake{k}"] = lambda cur=cur, k=k: cmi_wake(
+            deck(f"cmi_wake{k}", "cmi_wake.sp", iin=f"{cur:g}", qlight=f"{WAKE_Q:g}"), cur)
     for k, cur in enumerate(NOISE_I):
         tasks[f"cmi_noise{k}"] = lambda cur=cur, k=k: cmi_noise(deck(f"cmi_noise{k}", "cmi_noise.sp", iph=cur), cur)
     for iin in CHANNEL_I:
@@ -247,6 +314,7 @@ def bench():
              mode=MODE["high"]), vdd, 2, "high")
     res = run_all(tasks, jobs)
     p = parameters(res, len(slopes), corner, vdd, temp)
+    p["behaviour"] = behaviour(res, p)
 
     # the model against the channel's second conversion from the operating point
     channel = {iin: res[f"channel_{iin}"] for iin in (*CHANNEL_I, f"{CHANNEL_I_HIGH}_high")}

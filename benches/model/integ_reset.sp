@@ -1,0 +1,26 @@
+* model integ_reset: the on-resistance of gusmir_integ's reset switch and of its hold switch
+* Writes reset.txt. xa, low range (HI low, HIB high): VINT starts at 0.82 V, just past a decision,
+* and RST rises at trst, so M_RST empties C1. xb: C2's top plate VC2 starts at 0.82 V with HI low,
+* and HIB rises at trst, so M_HOLD empties C2. Each node's fall to 0.82 V / e^3 takes 3 R_on C.
+* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+.options num_threads=1 gmin=1e-15
+.param trst=10n tedge=10p
+* RESET AND RANGE
+vssa  vssa 0 0
+vrst  rst  0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+vrstb rstb 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0)
+vlo   vlo  0 0
+vhi   vhi  0 {vdd}
+vhib  hib  0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+* DUT: M_RST ON C1 (xa), M_HOLD ON C2 (xb, reset off)
+xa vssa va rst rstb vlo vhi gusmir_integ
+xb vssa vb vlo vhi vlo hib gusmir_integ
+.ic v(va)=0.82 v(xb.vc2)=0.82
+* MEASURE
+.control
+tran 0.1n 1u 0 0.5n
+set wr_vecnames
+set wr_singlescale
+wrdata reset.txt v(va) v(xb.vc2)
+.endc
+.end
