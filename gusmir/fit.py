@@ -185,19 +185,18 @@ def integ_reset(folder):
 
 def cmi_wake(folder, iin):
     """The charge that gusmir_cmi holds back after light returns from dark, against x, the light's
-    charge since it returned: q(x) = the charge into IN less the charge out of IOUT over G, each
-    counted from the dark and the light's steady input (IN's current at the end, the shunt's
-    included), G the mirror's gain at the end. Returns what the behavioural model reads: q_peak, q
-    where the loop wakes (its first peak: up to it all the light is held); q_under, the least q
-    after it; q_lit, q at the end (the charge held in the light, on the detector's 5 pF, IN and X1);
-    q_dump, the light's charge from the peak to a fall of 1 - 1/e of q_peak - q_under; q_slow, from
-    the least q to a rise of 1 - 1/e of q_lit - q_under."""
+    charge since it returned: q(x) = the charge by which IOUT falls short of its current at the end,
+    over G, the mirror's gain at the end. Returns what the behavioural model reads: q_peak, q where
+    the loop wakes (its first peak: up to it all the light is held); q_under, the least q after it;
+    q_lit, q at the end (the charge held in the light, on the detector's 5 pF, IN and X1); q_dump,
+    the light's charge from the peak to a fall of 1 - 1/e of q_peak - q_under; q_slow, from the
+    least q to a rise of 1 - 1/e of q_lit - q_under."""
     run(folder)
     w = measure.read_wrdata(folder / "wake.txt")
     t, i_in, i_out = w["time"], w["i(vin)"], w["i(vout)"]
     t_step = 5e-6 + 5e-9                                   # the middle of the 10 ns edge
     g = i_out[-1] / i_in[-1]
-    y = np.where(t > t_step, i_in[-1] - i_in[0], 0.0) - (i_out - i_out[0]) / g
+    y = np.where(t > t_step, (i_out[-1] - i_out) / g, 0.0)
     q = np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(t))])
     x = np.maximum(t - t_step, 0) * iin
     # the first peak: where q first falls 2% below the largest q before it (past a tenth of q's end)
