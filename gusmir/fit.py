@@ -216,7 +216,8 @@ def cmi_wake(folder, iin):
     x_slow = (measure.crossing(x, q, q_under + (1 - np.exp(-1)) * (q_lit - q_under), "rise",
                                after=x[k_under] - 1e-18) if q_lit > q_under else x[k_under])
     return {"i": iin, "g": float(g), "q_peak": q_peak, "q_under": q_under, "q_lit": q_lit,
-            "q_dump": float(x_dump - x[k_peak]), "q_slow": float(x_slow - x[k_under])}
+            "q_dump": float(x_dump - x[k_peak]), "q_fall": float(x[k_under] - x[k_peak]),
+            "q_slow": float(x_slow - x[k_under])}
 
 
 def behaviour(res, p):
