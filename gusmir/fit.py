@@ -50,6 +50,8 @@ MODE = {"low": 1, "high": 2}        # the controller's mode[1:0] for each range
 # For the behavioural model (rtl/gusmir_channel_model.sv) only, not the code model:
 WAKE_I = (2e-9, 20e-9, 50e-9, 200e-9, 1e-6, 2e-6)   # cmi_wake: light returning after dark at these
 WAKE_Q = 14e-12                     # light charge each cmi_wake run lasts, C (8.4 conversions of 2 pF)
+DOWN_I = (200e-9, 2e-9)             # cmi_down: the light falling from the top of the low range to its
+DOWN_Q = 20e-12                     # bottom (the step bench's case 3), for this light charge
 RESET_V0, RESET_TAUS = 0.82, 3      # integ_reset: from 0.82 V to 0.82 V / e^3, three R_on C
 
 
@@ -220,15 +222,41 @@ def cmi_wake(folder, iin):
             "q_slow": float(x_slow - x[k_under])}
 
 
+def cmi_down(folder, iin):
+    """The charge that gusmir_cmi gives up when the light falls to iin, against x, the light's
+    charge since the step: q(x) as cmi_wake counts it, negative. Returns q_rel, the charge given
+    up at the end; q_over, how far the least q lies below it (the loop gives up too much, then
+    takes it back); q_dump, the light's charge from the step to a fall of 1 - 1/e of the least q;
+    q_fall, from the step to the least q; q_slow, from the least q to a rise of 1 - 1/e of q_over."""
+    run(folder)
+    w = measure.read_wrdata(folder / "wake.txt")
+    t, i_in, i_out = w["time"], w["i(vin)"], w["i(vout)"]
+    t_step = 5e-6 + 5e-9
+    g = i_out[-1] / i_in[-1]
+    y = np.where(t > t_step, (i_out[-1] - i_out) / g, 0.0)
+    q = np.concatenate([[0.0], np.cumsum((y[1:] + y[:-1]) / 2 * np.diff(t))])
+    x = np.maximum(t - t_step, 0) * iin
+    k_least = int(np.argmin(q))
+    q_end = float(np.mean(q[x > 0.9 * x[-1]]))
+    if not (q[k_least] < q_end < 0) or abs(q[-1] - q_end) > 0.01 * abs(q_end):
+        raise ValueError(f"{folder.name}: no settled fall in the record (least {q[k_least]:g}, end {q_end:g} C)")
+    x_dump = measure.crossing(x, q, (1 - np.exp(-1)) * q[k_least], "fall", after=x[0])
+    x_slow = measure.crossing(x, q, q[k_least] + (1 - np.exp(-1)) * (q_end - q[k_least]), "rise",
+                              after=x[k_least] - 1e-18)
+    return {"i0": DOWN_I[0], "i": iin, "q_rel": -q_end, "q_over": q_end - float(q[k_least]),
+            "q_dump": float(x_dump), "q_fall": float(x[k_least]), "q_slow": float(x_slow - x[k_least])}
+
+
 def behaviour(res, p):
-    """The behavioural model's own parameters, from integ_reset and cmi_wake: the reset switch's
-    and the hold switch's R_on, and the CMI's wake-up table."""
+    """The behavioural model's own parameters, from integ_reset, cmi_wake and cmi_down: the reset
+    switch's and the hold switch's R_on, the CMI's wake-up table and its fall from 200 to 2 nA."""
     c2 = p["high"]["c_integ"] - p["c_integ"]
     rst = res["integ_reset"]
     wake = [res[f"cmi_wake{k}"] for k in range(len(WAKE_I))]
     return {"r_rst": rst["v(va)"] / (RESET_TAUS * p["c_integ"]),
             "r_hold": rst["v(xb.vc2)"] / (RESET_TAUS * c2),
-            "wake": {k: [wk[k] for wk in wake] for k in wake[0]}}
+            "wake": {k: [wk[k] for wk in wake] for k in wake[0]},
+            "down": res["cmi_down"]}
 
 
 def cmi_noise(folder, iph):
@@ -304,6 +332,8 @@ def bench():
     for k, cur in enumerate(WAKE_I):
         tasks[f"cmi_wake{k}"] = lambda cur=cur, k=k: cmi_wake(
             deck(f"cmi_wake{k}", "cmi_wake.sp", iin=f"{cur:g}", qlight=f"{WAKE_Q:g}"), cur)
+    tasks["cmi_down"] = lambda: cmi_down(deck("cmi_down", "cmi_wake.sp", i0=f"{DOWN_I[0]:g}",
+                                              iin=f"{DOWN_I[1]:g}", qlight=f"{DOWN_Q:g}"), DOWN_I[1])
     for k, cur in enumerate(NOISE_I):
         tasks[f"cmi_noise{k}"] = lambda cur=cur, k=k: cmi_noise(deck(f"cmi_noise{k}", "cmi_noise.sp", iph=cur), cur)
     for iin in CHANNEL_I:

@@ -1,11 +1,12 @@
-* model cmi_wake: the charge that gusmir_cmi holds back when light returns after dark
+* model cmi_wake: the charge that gusmir_cmi holds back when light returns after dark, or gives up
+* when the light falls
 * Writes wake.txt: V(IN), V(DETCOM) and the currents into IN and out of IOUT (held at 0.4 V, the
-* middle of VINT's ramp), dark from the operating point, then iin from tstep for qlight of light
-* charge (the wake-up and its settling scale as 1/iin). The charge that the input stores is the
-* light's charge less the charge that IOUT passes on, over the mirror's gain.
+* middle of VINT's ramp), i0 from the operating point (0: dark), then iin from tstep for qlight of
+* light charge (the wake-up and its settling scale as 1/iin). The charge that the input holds is
+* the charge by which IOUT falls short of its current at the end, over the mirror's gain.
 * gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
-.param iin=50n tstep=5u qlight=14p
+.param i0=0 iin=50n tstep=5u qlight=14p
 .csparam tstop={tstep + qlight / iin}
 .csparam tmax={qlight / iin / 4000}
 * SUPPLY AND BIAS
@@ -13,8 +14,8 @@ Vdd VDDA 0 {vdd}
 Vdet DETCOM 0 {vdd}
 Iref VDDA IREF 200n
 xbias VDDA 0 IREF VPED VBN gusmir_bias
-* PHOTODIODE: DARK, THEN IIN FROM TSTEP (10 NS EDGE)
-Iph DETCOM D PWL(0 0 {tstep} 0 {tstep + 10n} {iin})
+* PHOTODIODE: I0 (0 DARK), THEN IIN FROM TSTEP (10 NS EDGE)
+Iph DETCOM D PWL(0 {i0} {tstep} {i0} {tstep + 10n} {iin})
 Rsh DETCOM D 1G
 Cdet DETCOM D 5p
 Vin D IN 0
