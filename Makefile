@@ -189,3 +189,10 @@ pytest:
 
 clean:
 	rm -rf build
+
+# The behavioural channel (rtl/gusmir_channel_model.sv) with the controller in Icarus at one corner
+# (CORNER: tt, ss or ff), from gusmir/params/CORNER.json: codes against the Python model's and the
+# first flagged code after the step bench's light steps against the transistor channel's.
+.PHONY: behavioural
+behavioural:
+	SIGNOFF_CORNER='$(CORNER)' bash tb/channel_model.sh --out build/channel_model/$(CORNER)
