@@ -273,10 +273,15 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
    * - R34
      - The behavioural model as planned could not meet a known fault
      - medium
-     - Not built: the Python model carries the high range (C_INT, Q_inj and I_leak of each range, rows
-       model_error_high and model_agree_high), but the behavioural SystemVerilog view of the channel
-       is part of the hard macro's views.
-     - Not covered yet (pending hard_macro).
+     - rtl/gusmir_channel_model.sv takes the controller's RST, RSTB, HI and HIB and carries per corner
+       C1 with its parasitics and C1 + C2, the reset's R_on settling, the injection, the comparator's
+       offset and delay against slope, the charge held after dark (a recorded run of the extracted
+       CMI) and overflow; it runs with gusmir_ctrl in Icarus.
+     - Bench channel_model (signoff/gusmir.toml) at tt, ss and ff: behav_code against the Python model,
+       behav_step_code, behav_step_time and behav_step_range against the step bench's recorded cases
+       (tb/channel_model_steps.json names the run). behav_step_time misses at ss and ff and
+       behav_step_code at ff (signoff/pending). With a range ratio of 10, or with no held charge, the
+       comparisons fail (helper's runs at tt, not committed).
    * - R35
      - A 2 nA run of the macro does not fit in CI
      - medium

@@ -1,16 +1,4 @@
-"""GUSMIR behavioural model: its parameters as a SystemVerilog include, and its comparisons.
-
-    python3 -m gusmir.behav svh --corner tt --out FILE.svh
-        writes the include that rtl/gusmir_channel_model.sv reads (`include "gusmir_channel_params.svh"),
-        from gusmir/params/CORNER.json, which the model bench measures (make model-params)
-    python3 -m gusmir.behav compare --corner tt --runs DIR
-        reads the bench's runs (tb/channel_model.sh) and prints each figure as "name = number": the
-        first flagged codes from the operating point against the Python model's (gusmir.model.code),
-        and the first flagged code after each light step against the transistor step bench's
-        (tb/channel_model_steps.json)
-    python3 -m gusmir.behav records --ci DIR --out tb/channel_model_steps.json
-        writes that data file from a .ci/run's step bench logs
-"""
+"""GUSMIR behavioural model: its parameters as a SystemVerilog include, and its comparisons."""
 import argparse
 import json
 import re

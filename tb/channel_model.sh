@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# Command bench `channel_model`: the behavioural channel (rtl/gusmir_channel_model.sv) with the
-# controller (rtl/gusmir_ctrl.sv) in Icarus Verilog, at the corner SIGNOFF_CORNER (tt, ss, ff;
-# default tt), against the Python model's codes and the transistor step bench's first flagged codes.
-# Usage, from the repository root: bash tb/channel_model.sh [--out DIR]   (DIR defaults to
-# SIGNOFF_DIR under signoff, else build/channel_model/CORNER). Writes the corner's parameter include (python3 -m gusmir.behav svh),
-# compiles tb/channel_model_tb.sv, runs one vvp a case, then python3 -m gusmir.behav compare prints
-# the figures. Exits non-zero when a tool is missing, compilation or a run fails, or a figure is missing.
+# Command bench `channel_model`: the behavioural channel with the controller in Icarus (doc/benches.md).
 set -uo pipefail
 corner=${SIGNOFF_CORNER:-tt}
 out=${SIGNOFF_DIR:-build/channel_model/$corner}

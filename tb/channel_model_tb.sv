@@ -1,11 +1,4 @@
-// channel_model_tb: the behavioural channel (rtl/gusmir_channel_model.sv) driven by the real
-// controller (rtl/gusmir_ctrl.sv), as the step bench's fixture drives the transistor channel:
-// 20 MHz clock with its first rising edge at 25 ns, rst_n released at 200.5 ns, the light iin0
-// from the operating point, then iin1 from tstep (the middle of the bench's 10 ns edge).
-// Plusargs: +mode=N (0 auto, 1 low, 2 high) +iin0=A +iin1=A +tstep_ns=T +tstop_ns=T.
-// Prints each flagged code ("# valid ..."), then code_first, t_first_us (from the step to the end
-// of the valid pulse, as the step bench measures it) and range_first of the first flagged code at
-// or after the step; no line when there is none.
+// channel_model_tb: the behavioural channel driven by the real controller, as the step bench drives the transistors (doc/model.md).
 `timescale 1ns/1ps
 
 module channel_model_tb;

@@ -1,10 +1,4 @@
-* model cmi_wake: the charge that gusmir_cmi holds back when light returns after dark, or gives up
-* when the light falls
-* Writes wake.txt: V(IN), V(DETCOM) and the currents into IN and out of IOUT (held at 0.4 V, the
-* middle of VINT's ramp), i0 from the operating point (0: dark), then iin from tstep for qlight of
-* light charge (the wake-up and its settling scale as 1/iin). The charge that the input holds is
-* the charge by which IOUT falls short of its current at the end, over the mirror's gain.
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+* model cmi_wake: the charge that gusmir_cmi holds back when light returns after dark, or gives up when it falls
 .options num_threads=1 gmin=1e-15
 .param i0=0 iin=50n tstep=5u qlight=14p
 .csparam tstop={tstep + qlight / iin}

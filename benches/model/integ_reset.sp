@@ -1,8 +1,4 @@
 * model integ_reset: the on-resistance of gusmir_integ's reset switch and of its hold switch
-* Writes reset.txt. xa, low range (HI low, HIB high): VINT starts at 0.82 V, just past a decision,
-* and RST rises at trst, so M_RST empties C1. xb: C2's top plate VC2 starts at 0.82 V with HI low,
-* and HIB rises at trst, so M_HOLD empties C2. Each node's fall to 0.82 V / e^3 takes 3 R_on C.
-* gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
 .options num_threads=1 gmin=1e-15
 .param trst=10n tedge=10p
 * RESET AND RANGE

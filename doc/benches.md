@@ -515,3 +515,20 @@ no kit models are needed. The channel codes are read from a synthetic waveform.
 Tests of the channel's command, make channel (gusmir/channel.py, design review R20): bad inputs
 are refused at once, before any build or simulation, with one line and a non-zero exit; inputs
 outside the specification's ranges are warned of; the run's figures are read strictly.
+
+## model (command)
+
+What benches/model/cmi_wake.sp does: Writes wake.txt: V(IN), V(DETCOM) and the currents into IN and out of IOUT (held at 0.4 V, the middle of VINT's ramp), i0 from the operating point (0: dark), then iin from tstep for qlight of light charge (the wake-up and its settling scale as 1/iin). The charge that the input holds is the charge by which IOUT falls short of its current at the end, over the mirror's gain. gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## model (command)
+
+What benches/model/integ_reset.sp does: Writes reset.txt. xa, low range (HI low, HIB high): VINT starts at 0.82 V, just past a decision, and RST rises at trst, so M_RST empties C1. xb: C2's top plate VC2 starts at 0.82 V with HI low, and HIB rises at trst, so M_HOLD empties C2. Each node's fall to 0.82 V / e^3 takes 3 R_on C. gmin 1e-15 S: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
+
+## tb/channel_model.sh
+
+controller (rtl/gusmir_ctrl.sv) in Icarus Verilog, at the corner SIGNOFF_CORNER (tt, ss, ff;
+default tt), against the Python model's codes and the transistor step bench's first flagged codes.
+Usage, from the repository root: bash tb/channel_model.sh [--out DIR]   (DIR defaults to
+SIGNOFF_DIR under signoff, else build/channel_model/CORNER). Writes the corner's parameter include (python3 -m gusmir.behav svh),
+compiles tb/channel_model_tb.sv, runs one vvp a case, then python3 -m gusmir.behav compare prints
+the figures. Exits non-zero when a tool is missing, compilation or a run fails, or a figure is missing.

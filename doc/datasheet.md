@@ -189,6 +189,22 @@ leave the south edge on met2, VTH the west edge on met3; VDDA and VSSA are met4 
 macro (VSSA outside), reached on the west edge. The controller's outputs reach RST, RSTB, HI and HIB
 through buffers on the digital supply, as the channel benches drive them (the kit's buf_2).
 
+**Behavioural model.** rtl/gusmir_channel_model.sv models the analog channel for logic simulation
+with any controller (Icarus, -g2012): iph, a real photocurrent into IN in A (0 is dark), and the
+controller's RST, RSTB, HI and HIB in; CMP out. VDDA, VSSA, IREF and VTH are not modelled (nominal
+supply, 200 nA, 0.8 V). It carries each corner's parameters from gusmir/params/CORNER.json, measured
+on the extracted leaves by the model bench (`make model-params`): C1 with VINT's fixed parasitics and
+C1 + C2, the reset and hold switches' R_on, each range's injection and leakage, the mirror's gain and
+the detector's bias against current, the comparator's offset and its delay against slope, and the
+charge that the CMI's input holds when light returns after dark or gives back when it falls. We write
+them with `python3 -m gusmir.behav svh --corner tt --out DIR/gusmir_channel_params.svh` and compile
+`iverilog -g2012 -I DIR rtl/gusmir_channel_model.sv your_controller.sv your_bench.sv`; `make
+behavioural CORNER=tt` runs it with GUSMIR's controller. The rows behav_code (its codes against the
+Python model's) and behav_step_code, behav_step_time and behav_step_range (its first flagged codes
+after the step bench's light steps against the transistors') hold it to both, in doc/results.md. It
+does not model noise, mismatch, the supply and temperature away from the corner's, DETCOM not
+following VDDA, the detector's own junction and the pad's diodes, or the comparator's hysteresis.
+
 **Keep-out.** Route nothing over the macro, on any layer. The LEF blocks met1 to met5 over its whole
 area (met5 by an obstruction drawn in the layout, which also keeps metal fill out). VINT carries the
 gain: a full-swing edge coupled into it through a few fF of a wire crossing C1 moves VINT by mV

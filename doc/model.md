@@ -65,3 +65,62 @@ schematic simulates every leaf's xschem netlist.
 ## gusmir/measure.py
 
 Every reader raises on a missing file, a garbled line or a missing value: nothing is skipped.
+
+## The behavioural model (rtl/gusmir_channel_model.sv)
+
+
+The parameters are the corner's, measured on the extracted leaves by the model bench
+(gusmir/fit.py) and written by `python3 -m gusmir.behav svh --corner C` into
+gusmir_channel_params.svh, which this file includes (iverilog -I DIR). Not synthesisable: a
+model for logic simulation (Icarus, -g2012), which the controller rtl/gusmir_ctrl.sv drives.
+
+Input (the CMI; I = iph, the photocurrent in A; tables interpolated in log I):
+      I_eff = G(I) (I + V_det(I) / R_SH) - I_leak,r          the steady current into VINT
+      I_VINT = I_eff - G(I) dq/dt                             while the input changes its held charge q
+      q: the charge that the detector's 5 pF, IN and X1 hold in the light, q_lit(I) when settled, 0
+      after long dark. Light returning after dark: the loop is asleep, all the light is held
+      (dq = I dt) until q reaches q_peak(I); then it wakes: q = q_lit + f + s, with y the light's
+      charge since then, f = (q_peak - q_under) exp(-y / q_dump), the detector's charge dumped, and
+      s = (q_under - q_lit), held until y = q_fall (the least q), then times exp(-(y - q_fall) /
+      q_slow), the slow refill of X1. A step of the light keeps q and moves q_lit(I): up, the
+      difference joins s; down by D = q - q_lit, the loop gives up too much and takes it back, as
+      the 200 to 2 nA record shows: f = D (1 + r), s = -D r, r = q_over / q_rel, with that record's
+      q_dump, q_fall and q_slow. The loop can hold at most all of the light (dq <= I dt).
+      In the dark q falls with the detector's own time constant, 5 pF x 1 GOhm.
+Integrator (C_LOW: C1 with VINT's fixed parasitics; C_HIGH: C1 + C2 and the same):
+      integrating (RST low): dV(VINT) = (I_VINT dt) / C_r, C_r of the range that HI selects
+      reset (RST high): VINT falls through M_RST (R_RST), and through M_HI and M_HOLD (R_HOLD)
+      while HI and HIB are both high; C2's plate VC2, off VINT (HI low), falls through M_HOLD
+      while HIB is high; HI rising shares C2's charge with VINT.
+      release (RST falling): VINT = what the reset left + -Q_inj,r(I) / C_r, Q_inj,r(I) = q_inj0
+      + q_inj_tau I measured with the controller's reset (VINT's start at I R_on, the release
+      step, C2's lag), so a settled reset gives the code model's t_cross exactly.
+Comparator: CMP rises t_d(slope) after VINT crosses VTH + V_os, slope = I_VINT / C_r; it falls
+      t_d of the fastest slope in the table after the reset pulls VINT back below the threshold.
+      No trip (dark, or a current too small): CMP stays low, the controller ends at 32767 (ovf).
+RSTB is RST's complement; M_DUM's charge is in Q_inj, and RSTB is checked, not used.
+Not modelled: noise, mismatch, supply and temperature other than the corner's, DETCOM not
+following VDDA, the detector's own junction and the pad's diodes, the comparator's hysteresis.
+
+## Its bench (tb/channel_model_tb.sv)
+
+controller (rtl/gusmir_ctrl.sv), as the step bench's fixture drives the transistor channel:
+20 MHz clock with its first rising edge at 25 ns, rst_n released at 200.5 ns, the light iin0
+from the operating point, then iin1 from tstep (the middle of the bench's 10 ns edge).
+Plusargs: +mode=N (0 auto, 1 low, 2 high) +iin0=A +iin1=A +tstep_ns=T +tstop_ns=T.
+Prints each flagged code ("# valid ..."), then code_first, t_first_us (from the step to the end
+of the valid pulse, as the step bench measures it) and range_first of the first flagged code at
+or after the step; no line when there is none.
+
+## gusmir/behav.py
+
+        python3 -m gusmir.behav svh --corner tt --out FILE.svh
+            writes the include that rtl/gusmir_channel_model.sv reads (`include "gusmir_channel_params.svh"),
+            from gusmir/params/CORNER.json, which the model bench measures (make model-params)
+        python3 -m gusmir.behav compare --corner tt --runs DIR
+            reads the bench's runs (tb/channel_model.sh) and prints each figure as "name = number": the
+            first flagged codes from the operating point against the Python model's (gusmir.model.code),
+            and the first flagged code after each light step against the transistor step bench's
+            (tb/channel_model_steps.json)
+        python3 -m gusmir.behav records --ci DIR --out tb/channel_model_steps.json
+            writes that data file from a .ci/run's step bench logs
