@@ -277,10 +277,10 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
        C1 with its parasitics and C1 + C2, the reset's R_on settling, the injection, the comparator's
        offset and delay against slope, the charge held after dark (a recorded run of the extracted
        CMI) and overflow; it runs with gusmir_ctrl in Icarus.
-     - Bench channel_model (signoff/gusmir.toml) at tt, ss and ff: behav_code against the Python model,
-       behav_step_code, behav_step_time and behav_step_range against the step bench's recorded cases
-       (tb/channel_model_steps.json names the run). behav_step_time misses at ss and ff and
-       behav_step_code at ff (signoff/pending). With a range ratio of 10, or with no held charge, the
+     - Bench channel_model (signoff/gusmir.toml) at tt, ss and ff: behavioural_code against the Python model,
+       behavioural_step_code, behavioural_step_time and behavioural_step_range against the step bench's recorded cases
+       (tb/channel_model_steps.json names the run). behavioural_step_time misses at ss and ff and
+       behavioural_step_code at ff (signoff/pending). With a range ratio of 10, or with no held charge, the
        comparisons fail (helper's runs at tt, not committed).
    * - R35
      - A 2 nA run of the macro does not fit in CI

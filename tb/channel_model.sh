@@ -14,7 +14,7 @@ for tool in iverilog vvp python3; do
   command -v "$tool" > /dev/null || { echo "channel_model: $tool not found" >&2; exit 1; }
 done
 mkdir -p "$out"
-python3 -m gusmir.behav svh --corner "$corner" --out "$out/gusmir_channel_params.svh" || exit 1
+python3 -m gusmir.behavioural svh --corner "$corner" --out "$out/gusmir_channel_params.svh" || exit 1
 if ! iverilog -g2012 -Wall -I "$out" -o "$out/channel_model_tb.vvp" -s channel_model_tb \
       rtl/gusmir_ctrl.sv rtl/gusmir_channel_model.sv tb/channel_model_tb.sv > "$out/compile.log" 2>&1; then
   cat "$out/compile.log"
@@ -45,4 +45,4 @@ run step2 +mode=1 +iin0=0      +iin1=200e-9 +tstep_ns=5000   +tstop_ns=140000
 run step3 +mode=1 +iin0=200e-9 +iin1=2e-9   +tstep_ns=20000  +tstop_ns=8000000
 run step6 +mode=0 +iin0=50e-9  +iin1=1e-6   +tstep_ns=180000 +tstop_ns=300000
 run step7 +mode=0 +iin0=1e-6   +iin1=50e-9  +tstep_ns=100000 +tstop_ns=720000
-python3 -m gusmir.behav compare --corner "$corner" --runs "$out"
+python3 -m gusmir.behavioural compare --corner "$corner" --runs "$out"

@@ -529,6 +529,6 @@ What benches/model/integ_reset.sp does: Writes reset.txt. xa, low range (HI low,
 controller (rtl/gusmir_ctrl.sv) in Icarus Verilog, at the corner SIGNOFF_CORNER (tt, ss, ff;
 default tt), against the Python model's codes and the transistor step bench's first flagged codes.
 Usage, from the repository root: bash tb/channel_model.sh [--out DIR]   (DIR defaults to
-SIGNOFF_DIR under signoff, else build/channel_model/CORNER). Writes the corner's parameter include (python3 -m gusmir.behav svh),
-compiles tb/channel_model_tb.sv, runs one vvp a case, then python3 -m gusmir.behav compare prints
+SIGNOFF_DIR under signoff, else build/channel_model/CORNER). Writes the corner's parameter include (python3 -m gusmir.behavioural svh),
+compiles tb/channel_model_tb.sv, runs one vvp a case, then python3 -m gusmir.behavioural compare prints
 the figures. Exits non-zero when a tool is missing, compilation or a run fails, or a figure is missing.

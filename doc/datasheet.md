@@ -197,10 +197,10 @@ on the extracted leaves by the model bench (`make model-params`): C1 with VINT's
 C1 + C2, the reset and hold switches' R_on, each range's injection and leakage, the mirror's gain and
 the detector's bias against current, the comparator's offset and its delay against slope, and the
 charge that the CMI's input holds when light returns after dark or gives back when it falls. We write
-them with `python3 -m gusmir.behav svh --corner tt --out DIR/gusmir_channel_params.svh` and compile
+them with `python3 -m gusmir.behavioural svh --corner tt --out DIR/gusmir_channel_params.svh` and compile
 `iverilog -g2012 -I DIR rtl/gusmir_channel_model.sv your_controller.sv your_bench.sv`; `make
-behavioural CORNER=tt` runs it with GUSMIR's controller. The rows behav_code (its codes against the
-Python model's) and behav_step_code, behav_step_time and behav_step_range (its first flagged codes
+behavioural CORNER=tt` runs it with GUSMIR's controller. The rows behavioural_code (its codes against the
+Python model's) and behavioural_step_code, behavioural_step_time and behavioural_step_range (its first flagged codes
 after the step bench's light steps against the transistors') hold it to both, in doc/results.md. It
 does not model noise, mismatch, the supply and temperature away from the corner's, DETCOM not
 following VDDA, the detector's own junction and the pad's diodes, or the comparator's hysteresis.

@@ -70,7 +70,7 @@ Every reader raises on a missing file, a garbled line or a missing value: nothin
 
 
 The parameters are the corner's, measured on the extracted leaves by the model bench
-(gusmir/fit.py) and written by `python3 -m gusmir.behav svh --corner C` into
+(gusmir/fit.py) and written by `python3 -m gusmir.behavioural svh --corner C` into
 gusmir_channel_params.svh, which this file includes (iverilog -I DIR). Not synthesisable: a
 model for logic simulation (Icarus, -g2012), which the controller rtl/gusmir_ctrl.sv drives.
 
@@ -112,15 +112,15 @@ Prints each flagged code ("# valid ..."), then code_first, t_first_us (from the 
 of the valid pulse, as the step bench measures it) and range_first of the first flagged code at
 or after the step; no line when there is none.
 
-## gusmir/behav.py
+## gusmir/behavioural.py
 
-        python3 -m gusmir.behav svh --corner tt --out FILE.svh
+        python3 -m gusmir.behavioural svh --corner tt --out FILE.svh
             writes the include that rtl/gusmir_channel_model.sv reads (`include "gusmir_channel_params.svh"),
             from gusmir/params/CORNER.json, which the model bench measures (make model-params)
-        python3 -m gusmir.behav compare --corner tt --runs DIR
+        python3 -m gusmir.behavioural compare --corner tt --runs DIR
             reads the bench's runs (tb/channel_model.sh) and prints each figure as "name = number": the
             first flagged codes from the operating point against the Python model's (gusmir.model.code),
             and the first flagged code after each light step against the transistor step bench's
             (tb/channel_model_steps.json)
-        python3 -m gusmir.behav records --ci DIR --out tb/channel_model_steps.json
+        python3 -m gusmir.behavioural records --ci DIR --out tb/channel_model_steps.json
             writes that data file from a .ci/run's step bench logs
