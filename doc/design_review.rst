@@ -269,7 +269,7 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - obsm5 is drawn over the whole macro, so Magic's ``lef write -hide`` writes OBS on met5 as on
        li1 to met4; the datasheet's Integration section states the keep-out.
      - signoff/channel.toml's lef check (pins on their own nets, all metal covered); the OBS on met5
-       is read in build/macro/gusmir_channel.lef after ``make macro`` (not a check of signoff's).
+       is checked by ``make macro``, which fails if the LEF lacks OBS on any of met1 to met5.
    * - R34
      - The behavioural model as planned could not meet a known fault
      - medium
