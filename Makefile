@@ -131,9 +131,9 @@ build/macro/gusmir_channel.spice: spice/gusmir_channel.spice $(NETLISTS)
 
 # Small PNGs of the drawn leaves for the documents (doc/img, committed): KLayout in batch with
 # the kit's layer colours.
-pngs: core
+pngs: core macro
 	@mkdir -p doc/img
-	for c in $(DRAWN); do QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r scripts/layout_png.py \
+	for c in $(DRAWN) gusmir_channel; do QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r scripts/layout_png.py \
 	  -rd gds=build/layout/$$c.gds -rd png=doc/img/$${c}_layout.png || exit 1; done
 
 # The datasheet's curves (doc/img/detbias.png, cmistep.png, code.png), outside CI: detector bias and

@@ -189,6 +189,8 @@ leave the south edge on met2, VTH the west edge on met3; VDDA and VSSA are met4 
 macro (VSSA outside), reached on the west edge. The controller's outputs reach RST, RSTB, HI and HIB
 through buffers on the digital supply, as the channel benches drive them (the kit's buf_2).
 
+![gusmir_channel, the macro drawn whole](img/gusmir_channel_layout.png)
+
 **Behavioural model.** rtl/gusmir_channel_model.sv models the analog channel for logic simulation
 with any controller (Icarus, -g2012): iph, a real photocurrent into IN in A (0 is dark), and the
 controller's RST, RSTB, HI and HIB in; CMP out. VDDA, VSSA, IREF and VTH are not modelled (nominal
