@@ -1,151 +1,180 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {gusmir_cmi: CMI input cell} -40 -1400 0 0 0.4 0.4 {}
-T {sa, sb, sd on every MOS: the drawn values (um), through the dummy gates (layout/gusmir_cmi.tcl)} -40 -1330 0 0 0.2 0.2 {}
-T {feedback pair} 160 -760 0 0 0.3 0.3 {}
-T {nMOS mirror, self-cascoded} 160 -500 0 0 0.3 0.3 {}
-T {output mirror} 960 -900 0 0 0.3 0.3 {}
-T {pedestal} 160 -180 0 0 0.3 0.3 {}
-T {damping} 1800 -760 0 0 0.3 0.3 {}
-C {devices/iopin.sym} 0 -900 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} 0 -870 0 0 {name=p2 lab=VSSA}
-C {devices/iopin.sym} 0 -840 0 0 {name=p3 lab=IN}
-C {devices/opin.sym} 0 -810 0 0 {name=p4 lab=IOUT}
-C {devices/ipin.sym} 0 -780 0 0 {name=p5 lab=VPED}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=P1 L=10 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -630 0 1 {name=l_P1_t lab=IN}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l_P1_g lab=GP}
-C {devices/lab_pin.sym} 220 -570 0 1 {name=l_P1_b lab=X1}
-C {devices/lab_pin.sym} 220 -600 0 1 {name=l_P1_w lab=IN}
-T {P1 14/10, 4 fingers: 140 um2, sigma(V_det) under 1 mV; L = 10 for little DIBL;
-12% narrower than P2 to centre V_det. Own n-wells on IN (R9).} 260 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=P2 L=10 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -630 0 1 {name=l_P2_t lab=VDDA}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l_P2_g lab=GP}
-C {devices/lab_pin.sym} 620 -570 0 1 {name=l_P2_b lab=GP}
-C {devices/lab_pin.sym} 620 -600 0 1 {name=l_P2_w lab=VDDA}
-T {P2 16/10, 4 fingers: 160 um2 for matching; carries I + I_x.} 660 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -400 0 0 {name=N1C L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l_N1C_t lab=X1}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l_N1C_g lab=X1}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l_N1C_b lab=Y1}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l_N1C_w lab=VSSA}
-T {N1C 150/1 lvt, 6 fingers: S 150 with the lower V_T,
-V_DS of N1 to N3 above 100 mV from 2 to 200 nA (R4, detbias vds_min_mv).} 260 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=N1 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -280 0 1 {name=l_N1_t lab=Y1}
-C {devices/lab_pin.sym} 180 -250 0 0 {name=l_N1_g lab=X1}
-C {devices/lab_pin.sym} 220 -220 0 1 {name=l_N1_b lab=VSSA}
-C {devices/lab_pin.sym} 220 -250 0 1 {name=l_N1_w lab=VSSA}
-T {N1 40/7, 4 fingers: 280 um2 for matching;
-S = 5.7 keeps gm/I flat to 200 nA (R13).} 260 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=N2C L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l_N2C_t lab=GP}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l_N2C_g lab=X1}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l_N2C_b lab=Y2}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l_N2C_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=N2 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -280 0 1 {name=l_N2_t lab=Y2}
-C {devices/lab_pin.sym} 580 -250 0 0 {name=l_N2_g lab=X1}
-C {devices/lab_pin.sym} 620 -220 0 1 {name=l_N2_b lab=VSSA}
-C {devices/lab_pin.sym} 620 -250 0 1 {name=l_N2_w lab=VSSA}
-T {N2C/N2: copy into P2.} 660 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=N3C L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l_N3C_t lab=GO}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l_N3C_g lab=X1}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l_N3C_b lab=Y3}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l_N3C_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=N3 L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -280 0 1 {name=l_N3_t lab=Y3}
-C {devices/lab_pin.sym} 980 -250 0 0 {name=l_N3_g lab=X1}
-C {devices/lab_pin.sym} 1020 -220 0 1 {name=l_N3_b lab=VSSA}
-C {devices/lab_pin.sym} 1020 -250 0 1 {name=l_N3_w lab=VSSA}
-T {N3C/N3: copy into the output diode.} 1060 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -750 0 0 {name=P3D L=1 W=800 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -780 0 1 {name=l_P3D_t lab=VDDA}
-C {devices/lab_pin.sym} 980 -750 0 0 {name=l_P3D_g lab=GO}
-C {devices/lab_pin.sym} 1020 -720 0 1 {name=l_P3D_b lab=M3D}
-C {devices/lab_pin.sym} 1020 -750 0 1 {name=l_P3D_w lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=P3DC L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=2.68 sb=2.68 sd=0.34 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -630 0 1 {name=l_P3DC_t lab=M3D}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l_P3DC_g lab=GO}
-C {devices/lab_pin.sym} 1020 -570 0 1 {name=l_P3DC_b lab=GO}
-C {devices/lab_pin.sym} 1020 -600 0 1 {name=l_P3DC_w lab=VDDA}
-T {P3D 800/1, 40 fingers: S = 800 and 800 um2,
-so gm/I stays flat and matched to 200 nA (R13).
-P3DC 40/2 lvt, 4 fingers: self-cascode, long for low DIBL.} 1060 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -750 0 0 {name=P3 L=1 W=800 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -780 0 1 {name=l_P3_t lab=VDDA}
-C {devices/lab_pin.sym} 1380 -750 0 0 {name=l_P3_g lab=GO}
-C {devices/lab_pin.sym} 1420 -720 0 1 {name=l_P3_b lab=M3}
-C {devices/lab_pin.sym} 1420 -750 0 1 {name=l_P3_w lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=P3C L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=2.68 sb=2.68 sd=0.34 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -630 0 1 {name=l_P3C_t lab=M3}
-C {devices/lab_pin.sym} 1380 -600 0 0 {name=l_P3C_g lab=GO}
-C {devices/lab_pin.sym} 1420 -570 0 1 {name=l_P3C_b lab=IOUT}
-C {devices/lab_pin.sym} 1420 -600 0 1 {name=l_P3C_w lab=VDDA}
-T {P3 800/1, P3C 40/2 lvt: copy of P3D/P3DC into IOUT;
-P3C saturated up to IOUT = VDDA - 0.3 V.} 1460 -700 0 0 0.2 0.2 {}
-T {MX1..MX10 2/4: ten bias-bank units in series on VPED,
-I_x = 20 nA / 60, about 0.4 nA: gamma = I / (I + I_x).} 200 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MX1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.34 sb=39.4 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l_MX1_t lab=px1}
-C {devices/lab_pin.sym} 180 -40 0 0 {name=l_MX1_g lab=VPED}
-C {devices/lab_pin.sym} 220 -10 0 1 {name=l_MX1_b lab=VSSA}
-C {devices/lab_pin.sym} 220 -40 0 1 {name=l_MX1_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MX2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=4.68 sb=35.06 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l_MX2_t lab=px2}
-C {devices/lab_pin.sym} 380 -40 0 0 {name=l_MX2_g lab=VPED}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l_MX2_b lab=px1}
-C {devices/lab_pin.sym} 420 -40 0 1 {name=l_MX2_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MX3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=9.02 sb=30.72 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l_MX3_t lab=px3}
-C {devices/lab_pin.sym} 580 -40 0 0 {name=l_MX3_g lab=VPED}
-C {devices/lab_pin.sym} 620 -10 0 1 {name=l_MX3_b lab=px2}
-C {devices/lab_pin.sym} 620 -40 0 1 {name=l_MX3_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=MX4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=13.36 sb=26.38 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l_MX4_t lab=px4}
-C {devices/lab_pin.sym} 780 -40 0 0 {name=l_MX4_g lab=VPED}
-C {devices/lab_pin.sym} 820 -10 0 1 {name=l_MX4_b lab=px3}
-C {devices/lab_pin.sym} 820 -40 0 1 {name=l_MX4_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MX5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=17.7 sb=22.04 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -70 0 1 {name=l_MX5_t lab=px5}
-C {devices/lab_pin.sym} 980 -40 0 0 {name=l_MX5_g lab=VPED}
-C {devices/lab_pin.sym} 1020 -10 0 1 {name=l_MX5_b lab=px4}
-C {devices/lab_pin.sym} 1020 -40 0 1 {name=l_MX5_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -40 0 0 {name=MX6 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=22.04 sb=17.7 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l_MX6_t lab=px6}
-C {devices/lab_pin.sym} 1180 -40 0 0 {name=l_MX6_g lab=VPED}
-C {devices/lab_pin.sym} 1220 -10 0 1 {name=l_MX6_b lab=px5}
-C {devices/lab_pin.sym} 1220 -40 0 1 {name=l_MX6_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -40 0 0 {name=MX7 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=26.38 sb=13.36 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -70 0 1 {name=l_MX7_t lab=px7}
-C {devices/lab_pin.sym} 1380 -40 0 0 {name=l_MX7_g lab=VPED}
-C {devices/lab_pin.sym} 1420 -10 0 1 {name=l_MX7_b lab=px6}
-C {devices/lab_pin.sym} 1420 -40 0 1 {name=l_MX7_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -40 0 0 {name=MX8 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=30.72 sb=9.02 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=l_MX8_t lab=px8}
-C {devices/lab_pin.sym} 1580 -40 0 0 {name=l_MX8_g lab=VPED}
-C {devices/lab_pin.sym} 1620 -10 0 1 {name=l_MX8_b lab=px7}
-C {devices/lab_pin.sym} 1620 -40 0 1 {name=l_MX8_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -40 0 0 {name=MX9 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=35.06 sb=4.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l_MX9_t lab=px9}
-C {devices/lab_pin.sym} 1780 -40 0 0 {name=l_MX9_g lab=VPED}
-C {devices/lab_pin.sym} 1820 -10 0 1 {name=l_MX9_b lab=px8}
-C {devices/lab_pin.sym} 1820 -40 0 1 {name=l_MX9_w lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -40 0 0 {name=MX10 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=39.4 sb=0.34 sd=0.34 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -70 0 1 {name=l_MX10_t lab=GP}
-C {devices/lab_pin.sym} 1980 -40 0 0 {name=l_MX10_g lab=VPED}
-C {devices/lab_pin.sym} 2020 -10 0 1 {name=l_MX10_b lab=px9}
-C {devices/lab_pin.sym} 2020 -40 0 1 {name=l_MX10_w lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -600 0 0 {name=CD model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -630 0 0 {name=l_CD_t sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1800 -570 0 0 {name=l_CD_b sig_type=std_logic lab=X1}
-T {CD 8 x 28 x 28 MIM, 12.7 pF, across P1 (X1 to IN): damps the loop (R12),
-and after dark a rise of IN lifts X1 with it, so N2 pulls GP down sooner (R19).
-Bottom plate on X1, the plate over the devices.} 1860 -700 0 0 0.2 0.2 {}
+N 100 -950 300 -950 {}
+N 300 -950 460 -950 {}
+N 460 -950 500 -950 {}
+N 500 -950 500 -830 {}
+N 300 -950 300 -830 {}
+N 460 -800 500 -800 {}
+N 460 -950 460 -800 {}
+N 300 -770 300 -600 {}
+N 300 -600 420 -600 {}
+N 420 -600 500 -600 {}
+N 420 -450 460 -450 {}
+N 420 -450 420 -340 {}
+N 420 -340 420 -200 {}
+N 420 -200 460 -200 {}
+N 500 -420 500 -270 {}
+N 500 -270 500 -230 {}
+N 500 -170 500 150 {}
+N 920 -450 960 -450 {}
+N 920 -450 920 -340 {}
+N 920 -340 920 -200 {}
+N 920 -200 960 -200 {}
+N 1000 -420 1000 -270 {}
+N 1000 -270 1000 -230 {}
+N 1000 -170 1000 150 {}
+N 1720 -450 1760 -450 {}
+N 1720 -450 1720 -340 {}
+N 1720 -340 1720 -200 {}
+N 1720 -200 1760 -200 {}
+N 1800 -420 1800 -270 {}
+N 1800 -270 1800 -230 {}
+N 1800 -170 1800 150 {}
+N 420 -340 920 -340 {}
+N 920 -340 1720 -340 {}
+N 500 -770 500 -680 {}
+N 500 -680 500 -600 {}
+N 500 -600 500 -480 {}
+N 420 -600 420 -450 {}
+N 1000 -1200 1000 -1080 {}
+N 1000 -1020 1000 -800 {}
+N 1000 -800 1000 -760 {}
+N 1000 -760 1000 -480 {}
+N 920 -1050 960 -1050 {}
+N 920 -1050 920 -800 {}
+N 920 -800 1000 -800 {}
+N 540 -800 760 -800 {}
+N 760 -800 920 -800 {}
+N 1220 -700 1260 -700 {}
+N 1000 -760 1300 -760 {}
+N 1300 -760 1300 -730 {}
+N 1220 -620 1260 -620 {}
+N 1300 -670 1300 -650 {}
+N 1220 -540 1260 -540 {}
+N 1300 -590 1300 -570 {}
+N 1220 -460 1260 -460 {}
+N 1300 -510 1300 -490 {}
+N 1220 -380 1260 -380 {}
+N 1300 -430 1300 -410 {}
+N 1220 -300 1260 -300 {}
+N 1300 -350 1300 -330 {}
+N 1220 -220 1260 -220 {}
+N 1300 -270 1300 -250 {}
+N 1220 -140 1260 -140 {}
+N 1300 -190 1300 -170 {}
+N 1220 -60 1260 -60 {}
+N 1300 -110 1300 -90 {}
+N 1220 20 1260 20 {}
+N 1300 -30 1300 -10 {}
+N 1300 50 1300 150 {}
+N 1220 -700 1220 -620 {}
+N 1220 -620 1220 -540 {}
+N 1220 -540 1220 -460 {}
+N 1220 -460 1220 -380 {}
+N 1220 -380 1220 -300 {}
+N 1220 -300 1220 -220 {}
+N 1220 -220 1220 -140 {}
+N 1220 -140 1220 -60 {}
+N 1220 -60 1220 20 {}
+N 1220 20 1220 100 {}
+N 1120 100 1220 100 {}
+N 1800 -1200 1800 -1080 {}
+N 2300 -1200 2300 -1080 {}
+N 1800 -1020 1800 -975 {}
+N 1800 -975 1800 -930 {}
+N 2300 -1020 2300 -975 {}
+N 2300 -975 2300 -930 {}
+N 1800 -870 1800 -700 {}
+N 1800 -700 1800 -480 {}
+N 1720 -1050 1760 -1050 {}
+N 1720 -1050 1720 -900 {}
+N 1720 -900 1760 -900 {}
+N 1720 -900 1720 -700 {}
+N 1720 -700 1800 -700 {}
+N 1800 -700 2000 -700 {}
+N 2000 -700 2220 -700 {}
+N 2220 -900 2220 -700 {}
+N 2220 -1050 2220 -900 {}
+N 2220 -1050 2260 -1050 {}
+N 2220 -900 2260 -900 {}
+N 2300 -870 2300 -620 {}
+N 2300 -620 2560 -620 {}
+N 100 -1200 1000 -1200 {}
+N 1000 -1200 1800 -1200 {}
+N 1800 -1200 2300 -1200 {}
+N 100 150 500 150 {}
+N 500 150 1000 150 {}
+N 1000 150 1300 150 {}
+N 1300 150 1800 150 {}
+T {gusmir_cmi: current-mirroring-integration input} 0 -1420 0 0 0.6 0.6 {}
+C {devices/iopin.sym} 100 -1200 0 1 {name=p1 lab=VDDA}
+C {devices/iopin.sym} 100 150 0 1 {name=p2 lab=VSSA}
+C {devices/iopin.sym} 100 -950 0 1 {name=p3 lab=IN}
+C {devices/opin.sym} 2560 -620 0 0 {name=p4 lab=IOUT}
+C {devices/ipin.sym} 1120 100 0 0 {name=p5 lab=VPED}
+T {input device} 420 -1010 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -800 0 1 {name=P1 L=10 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
+T {P1: 140 um2 for matching; L = 10 for low DIBL;
+narrower than P2 to centre V_det.
+Own n-well, on IN.} 560 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -800 0 0 {name=CD model=cap_mim_m3_1 W=28 L=28 MF=8 spiceprefix=X}
+T {damping} 150 -1010 0 0 0.3 0.3 {}
+T {CD across P1: damps the loop,
+and carries X1 up with IN when
+light returns. Bottom plate on X1.} 100 -720 0 0 0.2 0.2 {}
+T {nMOS mirror, self-cascoded} 420 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 480 -450 0 0 {name=N1C body=VSSA L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 -200 0 0 {name=N1 body=VSSA L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 980 -450 0 0 {name=N2C body=VSSA L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 980 -200 0 0 {name=N2 body=VSSA L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1780 -450 0 0 {name=N3C body=VSSA L=1 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 -200 0 0 {name=N3 body=VSSA L=7 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
+T {N1C to N3C: lvt, wide and short for
+a low V_GS, which leaves N1 to N3
+their V_DS.} 520 -530 0 0 0.2 0.2 {}
+T {N1 to N3: 280 um2 for matching;
+W/L keeps them weakly inverted
+at the top current.} 520 -150 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 500 -680 0 0 {name=w1 sig_type=std_logic lab=X1}
+C {devices/lab_wire.sym} 500 -270 0 0 {name=w2 sig_type=std_logic lab=Y1}
+C {devices/lab_wire.sym} 1000 -270 0 0 {name=w3 sig_type=std_logic lab=Y2}
+C {devices/lab_wire.sym} 1800 -270 0 0 {name=w4 sig_type=std_logic lab=Y3}
+T {feedback diode} 900 -1150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 980 -1050 0 0 {name=P2 body=VDDA L=10 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
+T {P2: 160 um2 for matching;
+carries the pedestal too.} 1040 -1110 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 760 -800 0 0 {name=w5 sig_type=std_logic lab=GP}
+T {pedestal} 1240 -840 0 0 0.3 0.3 {}
+T {MX1 to MX10: ten bias-bank units in
+series; the pedestal flows through
+P2 alone and sets the loop gain.} 1400 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -700 0 0 {name=MX10 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=39.4 sb=0.34 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -620 0 0 {name=MX9 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=35.06 sb=4.68 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -540 0 0 {name=MX8 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=30.72 sb=9.02 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -460 0 0 {name=MX7 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=26.38 sb=13.36 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -380 0 0 {name=MX6 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=22.04 sb=17.7 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -300 0 0 {name=MX5 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=17.7 sb=22.04 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -220 0 0 {name=MX4 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=13.36 sb=26.38 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -140 0 0 {name=MX3 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=9.02 sb=30.72 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -60 0 0 {name=MX2 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=4.68 sb=35.06 sd=0.34 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 20 0 0 {name=MX1 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.34 sb=39.4 sd=0.34 model=nfet_01v8 spiceprefix=X}
+T {output mirror, self-cascoded} 1700 -1150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 -1050 0 0 {name=P3D body=VDDA L=1 W=800 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1780 -900 0 0 {name=P3DC body=VDDA L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=2.68 sb=2.68 sd=0.34 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 -1050 0 0 {name=P3 body=VDDA L=1 W=800 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=1.68 sb=1.68 sd=0.34 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2280 -900 0 0 {name=P3C body=VDDA L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=2.68 sb=2.68 sd=0.34 model=pfet_01v8_lvt spiceprefix=X}
+T {P3D, P3: wide, so gm/I stays
+flat and matched at the top
+current; area for matching.} 1900 -1110 0 0 0.2 0.2 {}
+T {P3DC, P3C: lvt self-cascodes,
+long for low DIBL; P3C stays
+saturated with IOUT near VDDA.} 1900 -840 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 2000 -700 0 0 {name=w6 sig_type=std_logic lab=GO}
+C {devices/lab_wire.sym} 1800 -975 0 0 {name=w7 sig_type=std_logic lab=M3D}
+C {devices/lab_wire.sym} 2300 -975 0 0 {name=w8 sig_type=std_logic lab=M3}
+T {sa, sb, sd on every MOS: the drawn values, through the dummy gates (layout/gusmir_cmi.tcl).} 100 220 0 0 0.25 0.25 {}
