@@ -17,8 +17,12 @@ IIN    ?= 50n
 MODE   ?= auto
 
 LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/gusmir_channel.spice build/xschem/channel_bench.inc
+# The kit's xschemrc, with xschem/ on the symbol path for the leaves' and the channel's symbols.
+XSCHEMRC := xschem/xschemrc
+# Some xschem runs exit with no netlist where HOME has no .xschem folder (an empty HOME in CI).
+# xschem exits non-zero where it finds an open or undriven net, so every net needs a driver or a pin.
+XSCHEM    = mkdir -p $(@D) "$${HOME:-/tmp}/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 .PHONY: all netlists rtl channel mismatch core drc lvs pex pngs curves test clean
 all: netlists rtl
@@ -26,12 +30,28 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 # xschem netlists the leaf as a .subckt whose ports are the schematic's pins, in their order.
-# Some xschem runs exit with no netlist where HOME has no .xschem folder (an empty HOME in CI).
-build/xschem/%.spice: xschem/%.sch
-	@mkdir -p $(@D) "$${HOME:-/tmp}/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; cat $@.log; exit 1; }
+
+# gusmir_channel, the level above the leaves, from its schematic of the four leaf symbols. xschem
+# writes each leaf's .subckt after the channel's; make keeps the channel's alone, since the benches
+# take the leaves from the rule above or from their extraction.
+build/xschem/gusmir_channel.spice: xschem/gusmir_channel.sch $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch) $(XSCHEMRC)
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N gusmir_channel_full.spice $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	awk '/^\.subckt gusmir_channel /{p = 1} p; p && /^\.ends/{exit}' $(@D)/gusmir_channel_full.spice > $@
+	@grep -q '^\.ends' $@ || { echo "no .subckt gusmir_channel in $@"; cat $@.log; exit 1; }
+
+# The channel benches' instance of gusmir_channel, which benches/channel_fixture.inc includes: the
+# bench schematic places the channel's symbol on the fixture's nets. xschem writes a header, the
+# subcircuits after it and .end; make keeps the instance lines alone.
+build/xschem/channel_bench.inc: xschem/channel_bench.sch xschem/gusmir_channel.sym $(XSCHEMRC)
+	$(XSCHEM) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N channel_bench.spice $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	awk '/^\.(subckt|end)/{exit} /^[^*.]/' $(@D)/channel_bench.spice > $@
+	@grep -q '^xch .* gusmir_channel$$' $@ || { echo "no instance of gusmir_channel in $@"; cat $@.log; exit 1; }
 
 rtl: build/rtl/gusmir_ctrl_cosim.so
 

@@ -3,7 +3,7 @@
 * defines the photocurrent Iph (DETCOM into IN).
 * gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not (R23)
 .options gmin=1e-15
-.include $ROOT/spice/gusmir_channel.spice
+.include $ROOT/build/xschem/gusmir_channel.spice
 .include $ROOT/benches/ctrl_cosim.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * SUPPLIES AND REFERENCES
@@ -20,7 +20,8 @@ Vmode0 MODE0 0 {(mode == 1 || mode == 3) ? vdd : 0}
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
-xch VDDA 0 IN IREF VTH RST RSTB HI HIB CMP gusmir_channel
+* xch, gusmir_channel on VDDA 0 IN IREF VTH RST RSTB HI HIB CMP (xschem/channel_bench.sch)
+.include $ROOT/build/xschem/channel_bench.inc
 xctrl VDIG RSTN MODE1 MODE0 CMP RSTC RSTBC HIC HIBC RANGE VALID OVF CODEV ctrl_cosim
 * SWITCH DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
 xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
