@@ -17,7 +17,7 @@ IIN    ?= 50n
 MODE   ?= auto
 
 LEAVES   := gusmir_cmi gusmir_bias gusmir_integ gusmir_cmp
-NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/gusmir_channel.spice build/xschem/channel_bench.inc
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/channel/gusmir_channel.spice build/channel/channel_bench.inc
 # The kit's xschemrc, with xschem/ on the symbol path for the leaves' and the channel's symbols.
 XSCHEMRC := xschem/xschemrc
 # Some xschem runs exit with no netlist where HOME has no .xschem folder (an empty HOME in CI).
@@ -37,8 +37,9 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEMRC)
 
 # gusmir_channel, the level above the leaves, from its schematic of the four leaf symbols. xschem
 # writes each leaf's .subckt after the channel's; make keeps the channel's alone, since the benches
-# take the leaves from the rule above or from their extraction.
-build/xschem/gusmir_channel.spice: xschem/gusmir_channel.sch $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch) $(XSCHEMRC)
+# take the leaves from the rule above or from their extraction. Its netlists stay out of
+# build/xschem, where every *.spice is a leaf to scripts/run_deck.sh.
+build/channel/gusmir_channel.spice: xschem/gusmir_channel.sch $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch) $(XSCHEMRC)
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N gusmir_channel_full.spice $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	awk '/^\.subckt gusmir_channel /{p = 1} p; p && /^\.ends/{exit}' $(@D)/gusmir_channel_full.spice > $@
@@ -47,7 +48,7 @@ build/xschem/gusmir_channel.spice: xschem/gusmir_channel.sch $(LEAVES:%=xschem/%
 # The channel benches' instance of gusmir_channel, which benches/channel_fixture.inc includes: the
 # bench schematic places the channel's symbol on the fixture's nets. xschem writes a header, the
 # subcircuits after it and .end; make keeps the instance lines alone.
-build/xschem/channel_bench.inc: xschem/channel_bench.sch xschem/gusmir_channel.sym $(XSCHEMRC)
+build/channel/channel_bench.inc: xschem/channel_bench.sch xschem/gusmir_channel.sym $(XSCHEMRC)
 	$(XSCHEM) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N channel_bench.spice $< > $@.log 2>&1 || { cat $@.log; exit 1; }
 	awk '/^\.(subckt|end)/{exit} /^[^*.]/' $(@D)/channel_bench.spice > $@

@@ -3,7 +3,7 @@
 * defines the photocurrent Iph (DETCOM into IN).
 * gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not (R23)
 .options gmin=1e-15
-.include $ROOT/build/xschem/gusmir_channel.spice
+.include $ROOT/build/channel/gusmir_channel.spice
 .include $ROOT/benches/ctrl_cosim.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * SUPPLIES AND REFERENCES
@@ -21,7 +21,7 @@ Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
 * xch, gusmir_channel on VDDA 0 IN IREF VTH RST RSTB HI HIB CMP (xschem/channel_bench.sch)
-.include $ROOT/build/xschem/channel_bench.inc
+.include $ROOT/build/channel/channel_bench.inc
 xctrl VDIG RSTN MODE1 MODE0 CMP RSTC RSTBC HIC HIBC RANGE VALID OVF CODEV ctrl_cosim
 * SWITCH DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY (R24)
 xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
