@@ -230,7 +230,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 880 -220 0 0 {name=MS4 body=VSSA L=4 W=2 nf=1 mu
 C {sky130_fd_pr/nfet3_01v8.sym} 880 -140 0 0 {name=MS3 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=4.68 sb=9.02 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 -60 0 0 {name=MS2 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=4.68 sb=9.02 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 20 0 0 {name=MS1 body=VSSA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=4.68 sb=9.02 sd=0 model=nfet_01v8 spiceprefix=X}
-T {20 nA copy} 1000 -1080 0 0 0.3 0.3 {}
+T {pMOS mirror, 1:1} 1000 -1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 920 -950 0 1 {name=MPA body=VDDA L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=4.68 sb=9.02 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 900 -820 0 0 {name=w1 sig_type=std_logic lab=PD}
 T {MPA, MPB: regular V_T, L = 4: V_SG clear of

@@ -1,8 +1,9 @@
 # Cells
 
-How each xschem leaf in xschem/ works. The schematics carry a title line, group labels and the
-reason for each size beside the device; the operation is here. "The unit" is an nfet_01v8 W = 2,
-L = 4, the bias bank's reference device.
+How each xschem leaf in xschem/ works, and the level above them, gusmir_channel. The schematics are
+drawn with wires, signal from left to right and the rails at top and bottom, and carry a title line,
+group labels and the reason for each size beside the device; the operation, and the figures behind
+each size, are here. "The unit" is an nfet_01v8 W = 2, L = 4, the bias bank's reference device.
 
 ## gusmir_cmi: CMI input cell
 
@@ -21,6 +22,15 @@ pedestal stays out of the output path, so I_OUT / I_IN does not follow gamma (R1
 comes from the signal branch (R3, R4): N1C, N2C and N3C share N1's gate X1, and P3DC and P3C share
 P3D's gate GO. The plan's VCN input is therefore not used; the fifth port is VPED. P1 sits in its own
 n-well tied to IN (R9).
+
+Sizes. P1 (14/10, four fingers) has 140 um2, which keeps sigma(V_det) under 1 mV, and L = 10 for
+little DIBL; it is 12% narrower than P2 (16/10, 160 um2 for matching), which centres V_det. N1 to N3
+(40/7, 280 um2 for matching) have W/L = 5.7, which keeps gm/I flat, in weak inversion, up to 200 nA
+(R13). The cascodes N1C to N3C (150/1, lvt) have W/L = 150 and the lower V_T, so V_GS is small and
+N1 to N3 keep V_DS above 100 mV from 2 to 200 nA (R4; vds_min_mv in the table below). P3D and P3
+(800/1, 40 fingers) have W/L = 800 and 800 um2, so gm/I stays flat and matched up to 200 nA (R13);
+their self-cascodes P3DC and P3C (40/2, lvt) are long for low DIBL, and P3C stays saturated up to
+IOUT = VDDA - 0.3 V.
 
 CD, eight 28 x 28 um MIM units (12.7 pF), sits across P1, from X1 to IN. It damps the loop (R12) as
 a capacitor from X1 to VSSA did, and it no longer holds the loop asleep after dark (R19): with CD to
@@ -58,14 +68,15 @@ detbias on the schematic with the drawn stress, worst of 50 samples (signoff sim
 Ports, in order: VDDA VSSA IREF VPED VBN.
 
 The bench current IREF = 200 nA enters at IREF and returns to VSSA through the stacked diodes MB0C
-over MB0. MB0C keeps IREF and VBN apart, IREF about 0.4 V above VBN. VBN is MB0's gate, so each unit
-on VBN sinks 200 nA and the comparator's sinks are counted in units. MS1..MS10, ten units in series
-on VBN, act as one device of L = 40 and make IREF / 10 = 20 nA by design. MPA and MPB copy it 1:1
-into six parallel unit diodes, MD1..MD6. Their gate VPED sets the CMI's pedestal stack of ten units in
-series: I_x = 20 nA / (6 x 10), about 0.33 nA by the count; bias_alone reads 0.388 to 0.424 nA on
-the extracted bank at tt, ss and ff (the drain-voltage effect of the stack; `signoff run
-signoff/bias.toml`, 2026-12-23, on the layout below; the crossings of doc/corners.md were run again on
-it the same day).
+over MB0. MB0C (8/1) is wide and short for a low V_GS; it keeps IREF and VBN apart, IREF about 0.4 V
+above VBN. VBN is MB0's gate, so each unit on VBN sinks 200 nA and the comparator's sinks are
+counted in units. MS1..MS10, ten units in series on VBN, act as one device of L = 40 and make IREF /
+10 = 20 nA by design. MPA and MPB copy it 1:1 into six parallel unit diodes, MD1..MD6. MPA and MPB
+(4/4) are regular-V_T devices: their V_SG, near 0.8 V, stays clear of the off state at ff, 70 C.
+Their gate VPED sets the CMI's pedestal stack of ten units in series: I_x = 20 nA / (6 x 10), about
+0.33 nA by the count; bias_alone reads 0.388 to 0.424 nA on the extracted bank at tt, ss and ff (the
+drain-voltage effect of the stack; `signoff run signoff/bias.toml`, 2026-12-23, on the layout below;
+the crossings of doc/corners.md were run again on it the same day).
 
 Counts of equal units, not widths, set every ratio: the kit's narrow-width effect makes width ratios
 unreliable in weak inversion. Copies are separate instances, not m= multiples, so that each has its
@@ -93,18 +104,21 @@ Ports, in order: VSSA VINT RST RSTB HI HIB. Probe node: VC2, C2's top plate.
 
 I_OUT of gusmir_cmi charges VINT from VSSA; gusmir_cmp trips at VINT = VTH = 0.8 V. M_RST holds VINT
 at VSSA while RST is high; P3 keeps sourcing into it. M_DUM, gate on RSTB, drain and source on VINT,
-takes back at release the half of M_RST's channel charge that lands on VINT. In the low range (HI
-low, HIB high) M_HOLD holds C2's top plate VC2 at VSSA and C1 integrates alone; the reset lasts at
-least 9 clocks (450 ns, the controller's DONE cycle and 8 more). In the high range (HI high) the
-range switch M_HI joins C2 to VINT, so C1 + C2 integrate; the reset lasts at least 17 clocks
-(850 ns), and HIB is high from its start until 4 clocks (200 ns) before release, so that the charge M_HOLD leaves on VC2 as it opens goes out through M_HI
-and M_RST (design review R28). Both new switches move only during reset, when both their sides are
-clamped, so they have no dummies.
+takes back at release the half of M_RST's channel charge that lands on VINT: the step at release is
+about +0.1 mV with it and -2.2 mV (tt) to -2.9 mV (ff) without it (integ_inject on the cell's
+schematic as of commit ed7bdb1, before the high range). In the low range (HI low, HIB high) M_HOLD
+holds C2's top plate VC2 at VSSA and C1 integrates alone; the reset lasts at least 9 clocks (450 ns,
+the controller's DONE cycle and 8 more). In the high range (HI high) the range switch M_HI joins C2
+to VINT, so C1 + C2 integrate; the reset lasts at least 17 clocks (850 ns), and HIB is high from its
+start until 4 clocks (200 ns) before release, so that the charge M_HOLD leaves on VC2 as it opens
+goes out through M_HI and M_RST (design review R28). Both new switches move only during reset, when
+both their sides are clamped, so they have no dummies.
 
-C1 is four square MIM units and C2 36 of the same unit, so that the range ratio follows the units'
-match, not their tolerance. The kit's model gives C = 2.0 fF/um2 * (W + 0.15)(L + 0.15) a unit, with
-no perimeter term (the 0.15 um edge growth acts as one): C1 = 4 * 2.0 fF * 15.81^2 = 2.000 pF at tt,
-2.256 pF at ss (cap high), 1.758 pF at ff (cap low); C1 + C2 = 20.00, 22.56, 17.58 pF.
+C1 is four square MIM units, each 15.66 um a side, under the kit's 30 um maximum, and C2 36 of the
+same unit, so that the range ratio follows the units' match, not their tolerance. The kit's model
+gives C = 2.0 fF/um2 * (W + 0.15)(L + 0.15) a unit, with no perimeter term (the 0.15 um edge growth
+acts as one): C1 = 4 * 2.0 fF * 15.81^2 = 2.000 pF at tt, 2.256 pF at ss (cap high), 1.758 pF at ff
+(cap low); C1 + C2 = 20.00, 22.56, 17.58 pF.
 
 Switch sizes. M_RST 0.84/1: VINT at the end of the low range's 400 ns reset from VDDA with 250 nA
 flowing is 1.25 to 1.37 mV (table below), an R_on near 5 kOhm against the 40 kOhm budget; a longer
@@ -208,10 +222,17 @@ fingers of the same area. M2 and M4 are
 separate instances of M1's and M3's size, since m= copies would share one mismatch draw; the m= on
 M1, M2, M5 and M7 only repeats an island of the same device.
 
+Sizes. M1 and M2 have W/L = 8, for weak inversion and high gm/I at 0.8 uA. The load M3, M4 is no
+longer than L = 4, or its V_SG would eat the pair's V_DS at ss. M5's V_dsat, 0.07 V, sits under
+TAIL's 0.18 V at ss (headroom above). M6 (0.42/2) is of minimum width for little load on OUT1, and L
+= 2 bounds its V_T spread. M7, four units (0.8 uA), pulls OUT2 down within about 30 ns. M8 and M9
+(1/1) have L = 1, a long channel.
+
 M5's tail current, 8 x IREF = 1.6 uA (0.8 uA a side), sets the delay through the pair's gm over the
-load on OUT1. M8 drives OUT high, the timed edge, into the controller's synchroniser. M10 bounds the
-crowbar current while OUT2 passes mid-rail on a slow ramp (1 mV/us at 2 nA); OUT falls only at reset.
-cmpoffset and cmpdelay measure the offset, delay, supply current and load on VINT.
+load on OUT1. M8 drives OUT high, the timed edge, into the controller's synchroniser. M10, one unit
+(0.2 uA), bounds the crowbar current while OUT2 passes mid-rail on a slow ramp (1 mV/us at 2 nA);
+OUT falls only at reset. cmpoffset and cmpdelay measure the offset, delay, supply current and load
+on VINT.
 
 Layout and stress (design review R18). Every matched finger has a gate on both sides and the same
 distances to the ends of its island, so that the kit's length-of-diffusion terms (sa, sb, sd) move
@@ -255,3 +276,19 @@ since a poly bar under the whole row put 3 fF more on INP. cmpdelay on the extra
 the earlier layout: delay 94.3, 73.4, 110.2 ns at tt, ss, ff (93.6, 72.7, 109.5), input capacitance
 28.4 fF (27.7). (Plain ngspice runs of benches/cmpdelay.sp and of a trial AC deck on the extracted
 netlists, 2026-12-23, not kept.) Area 1002 um2 (619 before, `signoff run signoff/cmp.toml`).
+
+## gusmir_channel: the level above
+
+Ports, in order: VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP. Probe nodes: VINT, VBN, VPED.
+
+xschem/gusmir_channel.sch wires the four leaves' symbols (xschem/CELL.sym, pins in each .subckt's
+order): IN into gusmir_cmi, whose IOUT is VINT, the integrator's top plate and the comparator's INP;
+VTH on INM; the comparator's OUT is CMP. The bias bank's VPED feeds the CMI, and its VBN, labelled
+as a bias line, the comparator; RST, RSTB, HI and HIB go to the integrator. `make netlists` writes
+build/channel/gusmir_channel.spice, the channel's .subckt alone, since the leaves come from
+build/xschem or from their extraction. The symbol, xschem/gusmir_channel.sym, has the supplies at
+top and bottom, IN, IREF and VTH on the left, the controls and CMP on the right.
+xschem/channel_bench.sch places it as xch on the nets of benches/channel_fixture.inc (VSSA on 0),
+with pins for the nets that the fixture drives; make keeps its instance line
+(build/channel/channel_bench.inc), which the fixture includes. xschem/xschemrc is the kit's xschemrc
+with xschem/ on the symbol path: `xschem --rcfile xschem/xschemrc xschem/gusmir_channel.sch`.
