@@ -131,7 +131,7 @@ pex: core netlists
 
 # The channel as one hard macro: layout/gusmir_channel.tcl places the four drawn leaves and writes
 # its GDS and its LEF (Magic's lef write, every metal layer blocked over the macro). Its schematic
-# for LVS is spice/gusmir_channel.spice with the leaves' xschem netlists.
+# for LVS is the channel's xschem netlist with the leaves'.
 MACRO := build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef build/macro/gusmir_channel.spice
 
 macro: $(MACRO)
@@ -146,7 +146,7 @@ build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef &: layout/gusmir_
 	  END { for (i = 1; i <= 5; i++) if (!(("met" i) in seen)) { print "gusmir_channel.lef: no OBS on met" i; bad = 1 } exit bad }' \
 	  build/macro/gusmir_channel.lef
 
-build/macro/gusmir_channel.spice: spice/gusmir_channel.spice $(NETLISTS)
+build/macro/gusmir_channel.spice: build/channel/gusmir_channel.spice $(LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
 	cat $^ > $@
 

@@ -33,7 +33,7 @@ covers 2 nA to 2 uA, 60 dB of photocurrent.
 | gusmir_bias | xschem, Magic Tcl (layout/) | VDDA VSSA IREF VPED VBN |
 | gusmir_integ | xschem, Magic Tcl (layout/) | VSSA VINT RST RSTB HI HIB |
 | gusmir_cmp | xschem, Magic Tcl (layout/) | VDDA VSSA INP INM OUT VBN |
-| gusmir_channel | SPICE (spice/), the hard macro (layout/gusmir_channel.tcl) | VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP |
+| gusmir_channel | xschem (symbol and schematic), the hard macro (layout/gusmir_channel.tcl) | VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP |
 | gusmir_ctrl | SystemVerilog (rtl/), a digital macro from its flow (flow/) | clk rst_n cmp mode[1:0] rst_int rst_int_b hi hi_b code[14:0] range valid ovf |
 
 We draw the channel as one hard macro of the four leaves and the controller as a second, digital
