@@ -18,6 +18,8 @@ source is ideal. In the CMI benches IOUT is held at 0.4 V, the middle of VINT's 
 
 ## channel_fixture.inc
 
+The channel's .subckt (build/channel/gusmir_channel.spice) and the xch line (build/channel/channel_bench.inc) come from the xschem schematics, gusmir_channel.sch and channel_bench.sch, netlisted by `make netlists`.
+
 What the channel benches share around gusmir_channel and the controller. Vdd feeds VDDA and the bench
 reference IREF = 200 nA. DETCOM (the photodiode's cathode) and VDIG (the controller's digital supply)
 have their own sources. VTH = 0.8 V comes from the bench. The 20 MHz clock is inside ctrl_cosim;
