@@ -1,21 +1,8 @@
 # gusmir_channel: the analog channel as one hard macro, the four drawn leaves placed and joined in Magic.
 
 drc off
-proc f {v} {format %.3f $v}
-proc R {layer x1 y1 x2 y2} {
-  if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-  if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-  box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-  paint $layer
-}
-proc pad {layer x y h} {R $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]}
-proc m1v {x y1 y2} {R m1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2}
-proc m1h {y x1 x2} {R m1 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]}
-proc m2v {x y1 y2} {R m2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2}
+source layout/draw.tcl
 proc m3h {y x1 x2} {R m3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]}
-proc v1 {x y} {pad via $x $y 0.13; pad m1 $x $y 0.16; pad m2 $x $y 0.16}
-proc v2 {x y} {pad via2 $x $y 0.14; pad m2 $x $y 0.19; pad m3 $x $y 0.17}
-proc v3 {x y} {pad via3 $x $y 0.16; pad m3 $x $y 0.26; pad m4 $x $y 0.21}
 proc stack {x y} {v1 $x $y; v2 $x $y; v3 $x $y}
 # a leaf at its lower-left corner (x, y) in orientation o
 proc place {cell o x y} {box values [f $x]um [f $y]um [f $x]um [f $y]um; getcell $cell $o}
