@@ -84,7 +84,8 @@ tt, ss and ff, the worst of each with its corner and sample), `make core drc lvs
 leaves in Magic, checks them through signoff and extracts them), `make macro` (the channel's GDS and
 LEF, build/layout/gusmir_channel.gds and build/macro/gusmir_channel.lef), `make controller` (the
 controller's GDS and LEF from its flow), `make pins` (doc/pins.md from both LEFs), `make table`
-(doc/results.md from the last sign-off reports), `make pngs`, and, outside CI,
+(doc/results.md from the last sign-off reports), `make behavioural CORNER=tt` (the behavioural channel
+with the controller in Icarus), `make pngs`, and, outside CI,
 `make model-params` (the model bench at each corner, copied to gusmir/params), `make linearity` (the
 model at 201 currents a corner in each range, doc/linearity.csv and doc/img/linearity.png) and `make curves` (the
 datasheet's curves). The controller's flow runs as `bash flow/flow.sh` (OpenROAD-flow-scripts under
@@ -111,5 +112,8 @@ list. The locked limits, signoff/gusmir.limits.toml, are an equal copy of the sp
 - doc/design_review.rst: each design-review finding, its severity, and the test or run that covers it.
 - doc/failures.md: design failures met on the way, with cause and fix.
 - doc/cells.md: how each xschem leaf works, its ports and the reasons behind its sizes.
+- doc/layout.md: how each cell and the macro are placed and wired.
+- doc/controller.md: the controller's states and rules, its RTL bench and its wrapper for ngspice.
+- doc/model.md: the Python model, its fit and the behavioural SystemVerilog model.
 - doc/benches.md: how each bench deck works and what it prints.
 - doc/corners.md: the crossings, each block's shortest bench at the corners that sign-off does not run.
