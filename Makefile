@@ -144,7 +144,7 @@ build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef &: layout/gusmir_
 	  || { echo "magic wrote no GDS or LEF of gusmir_channel"; cat build/layout/gusmir_channel.log; exit 1; }
 	@awk '/^  OBS/ { obs = 1 } obs && /LAYER met[1-5] ;/ { seen[$$2] = 1 } \
 	  END { for (i = 1; i <= 5; i++) if (!(("met" i) in seen)) { print "gusmir_channel.lef: no OBS on met" i; bad = 1 } exit bad }' \
-	  build/macro/gusmir_channel.lef
+	  build/macro/gusmir_channel.lef || { rm -f build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef; exit 1; }
 
 build/macro/gusmir_channel.spice: build/channel/gusmir_channel.spice $(LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
