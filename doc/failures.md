@@ -326,3 +326,13 @@ the model takes C on VINT from the extracted leaves. First attempt; the row stay
 The first macro LEF had OBS on li1 to met4 only, although the script painted obsm5 over the macro:
 the kit's technology file locks the obstruction layers, and paint on a locked layer does nothing,
 with no message. Fix: `tech unlock obsm5` before the paint; the LEF now blocks met5 too.
+
+## The planted faults no longer applied after the schematics were redrawn
+
+The first .ci/run with the leaf schematics drawn with wires (commit 3d639ab) failed in the channel's
+faults check: the patches of the CMI's missing damping capacitor and of the integrator's leaky reset
+still edited the old label-only schematics and the layout scripts' old lines, so patch refused them,
+and a fault that cannot be planted is an error, not a catch. Cause: the schematics and the layout
+scripts changed under the patches. Fix: both patches made again against the new files (the same
+faults: no CD in schematic and layout; M_RST a 2/0.15 lvt device in both), each checked with patch
+--dry-run before the next run.
