@@ -2,7 +2,8 @@ GUSMIR design review table
 ==========================
 
 Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17,
-third round R18 to R27, fourth round R28 to R36) and of the second review of the plan (case P1), with
+third round R18 to R27, fourth round R28 to R36, fifth round R37 to R50) and of the second review of
+the plan (case P1), with
 its severity, the fix, and the test or run that covers it now. "Not covered" is said plainly where
 nothing does yet. Figures name their run: rows R1 to R17 cite the ``.ci/run`` of commit 08df2b2 on a
 clean clone (2026-12-22) unless they say otherwise; rows R18 to R27 and R12 cite the ``.ci/run`` of
@@ -294,3 +295,80 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - The datasheet's Integration section names the currents (20 to 50 nA in the low range, 500 nA in
        the high) and gives the two-point method with a worked example on the model.
      - scripts/calibration_example.py, whose output the datasheet quotes.
+   * - R37
+     - P1 goes past 1.98 V when light returns from dark into the bright range
+     - high
+     - Not built: no circuit bounds P1's voltage yet, and the step bench's cases stop at dark to 200 nA
+       and 50 nA to 1 uA.
+     - Not covered: row p1_v_step covers those cases only; signoff/pending review_R37.
+   * - R38
+     - The LEF's keep-out covers half the macro, and its check cannot tell
+     - medium
+     - Not built: the LEF's li1, met1 and met2 obstructions follow the drawn metal; no fill-block layer.
+     - Not covered: make macro checks that each layer has an OBS line, not its coverage;
+       signoff/pending review_R38.
+   * - R39
+     - supply_step_detcom passes by cancellation
+     - medium
+     - Not changed: the row still judges the signed sum of four code differences.
+     - Not covered: signoff/pending review_R39.
+   * - R40
+     - The behavioural rows judge against records that nothing keeps current
+     - medium
+     - Not changed: make test does not compare tb/channel_model_steps.json or gusmir/params with its own
+       runs.
+     - Not covered: signoff/pending review_R40.
+   * - R41
+     - The interface that a chip team must meet is not specified
+     - medium
+     - Not built: VTH, the clock, IREF, the digital supply, the power-up sequence, output timing, reset
+       skew and the largest photocurrent are not specified.
+     - Not covered: signoff/pending review_R41.
+   * - R42
+     - The views that a chip flow reads are missing or awkward
+     - medium
+     - Not built: no Liberty or Verilog black box of the channel, no controller Liberty or netlist from
+       make, power pins as before.
+     - Not covered: signoff/pending review_R42.
+   * - R43
+     - The CMI's split devices are one instance each in the schematic
+     - low
+     - Not changed.
+     - Not covered: signoff/pending review_R43.
+   * - R44
+     - Bad input reaches the simulator
+     - low
+     - Not changed: make channel warns, rather than refuses, beyond 20 uA and outside -40 to 125 C; the
+       sweep takes no single current; make linearity needs matplotlib.
+     - Not covered: signoff/pending review_R44.
+   * - R45
+     - Figures live in several hand-written places and disagree
+     - medium
+     - Not changed: the datasheet's and the review table's figure tables are still written by hand.
+     - Not covered: signoff/pending review_R45.
+   * - R46
+     - CI sits at its limit
+     - medium
+     - Not changed: step case 3 still simulates 8 ms in steps of at most 20 ns.
+     - Not covered: signoff/pending review_R46; the .ci/run's time is in the closing note of each stop.
+   * - R47
+     - The code at 50 nA sits 8 counts from its limit
+     - medium
+     - Not built: C1 is drawn at 2.00 pF with about 80 fF beside it on VINT.
+     - Not covered: row code_50n_macro holds it within its limit; signoff/pending review_R47 and
+       channel:spec:vint_beyond_c1.
+   * - R48
+     - A cascode gate on a bias line pinches P1 at ss
+     - high
+     - Not built: the CMI has no cascode under P1 yet.
+     - Not covered: signoff/pending review_R48.
+   * - R49
+     - With CD left across IN and X1, the cascode does not protect
+     - high
+     - Not built (as R48).
+     - Not covered: signoff/pending review_R49.
+   * - R50
+     - The CI budget is missed before anything is added
+     - medium
+     - Not changed (as R46).
+     - Not covered: signoff/pending review_R50.
