@@ -3,6 +3,8 @@
 * low range: the locked rows are set there
 .param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET HELD OFF: the operating point is the lit state long after power-up
+.param hold_pre=1
 .include $ROOT/benches/channel_fixture.inc
 * STEP LATCH ON VALID
 Bsel 0 SEL I = (v(VALID) > {vdd/2}) * (v(SEL) < 1) * 100u

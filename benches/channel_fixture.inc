@@ -17,11 +17,15 @@ Vmode0 MODE0 0 {(mode == 1 || mode == 3) ? vdd : 0}
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT AND CONTROLLER
-* xch, gusmir_channel on VDDA 0 IN IREF VTH RST RSTB HI HIB CMP (xschem/channel_bench.sch)
+* xch, gusmir_channel on VDDA 0 IN IREF VTH RST RSTB HI HIB CMP PRE (xschem/channel_bench.sch)
 .include $ROOT/build/channel/channel_bench.inc
-xctrl VDIG RSTN MODE1 MODE0 CMP RSTC RSTBC HIC HIBC RANGE VALID OVF CODEV ctrl_cosim
+xctrl VDIG RSTN MODE1 MODE0 CMP RSTC RSTBC HIC HIBC RANGE VALID OVF CODEV PREC ctrl_cosim
 * SWITCH DRIVERS: THE KIT'S BUFFER CELLS ON THE DIGITAL SUPPLY
 xbrst  RSTC  0 0 VDIG VDIG RST  sky130_fd_sc_hd__buf_2
 xbrstb RSTBC 0 0 VDIG VDIG RSTB sky130_fd_sc_hd__buf_2
 xbhi   HIC   0 0 VDIG VDIG HI   sky130_fd_sc_hd__buf_2
 xbhib  HIBC  0 0 VDIG VDIG HIB  sky130_fd_sc_hd__buf_2
+xbpre  PREG  0 0 VDIG VDIG PRE  sky130_fd_sc_hd__buf_2
+* THE PRESET: the controller's PRE, or held low where the deck sets hold_pre = 1 (the operating point
+* as the state long after power-up)
+Bpre PREG 0 V = v(PREC) * (1 - hold_pre)

@@ -3,6 +3,8 @@
 .param mode={case == 1 ? 2 : 3}
 .csparam tstop={case == 1 ? 540u : 560u}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET HELD OFF: the operating point is the lit state long after power-up
+.param hold_pre=1
 .include $ROOT/benches/channel_fixture.inc
 * VALID COUNTER: one volt a valid pulse (20 uA for the pulse's 50 ns into 1 pF)
 Bnv 0 NV I = (v(VALID) > {vdd/2}) * 20u

@@ -12,9 +12,9 @@ Iph DETCOM IN 10n
 Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 
-* DUT, IOUT held at 0.4 V
+* DUT, IOUT held at 0.4 V, the preset off (PRE on VSSA)
 Vout IOUT 0 0.4
-xdut VDDA 0 IN IOUT VPED gusmir_cmi
+xdut VDDA 0 IN IOUT VPED 0 gusmir_cmi
 
 * MEASURE
 .control

@@ -12,7 +12,7 @@ Cdet DETCOM D 5p
 Vin D IN 0
 * DUT, IOUT AT 0.4 V
 Vout IOUT 0 0.4
-xdut VDDA 0 IN IOUT VPED gusmir_cmi
+xdut VDDA 0 IN IOUT VPED 0 gusmir_cmi
 * MEASURE
 .control
 let vdet = vector(7)

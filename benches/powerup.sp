@@ -8,6 +8,8 @@
 .csparam tconv={1.6e-12 / i1}
 .csparam tstop={case == 1 ? 800u : (case == 2 ? 400u : (case == 3 ? 1.6m : 2.7m))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET FROM THE CONTROLLER, AS AT EVERY POWER-UP
+.param hold_pre=0
 .include $ROOT/benches/channel_fixture.inc
 * LOADS OF THE MACRO'S PINS: 20 fF on each switch line and on CMP, which drives a buffer's input
 Crst RST 0 20f

@@ -11,7 +11,7 @@ Rsh DETCOM IN 1G
 Cdet DETCOM IN 5p
 * DUT, IOUT AT 0.4 V
 Vout IOUT 0 0.4
-xdut VDDA 0 IN IOUT VPED gusmir_cmi
+xdut VDDA 0 IN IOUT VPED 0 gusmir_cmi
 * MEASURE
 .control
 foreach i 2n 200n 10n

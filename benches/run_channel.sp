@@ -3,14 +3,16 @@
 .param iin=50n
 * low range, unless the command sets mode
 .param mode=1
-* tstop: 4.6 conversions of up to 1.15 times the ideal time, in the high range unless mode is low,
-* and never past three overflows
+* tstop: the preset (3.5 us), then 8.6 conversions of up to 1.15 times the ideal time, in the high
+* range unless mode is low, and never past three overflows
 .param tconv={(mode == 1 ? 1.6e-12 : 1.6e-11) / max(iin, 1e-12)}
-.csparam tstop={min(0.7u + 4.6 * (1.15 * tconv + 0.5u), 0.7u + 3 * (32768 * 50n + 0.5u))}
+.csparam tstop={min(4.2u + 8.6 * (1.15 * tconv + 0.5u), 4.2u + 3 * (32768 * 50n + 0.5u))}
 .csparam half={vdd / 2}
 * time steps of 5 ns at most in the range, as the channel bench; 20 ns below it, as the step bench
 .csparam tmax={iin < 2n ? 20n : 5n}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET FROM THE CONTROLLER, AS AFTER ANY RST_N
+.param hold_pre=0
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
 Iph DETCOM IN {iin}

@@ -9,6 +9,8 @@
 .csparam tstep={tstep} tconv={(range1 ? 1.6e-11 : 1.6e-12) / i1} range1={range1}
 .csparam tstop={(case == 1 || case == 4) ? 450u : (case == 3 ? 8m : (case == 6 ? 300u : (case == 7 ? 720u : 140u)))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET HELD OFF: dark is the operating point with no light, the state long after power-up
+.param hold_pre=1
 .include $ROOT/benches/channel_fixture.inc
 * DETECTOR JUNCTION AND PAD DIODES, CASES 4 AND 5 (SCALED TO NOTHING IN CASES 1 TO 3)
 * The detector's junction (anode IN, cathode DETCOM): saturation current 1 nA, ideality 1.5, the

@@ -7,7 +7,7 @@
 * THE LEAVES JOINED BY IDEAL WIRES, VINT BROUGHT OUT
 .subckt channel_leaves VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP VINT
 xbias  VDDA VSSA IREF VPED VBN   gusmir_bias
-xcmi   VDDA VSSA IN VINT VPED    gusmir_cmi
+xcmi   VDDA VSSA IN VINT VPED VSSA gusmir_cmi
 xinteg VSSA VINT RST RSTB HI HIB gusmir_integ
 xcmp   VDDA VSSA VINT VTH CMP VBN gusmir_cmp
 .ends channel_leaves
@@ -33,8 +33,8 @@ CdetC DETCOM INC 5p
 RshA DETCOM INA 1G
 RshB DETCOM INB 1G
 RshC DETCOM INC 1G
-* DUT: THE MACRO, THE LEAVES, THE LEAVES WITH VINT HELD, C1 ALONE
-xmac VDDA 0 INA IREFA VTH RST RSTB HI HIB CMPA gusmir_channel
+* DUT: THE MACRO, THE LEAVES, THE LEAVES WITH VINT HELD, C1 ALONE; THE PRESET OFF (PRE ON VSSA)
+xmac VDDA 0 INA IREFA VTH RST RSTB HI HIB CMPA 0 gusmir_channel
 xref VDDA 0 INB IREFB VTH RST RSTB HI HIB CMPB VINTB channel_leaves
 xgain VDDA 0 INC IREFC VTH 0 VDDA HI HIB CMPC VINTC channel_leaves
 Vhold VINTC 0 0.42

@@ -2,8 +2,8 @@ GUSMIR design review table
 ==========================
 
 Each finding of "GUSMIR design review of the plan" (first round R1 to R11, second round R12 to R17,
-third round R18 to R27, fourth round R28 to R36, fifth round R37 to R50) and of the second review of
-the plan (case P1), with
+third round R18 to R27, fourth round R28 to R36, fifth round R37 to R50), of the second review of
+the plan (case P1) and of the power-up in the dark (PU), with
 its severity, the fix, and the test or run that covers it now. "Not covered" is said plainly where
 nothing does yet. Figures name their run: rows R1 to R17 cite the ``.ci/run`` of commit 08df2b2 on a
 clean clone (2026-12-22) unless they say otherwise; rows R18 to R27 and R12 cite the ``.ci/run`` of
@@ -321,9 +321,9 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
    * - R41
      - The interface that a chip team must meet is not specified
      - medium
-     - Not built: VTH, the clock, IREF, the digital supply, the power-up sequence, output timing, reset
-       skew and the largest photocurrent are not specified.
-     - Not covered: signoff/pending review_R41.
+     - The power-up sequence is in the datasheet's Operating conditions (powerup bench); VTH, the clock,
+       IREF, the digital supply, output timing, reset skew and the largest photocurrent are not.
+     - powerup rows for the power-up sequence; the rest not covered: signoff/pending review_R41.
    * - R42
      - The views that a chip flow reads are missing or awkward
      - medium
@@ -372,3 +372,8 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - medium
      - Not changed (as R46).
      - Not covered: signoff/pending review_R50.
+   * - PU
+     - After power-up in the dark the first flagged codes are 40% off
+     - high
+     - PRE from the controller, high in reset and 64 clocks after, holds IN at VDDA and X1 at VSSA.
+     - Rows powerup_err (tt, ff) and powerup_code_50n (tt); benches/cmi_powerup.sp.

@@ -7,8 +7,8 @@ proc bus {name lsb msb} {
 }
 
 # West: the nets to the analog macro, one ordered group; the flow fills an edge from its lower end,
-# so cmp comes first (southmost) and rst_int last (northmost).
-set analog {cmp hi_b hi rst_int_b rst_int}
+# so cmp comes first (southmost) and pre last (northmost, as the analog macro's PRE lies north of RST).
+set analog {cmp hi_b hi rst_int_b rst_int pre}
 set_io_pin_constraint -region left:* -pin_names $analog
 set_io_pin_constraint -group -order -pin_names $analog
 

@@ -81,6 +81,11 @@ foreach {name x y} $tracks {
   m1v $x [expr {$yi-0.6}] [expr {$yi+0.5}]; v1 $x [expr {$yi-0.45}]
   m2v $x $y [expr {$yi-0.45}]; v2 $x $y; m3h $y $x $W
 }
+# --- PRE: from the CMI's port on its east edge (its bottom edge turned), met2 up beside the CMI, the
+# comparator and the tracks, to a met3 track on RST's pitch above it, to the east edge
+set xPR [expr {$xc+145.0}]; set yPRc [expr {$yc+54.8}]; set yPR 119.8
+m1h $yPRc [expr {$xc+142.6}] [expr {$xPR+0.16}]; v1 $xPR $yPRc
+m2v $xPR $yPRc $yPR; v2 $xPR $yPR; m3h $yPR $xPR $W
 set xSi [expr {$xi+95.81}]
 m2v $xSi 118.6 [expr {$yi+0.5}]; v2 $xSi 118.6; m3h 118.6 $xSw $xSi; v3 $xSw 118.6
 
@@ -100,13 +105,15 @@ foreach {name layer x1 y1 x2 y2} [list \
     RSTB metal3 [expr {$W-0.5}] 117.25 $W 117.55 \
     HI metal3 [expr {$W-0.5}] 116.05 $W 116.35 \
     HIB metal3 [expr {$W-0.5}] 114.85 $W 115.15 \
-    CMP metal3 [expr {$W-0.5}] 113.65 $W 113.95] {
+    CMP metal3 [expr {$W-0.5}] 113.65 $W 113.95 \
+    PRE metal3 [expr {$W-0.5}] 119.65 $W 119.95] {
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   label $name c $layer
   port make [incr i]
 }
 foreach {name layer port} {VDDA metal4 input VSSA metal4 input IN metal2 inout IREF metal2 inout \
-    VTH metal3 input RST metal3 input RSTB metal3 input HI metal3 input HIB metal3 input CMP metal3 output} {
+    VTH metal3 input RST metal3 input RSTB metal3 input HI metal3 input HIB metal3 input CMP metal3 output \
+    PRE metal3 input} {
   port $name class $port
 }
 foreach {name use} {VDDA power VSSA ground} {port $name use $use}

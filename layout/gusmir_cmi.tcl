@@ -225,6 +225,50 @@ foreach y [list $yX1a $yX1b] {v1 $xX1 $y}
 m2v $xIN $yINa $yINb   ;# IN riser
 m2v $xX1 $yX $yX1b     ;# X1 riser
 
+# --- preset during reset, a strip below the bottom ptap: while PRE is high, MPRE holds IN at VDDA
+# and MXR holds X1 at VSSA; MPI/MNI invert PRE on VDDA into MPRE's gate PB. Lone islands (sa = sb
+# = 0.34, sd = 0). Upper row, nfets on the ptap above: MNI 0.42/1 {PB VSSA}, MXR 0.42/4 {VSSA X1},
+# its X1 strip under the X1 riser. Lower row, in an n-well of its own on VDDA with its ntap below:
+# MPI 0.42/0.5 {PB VDDA} under MNI, MPRE 2/0.5 {VDDA IN}, its IN strip under the IN riser. Between
+# the rows the PRE poly bar (MNI, MPI, MXR) and PB's li bar to MPRE's gate contact. PRE leaves on
+# met1 at the bottom edge; VDDA comes down on met2 at the right edge from the ntap of row yt2.
+set yNr -1.5           ;# nfets' diffusion, W 0.42
+set yg -2.3            ;# PRE poly bar, PB contact
+set yPr -3.1           ;# top of the pfets' diffusion
+set ytR -5.9           ;# ntap, VDDA
+set yB -6.4            ;# the cell's bottom edge
+set xPRE 54.8          ;# PRE's contact and port
+set xVD 64.6           ;# VDDA riser
+set xI 55.5            ;# the inverter's islands
+isl Rn ndiff ndc "" $xI $yNr 0.42 1 1 {PB VSSA}
+isl Rx ndiff ndc "" [expr {$xX1-4.51}] $yNr 0.42 4 4 {VSSA X1}
+isl Rp pdiff pdc "" $xI [expr {$yPr-0.42}] 0.42 0.5 0.5 {PB VDDA}
+isl Rq pdiff pdc "" [expr {$xIN-1.01}] [expr {$yPr-2}] 2 0.5 0.5 {VDDA IN}
+R nwell [expr {$xI-0.4}] $yB [expr {$xIN+0.9}] -2.0
+tap nsd nsc [expr {$xI-0.2}] [expr {$xIN+0.7}] $ytR
+rail Rn VSSA [expr {$yNr+0.42}] $yr1; rail Rx VSSA [expr {$yNr+0.42}] $yr1
+rail Rp VDDA [expr {$yPr-0.42}] $ytR; rail Rq VDDA [expr {$yPr-2}] $ytR
+# PRE: one poly bar from its contact to MNI's, MPI's and MXR's gates
+set gI [lindex $G(Rn) 0]; set gX [lindex $G(Rx) 0]; set gR [lindex $G(Rq) 0]
+R poly [expr {$xPRE-0.25}] [expr {$yg-0.25}] [expr {$gX+0.37}] [expr {$yg+0.25}]
+R poly $gI $yg [expr {$gI+1}] $yNr
+R poly $gI [expr {$yPr+0.13}] [expr {$gI+0.5}] $yg
+R poly $gX $yg [expr {$gX+0.37}] $yNr
+pcon $xPRE $yg; m1v $xPRE $yB $yg
+# PB: MNI's and MPI's drains, straight down, and a li bar to MPRE's gate contact
+set xPB [lindex $T(Rn,PB) 0]
+liv $xPB $yPr $yNr
+R poly $gR [expr {$yPr+0.13}] [expr {$gR+0.5}] [expr {$yg+0.25}]
+pcl [expr {$gR+0.25}] $yg
+R li [expr {$xPB-0.085}] [expr {$yg-0.085}] [expr {$gR+0.25}] [expr {$yg+0.085}]
+# IN and X1: their risers down to the drains
+set yIq [expr {$yPr-1}]; set yXr [expr {$yNr+0.21}]
+mc $xIN $yIq; v1 $xIN $yIq; m2v $xIN $yIq $yINa
+mc $xX1 $yXr; v1 $xX1 $yXr; m2v $xX1 $yXr $yX
+# VDDA: the ntap's rail to a riser at the right edge, up to the ntap of row yt2
+m1h $ytR [expr {$xIN+0.5}] [expr {$xVD+0.16}]; v1 $xVD $ytR
+m2v $xVD $ytR $yt2; v1 $xVD $yt2; m1h $yt2 [expr {$xc+28.2}] [expr {$xVD+0.16}]
+
 # --- n-well of the output mirror, VDDA; taps below, between and above the rows
 set xQ [expr {$xc - 28.31}]
 R nwell [expr {$xQ-0.5}] [expr {$yt2-0.6}] [expr {$xQ+57.12}] [expr {$yt5+0.6}]
@@ -291,7 +335,8 @@ foreach {name x1 y1 x2 y2} [list \
     VSSA 0.45 [expr {$yr1-0.15}] 1.5 [expr {$yr1+0.15}] \
     IN 0 [expr {$yINa-0.15}] 0.5 [expr {$yINa+0.15}] \
     IOUT [expr {$XR-0.5}] [expr {$yCI-0.15}] $XR [expr {$yCI+0.15}] \
-    VPED 0 [expr {$yV-0.15}] 0.5 [expr {$yV+0.15}]] {
+    VPED 0 [expr {$yV-0.15}] 0.5 [expr {$yV+0.15}] \
+    PRE [expr {$xPRE-0.15}] $yB [expr {$xPRE+0.15}] [expr {$yB+0.5}]] {
   box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
   label $name c metal1
   port make [incr i]

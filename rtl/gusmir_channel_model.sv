@@ -1,4 +1,4 @@
-// gusmir_channel_model: behavioural model of the analog channel gusmir_channel (photocurrent in, RST, RSTB, HI, HIB in, CMP out; VDDA, VSSA, IREF and VTH omitted).
+// gusmir_channel_model: behavioural model of the analog channel gusmir_channel (photocurrent in, RST, RSTB, HI, HIB, PRE in, CMP out; VDDA, VSSA, IREF and VTH omitted).
 `timescale 1ns/1ps
 
 module gusmir_channel_model (
@@ -7,7 +7,8 @@ module gusmir_channel_model (
     input  logic rstb,  // its complement
     input  logic hi,    // range switch: high = C2 on VINT
     input  logic hib,   // hold switch: high = C2's plate held at VSSA
-    output logic cmp    // comparator: high once VINT has crossed VTH
+    output logic cmp,   // comparator: high once VINT has crossed VTH
+    input  logic pre    // IN preset: high = IN at VDDA, X1 at VSSA
 );
 
   `include "gusmir_channel_params.svh"
@@ -79,6 +80,7 @@ module gusmir_channel_model (
   real    y_wake;       // the light's charge since the loop woke or the light fell, C
   logic   fell;         // the last change was a fall of the light: the fall's record applies
   real    g_now, ie_low, ie_high;                   // G and I_eff (each range) at i_now
+  logic   pre_on;       // the preset as it has been since t_last
 
   // the tables read once for each light, not once a step
   task automatic set_light(input real i);
@@ -101,8 +103,21 @@ module gusmir_channel_model (
     return rng_hi ? Q_INJ0_HIGH + Q_INJ_TAU_HIGH * i : Q_INJ0_LOW + Q_INJ_TAU_LOW * i;
   endfunction
   function automatic real i_eff();
+    if (pre_on) return rng_hi ? -I_LEAK_HIGH : -I_LEAK_LOW;   // the preset: the CMI's output off
     return rng_hi ? ie_high : ie_low;
   endfunction
+
+  // The preset: IN at DETCOM's level and X1 at VSSA, so nothing is held or owed and the loop
+  // sleeps, as after long dark.
+  task automatic preset_state;
+    begin
+      q_held = 0.0;
+      q_f = 0.0;
+      q_s = 0.0;
+      awake = 1'b0;
+      fell = 1'b0;
+    end
+  endtask
 
   // The held charge over dt s at the photocurrent i: returns its change, C.
   function automatic real hold_step(input real i, input real dt);
@@ -153,7 +168,7 @@ module gusmir_channel_model (
       now = $realtime;
       dt = (now - t_last) * 1e-9;
       if (dt > 0.0) begin
-        dq = hold_step(i_now, dt);
+        dq = pre_on ? 0.0 : hold_step(i_now, dt);
         c = c_range();
         v0 = vint;
         if (rst) begin
@@ -194,12 +209,14 @@ module gusmir_channel_model (
     q_s = 0.0;
     y_wake = 1.0;   // settled: long past the wake-up
     fell = 1'b0;
-    // from the operating point, once every initial block has set its inputs (1 ps): settled in
-    // the light, asleep in the dark
+    // from the operating point, once every initial block has set its inputs (1 ps): in the
+    // preset while PRE is high, else settled in the light and asleep in the dark
     #0.001;
     set_light(iph);
+    pre_on = (pre === 1'b1);
     awake = (iph > 0.0);
     q_held = (iph > 0.0) ? w_lit : 0.0;
+    if (pre_on) preset_state();
   end
 
   // the largest step: the integration and the held charge are advanced every DT
@@ -238,6 +255,13 @@ module gusmir_channel_model (
   end
 
   always @(hib) advance();
+
+  // PRE: the state is held at the preset while it is high; its fall leaves the loop asleep
+  always @(pre) begin
+    advance();
+    pre_on = (pre === 1'b1);
+    if (pre_on) preset_state();
+  end
 
   // RSTB must be RST's complement once both have settled
   always @(rst or rstb) #1 if (rst === rstb)

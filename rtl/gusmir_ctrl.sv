@@ -2,8 +2,9 @@
 // It resets the integrator, releases it and counts 20 MHz clocks until the comparator reports VINT
 // at 0.8 V, so that the code is C_INT * 0.8 V * 20 MHz / I. mode chooses the range of each
 // conversion (auto, low, high, or both in turn to calibrate their ratio), and valid flags a code
-// only after the channel has woken and when it agrees with the code before it. doc/controller.md
-// describes its states and rules.
+// only after the channel has woken and when it agrees with the code before it. pre holds the CMI's
+// input at its preset while rst_n is low and for N_PRE clocks after the reset synchroniser releases.
+// doc/controller.md describes its states and rules.
 `timescale 1ns/1ps
 
 module gusmir_ctrl (
@@ -18,7 +19,8 @@ module gusmir_ctrl (
     output logic [14:0] code,       // last conversion result, held until the next DONE
     output logic        range,      // range of the conversion on code: 0 low, 1 high
     output logic        valid,      // one-cycle pulse: code of a flagged conversion
-    output logic        ovf         // last conversion saturated, held with code
+    output logic        ovf,        // last conversion saturated, held with code
+    output logic        pre         // IN preset: high while rst_n is low and N_PRE clocks after
 );
 
   localparam int          N_RST_LO  = 8;        // minimum RESET length, low range: 400 ns
@@ -31,6 +33,7 @@ module gusmir_ctrl (
   localparam int          TOL_SHIFT = 7;        // TOL = code / 128 + 1: 0.8% plus 1 count
   localparam logic [14:0] CODE_UP   = 15'd125;  // auto: up below it, 233 nA at ff, above 200 nA at every corner
   localparam logic [14:0] CODE_DOWN = 15'd1600; // auto: down above it, 177 nA at ff; hysteresis about 1.3
+  localparam int          N_PRE     = 64;       // 3.2 us after release: X1 emptied at ss, however short rst_n
 
   localparam logic [1:0] M_AUTO = 2'b00, M_LOW = 2'b01, M_HIGH = 2'b10, M_CAL = 2'b11;
 
@@ -43,6 +46,18 @@ module gusmir_ctrl (
     else        rsync <= {rsync[0], 1'b1};
   logic arst_n;
   assign arst_n = rsync[1];
+
+  // Preset: set with the reset synchroniser, cleared N_PRE edges after the edge that releases it.
+  logic                     pre_q;  // registered preset
+  logic [$clog2(N_PRE)-1:0] pcnt;   // edges since the release, while pre_q is high
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      pre_q <= 1'b1;
+      pcnt  <= '0;
+    end else if (pre_q) begin
+      if (int'(pcnt) == N_PRE - 1) pre_q <= 1'b0;
+      else                         pcnt  <= pcnt + 1'b1;
+    end
 
   // Mode synchroniser, two flops: valid when the reset synchroniser releases.
   logic [1:0] mode_m, mode_s;
@@ -193,5 +208,7 @@ module gusmir_ctrl (
   assign range     = range_q & rst_n;
   assign valid     = valid_q & rst_n;
   assign ovf       = ovf_q & rst_n;
+  // pre: pre_q is high whenever rst_n changes and falls only with rst_n high, so pre cannot glitch.
+  assign pre       = pre_q | ~rst_n;
 
 endmodule

@@ -3,10 +3,10 @@
 
 module gusmir_ctrl_cosim (
     input  logic [4:0]  in_v,
-    output logic [21:0] out_v
+    output logic [22:0] out_v
 );
 
-  logic        rst_int, rst_int_b, hi, hi_b, range, valid, ovf;
+  logic        rst_int, rst_int_b, hi, hi_b, range, valid, ovf, pre;
   logic [14:0] code;
 
   gusmir_ctrl u_ctrl (
@@ -21,8 +21,9 @@ module gusmir_ctrl_cosim (
       .code     (code),
       .range    (range),
       .valid    (valid),
-      .ovf      (ovf));
+      .ovf      (ovf),
+      .pre      (pre));
 
-  assign out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code};
+  assign out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code, pre};
 
 endmodule

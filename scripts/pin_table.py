@@ -6,6 +6,7 @@ from pathlib import Path
 
 # The nets between the macros: the analog macro's pin, the controller's pin, and which drives.
 NETS = (
+    ("PRE", "pre", "controller"),
     ("RST", "rst_int", "controller"),
     ("RSTB", "rst_int_b", "controller"),
     ("HI", "hi", "controller"),

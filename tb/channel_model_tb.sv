@@ -12,8 +12,10 @@ module channel_model_tb;
 
   gusmir_ctrl ctrl (.clk(clk), .rst_n(rst_n), .cmp(cmp), .mode(mode), .rst_int(rst_int),
                     .rst_int_b(rst_int_b), .hi(hi), .hi_b(hi_b), .code(code), .range(range_o),
-                    .valid(valid), .ovf(ovf));
-  gusmir_channel_model ch (.iph(iph), .rst(rst_int), .rstb(rst_int_b), .hi(hi), .hib(hi_b), .cmp(cmp));
+                    .valid(valid), .ovf(ovf), .pre());
+  // PRE low: the rows compare against the step bench, which starts at the operating point, preset off.
+  gusmir_channel_model ch (.iph(iph), .rst(rst_int), .rstb(rst_int_b), .hi(hi), .hib(hi_b), .cmp(cmp),
+                           .pre(1'b0));
 
   initial begin
     if (!$value$plusargs("mode=%d", m)) m = 1;

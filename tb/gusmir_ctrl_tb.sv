@@ -8,6 +8,8 @@ module gusmir_ctrl_tb;
   localparam int  N_RST     = 8;         // minimum reset length, cycles
   localparam int  N_RST_HI  = 16;        // minimum reset length in the high range, cycles
   localparam int  N_RST_MAX = 128;       // RESET limit for a comparator stuck high (RTL)
+  localparam int  N_PRE     = 64;        // preset clocks after the reset synchroniser's release (RTL)
+  localparam int  PRE_FALL  = 2 + N_PRE; // the rising edge after rst_n rises at which pre falls
   localparam real TMO       = 40000 * T; // longest wait for any event (> 1 + 128 + 32768 cycles)
   localparam real C_LO      = 2.0e-12;   // F, low range (C1)
   localparam real C_HI      = 19.5e-12;  // F, high range (C1 + C2)
@@ -18,12 +20,12 @@ module gusmir_ctrl_tb;
   logic        rst_n = 1'b0;
   logic        cmp   = 1'b1;
   logic [1:0]  mode  = 2'b01;            // cases (a) to (h): low range
-  wire         rst_int, rst_int_b, hi, hi_b, range, valid, ovf;
+  wire         rst_int, rst_int_b, hi, hi_b, range, valid, ovf, pre;
   wire  [14:0] code;
 
   gusmir_ctrl dut (
       .clk(clk), .rst_n(rst_n), .cmp(cmp), .mode(mode), .rst_int(rst_int), .rst_int_b(rst_int_b),
-      .hi(hi), .hi_b(hi_b), .code(code), .range(range), .valid(valid), .ovf(ovf));
+      .hi(hi), .hi_b(hi_b), .code(code), .range(range), .valid(valid), .ovf(ovf), .pre(pre));
 
   always #(T / 2) clk = ~clk;   // posedges at 25, 75, 125 ... ns
 
@@ -141,12 +143,13 @@ module gusmir_ctrl_tb;
     xchk(15'(range), "range", at);
     xchk(15'(valid), "valid", at);
     xchk(15'(ovf), "ovf", at);
+    xchk(15'(pre), "pre", at);
   endtask
   initial #0.001 xchk_all("1 ps after time 0");
-  wire [21:0] outs = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code};  // one test, then the report
+  wire [22:0] outs = {pre, rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code};  // one test, then the report
   always @(clk)
     if ($isunknown(outs)) xchk_all("at a clock edge");
-    else n_xchk += 8;
+    else n_xchk += 9;
   always @(rst_int)   xchk(15'(rst_int), "rst_int", "on a change");
   always @(rst_int_b) xchk(15'(rst_int_b), "rst_int_b", "on a change");
   always @(hi)        xchk(15'(hi), "hi", "on a change");
@@ -155,6 +158,7 @@ module gusmir_ctrl_tb;
   always @(range)     xchk(15'(range), "range", "on a change");
   always @(valid)     xchk(15'(valid), "valid", "on a change");
   always @(ovf)       xchk(15'(ovf), "ovf", "on a change");
+  always @(pre)       xchk(15'(pre), "pre", "on a change");
 
   // (r) until the first release of the integrator every output holds its reset value,
   // 1 ps after every clock edge.
@@ -253,6 +257,40 @@ module gusmir_ctrl_tb;
     end
   end
 
+  // (p) IN preset, watched for the whole run against a reference: high from time 0 and at once
+  // when rst_n falls, low from rising clock edge PRE_FALL after rst_n rises (N_PRE edges after the
+  // edge that releases the reset synchroniser) until rst_n falls.
+  // Each change of pre or of the reference, and every clock edge, is judged 1 ps later.
+  logic pre_ref = 1'b1;
+  int   pre_edges = 0;          // rising clock edges since rst_n rose
+  int   n_pchk = 0, n_pre_fall = 0, n_rstn_rise = 0;
+  always @(negedge rst_n) begin
+    pre_ref = 1'b1;
+    pre_edges = 0;
+  end
+  always @(posedge rst_n) n_rstn_rise++;
+  always @(posedge clk)
+    if (rst_n === 1'b1 && pre_ref === 1'b1) begin
+      pre_edges++;
+      if (pre_edges == PRE_FALL) pre_ref = 1'b0;
+    end
+  always @(negedge pre) if (rst_n === 1'b1) begin
+    n_pre_fall++;
+    check(clk === 1'b1 && pre_edges == PRE_FALL,
+          $sformatf("(p) pre fell with clk %b, %0d edges after rst_n rose", clk, pre_edges));
+  end
+  task automatic pchk(input string at);
+    #0.001;
+    n_pchk++;
+    check(pre === pre_ref, $sformatf("(p) pre %b %s, expected %b (rst_n %b, %0d edges since it rose)",
+                                     pre, at, pre_ref, rst_n, pre_edges));
+  endtask
+  always @(pre)     pchk("on a change");
+  always @(pre_ref) pchk("when the reference changed");
+  always @(clk)     pchk("at a clock edge");
+  always @(rst_n)   pchk("when rst_n changed");
+  initial           pchk("1 ps after time 0");
+
   // ---------------------------------------------------------------- conversion observer
   // Call while rst_int is high (after rst_n or after the previous DONE). Waits for the release,
   // counts clock periods to the DONE edge, samples the outputs in the DONE cycle and the next.
@@ -263,6 +301,9 @@ module gusmir_ctrl_tb;
   logic [14:0] c_code;
   logic        c_ovf, c_valid, c_valid_next, c_range, c_hi_rel;
   bit          c_ok, c_cal, nx_cal = 0;
+  int          n_pre_conv[4] = '{0, 0, 0, 0};   // conversions after the preset, pre low, by mode
+  int          n_pre_ovl = 0;                    // conversions released during the preset
+  logic        c_pre_rel;                        // pre at the release
 
   task automatic next_conv();
     c_ok = 0;
@@ -281,6 +322,9 @@ module gusmir_ctrl_tb;
     c_t_rel  = $realtime;
     c_rst_ns = c_t_rel - t_rst_rise;
     c_hi_rel = hi;
+    c_pre_rel = pre;
+    check(pre === pre_ref, $sformatf("(p) pre %b at the release in mode %b, expected %b", pre, mode, pre_ref));
+    if (pre_ref === 1'b1) n_pre_ovl++;
     while (c_edges <= CNT_MAX + 100) begin
       @(negedge clk);
       if (rst_int) break;
@@ -294,6 +338,11 @@ module gusmir_ctrl_tb;
     c_ovf   = ovf;
     c_valid = valid;
     c_range = range;
+    check(pre === pre_ref, $sformatf("(p) pre %b in DONE in mode %b, expected %b", pre, mode, pre_ref));
+    if (c_pre_rel === 1'b0) begin
+      check(pre === 1'b0, $sformatf("(p) pre %b in DONE in mode %b after a release with pre low", pre, mode));
+      n_pre_conv[mode]++;
+    end
     check(c_range === c_hi_rel, $sformatf("range %b, but hi was %b at the release", c_range, c_hi_rel));
     @(negedge clk);
     c_valid_next = valid;
@@ -326,8 +375,10 @@ module gusmir_ctrl_tb;
   task automatic pulse_rst_n(input int low_cycles);
     @(negedge clk);
     #7.1;
+    check(pre === pre_ref, $sformatf("(p) pre %b before rst_n fell, expected %b", pre, pre_ref));
     rst_n = 1'b0;
     #0.001;
+    check(pre === 1'b1, "(p) pre not high 1 ps after rst_n fell");
     check(rst_int === 1'b1 && rst_int_b === 1'b0, "(e) rst_int not high 1 ps after rst_n fell");
     check(hi === 1'b0 && hi_b === 1'b1, "(e) hi not low and hi_b not high 1 ps after rst_n fell");
     check(valid === 1'b0 && ovf === 1'b0 && code === 15'd0 && range === 1'b0, "(e) state not reset by rst_n");
@@ -336,6 +387,7 @@ module gusmir_ctrl_tb;
       #0.001;
       check(rst_int === 1'b1 && rst_int_b === 1'b0, "(e) rst_int fell while rst_n low");
       check(hi === 1'b0 && hi_b === 1'b1, "(e) hi or hi_b moved while rst_n low");
+      check(pre === 1'b1, "(p) pre fell while rst_n low");
     end
     #13.3;
     rst_n = 1'b1;
@@ -621,10 +673,33 @@ module gusmir_ctrl_tb;
     @(negedge rst_int);
     #(100 * T + 13.7);
     check(rst_int === 1'b0, "not integrating before the rst_n test");
-    pulse_rst_n(5);
+    check(pre === 1'b0, "(p) pre not low in the conversion before the rst_n test");
+    pulse_rst_n(5);   // mid-conversion: pre high at once (checked in pulse_rst_n)
+    // pre: high 1 ps after each edge up to PRE_FALL - 1 after rst_n rose, low 1 ps after PRE_FALL,
+    // while the first conversion runs
+    fork
+      begin
+        int n_hi;
+        n_hi = 0;
+        repeat (PRE_FALL - 1) begin
+          @(posedge clk);
+          #0.001;
+          if (pre === 1'b1) n_hi++;
+        end
+        check(n_hi == PRE_FALL - 1,
+              $sformatf("(p) pre high 1 ps after only %0d of the first %0d edges after rst_n rose", n_hi,
+                        PRE_FALL - 1));
+        @(posedge clk);
+        #0.001;
+        check(pre === 1'b0, $sformatf("(p) pre not low 1 ps after edge %0d after rst_n rose", PRE_FALL));
+        $display("  pre high after %0d edges after rst_n rose, low after edge %0d (%0.1f ns after the rise)",
+                 n_hi, PRE_FALL, $realtime - 0.001 - t_rstn_rise);
+      end
+    join_none
     normal_conv(640, 25.0, 0, "after rst_n 1");
-    check(c_t_rel - t_rstn_rise >= N_RST * T - 0.01,
+    check(c_t_rel - t_rstn_rise >= N_RST * T - 0.01 && c_t_rel - t_rstn_rise <= (N_RST + 4) * T,
           $sformatf("released %0.1f ns after rst_n rose", c_t_rel - t_rstn_rise));
+    check(c_pre_rel === 1'b1, "(p) the first conversion after rst_n not released during the preset");
     normal_conv(640, 25.0, 0, "after rst_n 2");
     normal_conv(640, 25.0, 0, "after rst_n 3");
     normal_conv(640, 25.0, 1, "after rst_n 4");
@@ -789,6 +864,17 @@ module gusmir_ctrl_tb;
     $display("range switches: %0d high-range and %0d low-range releases, %0d changes of hi checked",
              n_hi_rel, n_lo_rel, n_hi_chg);
 
+    check(n_pchk > 1000, $sformatf("(p) only %0d checks of pre ran", n_pchk));
+    check(n_pre_ovl >= 8, $sformatf("(p) only %0d conversions released during the preset", n_pre_ovl));
+    check(n_pre_fall == n_rstn_rise,
+          $sformatf("(p) pre fell %0d times after %0d rises of rst_n", n_pre_fall, n_rstn_rise));
+    for (int k = 0; k < 4; k++)
+      check(n_pre_conv[k] >= 4,
+            $sformatf("(p) pre checked in only %0d conversions in mode %0d", n_pre_conv[k], k));
+    $display({"preset: %0d checks of pre, %0d falls after %0d rises of rst_n; %0d conversions released ",
+              "in the preset; conversions after it, pre low, in modes 00 01 10 11: %0d %0d %0d %0d"},
+             n_pchk, n_pre_fall, n_rstn_rise, n_pre_ovl, n_pre_conv[0], n_pre_conv[1], n_pre_conv[2],
+             n_pre_conv[3]);
     check(n_xchk > 1000, $sformatf("(r) only %0d unknown-value checks ran", n_xchk));
     check(n_rchk >= 8, $sformatf("(r) only %0d reset-value checks ran before the first release", n_rchk));
     $display("reset test: %0d unknown-value checks, %0d reset-value checks before the first release",

@@ -163,9 +163,9 @@ def test_comparator_delay_is_past_vth_plus_offset():
 
 def cmi(g, v_det, c_out=30e-15, r_noise=None):
     """Ideal mirror: IN held v_det below VDDA (DETCOM is at vdd), I_OUT = g I_IN out of IOUT,
-    c_out on IOUT, and an optional noise resistor whose current flows into IOUT."""
+    c_out on IOUT, and an optional noise resistor whose current flows into IOUT; PRE left open."""
     noise = f"Rn IOUT NX {r_noise}\nVnx NX VSSA 0.4" if r_noise else ""
-    return f""".subckt gusmir_cmi VDDA VSSA IN IOUT VPED
+    return f""".subckt gusmir_cmi VDDA VSSA IN IOUT VPED PRE
 Vhold VDDA IN {v_det}
 Fout IOUT VSSA Vhold {g}
 Cout IOUT VSSA {c_out}

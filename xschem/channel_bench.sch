@@ -14,6 +14,7 @@ N 540 -40 600 -40 {}
 N 540 -20 600 -20 {}
 N 540 0 600 0 {}
 N 540 60 600 60 {}
+N 540 20 600 20 {}
 T {channel_bench: gusmir_channel as the channel benches place it} 0 -260 0 0 0.5 0.5 {}
 T {Pins for the nets that benches/channel_fixture.inc drives: its sources, the photodiode and the controller.} 0 -200 0 0 0.25 0.25 {}
 C {gusmir_channel.sym} 400 0 0 0 {name=xch}
@@ -27,3 +28,4 @@ C {devices/ipin.sym} 600 -40 0 1 {name=p6 lab=RSTB}
 C {devices/ipin.sym} 600 -20 0 1 {name=p7 lab=HI}
 C {devices/ipin.sym} 600 0 0 1 {name=p8 lab=HIB}
 C {devices/opin.sym} 600 60 0 0 {name=p9 lab=CMP}
+C {devices/ipin.sym} 600 20 0 1 {name=p10 lab=PRE}

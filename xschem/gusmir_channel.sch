@@ -29,6 +29,8 @@ N 300 330 300 450 {}
 N 1000 280 1000 450 {}
 N 100 -350 500 -350 {}
 N 500 -350 1300 -350 {}
+N 620 -60 680 -60 {}
+N 1620 270 1700 270 {}
 N 100 450 300 450 {}
 N 300 450 500 450 {}
 N 500 450 1000 450 {}
@@ -43,6 +45,7 @@ C {devices/ipin.sym} 1700 190 0 1 {name=p7 lab=RSTB}
 C {devices/ipin.sym} 1700 210 0 1 {name=p8 lab=HI}
 C {devices/ipin.sym} 1700 230 0 1 {name=p9 lab=HIB}
 C {devices/opin.sym} 1700 -80 0 0 {name=p10 lab=CMP}
+C {devices/ipin.sym} 1700 270 0 1 {name=p11 lab=PRE}
 C {gusmir_cmi.sym} 500 -100 0 0 {name=xcmi}
 C {gusmir_bias.sym} 300 250 0 0 {name=xbias}
 C {gusmir_integ.sym} 1000 200 0 0 {name=xinteg}
@@ -53,5 +56,9 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l1 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l3 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1300 -10 0 0 {name=l4 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 680 -60 0 1 {name=l5 sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l6 sig_type=std_logic lab=PRE}
+T {PRE, from the controller's reset: the CMI's preset
+(IN to VDDA, X1 to VSSA while high).} 1400 300 0 0 0.2 0.2 {}
 T {The photodiode's anode on IN; its cathode on
 DETCOM, a supply of its own at the VDDA level.} 100 -260 0 0 0.25 0.25 {}

@@ -111,6 +111,29 @@ N 100 150 500 150 {}
 N 500 150 1000 150 {}
 N 1000 150 1300 150 {}
 N 1300 150 1800 150 {}
+N 2300 -1200 3140 -1200 {}
+N 3140 -1200 3420 -1200 {}
+N 1800 150 3040 150 {}
+N 3040 150 3140 150 {}
+N 2900 -630 3000 -630 {}
+N 3000 -630 3060 -630 {}
+N 3060 -700 3100 -700 {}
+N 3060 -560 3100 -560 {}
+N 3060 -700 3060 -630 {}
+N 3060 -630 3060 -560 {}
+N 3000 -630 3000 -300 {}
+N 3040 -330 3040 -400 {}
+N 3040 -270 3040 150 {}
+N 3140 -530 3140 150 {}
+N 3140 -730 3140 -1200 {}
+N 3140 -670 3140 -630 {}
+N 3140 -630 3140 -590 {}
+N 3140 -630 3260 -630 {}
+N 3260 -630 3260 -760 {}
+N 3260 -760 3260 -900 {}
+N 3260 -900 3380 -900 {}
+N 3420 -930 3420 -1200 {}
+N 3420 -870 3420 -800 {}
 T {gusmir_cmi: current-mirroring-integration input} 0 -1420 0 0 0.6 0.6 {}
 C {devices/iopin.sym} 100 -1200 0 1 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 100 150 0 1 {name=p2 lab=VSSA}
@@ -177,4 +200,22 @@ saturated with IOUT near VDDA.} 1900 -840 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 2000 -700 0 0 {name=w6 sig_type=std_logic lab=GO}
 C {devices/lab_wire.sym} 1800 -975 0 0 {name=w7 sig_type=std_logic lab=M3D}
 C {devices/lab_wire.sym} 2300 -975 0 0 {name=w8 sig_type=std_logic lab=M3}
-T {sa, sb, sd on every MOS: the drawn values, through the dummy gates (layout/gusmir_cmi.tcl).} 100 220 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 2900 -630 0 0 {name=p6 lab=PRE}
+T {preset during reset} 2640 -1010 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3400 -900 0 0 {name=MPRE body=VDDA L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.34 sb=0.34 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MPRE 2/0.5: fills IN within 1 us at ss;
+off, with only the detector bias across
+it, leaks femtoamps. Own n-well on VDDA.} 3460 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 3120 -700 0 0 {name=MPI body=VDDA L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.34 sb=0.34 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3120 -560 0 0 {name=MNI body=VSSA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.34 sb=0.34 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MPI 0.42/0.5, MNI 0.42/1: inverter on
+VDDA, so MPRE's gate reaches VDDA at any
+digital supply; minimum width.} 3180 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 3020 -300 0 0 {name=MXR body=VSSA L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.34 sb=0.34 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MXR 0.42/4: long and narrow for sub-pA
+leakage on X1 at ff, 70 C; slow to empty
+CD, so the controller holds PRE longer.} 2640 -280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3040 -400 0 1 {name=l1 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 3420 -800 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {devices/lab_wire.sym} 3260 -760 0 0 {name=w9 sig_type=std_logic lab=PB}
+T {sa, sb, sd on every MOS: the drawn values, through the dummy gates; the preset's lone islands 0.34, 0.34, 0 (layout/gusmir_cmi.tcl).} 100 220 0 0 0.25 0.25 {}

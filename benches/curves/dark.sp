@@ -3,6 +3,8 @@
 * low range
 .param mode=1
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET HELD OFF: the operating point is the dark state long after power-up
+.param hold_pre=1
 .include $ROOT/benches/channel_fixture.inc
 * FORCE: NO LIGHT
 Iph DETCOM IN 0

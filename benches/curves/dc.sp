@@ -12,7 +12,7 @@ Cdet DETCOM D 5p
 Vin D IN 0
 * DUT, IOUT AT 0.4 V (MID-RAMP OF THE INTEGRATOR)
 Vout IOUT 0 0.4
-xdut VDDA 0 IN IOUT VPED gusmir_cmi
+xdut VDDA 0 IN IOUT VPED 0 gusmir_cmi
 * MEASURE
 .control
 foreach i 1n 2n 3n 5n 7n 10n 20n 30n 50n 70n 100n 150n 200n 300n 500n 1u 2u

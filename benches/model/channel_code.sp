@@ -5,6 +5,8 @@
 * wait for the comparator in the high range, 8 in the low)
 .csparam tstop={1u + nconv * (1.3 * (mode == 2 ? 16e-12 : 1.6e-12) / iin + (mode == 2 ? 1u : 0.6u))}
 * SUPPLIES, CONTROLLER AND PHOTODIODE
+* THE PRESET HELD OFF: the operating point is the lit state long after power-up
+.param hold_pre=1
 .include $ROOT/benches/channel_fixture.inc
 * FORCE
 Iph DETCOM IN {iin}

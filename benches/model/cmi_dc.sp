@@ -12,7 +12,7 @@ Cdet DETCOM D 5p
 Vin D IN 0
 * DUT, IOUT AT 0.4 V
 Vout IOUT 0 DC 0.4 AC 1
-xdut VDDA 0 IN IOUT VPED gusmir_cmi
+xdut VDDA 0 IN IOUT VPED 0 gusmir_cmi
 * MEASURE
 .control
 foreach i 2n 2.779n 3.861n 5.365n 7.455n 10.36n 14.39n 20n 27.79n 38.61n 53.65n 74.55n 103.6n 143.9n 200n 277.9n 386.1n 536.5n 745.5n 1.036u 1.439u 2u

@@ -14,7 +14,7 @@ Vin D IN 0
 * DUT, IOUT AT 0.4 V, READ THROUGH 1 OHM
 Vout IOUT 0 0.4
 Hout NOUT 0 Vout 1
-xdut VDDA 0 IN IOUT VPED gusmir_cmi
+xdut VDDA 0 IN IOUT VPED 0 gusmir_cmi
 * MEASURE
 .control
 op

@@ -19,22 +19,24 @@ covers 2 nA to 2 uA, 60 dB of photocurrent.
      [photodiode: Iph || 5 pF || 1 GOhm]             bench model
        |
        IN --> gusmir_cmi --IOUT/VINT--> gusmir_integ --VINT--> gusmir_cmp --CMP--> gusmir_ctrl (SV)
-                 ^                       C1 2 pF MIM,   ^ RST, RSTB  ^ VTH 0.8 V      |  code[14:0], range
-                VPED                     nfet reset,    | HI, HIB    |  (bench)       |  valid, ovf
-                 |                       1/2 dummy;     +------------|----------------+  mode[1:0] in
-              gusmir_bias <--- IREF     C2 18 pF MIM      VBN ------+
-                               200 nA   through the range
-                               (bench)  switch (HI), held
-                                        at VSSA (HIB)
+           ^     ^                       C1 2 pF MIM,   ^ RST, RSTB  ^ VTH 0.8 V      |  code[14:0], range
+           |    VPED                     nfet reset,    | HI, HIB    |  (bench)       |  valid, ovf
+           |     |                       1/2 dummy;     +------------|----------------+  mode[1:0] in
+           |  gusmir_bias <--- IREF     C2 18 pF MIM      VBN ------+                 |
+           |                   200 nA   through the range                             |
+           |                   (bench)  switch (HI), held                             |
+           |                            at VSSA (HIB)                                 |
+           +--------------------------------------------------------------------------+
+             PRE: IN preset while the controller is in reset
 
 | Cell | Kind | Ports (order) |
 |---|---|---|
-| gusmir_cmi | xschem, Magic Tcl (layout/) | VDDA VSSA IN IOUT VPED |
+| gusmir_cmi | xschem, Magic Tcl (layout/) | VDDA VSSA IN IOUT VPED PRE |
 | gusmir_bias | xschem, Magic Tcl (layout/) | VDDA VSSA IREF VPED VBN |
 | gusmir_integ | xschem, Magic Tcl (layout/) | VSSA VINT RST RSTB HI HIB |
 | gusmir_cmp | xschem, Magic Tcl (layout/) | VDDA VSSA INP INM OUT VBN |
-| gusmir_channel | xschem (symbol and schematic), the hard macro (layout/gusmir_channel.tcl) | VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP |
-| gusmir_ctrl | SystemVerilog (rtl/), a digital macro from its flow (flow/) | clk rst_n cmp mode[1:0] rst_int rst_int_b hi hi_b code[14:0] range valid ovf |
+| gusmir_channel | xschem (symbol and schematic), the hard macro (layout/gusmir_channel.tcl) | VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP PRE |
+| gusmir_ctrl | SystemVerilog (rtl/), a digital macro from its flow (flow/) | clk rst_n cmp mode[1:0] rst_int rst_int_b hi hi_b code[14:0] range valid ovf pre |
 
 We draw the channel as one hard macro of the four leaves and the controller as a second, digital
 macro placed east of it; the datasheet's Integration section gives the macros' size, pins, keep-out

@@ -29,7 +29,14 @@ defines the photocurrent Iph, from DETCOM into IN. The benches of the specificat
 supply, and the others on the low range's currents) set mode 1, the low range, where those rows are
 set; the step bench's cases 6 and 7 run in auto mode and channel_high in the high range and in
 calibrate. The controller's RST, RSTB, HI and HIB reach the integrator's switches through the kit's
-sky130_fd_sc_hd__buf_2 cells on VDIG (design review R24), from the kit's SPICE netlist of the library. gmin is 1e-15 S, as in
+sky130_fd_sc_hd__buf_2 cells on VDIG (design review R24), from the kit's SPICE netlist of the library, and so does its
+PRE, the CMI's input preset, which is high while RSTN is low and for 64 clocks after (doc/controller.md).
+Every deck that includes the fixture sets `.param hold_pre` before it (ngspice substitutes a
+parameter where it is read, so a later .param would come too late). A deck that starts from the
+operating point as the state long after power-up sets it to 1, which holds PRE low through a
+behavioural source in front of its buffer: the step bench (its dark is the dark operating point), channel,
+channel_high, supply, supplystep, the model's channel_code and curves_dark. The powerup bench and
+run_channel (make channel) leave the preset to the controller, as after any rst_n. gmin is 1e-15 S, as in
 detbias (R23): the default 1e-12 S passes 1 pA a junction at 1 V, 0.05% of 2 nA.
 
 What benches/channel_fixture.inc does: The deck that includes it sets .param mode (0 auto, 1 low, 2 high, 3 calibrate) before it and defines the photocurrent Iph (DETCOM into IN). gmin 1e-15 S, as detbias: the default 1e-12 S passes 1 pA a junction at 1 V, which silicon does not
@@ -49,17 +56,17 @@ this clock: see doc/failures.md, "Icarus reported time reversal with the digital
 Ports: VDD is the supply level, and the clock's control input (its frequency does not depend on it);
 the bridges use the parameter vdd. RSTN, MODE1, MODE0 and CMP are analog inputs with their threshold
 at vdd/2 and no hysteresis band (in_low = in_high).
-RST, RSTB, HI, HIB, RANGE, VALID and OVF are analog outputs at 0 or vdd. CODEV is the code as a voltage,
+RST, RSTB, HI, HIB, RANGE, VALID, OVF and PRE are analog outputs at 0 or vdd. CODEV is the code as a voltage,
 CODEV = sum code[i] * 2^i volts (0 to 32767 V).
 
 Bit order of d_cosim's bracket lists, measured with a probe module (ngspice-45, Icarus 13; Verilator's shim takes the same order): the first
 element of a list is the most significant bit of the Verilog vector and the last is bit 0, as in a
 Verilog concatenation. So [dmode1 dmode0 dcmp drstn dclk] is in_v = {mode[1], mode[0], cmp, rst_n,
-clk}, and the output list runs from out_v[21] = rst_int down to out_v[0] = code[0]:
-out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code[14:0]}.
+clk}, and the output list runs from out_v[22] = rst_int down to out_v[0] = pre:
+out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code[14:0], pre}.
 
-rst_int = rst_q | ~rst_n is repeated outside the co-simulator, and so are hi_b (high) and hi (low)
-while rst_n is low. d_cosim outputs 0 at the operating
+rst_int = rst_q | ~rst_n is repeated outside the co-simulator, and so are hi_b and pre (high) and hi
+(low) while rst_n is low. d_cosim outputs 0 at the operating
 point, since it starts with the transient; without these gates RST would be low and the integrator
 would float in the operating point while RSTN is low. In the transient they change nothing.
 
@@ -67,7 +74,7 @@ Delays: the XSPICE bridges and d_cosim default to 1 ns each. All are set to 10 p
 follow the clock edge by about 30 ps (d_cosim, gate, dac_bridge), and VALID, OVF and CODEV by about
 30 ps.
 
-What benches/ctrl_cosim.inc does: Inputs RSTN MODE1 MODE0 CMP at vdd/2; outputs RST RSTB HI HIB RANGE VALID OVF at 0 / vdd, CODEV = sum code[i] * 2^i V. Needs .param vdd and build/rtl/gusmir_ctrl_cosim.so (make rtl: the RTL through Verilator). Every delay 10 ps. The 20 MHz clock is digital only: an analog clock set 4 breakpoints a cycle.
+What benches/ctrl_cosim.inc does: Inputs RSTN MODE1 MODE0 CMP at vdd/2; outputs RST RSTB HI HIB RANGE VALID OVF PRE at 0 / vdd, CODEV = sum code[i] * 2^i V. Needs .param vdd and build/rtl/gusmir_ctrl_cosim.so (make rtl: the RTL through Verilator). Every delay 10 ps. The 20 MHz clock is digital only: an analog clock set 4 breakpoints a cycle.
 
 ## channel
 
@@ -84,17 +91,17 @@ What benches/channel.sp does: Prints code_50n, code_200n_first and code_200n (fi
 
 One code of the whole channel at the photocurrent iin and the controller's mode, given on the
 command line (`make channel IIN=... MODE=...`; the deck's own mode is 1, the low range, which
-runs/curves.toml uses). The controller flags no code for three conversions after rst_n; from the
-operating point the fourth conversion agrees with the third and gives the first valid code. In auto
-mode above about 250 nA the first conversion, in the low range, moves the controller up, and the
-fourth, in the high range, is still the first valid code (`make channel IIN=1u MODE=auto` on the clean
-clone of commit 35df9e9 after its .ci/run: code 324, range 1, valid at 54 us). A
+runs/curves.toml uses). The controller's PRE reaches the CMI (hold_pre = 0), as after any rst_n:
+the loop starts empty, and the first valid code comes about seven conversions after rst_n (`make
+channel IIN=50n MODE=low` at tt, 2026-12-24: code 661, valid at 235 us). In auto mode above about
+250 nA the first conversion, in the low range, moves the controller up (`make channel CORNER=ff
+VDD=1.98 TEMP=70 IIN=1u MODE=auto`, 2026-12-24: range 1, valid at 43 us). A
 conversion that reaches count 32767 ends in an overflow (code 32767, ovf 1, never flagged): in the
 dark, or below about 1 nA, the first conversion overflows 32768 clocks after the first release of
 the reset, at 1639 us. HALT, the OR of VALID and OVF delayed by 40 ns (XSPICE gates), ends the
 transient (`stop when`) once CODEV has settled, so a run lasts until the first valid code or the
-first overflow; the stop time, 3.6 conversions of 1.15 times the ideal time and never more than three
-overflowing conversions, only bounds a run that gives neither, which then prints no figure and fails.
+first overflow; the stop time, 3.5 us of preset and 8.6 conversions of 1.15 times the ideal time and
+never more than three overflowing conversions, only bounds a run that gives neither, which then prints no figure and fails.
 Time steps are at most 5 ns in the range, as in the channel bench, and 20 ns below 2 nA, as in the
 step bench: in scratch runs at tt (2026-12-23, not kept) 20 ns steps gave the same codes at 50 and
 200 nA and 16255 against 16256 at 2 nA, and the dark run took 60 s against 237 s.
@@ -118,7 +125,7 @@ build/run/channel/CORNER_VDDV_TEMPC_IIN_MODE_NETLIST, a folder for each set of i
 leaf's netlist and the figures, the code and ovf as integers and the range as 0 (low) or 1 (high). A failed run, or a figure missing from its
 log, exits 1 with the cause on one line.
 
-What benches/run_channel.sp does: Prints code, ovf, range (0 low, 1 high), valid_at_us (first valid code, the fourth conversion) and i_analog_ua (Vdd's current from the first reset release to the third); after an overflow, ovf_at_us and i_analog_ua over the conversion that overflowed. The run ends 40 ns after the first valid code or overflow. mode as the fixture's: 1 (low range) unless the command gives another.
+What benches/run_channel.sp does: Prints code, ovf, range (0 low, 1 high), valid_at_us (first valid code) and i_analog_ua (Vdd's current from the first reset release to the third); after an overflow, ovf_at_us and i_analog_ua over the conversion that overflowed. The run ends 40 ns after the first valid code or overflow. mode as the fixture's: 1 (low range) unless the command gives another.
 
 ## supply
 
@@ -534,3 +541,35 @@ Usage, from the repository root: bash tb/channel_model.sh [--out DIR]   (DIR def
 SIGNOFF_DIR under signoff, else build/channel_model/CORNER). Writes the corner's parameter include (python3 -m gusmir.behavioural svh),
 compiles tb/channel_model_tb.sv, runs one vvp a case, then python3 -m gusmir.behavioural compare prints
 the figures. Exits non-zero when a tool is missing, compilation or a run fails, or a figure is missing.
+
+## powerup
+
+The whole channel with its controller powering up in the dark (row powerup_err at tt and ff, row
+powerup_code_50n at tt). The fixture's VDDA, DETCOM and VDIG sources are altered to rise from 0 V in
+1 us, and RSTN to rise at 2 us, 1 us after them; the controller's PRE reaches the CMI (hold_pre = 0).
+RST, RSTB, HI, HIB and CMP carry 20 fF each, and CMP drives the input of a buf_2 on VDIG. VTH comes
+straight from its source. Case 1: 50 nA from 0.1 ms; case 2: 200 nA from 0.1 ms; case 3: 20 nA
+from time 0, through the ramp; case 4 (not a row: run through scripts/run_deck.sh): 50 nA from 2 ms.
+All in the low range (mode 1). A flagged code is CODEV while VALID is above 99% of vdd after the
+light; flagged_err_pct is the largest difference of any flagged code from the last flagged code of
+the run, in % of it, printed only if that last code comes at least two conversions after the first
+flagged one (else the row fails). The runs end 800 us, 400 us, 1.6 ms and 2.7 ms after power-up:
+long enough that, without the preset, the codes have settled by the end, so that the row catches
+the fault: at commit 019e63b with this bench (signoff sim, 2026-12-24) the last flagged codes at tt
+were 663 and 167 in cases 1 and 2, as in the step bench, against 923 and 233 flagged first. code_far is the flagged code farthest from 640 (row
+powerup_code_50n, code_50n's limits). Also printed: in_below_mv, V(DETCOM) - V(IN) when the light
+comes (at 2 us in case 3), and t_first_us, from the light to the first flagged code.
+
+What benches/powerup.sp does: Prints code_settled, t_first_us, in_below_mv, code_max, code_min, code_far and flagged_err_pct.
+
+## cmi_powerup
+
+gusmir_cmi with its bias bank, extracted, powering up in the dark: VDDA and DETCOM from 0 V in 1 us,
+PRE high from time 0 until tpre = 5.3 us (when the controller releases it in the powerup bench:
+rst_n at 2 us, two clocks and 64 more), IOUT held at 0.4 V, 20 ms in steps of at most 2 us. It prints
+in_below_max_mv, the largest V(DETCOM) - V(IN) from 1 us after PRE falls to 20 ms, and the same at
+1, 3, 10 and 20 ms, then dark_below_mv, V(DETCOM) - V(IN) at the dark operating point (supplies
+steady, PRE low); `.param pre=0` runs it without the preset. Outside CI, through
+scripts/run_deck.sh --netlists signoff.
+
+What benches/cmi_powerup.sp does: Prints in_below_max_mv, in_below_1m_mv, in_below_3m_mv, in_below_10m_mv, in_below_20m_mv and dark_below_mv.

@@ -7,8 +7,8 @@ each size, are here. "The unit" is an nfet_01v8 W = 2, L = 4, the bias bank's re
 
 ## gusmir_cmi: CMI input cell
 
-Ports, in order: VDDA VSSA IN IOUT VPED. Probe nodes: GP, X1 (N1's gate), Y1, Y2, Y3 (drains of N1,
-N2, N3).
+Ports, in order: VDDA VSSA IN IOUT VPED PRE. Probe nodes: GP, X1 (N1's gate), Y1, Y2, Y3 (drains of
+N1, N2, N3), PB (MPRE's gate).
 
 The detector, anode on IN and cathode on DETCOM at the VDDA level, drives the source of P1. P1's
 drain feeds the diode N1C/N1 of an nMOS mirror. Its copy N2C/N2 feeds the pMOS diode P2, whose gate
@@ -40,8 +40,41 @@ cmistep at tt overshoots 11.4% at most (limit 25%) and the detector swings 180 m
 step (vin_step_mv); in the step bench at ff, dark to 200 nA, IN rises at most 333 mV above DETCOM and
 the first valid code is 0.68% off.
 
-Layout (layout/gusmir_cmi.tcl, 8884 um2, doc/img/gusmir_cmi_layout.png). Every island of a matched
-set has the same gates and strips, with a dummy gate at each end on the island's diffusion, so every
+Preset (PRE, high while the controller is in reset and 3.2 us after). After power-up in the dark
+the cascodes' overlap capacitance kicks X1 to about 0.45 V as VDDA ramps, the loop drains IN, and only
+the detector's 1 GOhm brings IN back, over tens of ms. While PRE is high, MPRE holds IN at VDDA and MXR
+holds X1 at VSSA, so the loop starts empty; MPI and MNI invert PRE on VDDA into MPRE's gate PB, so
+that PB sits at VDDA when PRE is low whatever the digital supply's level. Holding IN alone is not
+enough: with X1 still high the loop drains IN again after the release (IN 330 mV below DETCOM at 1 ms
+at tt in a trial deck, against 11 mV with X1 held too; trial decks through scripts/run_deck.sh,
+2026-12-24, not kept). The benches of the cell alone tie PRE to VSSA.
+
+Sizes. MPRE (pfet_01v8, 2/0.5, in an n-well of its own on VDDA, never P1's, which is on IN) charges
+the detector's 5 pF and CD to VDDA; off, it has only the detector bias (at most 15 mV) across it.
+MXR (nfet_01v8, 0.42/4) is long and narrow, for little leakage on X1 when off; it empties X1, which
+carries CD's 12.7 pF, in about 2 us, so the controller holds PRE for 64 clocks after its reset
+rather than leaving the preset's length to the host's rst_n. MPI (0.42/0.5) and MNI (0.42/1) are of
+minimum width. Trial decks on the extracted cell (plain decks run through `signoff sim` at each
+corner, 2026-12-24, not kept), and benches/cmi_powerup.sp (scripts/run_deck.sh --netlists signoff,
+2026-12-24):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| MXR off, X1 at 0.4 V, from X1 (pA; ff at 70 C; trial deck) | 0.026 | 0.002 | 0.61 |
+| MPRE off, 15 mV across (fA; ff at 70 C; trial deck) | 0.6 | 0.03 | 62 |
+| X1 below 0.1 V after PRE rises (us; trial deck) | 2.0 | 2.3 | 1.9 |
+| power-up in the dark, PRE until 5.3 us: largest DETCOM - IN from 6.3 us to 20 ms (mV; cmi_powerup) | 62 | 45 | 80 |
+| the same without the preset (mV; cmi_powerup, pre = 0) | 1088 | 958 | 1218 |
+| the dark operating point: DETCOM - IN (mV; cmi_powerup) | 73.5 | 71.6 | 80.4 |
+
+MXR's leakage, 0.6 pA at ff, 70 C, is 0.03% of 2 nA. With the preset IN falls slowly from VDDA's
+level towards the dark operating point and never goes below it in the 20 ms.
+cmi_alone with PRE on VSSA reads gamma 0.951 to 0.957 over 50 samples at tt (`signoff sim
+signoff/cmi.toml cmi_alone --corner tt`, 2026-12-24; 0.95748 at worst in doc/results.md before the
+preset).
+
+Layout (layout/gusmir_cmi.tcl, 9292 um2, 8884 before the preset, doc/img/gusmir_cmi_layout.png).
+Every island of a matched set has the same gates and strips, with a dummy gate at each end on the island's diffusion, so every
 finger has a gate on both sides and the devices of a set see the same diffusion lengths: sa = sb =
 1.68 um through the 1 um dummies (2.68 um through the 2 um dummies of P3DC/P3C), sd = 0.34 um. The
 schematic carries these drawn values, so that schematic runs see the kit's stress terms; Magic's
@@ -53,6 +86,13 @@ P2 P1; N1 N2 N3, then N3 N2 N1; N1C N2C N3C N3C N2C N1C; P3DC P3C P3C P3DC; the 
 P3D/P3 A B B A five times, then B A A B five times. P3DC and P3C have four fingers of 10 um, so that
 each island holds two. CD's met3 plate, on X1, lies over the devices and its met4 top plates on IN
 above it, so the wiring below couples to the low-impedance X1.
+The preset lies in a strip below the bottom ptap, at the right, under the X1 and IN risers: MNI and MXR on the ptap above them, MPI and MPRE below in an
+n-well of their own with its VDDA ntap, every device a lone island (sa = sb = 0.34 um, sd = 0, as the
+schematic carries). MXR's drain strip lies under the X1 riser, MPRE's under the IN riser, both
+risers carried down on met2; PB is a li bar of 5.7 um from MNI's and MPI's drains to MPRE's gate;
+VDDA comes down a met2 riser at the right edge from the ntap of the output mirror, and PRE leaves on
+met1 at the bottom edge (the east edge in the macro). Area from `signoff run signoff/cmi.toml --only
+drc,lvs`, 2026-12-24 (DRC clean, LVS 27 devices and 6 ports).
 
 detbias on the schematic with the drawn stress, worst of 50 samples (signoff sim detbias
 --schematic, 2026-12-23):
@@ -279,16 +319,16 @@ netlists, 2026-12-23, not kept.) Area 1002 um2 (619 before, `signoff run signoff
 
 ## gusmir_channel: the level above
 
-Ports, in order: VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP. Probe nodes: VINT, VBN, VPED.
+Ports, in order: VDDA VSSA IN IREF VTH RST RSTB HI HIB CMP PRE. Probe nodes: VINT, VBN, VPED.
 
 xschem/gusmir_channel.sch wires the four leaves' symbols (xschem/CELL.sym, pins in each .subckt's
 order): IN into gusmir_cmi, whose IOUT is VINT, the integrator's top plate and the comparator's INP;
 VTH on INM; the comparator's OUT is CMP. The bias bank's VPED feeds the CMI, and its VBN, labelled
-as a bias line, the comparator; RST, RSTB, HI and HIB go to the integrator. `make netlists` writes
+as a bias line, the comparator; RST, RSTB, HI and HIB go to the integrator; PRE, the last port, to the CMI's preset. `make netlists` writes
 build/channel/gusmir_channel.spice, the channel's .subckt alone, since the leaves come from
 build/xschem or from their extraction. The symbol, xschem/gusmir_channel.sym, has the supplies at
-top and bottom, IN, IREF and VTH on the left, the controls and CMP on the right.
+top and bottom, IN, IREF and VTH on the left, the controls, PRE and CMP on the right.
 xschem/channel_bench.sch places it as xch on the nets of benches/channel_fixture.inc (VSSA on 0),
-with pins for the nets that the fixture drives; make keeps its instance line
+with pins for the nets that the fixture drives (PRE on a net named PRE); make keeps its instance line
 (build/channel/channel_bench.inc), which the fixture includes. xschem/xschemrc is the kit's xschemrc
 with xschem/ on the symbol path: `xschem --rcfile xschem/xschemrc xschem/gusmir_channel.sch`.

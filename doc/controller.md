@@ -35,8 +35,10 @@ range goes out with code: the range of the conversion whose code is on code.
 
 valid: a conversion is flagged only if both rules allow it. code, range and ovf update at every
 DONE, flagged or not.
-      Wake-up: the first three conversions after rst_n and after an overflow are not flagged: the
-           CMI loop wakes from dark in about three conversions at any current.
+      Wake-up: the first three conversions after rst_n and after an overflow are not flagged: from
+           the dark operating point the CMI loop wakes in about three conversions at any current;
+           after rst_n the loop starts empty from the preset, and the agreement rule holds back
+           the codes of its wake-up (the datasheet's Power-up).
       Agreement: its code agrees within TOL = (code >> 7) + 1 with the code it is compared with,
            which must be of the same range and not an overflow: the conversion before, or in
            calibrate the one before that. So a conversion cut by a light step, or the first after a
@@ -45,6 +47,23 @@ DONE, flagged or not.
 rst_n: asynchronous, active low. While it is low, rst_int and hi_b are high and rst_int_b, hi,
 code, range, valid and ovf are 0, combinationally, before any clock edge. Its release reaches the
 state flops through two synchroniser flops; they start in DONE, as after a conversion.
+
+pre: the preset of the CMI's input, to the analog macro's PRE, which switches IN to VDDA and the
+CMI's gate line X1 to VSSA while it is high. pre = pre_q | ~rst_n: high at once when rst_n falls
+and while it is low. pre_q is set while the reset synchroniser holds (arst_n low) and falls at the
+N_PRE-th rising clock edge after the edge that releases the synchroniser, that is at the 66th
+rising edge after rst_n rises (N_PRE = 64: 3.2 us at 20 MHz after the release); pre then stays low
+until rst_n falls again, through every conversion in every mode. pre_q is high whenever rst_n
+changes and falls only while rst_n is high, so pre changes once each way and cannot glitch.
+The preset's length does not depend on how soon the host releases rst_n: X1 carries CD's 12.7 pF
+and the mirror's gates and is emptied through the weak, low-leakage MXR; it falls below 0.1 V
+2.0, 2.3 and 1.9 us (tt, ss, ff) after PRE rises (trial decks on the extracted CMI, 2026-12-24;
+doc/cells.md).
+The conversions do not wait for pre: the first release after rst_n comes at the 11th rising edge
+after rst_n rises at the earliest (the 19th in the high range), inside the preset. The CMI gives
+VINT no current while PRE is high (doc/model.md), so that conversion ends only after pre falls,
+with a long code; it is the first of the three conversions that the wake-up rule leaves unflagged,
+and the CMI wakes from its preset as from dark.
 
 ## The RTL bench (tb/gusmir_ctrl_tb.sv)
 
@@ -66,8 +85,18 @@ The bench also counts the clock periods from the release edge to the edge that e
 (edges); the count at the stop is edges - 1, so code must equal (edges - 1) - 2.
 
 Cases:
-      (r) reset test: from time 0, every output is checked for X or Z at every clock edge and on
-          every change, for the whole run; until the first release all outputs hold reset values;
+      (p) preset, watched for the whole run against a reference: pre is high 1 ps after time 0, at
+          once when rst_n falls (also in the middle of a conversion, case (e)) and at every edge
+          while rst_n is low; high 1 ps after each of the first 65 rising edges after rst_n rises
+          and low 1 ps after the 66th (N_PRE = 64 edges after the synchroniser's release), while the
+          first conversion runs; it falls only at that edge, once for each rise of rst_n. At every
+          release and DONE pre equals the reference: high in the first conversion after each rise
+          of rst_n (released in the preset: the conversions do not wait for it), low in every
+          conversion released after the preset, in all four modes. Checked on every change of pre,
+          of rst_n and of the reference, and at every clock edge.
+      (r) reset test: from time 0, every output (pre too) is checked for X or Z at every clock edge
+          and on every change, for the whole run; until the first release all outputs but pre hold
+          reset values;
           rst_n low sets rst_int, hi_b high and rst_int_b, hi, code, range, valid, ovf low at once.
       (s) range switches, watched for the whole run: hi changes only while rst_int is high, one cycle
           after a reset that a DONE started; hi_b rises only at a DONE entry (or with rst_n), falls
@@ -121,13 +150,21 @@ and the same wrapper then serves both back ends.
 
       in_v  = {mode[1], mode[0], cmp, rst_n, clk}         in_v[4:3] = mode, in_v[2] = cmp,
                                                            in_v[1] = rst_n, in_v[0] = clk
-      out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code[14:0]}
-                                                           out_v[21] = rst_int, out_v[20] = rst_int_b,
-                                                           out_v[19] = hi, out_v[18] = hi_b,
-                                                           out_v[17] = range, out_v[16] = valid,
-                                                           out_v[15] = ovf, out_v[14:0] = code
+      out_v = {rst_int, rst_int_b, hi, hi_b, range, valid, ovf, code[14:0], pre}
+                                                           out_v[22] = rst_int, out_v[21] = rst_int_b,
+                                                           out_v[20] = hi, out_v[19] = hi_b,
+                                                           out_v[18] = range, out_v[17] = valid,
+                                                           out_v[16] = ovf, out_v[15:1] = code,
+                                                           out_v[0] = pre
 
 Bit order of the d_cosim bracket lists (measured with ngspice-45 and Icarus 13, see
 benches/ctrl_cosim.inc): the FIRST element of a bracket list is the MOST significant bit of
 the vector, the last element is bit 0, as in a Verilog concatenation. So the instance reads
-      a1 [mode1 mode0 cmp rst_n clk] [rst_int rst_int_b hi hi_b range valid ovf c14 ... c0] model
+      a1 [mode1 mode0 cmp rst_n clk] [rst_int rst_int_b hi hi_b range valid ovf c14 ... c0 pre] model
+
+benches/ctrl_cosim.inc wraps it as
+
+      .subckt ctrl_cosim VDD RSTN MODE1 MODE0 CMP RST RSTB HI HIB RANGE VALID OVF CODEV PRE
+
+with RST, HIB and PRE forced high and RSTB and HI low while RSTN is low, so that at the operating
+point the channel is in reset and its input in the preset.

@@ -37,12 +37,14 @@ in auto mode the controller picks the range itself, so GUSMIR covers 2 nA to 2 u
 | HI | gusmir_channel | input | range switch: high joins C2 to VINT (high range), from the controller |
 | HIB | gusmir_channel | input | hold switch: high holds C2's plate at VSSA (low range, and in every reset) |
 | CMP | gusmir_channel | output | comparator output, a full-swing level on VDDA |
+| PRE | gusmir_channel | input | input preset, from the controller: while high, IN is held at VDDA and the CMI's loop is emptied |
 | clk | gusmir_ctrl | input | 20 MHz conversion clock |
 | rst_n | gusmir_ctrl | input | digital reset, active low, asynchronous |
 | cmp | gusmir_ctrl | input | from CMP, asynchronous (two-flop synchroniser inside) |
 | mode[1:0] | gusmir_ctrl | input | 00 auto, 01 low range, 10 high range, 11 calibrate; quasi-static (two-flop synchroniser) |
 | rst_int, rst_int_b | gusmir_ctrl | output | to RST and RSTB |
 | hi, hi_b | gusmir_ctrl | output | to HI and HIB |
+| pre | gusmir_ctrl | output | to PRE: high while rst_n is low and for 64 clocks after the reset synchroniser releases |
 | range | gusmir_ctrl | output | range of the conversion whose code is on code: 0 low, 1 high |
 | code[14:0] | gusmir_ctrl | output | last conversion's code, held until the next conversion ends |
 | valid | gusmir_ctrl | output | one-cycle pulse: the code is flagged valid |
@@ -81,6 +83,28 @@ The same junction conducts the cell's own V_det: a detector with R_0 of 39 MOhm 
 0.2 nA at 2 nA (+10%), which falls to 0 near 10 nA where V_det crosses zero (Curves, detector bias).
 The channel is characterised with the specification's 5 pF and 1 GOhm; a detector of lower R_0 needs a
 two-point calibration at the low end.
+
+**Power-up (design review R41).** VDDA, DETCOM and the digital supply rise together; IREF and VTH
+follow VDDA. Hold rst_n low until the digital supply is in its range: the controller then raises pre,
+which holds IN at VDDA and empties the CMI's loop (X1 at VSSA), and keeps it high for 64 clocks
+(3.2 us) after it releases its reset synchroniser, two clocks after rst_n rises; rst_n may rise as
+soon as the supplies are in range and the clock runs. Without that preset IN would start about 1 V
+below DETCOM and only the detector's 1 GOhm would bring it back, over tens of ms, while the first
+codes read about 40% low and agreed with each other. After the preset, in the dark, IN stays within
+62, 45 and 80 mV of DETCOM for the next 20 ms at tt, ss and ff, never further down than at the dark
+operating point (73.5, 71.6 and 80.4 mV), from which the step bench's first codes are right
+(benches/cmi_powerup.sp, the extracted CMI with its bias bank, through scripts/run_deck.sh
+--netlists signoff, 2026-12-24; without the preset 1088, 958 and 1218 mV). The first flagged code after
+power-up is right whenever the light comes: rows powerup_err and powerup_code_50n (powerup bench,
+the channel on its extracted leaves with the controller, supplies from 0 V in 1 us, rst_n 1 us later)
+hold every flagged code to the settled one with light at 0.1 ms (50 and 200 nA) and with 20 nA through
+the ramp, at tt and ff; their figures are in doc/results.md. The first flagged code comes about seven
+conversions of the light's current after the light, or after rst_n where the light is already
+there: at tt 230 us after 50 nA and 65 us after 200 nA at 0.1 ms, and 554 us after power-up with
+20 nA through the ramp (signoff sim of the powerup bench, 2026-12-24). With 50 nA at 2 ms (case 4 of
+the same bench, through scripts/run_deck.sh --netlists signoff at tt, outside CI, 2026-12-24) the
+first flagged code comes 217 us after the light and every flagged code lies within 0.30% of the
+settled 663.
 
 Corners of sign-off: tt 1.8 V 27 C; ss 1.62 V 0 C with resistors and capacitors high; ff 1.98 V 70 C
 with resistors and capacitors low. Mismatch rows run 50 fixed-seed samples at each corner.
@@ -181,12 +205,12 @@ The ratio of the 200 nA and 2 uA codes is row code_ratio_high in Results.
 from the four leaves; `make macro` writes its GDS (build/layout/gusmir_channel.gds) and its LEF
 (build/macro/gusmir_channel.lef, Magic's lef write). The controller gusmir_ctrl is a second, digital
 macro from its OpenROAD flow; `make controller` writes its GDS and LEF (build/macro/gusmir_ctrl.*).
-We place the controller east of the channel: the channel's RST, RSTB, HI, HIB and CMP leave its east
-edge on met3, north to south, and the controller's rst_int, rst_int_b, hi, hi_b and cmp sit on its
-west edge in the same order, so the five nets run straight across. doc/pins.md, written by `make
+We place the controller east of the channel: the channel's PRE, RST, RSTB, HI, HIB and CMP leave its
+east edge on met3, north to south, and the controller's pre, rst_int, rst_int_b, hi, hi_b and cmp sit
+on its west edge in the same order, so the six nets run straight across. doc/pins.md, written by `make
 pins` from both LEFs, lists every pin with its layer, side and position. On the channel, IN and IREF
 leave the south edge on met2, VTH the west edge on met3; VDDA and VSSA are met4 rings round the
-macro (VSSA outside), reached on the west edge. The controller's outputs reach RST, RSTB, HI and HIB
+macro (VSSA outside), reached on the west edge. The controller's outputs reach PRE, RST, RSTB, HI and HIB
 through buffers on the digital supply, as the channel benches drive them (the kit's buf_2).
 
 ![gusmir_channel, the macro drawn whole](img/gusmir_channel_layout.png)
@@ -335,8 +359,11 @@ gone with P2 at 16/10 and the output pair at 800/1. The analog supply current fo
 
 **After light steps (design review R11, R15, R19).** The controller flags a code valid only if it
 agrees with the code before it within (code >> 7) + 1 counts, and never the first three conversions
-after rst_n or an overflow: the CMI loop takes about three conversions to wake from dark at any current,
-since its wake-up and the conversion both scale as 1/I. The step bench (channel on transistors with its
+after rst_n or an overflow. From the dark operating point (IN a few tens of mV below DETCOM, the
+state long after power-up, which the step bench starts from) the CMI loop takes about three
+conversions to wake at any current, since its wake-up and the conversion both scale as 1/I; after
+rst_n the preset leaves IN at DETCOM's level with the loop empty, and the first flagged code comes
+about seven conversions after the light or after rst_n (Operating conditions, Power-up). The step bench (channel on transistors with its
 controller; cases 4 and 5 with the detector's own junction, 1 nA and ideality 1.5, and the pad's ESD
 diodes) gives:
 

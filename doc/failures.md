@@ -336,3 +336,26 @@ and a fault that cannot be planted is an error, not a catch. Cause: the schemati
 scripts changed under the patches. Fix: both patches made again against the new files (the same
 faults: no CD in schematic and layout; M_RST a 2/0.15 lvt device in both), each checked with patch
 --dry-run before the next run.
+
+## After power-up in the dark the first flagged codes were 40% off
+
+Powered up in the dark (supplies from 0 V in 1 us, rst_n 1 us later) and lit at 0.1 ms, the channel
+flagged codes 39 to 45% off the settled ones at tt and ff, 923 counts at 50 nA, tt (powerup bench at
+commit 019e63b, 2026-12-24). Cause: as VDDA ramps, the overlap capacitance of the CMI's cascodes
+kicks X1 to about 0.45 V; the loop, with N2 pulling GP down, drains IN, which ends 1.08 V (tt) to
+1.21 V (ff) below DETCOM; nothing but the detector's 1 GOhm brings it back, over tens of ms. The light
+then first recharges IN, the part into the detector's 5 pF is lost to the output, and the codes stay
+steady and low long enough to pass the wake-up and agreement rules. The step bench never saw it: its
+dark is the DC operating point, where IN sits 73.5 mV below DETCOM. Fix: a preset in gusmir_cmi,
+PRE from the controller, which holds IN at VDDA (MPRE) and X1 at VSSA (MXR) while it is high. Holding
+IN alone was tried first (trial deck, tt): after the release the loop, with X1 still high, drained IN
+again, 295 mV below DETCOM at 0.1 ms and 330 mV at 1 ms. The controller first dropped PRE two clocks
+after rst_n rose; MXR, long and narrow for little leakage on X1, needs about 2 us to empty X1 with
+CD's 12.7 pF on it, so a host that releases rst_n soon after the ramp would leave IN 0.1 to 0.3 V low
+(trial decks on the extracted cell, doc/cells.md). The controller now holds PRE 64
+clocks after its reset synchroniser releases; after it IN stays within 80 mV of DETCOM for 20 ms at
+every corner (cmi_powerup) and every flagged code in the powerup bench lies within 0.68% of the
+settled one. The first version of the powerup bench set rst_n's release as `$&trst+1n` in an alter
+of a PWL, which ngspice read as a non-increasing list (a warning only) and so released rst_n at
+time 0; the bench now names both times as parameters, and the fault's figures above are from the
+corrected bench.

@@ -22,16 +22,21 @@ Placement, bottom up: the bias bank, the CMI turned a quarter left (IOUT on its 
 VPED on its bottom), the comparator beside the CMI's IOUT, the integrator on top with C1 and its
 switches at the middle of its bottom edge. VINT is one straight met2 line from the integrator's
 switches down past the comparator's input to IOUT. Routes are straight: met2 vertical, met3
-horizontal, met1 stubs into the leaves' pins, nothing over a leaf. Tracks under the integrator
-take RST, RSTB, HI, HIB and CMP to the east edge; VTH enters on the west edge; IN and IREF leave on
-the south edge. A met4 VSSA ring with a VDDA ring inside it joins every leaf's supply; VDDA leaves
-through a gap in the VSSA ring on the west edge. obsm5 over the whole macro makes the LEF block
-met5, so no wire above couples into VINT, X1 or IN; the other layers are blocked by lef write -hide.
-Writes build/layout/gusmir_channel.gds and build/macro/gusmir_channel.lef. Units are um.
+horizontal, met1 stubs into the leaves' pins, nothing over a leaf. Tracks under the integrator take
+RST, RSTB, HI, HIB and CMP to the east edge; VTH enters on the west edge; IN and IREF leave on the
+south edge. PRE leaves the CMI on its east edge (the cell's bottom edge, at y = 73.3) on a met1
+stub, rises on met2 at x = 205.76, east of the CMI and the comparator, to a met3 track at y = 119.8
+(RST's pitch of 1.2 um, above RST, just below the integrator's bottom edge) and reaches the east
+edge there: the input pin PRE (met3, 0.3 um) beside RST, RSTB, HI, HIB and CMP, where the
+controller's pins face them. It crosses no other leaf and passes nowhere near VINT. A met4 VSSA ring
+with a VDDA ring inside it joins every leaf's supply; VDDA leaves through a gap in the VSSA ring on
+the west edge. obsm5 over the whole macro makes the LEF block met5, so no wire above couples into
+VINT, X1 or IN; the other layers are blocked by lef write -hide. Writes
+build/layout/gusmir_channel.gds and build/macro/gusmir_channel.lef. Units are um.
 
 ## gusmir_cmi
 
-Ports, in order: VDDA VSSA IN IOUT VPED. GP and X1 are labelled too, for the benches.
+Ports, in order: VDDA VSSA IN IOUT VPED PRE. GP and X1 are labelled too, for the benches.
 Stress: every island of a matched set has a dummy gate at each end, on its diffusion, so every
 finger has a gate on both sides, and the islands of a set are alike: sa = sb from the outer
 fingers through the dummies to the island's ends, sd = 0.34 between fingers (the values that the
@@ -50,9 +55,17 @@ Each dummy has gate, source and drain on one net, so it is off and LVS drops it:
 IN for P1's, the cascodes' own source or drain.
 CD: eight 28 x 28 MIM units across P1: one met3 plate on X1 over the devices, top plates on
 met4 (IN).
-Rows, bottom up: ptap; N1-N3 a, X1 bar, N1-N3 b; ptap; N1C-N3C; ptap; MX1-MX10;
+Rows, bottom up: the preset's strip at the right (ntap, MPI and MPRE in their n-well, the PRE
+bar and PB's li bar, MNI and MXR); ptap; N1-N3 a, X1 bar, N1-N3 b; ptap; N1C-N3C; ptap; MX1-MX10;
 P1/P2 a, ntaps, P1/P2 b; n-well: ntap, P3DC/P3C, ntap, P3D/P3 a, ntap, P3D/P3 b, ntap.
 Wiring: li strips, met1 tracks, met2 risers.
+Preset: lone islands (sa = sb = 0.34, sd = 0) in a 6.4 um strip below the bottom ptap, on whose rail
+MNI's and MXR's sources end: MXR's drain under the X1 riser and MPRE's under the IN riser, both
+risers carried down on met2; MPI under MNI, their drains joined on li and by a li bar to MPRE's gate
+contact (PB); one poly bar joins PRE's contact to MNI's, MPI's and MXR's gates. The n-well on VDDA
+is the preset's own; its ntap reaches the ntap of row yt2 through a met2 riser at the right edge
+(x = 64.6). PRE is a met1 port on the bottom edge at x = 54.8. Area 9292 um2, 65 x 142.95 (8884
+before; `signoff run signoff/cmi.toml --only drc,lvs`, 2026-12-24).
 
 ## gusmir_cmp
 

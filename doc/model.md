@@ -73,6 +73,7 @@ The parameters are the corner's, measured on the extracted leaves by the model b
 (gusmir/fit.py) and written by `python3 -m gusmir.behavioural svh --corner C` into
 gusmir_channel_params.svh, which this file includes (iverilog -I DIR). Not synthesisable: a
 model for logic simulation (Icarus, -g2012), which the controller rtl/gusmir_ctrl.sv drives.
+Inputs iph, RST, RSTB, HI, HIB and PRE (the controller's pre in the channel); output CMP.
 
 Input (the CMI; I = iph, the photocurrent in A; tables interpolated in log I):
       I_eff = G(I) (I + V_det(I) / R_SH) - I_leak,r          the steady current into VINT
@@ -87,6 +88,12 @@ Input (the CMI; I = iph, the photocurrent in A; tables interpolated in log I):
       the 200 to 2 nA record shows: f = D (1 + r), s = -D r, r = q_over / q_rel, with that record's
       q_dump, q_fall and q_slow. The loop can hold at most all of the light (dq <= I dt).
       In the dark q falls with the detector's own time constant, 5 pF x 1 GOhm.
+Preset (PRE high: IN switched to VDDA, X1 to VSSA): the input's state is that of long dark, IN at
+      DETCOM's level, q = 0, no charge owed (f = s = 0) and the loop asleep, for as long as PRE is
+      high, whatever the light; the CMI gives no current (I_VINT = -I_leak,r). When PRE falls the
+      light returns as after dark: held until q_peak, then the wake-up above. At the operating point
+      the model starts in the preset if PRE is high, else settled in the light (q = q_lit) or
+      asleep in the dark.
 Integrator (C_LOW: C1 with VINT's fixed parasitics; C_HIGH: C1 + C2 and the same):
       integrating (RST low): dV(VINT) = (I_VINT dt) / C_r, C_r of the range that HI selects
       reset (RST high): VINT falls through M_RST (R_RST), and through M_HI and M_HOLD (R_HOLD)
@@ -106,7 +113,10 @@ following VDDA, the detector's own junction and the pad's diodes, the comparator
 
 controller (rtl/gusmir_ctrl.sv), as the step bench's fixture drives the transistor channel:
 20 MHz clock with its first rising edge at 25 ns, rst_n released at 200.5 ns, the light iin0
-from the operating point, then iin1 from tstep (the middle of the bench's 10 ns edge).
+from the operating point, then iin1 from tstep (the middle of the bench's 10 ns edge). The model's
+PRE is held low and the controller's pre is left unconnected: the rows compare against the step
+bench, which starts from the operating point with the preset held off, as long after power-up. So
+the model starts settled in the light iin0 (asleep in the dark).
 Plusargs: +mode=N (0 auto, 1 low, 2 high) +iin0=A +iin1=A +tstep_ns=T +tstop_ns=T.
 Prints each flagged code ("# valid ..."), then code_first, t_first_us (from the step to the end
 of the valid pulse, as the step bench measures it) and range_first of the first flagged code at
