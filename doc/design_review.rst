@@ -108,8 +108,11 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
        (extracted; signoff sim, 2026-12-22), once the bench ran at gmin = 1e-15 S: the default gmin had
        added 0.55% at 2 nA (doc/failures.md, fifth attempt). On the leaves drawn for stress (R18), with
        the row at its three corners (R22): 0.39, 0.52, 0.37% (``.ci/run`` of e4ec931): missed at ss in
-       one sample of 150, open on signoff/pending (gusmir:spec:gain_dev); 0.35, 0.43, 0.37% on the
-       schematics with their drawn stress (gain_dev_lde).
+       one sample of 150; 0.35, 0.43, 0.37% on the schematics with their drawn stress (gain_dev_lde).
+       With the CMI's preset (row PU) the row reads 0.281% at ss (``.ci/run`` of commit c241fba), met,
+       but the mirror did not change: the preset's devices change the mismatch draws (46 of 50 samples
+       at ss differ), and the netlist before them still gives 0.521% at sample 21 (signoff sim
+       detbias at commit 019e63b, 2026-12-24).
    * - R14
      - The detector-bias shape eats the mismatch margin
      - medium
@@ -184,7 +187,8 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - The gain_dev mismatch row is judged at tt only
      - medium
      - gain_dev, and the rows on the CMI and the comparator alone, name their three corners.
-     - Row gain_dev: 0.39, 0.52, 0.37%: missed at ss in one sample of 150 (pending gusmir:spec:gain_dev) (50 samples a corner).
+     - Row gain_dev (50 samples a corner): 0.39, 0.52, 0.37% in the ``.ci/run`` of e4ec931, missed at ss
+       in one sample of 150; met on the draws of the netlist with the preset (see R13).
    * - R23
      - The channel benches run at ngspice's default gmin
      - low

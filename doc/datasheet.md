@@ -398,10 +398,12 @@ at most 1.89 V. The pad's ESD diodes (the kit's pad diode, 90 um2) do not conduc
 ## What is not met
 
 signoff/pending, which CI prints, holds what is open, each row with its figure and reason: the
-mirror-gain row gain_dev at ss; the aims of design review R14, R18 and R19 (detector bias, the
+aims of design review R14, R18 and R19 (detector bias, the
 detector's forward bias and the time to the first valid code after dark), whose rows are met; the
 capacitance on VINT beyond C1 on the drawn macro against the architecture's 70 fF (the wiring between
 the leaves is within its 10 fF; the leaves' own part is over); the leakage on VINT at 70 C against
 the architecture's 5 pA; the extra capacitance that Magic's extraction puts beside the CMI's damping
-capacitor; and the 'tool:' row that says why signoff/lde.toml stands in for stress on the extracted
-netlists.
+capacitor; the behavioural model's step rows at ss and ff; the findings of the design review's
+fifth round, R37 to R50, none built yet (among them R37: a step from dark into the bright range takes
+P1 past 1.98 V at ff); and the 'tool:' row that says why signoff/lde.toml stands in for stress on
+the extracted netlists.
