@@ -359,3 +359,16 @@ settled one. The first version of the powerup bench set rst_n's release as `$&tr
 of a PWL, which ngspice read as a non-increasing list (a warning only) and so released rst_n at
 time 0; the bench now names both times as parameters, and the fault's figures above are from the
 corrected bench.
+
+## A bench meant to hold PRE low left it high at ff
+
+The channel fixture first held PRE low with `Bpre PREG 0 V = v(PREC) * {1 - hold_pre}`. ngspice
+puts the braced value into a B source's text as it stands, so the line read v(PREC) * 1 - 1: with
+hold_pre = 1 the buffer's input sat at vdd - 1 V during reset, 0.8 V at tt (below the buffer's
+threshold, so tt looked right) and 0.98 V at ff (above it). At ff the preset then ran at the
+operating point of decks meant to start from the state long after power-up, and `make
+model-params` failed at ff: the channel at 200 nA started with its loop empty and had not finished
+its second conversion by the deck's stop (2026-12-24). A second slip hid it for a while: the decks
+set hold_pre after including the fixture, and ngspice substitutes a parameter where the line is
+read, so the later value came too late. Fix: `V = v(PREC) * (1 - hold_pre)`, the parameter as a
+name inside the expression, and every deck that includes the fixture sets hold_pre before it.
