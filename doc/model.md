@@ -116,7 +116,8 @@ controller (rtl/gusmir_ctrl.sv), as the step bench's fixture drives the transist
 from the operating point, then iin1 from tstep (the middle of the bench's 10 ns edge). The model's
 PRE is held low and the controller's pre is left unconnected: the rows compare against the step
 bench, which starts from the operating point with the preset held off, as long after power-up. So
-the model starts settled in the light iin0 (asleep in the dark).
+the model starts settled in the light iin0 (asleep in the dark). No run compares the model's preset
+with the transistor channel after power-up (signoff/pending, behavioural_powerup).
 Plusargs: +mode=N (0 auto, 1 low, 2 high) +iin0=A +iin1=A +tstep_ns=T +tstop_ns=T.
 Prints each flagged code ("# valid ..."), then code_first, t_first_us (from the step to the end
 of the valid pulse, as the step bench measures it) and range_first of the first flagged code at
