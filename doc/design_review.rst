@@ -381,3 +381,8 @@ their layouts and the integrator is a schematic. Rows R28 to R31 cite the ``.ci/
      - high
      - PRE from the controller, high in reset and 64 clocks after, holds IN at VDDA and X1 at VSSA.
      - Rows powerup_err (tt, ff) and powerup_code_50n (tt); benches/cmi_powerup.sp.
+   * - DS
+     - Datasheet overclaims: auto range, P1, keep-out
+     - medium
+     - At ff, 178 to 200 nA stays high range after bright light; dark to 2 uA gives P1 2.032 V; li1 to met2 open above 131 um.
+     - Text only; R37, R38 pending.

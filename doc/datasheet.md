@@ -159,8 +159,13 @@ them with the four leaves extracted, committed in 74daff3), at these currents:
 | ss | 301 nA | 226 nA | 1.33 |
 | ff | 237 nA | 178 nA | 1.33 |
 
-so every corner keeps the whole specified range, 2 to 200 nA, in the low range (design review R31).
-range goes out with each code. A conversion after a range change is never flagged, and the agreement
+so light up to 200 nA starts in the low range at every corner (design review R31). After a bright
+spell the channel returns to the low range only below the down threshold, so at ff light between
+178 and 200 nA stays in the high range: at 190 nA the model's high-range code is 1,500 at ff, below
+1,600, and 1,701 at tt (`python3 -m gusmir.model sweep --range high --from 190n --to 200n --points 2
+--corner ff`, and `--corner tt`; gusmir/params as committed in c241fba). The range goes out with each
+code: read it with every code, or use mode 01 for the specified range; a host that takes a
+high-range code for a low-range one reads about ten times off. A conversion after a range change is never flagged, and the agreement
 rule compares codes of one range only; after a step across the overlap the first valid code is in
 the new range (step bench, cases 6 and 7, under Behaviour outside the range). Overflow in the high range moves to the low range.
 
@@ -231,8 +236,14 @@ after the step bench's light steps against the transistors') hold it to both, in
 does not model noise, mismatch, the supply and temperature away from the corner's, DETCOM not
 following VDDA, the detector's own junction and the pad's diodes, or the comparator's hysteresis.
 
-**Keep-out.** Route nothing over the macro, on any layer. The LEF blocks met1 to met5 over its whole
-area (met5 by an obstruction drawn in the layout, which also keeps metal fill out). VINT carries the
+**Keep-out.** Route nothing over the macro, on any layer. The LEF does not block it all (the LEF that
+`make macro` writes at commit e946441): its obstructions on li1, met1 and met2 follow the drawn metal
+of the leaves and end 129.2, 129.2 and 130.7 um up the 240.2 um macro, from x = 23.6 to 206.0 um
+(li1 25.7 to 203.4 um), so the capacitor array above them and the margins beside them are open on
+those layers; on met3 the obstruction covers the macro but for 0.74 um at its edges and the top
+5.6 um (above y = 234.56 um); met4 and met5 are blocked over the whole area (met5 by an obstruction
+drawn in the layout, which also keeps metal fill out). Place a routing blockage on li1 to met2 over
+the whole macro and on met3 over its top 5.6 um, and keep metal fill out of the same. VINT carries the
 gain: a full-swing edge coupled into it through a few fF of a wire crossing C1 moves VINT by mV
 against the 0.8 V of a conversion, and the code by up to 1%; X1 and IN are as sensitive. Inside the
 macro VINT is one met2 line from the integrator's switches past the comparator's input to the CMI's
@@ -390,10 +401,17 @@ is the second or a later low-range conversion, 184 to 399 us after the step.
 The damping capacitor sits across P1 (design review R19): when light returns after dark, the rise of
 IN carries X1 with it, and IN rises less than half as far as with the capacitor to VSSA (192 against
 444 mV at 50 nA, tt; 338 against 709 mV at 200 nA, ff); the loop still takes about two conversions
-to wake, with IN forward biased meanwhile. With an ideal current source, V(IN) - V(DETCOM) still reaches 170 to 340 mV (the
-review's aim is 150 mV), and P1 then sees up to 1.968 V at ff, 12 mV inside the 1.98 V top of the
-supply range. A real detector's junction takes the excess: with it IN rises 114 to 218 mV and P1 sees
-at most 1.89 V. The pad's ESD diodes (the kit's pad diode, 90 um2) do not conduct at these levels.
+to wake, with IN forward biased meanwhile. For the table's steps from dark, up to 200 nA, with an
+ideal current source V(IN) - V(DETCOM) still reaches 170 to 340 mV (the review's aim is 150 mV), and
+P1 then sees up to 1.968 V at ff, 12 mV inside the 1.98 V top of the supply range; a real detector's
+junction takes the excess: with it IN rises 114 to 218 mV and P1 sees at most 1.89 V. The pad's ESD
+diodes (the kit's pad diode, 90 um2) do not conduct at these levels. A step from dark into the high
+range fails: with the ideal current source at ff (1.98 V, 70 C), P1 sees 1.992 V after dark to
+500 nA and 2.032 V after dark to 2 uA, IN 407 and 517 mV above DETCOM, past the 1.98 V rating (the
+step bench's deck with the light from dark to 500 nA or 2 uA in auto mode, all four leaves
+extracted, `scripts/run_deck.sh --netlists signoff` at commit e946441, 2026-12-24; the first valid
+codes, 571 and 143 in the high range, equalled the settled ones). No row covers these steps (What is
+not met).
 
 ## What is not met
 
@@ -404,6 +422,8 @@ capacitance on VINT beyond C1 on the drawn macro against the architecture's 70 f
 the leaves is within its 10 fF; the leaves' own part is over); the leakage on VINT at 70 C against
 the architecture's 5 pA; the extra capacitance that Magic's extraction puts beside the CMI's damping
 capacitor; the behavioural model's step rows at ss and ff; the findings of the design review's
-fifth round, R37 to R50, none built yet (among them R37: a step from dark into the bright range takes
-P1 past 1.98 V at ff); and the 'tool:' row that says why signoff/lde.toml stands in for stress on
+fifth round, R37 to R50, none built yet, among them R37, a failure: a step from dark into the high
+range takes P1 past its 1.98 V at ff with an ideal current source (2.032 V after dark to 2 uA, under
+Behaviour outside the range), which row p1_v_step, with its steps up to 200 nA, does not see, and
+R38: the LEF leaves li1 to met2 open over the upper part of the macro (Integration, Keep-out); and the 'tool:' row that says why signoff/lde.toml stands in for stress on
 the extracted netlists.
