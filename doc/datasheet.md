@@ -423,7 +423,7 @@ the leaves is within its 10 fF; the leaves' own part is over); the leakage on VI
 the architecture's 5 pA; the extra capacitance that Magic's extraction puts beside the CMI's damping
 capacitor; the behavioural model's step rows at ss and ff; the findings of the design review's
 fifth round, R37 to R50, none built yet, among them R37, a failure: a step from dark into the high
-range takes P1 past its 1.98 V at ff with an ideal current source (2.032 V after dark to 2 uA, under
-Behaviour outside the range), which row p1_v_step, with its steps up to 200 nA, does not see, and
+range takes P1 past its 1.98 V at ff with an ideal current source (figures under Behaviour outside
+the range), which row p1_v_step, with its steps up to 200 nA, does not see, and
 R38: the LEF leaves li1 to met2 open over the upper part of the macro (Integration, Keep-out); and the 'tool:' row that says why signoff/lde.toml stands in for stress on
 the extracted netlists.
