@@ -130,9 +130,8 @@ pex: core netlists
 	signoff extract signoff/gusmir.toml $(DRAWN)
 
 # The channel as one hard macro: layout/gusmir_channel.tcl places the four drawn leaves and writes
-# its GDS and its LEF (Magic's lef write -hide: each layer's obstruction covers that layer's drawn
-# metal, so li1 to met2 end at the leaves' top and the datasheet's Keep-out asks for a blockage over
-# the rest; met5 is drawn whole). Its schematic for LVS is the channel's xschem netlist with the leaves'.
+# its GDS and its LEF (Magic's lef write -hide; which layers it blocks over which part: the datasheet's
+# Keep-out). Its schematic for LVS is the channel's xschem netlist with the leaves'.
 MACRO := build/layout/gusmir_channel.gds build/macro/gusmir_channel.lef build/macro/gusmir_channel.spice
 
 macro: $(MACRO)

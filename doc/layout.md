@@ -31,9 +31,8 @@ edge there: the input pin PRE (met3, 0.3 um) beside RST, RSTB, HI, HIB and CMP, 
 controller's pins face them. It crosses no other leaf and passes nowhere near VINT. A met4 VSSA ring
 with a VDDA ring inside it joins every leaf's supply; VDDA leaves through a gap in the VSSA ring on
 the west edge. obsm5 over the whole macro makes the LEF block met5, so no wire above couples into
-VINT, X1 or IN. lef write -hide blocks each other layer over its drawn metal only: li1, met1 and met2
-up to y = 131 um (the leaves), met3 but for its top 5.6 um, met4 whole; the datasheet's Keep-out
-asks for a routing blockage over the rest. Writes
+VINT, X1 or IN. lef write -hide blocks each other layer over its drawn metal only, which leaves parts
+of li1 to met3 open (the datasheet's Keep-out says which, and the blockage a user adds). Writes
 build/layout/gusmir_channel.gds and build/macro/gusmir_channel.lef. Units are um.
 
 ## gusmir_cmi
